@@ -261,6 +261,8 @@ def read_wrdata(path, names, scale="time"):
     names = list(names)
     if not names:
         raise ValueError("no vector names given")
+    if path is None:
+        raise ValueError("no wrdata file given")
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"wrdata file {path} does not exist")

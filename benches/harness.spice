@@ -1,0 +1,25 @@
+* Zebline testbench harness
+
+.include ../cells/zebline.spice
+
+* device under test
+Vss vss 0 0
+Xdut vdd vss iref rst b0 b1 b2 b3 rng out vint zebline
+
+* bench current with a finite output resistance
+Iref vref iref 1.56u
+Riref vref iref 1G
+
+* input source impedance
+Rrst rst_source rst 1k
+Rb0 b0_source b0 1k
+Rb1 b1_source b1 1k
+Rb2 b2_source b2 1k
+Rb3 b3_source b3 1k
+Rrng rng_source rng 1k
+
+* comparator inputs
+Cload out vss 200p
+
+* solver accuracy
+.options reltol=1e-5

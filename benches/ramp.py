@@ -1,0 +1,51 @@
+# Ramp post-processing
+
+import numpy as np
+
+from zebline import bench, measure
+
+# Bands on the bias lines that stand for 1 % of their current (gm/ID at most 10 /V)
+GATE_BAND = 1e-3
+SINK_BAND = 1e-3
+DRIFT_WINDOW = 5e-6
+
+
+def settled_at(t, v, t_first, t_last, band, name):
+    """Time after t_first at which v last leaves band around its value at t_last."""
+    final = bench.value_at(t, v, t_last)
+    drift = abs(final - bench.value_at(t, v, t_last - DRIFT_WINDOW))
+    if drift > 0.1 * band:
+        raise ValueError(f"{name} still drifts {drift * 1e3:.3g} mV in the last "
+                         f"{DRIFT_WINDOW * 1e6:.3g} us of the power-up hold")
+    inside = (t >= t_first) & (t <= t_last)
+    outside = np.flatnonzero(np.abs(v[inside] - final) > band)
+    if outside.size == 0:
+        return 0.0
+    return float(t[inside][outside[-1]] - t_first)
+
+
+def main():
+    names = ["v(vdd)", "v(rst)", "v(out)", "v(xdut.xcore.ng)", "v(xdut.xbuf.sink_gate)"]
+    data = bench.load("ramp.dat", names)
+    t = data["time"]
+    falls, _ = bench.reset_edges(data, count=1)
+    start = falls[0]
+
+    # time at which the supply has reached its level
+    vdd = data["v(vdd)"]
+    supply_up = float(t[np.flatnonzero(vdd >= 0.999 * vdd.max())[0]])
+
+    # bias lines must settle inside the hold
+    gate = settled_at(t, data["v(xdut.xcore.ng)"], supply_up, start, GATE_BAND, "mirror gate line")
+    sink = settled_at(t, data["v(xdut.xbuf.sink_gate)"], supply_up, start, SINK_BAND,
+                      "sink bias line")
+    print(f"mirror gate line settled {gate * 1e6:.3g} us and sink bias line "
+          f"{sink * 1e6:.3g} us after the supply", flush=True)
+    bench.report("startup_us", gate * 1e6)
+
+    # swing of the row
+    swing = measure.swing(t, data["v(out)"], start)
+    bench.report("swing_mv", swing * 1e3)
+
+
+bench.run(main)

@@ -1,0 +1,41 @@
+* Zebline ramp generator
+
+.include zebline_core.spice
+.include zebline_drive.spice
+.include zebline_integrator.spice
+.include zebline_buffer.spice
+
+.subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint
+
+* blocks
+Xcore vdd vss iref vint ibias ion_n_u ion_n_0 ion_n_1 ion_n_2 ion_n_3
++ dmp_n_u dmp_n_0 dmp_n_1 dmp_n_2 dmp_n_3 rng_q rng_qn zebline_core
+Xdrive vdd vss rst b0 b1 b2 b3 rng ion_n_u ion_n_0 ion_n_1 ion_n_2 ion_n_3
++ dmp_n_u dmp_n_0 dmp_n_1 dmp_n_2 dmp_n_3 rst_n rng_q rng_qn zebline_drive
+Xint vdd vss vint rst_n zebline_integrator
+Xbuf vdd vss vint ibias out zebline_buffer
+
+* wire loads of zebline_core nets
+Cw_vint vint vss 150f $ 400 um of met3 from the array across the capacitor to the follower gate
+Cw_ibias ibias vss 30f $ 150 um from the ibias leg to the buffer's diode
+Cw_iref iref vss 20f $ 100 um from the pin to the reference stack
+
+* wire loads of zebline_drive nets
+Cw_ion_u ion_n_u vss 15f $ 80 um gate line to the steering row
+Cw_ion_0 ion_n_0 vss 15f $ 80 um gate line to the steering row
+Cw_ion_1 ion_n_1 vss 15f $ 80 um gate line to the steering row
+Cw_ion_2 ion_n_2 vss 15f $ 80 um gate line to the steering row
+Cw_ion_3 ion_n_3 vss 15f $ 80 um gate line to the steering row
+Cw_dmp_u dmp_n_u vss 15f $ 80 um gate line to the steering row
+Cw_dmp_0 dmp_n_0 vss 15f $ 80 um gate line to the steering row
+Cw_dmp_1 dmp_n_1 vss 15f $ 80 um gate line to the steering row
+Cw_dmp_2 dmp_n_2 vss 15f $ 80 um gate line to the steering row
+Cw_dmp_3 dmp_n_3 vss 15f $ 80 um gate line to the steering row
+Cw_rng_q rng_q vss 25f $ 120 um along the reference stack
+Cw_rng_qn rng_qn vss 25f $ 120 um along the reference stack
+Cw_rst_n rst_n vss 30f $ 150 um to the reset switch beside the capacitor
+
+* wire loads of zebline_buffer nets
+Cw_out out vss 50f $ 250 um to the macro edge
+
+.ends zebline

@@ -1,0 +1,137 @@
+* Zebline reference and array
+
+.subckt zebline_core vdd vss iref vint ibias ion_n_u ion_n_0 ion_n_1 ion_n_2 ion_n_3 dmp_n_u dmp_n_0 dmp_n_1 dmp_n_2 dmp_n_3 rng_q rng_qn
+
+* dummies, left end
+XDUM1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ unit copies for edge matching
+XDUM2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDUM3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDUM4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* reference, fixed units
+* The mirror gate line is the iref pin itself, so the bench current lifts it at power-up while every cascode is still off.
+XMR1 ref_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 36 um2 gate, gm/ID 9.8 at 390 nA, L at the 20 um bin limit
+XCR1 iref ncas ref_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ short cascode, gm/ID 18 keeps the mirror Vds near 0.3 V
+XMR2 ref_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR2 iref ncas ref_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR3 ref_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR3 iref ncas ref_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR4 ref_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR4 iref ncas ref_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* reference, range B units
+XMR5 ref_5 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR5 iref ncas_range ref_5 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR6 ref_6 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR6 iref ncas_range ref_6 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR7 ref_7 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR7 iref ncas_range ref_7 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR8 ref_8 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR8 iref ncas_range ref_8 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR9 ref_9 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR9 iref ncas_range ref_9 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR10 ref_10 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR10 iref ncas_range ref_10 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR11 ref_11 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR11 iref ncas_range ref_11 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR12 ref_12 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR12 iref ncas_range ref_12 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR13 ref_13 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR13 iref ncas_range ref_13 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR14 ref_14 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR14 iref ncas_range ref_14 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR15 ref_15 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR15 iref ncas_range ref_15 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMR16 ref_16 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCR16 iref ncas_range ref_16 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* array group u
+XMU1 array_u_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same unit as the reference
+XCU1 drain_u ncas array_u_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* array group b0
+XMA01 array_0_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA01 drain_0 ncas array_0_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* array group b1
+XMA11 array_1_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA11 drain_1 ncas array_1_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA12 array_1_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA12 drain_1 ncas array_1_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* array group b2
+XMA21 array_2_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA21 drain_2 ncas array_2_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA22 array_2_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA22 drain_2 ncas array_2_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA23 array_2_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA23 drain_2 ncas array_2_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA24 array_2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA24 drain_2 ncas array_2_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* array group b3
+XMA31 array_3_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA31 drain_3 ncas array_3_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA32 array_3_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA32 drain_3 ncas array_3_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA33 array_3_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA33 drain_3 ncas array_3_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA34 array_3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA34 drain_3 ncas array_3_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA35 array_3_5 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA35 drain_3 ncas array_3_5 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA36 array_3_6 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA36 drain_3 ncas array_3_6 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA37 array_3_7 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA37 drain_3 ncas array_3_7 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMA38 array_3_8 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCA38 drain_3 ncas array_3_8 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* ibias leg
+XMB1 bias_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ one unit in range A, four in range B
+XCB1 ibias ncas bias_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMB2 bias_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCB2 ibias ncas_range bias_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMB3 bias_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCB3 ibias ncas_range bias_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XMB4 bias_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XCB4 ibias ncas_range bias_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* dummies, right end
+XDUM5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDUM6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDUM7 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XDUM8 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* cascode bias
+XNB pgate iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ plain unit, no cascode, so the leg conducts as soon as iref rises
+XPD pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long pair for a 1:1 copy
+XPM ncas pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XND ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio sets mirror Vds
+
+* range switch
+XRN ncas rng_q ncas_range vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
+XRP ncas rng_qn ncas_range vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD ncas_range rng_qn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage off ncas in range B
+
+* steering, group u
+XIONU drain_u ion_n_u vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.85 uA at 50 mV, Vsg 1.05 V, ss -40 C
+XDMPU drain_u dmp_n_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate
+
+* steering, group b0
+XION0 drain_0 ion_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XDMP0 drain_0 dmp_n_0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering, group b1
+XION1 drain_1 ion_n_1 vint vdd sky130_fd_pr__pfet_01v8 W=30 L=0.2 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XDMP1 drain_1 dmp_n_1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steering, group b2
+XION2 drain_2 ion_n_2 vint vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XDMP2 drain_2 dmp_n_2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* steering, group b3
+XION3 drain_3 ion_n_3 vint vdd sky130_fd_pr__pfet_01v8 W=120 L=0.2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XDMP3 drain_3 dmp_n_3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+.ends zebline_core

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added the three cases at the end of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A cascode bias taken from a leg whose own cascodes sit on that bias has a dead state at zero current, so the whole ramp can stay off after power-up.
+     - Blocks every row
+     - The cascode bias ncas comes from a diode fed by a plain nfet on the mirror gate line, which the bench current lifts at power-up.
+     - The ramp bench starts from a supply ramp at every corner (main and main_typical rows, startup_us). The dark frame bench prints no figure when its array current or vint lies outside the expected window.
+   * - 2
+     - A range change or power-up moves the mirror gate line and the sink bias filter by far more than a 1 us reset can settle, so the first row after it is 13 to 45 % off in slope.
+     - Blocks rows
+     - Reset is stretched to a range hold (20 us) after a range change and to a power-up hold (40 us) after power-up. Both holds live in one file that the benches read. The sink current does not depend on the range bit.
+     - The gain switching bench runs A, B, A through the range hold in one transient. The ramp bench prints no figure unless the mirror gate line and the sink bias line have settled inside the power-up hold.
+   * - 3
+     - A flat trace has zero INL and never leaves the settling band, so a dead ramp or a reset switch drawn 100 times too long could pass.
+     - False pass on two rows
+     - A record whose last sample lies outside the band has no settling time. Every bench that prints INL or settling first checks that its row swung within 50 % of the nominal swing for its code.
+     - The measurement tests with a flat, a never-settling and a half-swing trace. The planted long reset switch is not built yet and is listed as open.
+   * - 4
+     - The simulator's default relative tolerance allows about 1 mV of error on a 1 V node, the size of the settling band and twice the INL limit.
+     - Costs margin
+     - Every transient runs at reltol 1e-5 with a 10 ns maximum step.
+     - A rerun of row conversion at reltol 1e-6 and half the step, recorded in the design notes.
+   * - 5
+     - The follower is slowest at the fast, hot corner, where its gm/ID is highest, and the ramp-start tail then eats into the INL budget.
+     - Costs margin
+     - The follower is sized for a 70 ns time constant on 200 pF at ff_1v98_85c.
+     - Row conversion (code 15) and back-to-back rows at ff_1v98_85c.
+   * - 6
+     - At the slow, cold corner with low capacitance, vint falls to 1.05 V and the b3 steering switch starves, so its cascode drain collapses near the end of the row.
+     - Costs margin at a crossing
+     - Each steering switch passes twice its group current with Vsd under 50 mV at Vsg 1.05 V, with the n-well at vdd, at ss and -40 C.
+     - Crossing run of row conversion and ramp at ss, -40 C, 1.62 V with res and cap low. Not run yet, listed as open.
+   * - 7
+     - The model's capacitance from the integrator alone misses 0.3 to 0.8 % of the real load on vint.
+     - Costs margin
+     - The model bench is to measure the whole capacitance on vint with the core and buffer attached.
+     - Model agreement row. The model is not built yet, listed as open.
+   * - 8
+     - Flicker noise of a short follower and sink was missing from the noise budget and alone approaches the stretch goal.
+     - Costs margin
+     - The follower length is at least 0.5 um and the sink length at least 1 um.
+     - Dark frame at every corner, which prints its largest device contributions in its log.
+   * - 9
+     - The sequencer's hold count, its own bench and the transistor benches can each be set to a different hold, so the shipped macro can start a range B row before the bias has settled.
+     - Blocks rows
+     - Both holds are kept once, in the benches' holds file, which the sequencer and its bench are to read. The ramp bench refuses a figure while a bias line still drifts at the end of the power-up hold.
+     - Ramp and gain switching benches. The sequencer and its bench are not built yet, listed as open.
+   * - 10
+     - Dropping enable in the middle of a ramp can freeze the sequencer with rst low, so vint falls until the array collapses and the next row starts from a disturbed mirror.
+     - Blocks rows
+     - Enable low raises rst on the next clock edge and holds it, and re-enabling starts with a full reset.
+     - Sequencer bench, mid-ramp case. Not built yet, listed as open.
+   * - 11
+     - A frame_start pulse that arrives outside a reset can be read as lost, as deferred or as cutting the row short, so the controller and the sequencer can disagree on the range.
+     - Blocks rows
+     - A one-clock frame_start pulse latches range_in in any state and takes effect at the next reset, or at once inside a reset, restarting the range hold when the range changes.
+     - Sequencer bench, a case in each state. Not built yet, listed as open.

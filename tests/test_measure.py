@@ -1,0 +1,527 @@
+# Ramp measurement tests
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+# import from this checkout
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from zebline import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+STEP = 1e-9
+START = 0.5e-6
+LEVEL = 1.5
+SLOPE = -1.25e5
+
+
+def grid(stop=6e-6, step=STEP):
+    return np.arange(int(round(stop / step)) + 1) * step
+
+
+def ramp(t, start=START, slope=SLOPE, level=LEVEL, duration=measure.RAMP_DURATION):
+    elapsed = np.clip(t - start, 0.0, duration)
+    return level + slope * elapsed
+
+
+def bump(t, center, height, width=0.2e-6):
+    return height * np.clip(1 - np.abs(t - center) / (width / 2), 0.0, None)
+
+
+# slope
+
+def test_slope_of_falling_ramp():
+    t = grid()
+    assert measure.slope(t, ramp(t), START) == pytest.approx(SLOPE, rel=1e-9)
+
+
+def test_slope_of_rising_ramp_keeps_sign():
+    t = grid()
+    assert measure.slope(t, ramp(t, slope=-SLOPE), START) == pytest.approx(-SLOPE, rel=1e-9)
+
+
+def test_slope_range_b_code_0():
+    t = grid()
+    code_0 = SLOPE / 16 / 4
+    assert measure.slope(t, ramp(t, slope=code_0), START) == pytest.approx(code_0, rel=1e-9)
+
+
+def test_slope_ignores_samples_outside_window():
+    t = grid()
+    v = ramp(t)
+
+    # steeper before 0.4 us and flat after 3.6 us
+    early = (t >= START) & (t < START + measure.RAMP_BEGIN)
+    v[early] += 0.2 * (START + measure.RAMP_BEGIN - t[early]) / measure.RAMP_BEGIN
+    late = t > START + measure.RAMP_END
+    v[late] = LEVEL + SLOPE * measure.RAMP_END
+    assert measure.slope(t, v, START) == pytest.approx(SLOPE, rel=1e-9)
+
+
+def test_slope_follows_t_start():
+    t = grid(8e-6)
+    start = 2.0e-6
+    v = ramp(t, start=start)
+    assert measure.slope(t, v, start) == pytest.approx(SLOPE, rel=1e-9)
+    assert measure.slope(t, v, START) != pytest.approx(SLOPE, rel=1e-2)
+
+
+# inl
+
+def test_inl_of_straight_ramp_is_zero():
+    t = grid()
+    assert measure.inl(t, ramp(t), START) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("sagitta", [200e-6, -200e-6])
+def test_inl_of_parabola_bow(sagitta):
+    t = grid()
+    middle = START + 0.5 * (measure.RAMP_BEGIN + measure.RAMP_END)
+    half = 0.5 * (measure.RAMP_END - measure.RAMP_BEGIN)
+    v = ramp(t) + sagitta * (1 - ((t - middle) / half) ** 2)
+    assert measure.inl(t, v, START) == pytest.approx(abs(sagitta), rel=1e-6)
+
+
+def test_inl_of_quadratic_against_hand_value():
+    # v = 1.5 - 0.125 x - 1e-4 x^2 with x in us, chord from x = 0.4 to 3.6,
+    # largest gap at x = 2: 1e-4 * (2 - 0.4) * (3.6 - 2) = 256 uV
+    t = grid()
+    x = (t - START) * 1e6
+    v = LEVEL - 0.125 * x - 1e-4 * x ** 2
+    assert measure.inl(t, v, START) == pytest.approx(256e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("place", ["start", "end"])
+def test_inl_finds_single_bump(place):
+    t = grid()
+    center = START + (0.6e-6 if place == "start" else 3.4e-6)
+    v = ramp(t) + bump(t, center, -300e-6)
+    assert measure.inl(t, v, START) == pytest.approx(300e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(100e-6, 300e-6), (300e-6, 100e-6)])
+def test_inl_picks_larger_bump_in_either_order(early, late):
+    t = grid()
+    v = ramp(t) + bump(t, START + 0.6e-6, early) + bump(t, START + 3.4e-6, -late)
+    assert measure.inl(t, v, START) == pytest.approx(300e-6, rel=1e-6)
+
+
+def test_inl_ignores_bump_outside_window():
+    t = grid()
+    v = ramp(t) + bump(t, START + 0.2e-6, 5e-3) + bump(t, START + 3.8e-6, 5e-3)
+    assert measure.inl(t, v, START) == pytest.approx(0.0, abs=1e-12)
+
+
+# swing
+
+def test_swing_of_full_ramp():
+    t = grid()
+    assert measure.swing(t, ramp(t), START) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_swing_of_rising_ramp_is_negative():
+    t = grid()
+    assert measure.swing(t, ramp(t, slope=-SLOPE), START) == pytest.approx(-0.5, rel=1e-9)
+
+
+def test_check_swing_passes_full_ramp():
+    t = grid()
+    assert measure.check_swing(t, ramp(t), START, 0.5) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_check_swing_rejects_flat_trace():
+    t = grid()
+    with pytest.raises(ValueError):
+        measure.check_swing(t, np.full(t.size, LEVEL), START, 0.5)
+
+
+def test_check_swing_rejects_rising_ramp():
+    t = grid()
+    with pytest.raises(ValueError):
+        measure.check_swing(t, ramp(t, slope=-SLOPE), START, 0.5)
+
+
+def sampled_swing(amount):
+    # flat around both edges, so the interpolated swing is exact
+    t = grid()
+    begin = START + 0.1e-6
+    end = START + measure.RAMP_DURATION - 0.1e-6
+    v = LEVEL - amount * np.clip((t - begin) / (end - begin), 0.0, 1.0)
+    return t, v
+
+
+@pytest.mark.parametrize("amount", [0.25, 0.75])
+def test_check_swing_rejects_exactly_half_off(amount):
+    t, v = sampled_swing(amount)
+    assert measure.swing(t, v, START) == amount
+    with pytest.raises(ValueError):
+        measure.check_swing(t, v, START, 0.5)
+
+
+@pytest.mark.parametrize("amount", [0.2501, 0.7499])
+def test_check_swing_passes_just_inside(amount):
+    t, v = sampled_swing(amount)
+    assert measure.check_swing(t, v, START, 0.5) == pytest.approx(amount, rel=1e-9)
+
+
+@pytest.mark.parametrize("nominal", [0.0, -0.5, None, math.nan])
+def test_check_swing_rejects_bad_nominal(nominal):
+    t = grid()
+    with pytest.raises(ValueError):
+        measure.check_swing(t, ramp(t), START, nominal)
+
+
+# settle_time
+
+TAU = 80e-9
+RESET = 1.0e-6
+
+
+def exponential(amplitude, tau=TAU, stop=4e-6, step=0.1e-9):
+    t = grid(stop, step)
+    v = np.full(t.size, LEVEL + amplitude)
+    after = t >= RESET
+    v[after] = LEVEL + amplitude * np.exp(-(t[after] - RESET) / tau)
+    return t, v
+
+
+@pytest.mark.parametrize("amplitude", [0.5, -0.5])
+def test_settle_time_of_exponential(amplitude):
+    t, v = exponential(amplitude)
+    expected = TAU * math.log(abs(amplitude) / 1e-3)
+    assert measure.settle_time(t, v, RESET, LEVEL) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_time_with_wider_band():
+    t, v = exponential(0.5)
+    expected = TAU * math.log(0.5 / 5e-3)
+    assert measure.settle_time(t, v, RESET, LEVEL, band=5e-3) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_time_counts_from_reset():
+    t, v = exponential(0.5)
+    v[t < RESET] = LEVEL - 0.5
+    expected = TAU * math.log(0.5 / 1e-3)
+    assert measure.settle_time(t, v, RESET, LEVEL) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_time_takes_last_exit():
+    t, v = exponential(0.5)
+    v = v + bump(t, RESET + 1.5e-6, 3e-3)
+    # the bump rises through +1 mV and falls back through it at 1/3 of its half width
+    expected = 1.5e-6 + 0.1e-6 * (1 - 1 / 3)
+    assert measure.settle_time(t, v, RESET, LEVEL) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -2e-3), (-2e-3, 3e-3)])
+def test_settle_time_last_exit_in_either_order(first, second):
+    t, v = exponential(0.5)
+    v = v + bump(t, RESET + 1.2e-6, first) + bump(t, RESET + 2.0e-6, second)
+    fraction = 1 - 1e-3 / abs(second)
+    assert measure.settle_time(t, v, RESET, LEVEL) == pytest.approx(
+        2.0e-6 + 0.1e-6 * fraction, rel=1e-4)
+
+
+def test_settle_time_of_flat_trace_at_level_is_zero():
+    t = grid()
+    assert measure.settle_time(t, np.full(t.size, LEVEL), RESET, LEVEL) == 0.0
+
+
+def test_settle_time_rejects_flat_trace_off_level():
+    t = grid()
+    with pytest.raises(ValueError):
+        measure.settle_time(t, np.full(t.size, LEVEL - 0.5), RESET, LEVEL)
+
+
+def test_settle_time_rejects_never_settling_trace():
+    t, v = exponential(0.5, tau=1e-6)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, RESET, LEVEL)
+
+
+def test_settle_time_rejects_reset_outside_record():
+    t, v = exponential(0.5)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, t[-1] + 1e-6, LEVEL)
+    with pytest.raises(ValueError):
+        measure.settle_time(t[t > RESET], v[t > RESET], RESET, LEVEL)
+
+
+@pytest.mark.parametrize("band", [0.0, -1e-3, None, math.inf])
+def test_settle_time_rejects_bad_band(band):
+    t, v = exponential(0.5)
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, RESET, LEVEL, band=band)
+
+
+# integrate_noise
+
+FLAT_EXPECTED = 1e-9 * math.sqrt(1e9 - 2e5)
+
+
+def test_flat_noise_density():
+    f = np.logspace(5, 9.5, 451)
+    density = np.full(f.size, 1e-9)
+    assert measure.integrate_noise(f, density) == pytest.approx(FLAT_EXPECTED, rel=1e-9)
+
+
+def test_noise_outside_band_is_left_out():
+    f = np.concatenate(([1.9e5], np.geomspace(2e5, 1e9, 200), [1.1e9]))
+    density = np.full(f.size, 1e-9)
+    density[[0, -1]] = 1e-3
+    assert measure.integrate_noise(f, density) == pytest.approx(FLAT_EXPECTED, rel=1e-9)
+
+
+def test_flicker_noise_density():
+    # density^2 = k/f integrates to k ln(f_high/f_low)
+    f = np.logspace(5, 10, 1001)
+    k = 1e-10
+    density = np.sqrt(k / f)
+    expected = math.sqrt(k * math.log(1e9 / 2e5))
+    assert measure.integrate_noise(f, density) == pytest.approx(expected, rel=1e-4)
+
+
+def test_noise_band_limits():
+    f = np.logspace(3, 10, 701)
+    density = np.full(f.size, 2e-9)
+    expected = 2e-9 * math.sqrt(1e7 - 1e4)
+    assert measure.integrate_noise(f, density, 1e4, 1e7) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(1e6, 1e9), (2e5, 1e8)])
+def test_noise_record_must_cover_band(low, high):
+    f = np.logspace(math.log10(low), math.log10(high), 300)
+    with pytest.raises(ValueError):
+        measure.integrate_noise(f, np.full(f.size, 1e-9))
+
+
+def test_noise_rejects_negative_density():
+    f = np.logspace(5, 10, 101)
+    density = np.full(f.size, 1e-9)
+    density[50] = -1e-9
+    with pytest.raises(ValueError):
+        measure.integrate_noise(f, density)
+
+
+def test_noise_rejects_zero_frequency():
+    f = np.concatenate(([0.0], np.logspace(5, 10, 100)))
+    with pytest.raises(ValueError):
+        measure.integrate_noise(f, np.full(f.size, 1e-9))
+
+
+def test_noise_rejects_sparse_record():
+    f = np.array([1e5, 1e6, 1e7, 1e8, 1e9, 1e10])
+    with pytest.raises(ValueError):
+        measure.integrate_noise(f, np.full(f.size, 1e-9))
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 1e9), (1e9, 2e5), (-2e5, 1e9), (2e5, math.nan)])
+def test_noise_rejects_bad_band(low, high):
+    f = np.logspace(5, 10, 101)
+    with pytest.raises(ValueError):
+        measure.integrate_noise(f, np.full(f.size, 1e-9), low, high)
+
+
+# worst
+
+@pytest.mark.parametrize("values, expected", [
+    ([1, -3], -3),
+    ([-3, 1], -3),
+    ([3, -1], 3),
+    ([-1, 3], 3),
+    ([0.5, 2.9, -2.8], 2.9),
+    ([-2.8, 2.9, 0.5], 2.9),
+    ([2, -2], 2),
+    ([-2, 2], -2),
+    ([7], 7),
+])
+def test_worst(values, expected):
+    assert measure.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [None, [], [1.0, math.nan], [math.inf, 1.0], [[1.0, 2.0]], ["one"]])
+def test_worst_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.worst(values)
+
+
+# missing and bad records
+
+def bad_records(t, v, short):
+    unsorted = t.copy()
+    unsorted[[100, 101]] = unsorted[[101, 100]]
+    repeated = t.copy()
+    repeated[200] = repeated[199]
+    with_nan = v.copy()
+    with_nan[1000] = math.nan
+    with_inf = v.copy()
+    with_inf[2000] = -math.inf
+    sparse = np.linspace(t[0], t[-1], 12)
+    return {
+        "t none": (None, v),
+        "v none": (t, None),
+        "t empty": ([], v),
+        "both empty": ([], []),
+        "v nan": (t, with_nan),
+        "t nan": (np.where(np.arange(t.size) == 5, math.nan, t), v),
+        "v inf": (t, with_inf),
+        "unsorted": (unsorted, v),
+        "repeated time": (repeated, v),
+        "length mismatch": (t, v[:-1]),
+        "one sample": (t[:1], v[:1]),
+        "two dimensional": (np.vstack([t, t]), np.vstack([v, v])),
+        "text": (t, ["x"] * t.size),
+        "too short": short,
+        "sparse": (sparse, np.interp(sparse, t, v)),
+    }
+
+
+def ramp_records():
+    t = grid()
+    v = ramp(t)
+    return bad_records(t, v, (t[:2500], v[:2500]))
+
+
+def settle_records():
+    # a settled trace, so only the fault in the record can raise
+    t, v = exponential(0.5)
+    short = t[t <= RESET + 10 * 0.1e-9]
+    return bad_records(t, v, (short, np.full(short.size, LEVEL)))
+
+
+RAMP_RECORDS = ramp_records()
+SETTLE_RECORDS = settle_records()
+
+
+def test_good_records_pass():
+    t, v = exponential(0.5)
+    assert measure.settle_time(t, v, RESET, LEVEL) > 0
+    t = grid()
+    assert measure.check_swing(t, ramp(t), START, 0.5) > 0
+
+
+@pytest.mark.parametrize("name", RAMP_RECORDS)
+def test_slope_rejects(name):
+    t, v = RAMP_RECORDS[name]
+    with pytest.raises(ValueError):
+        measure.slope(t, v, START)
+
+
+@pytest.mark.parametrize("name", RAMP_RECORDS)
+def test_inl_rejects(name):
+    t, v = RAMP_RECORDS[name]
+    with pytest.raises(ValueError):
+        measure.inl(t, v, START)
+
+
+@pytest.mark.parametrize("name", [name for name in RAMP_RECORDS if name != "sparse"])
+def test_swing_rejects(name):
+    t, v = RAMP_RECORDS[name]
+    with pytest.raises(ValueError):
+        measure.check_swing(t, v, START, 0.5)
+
+
+@pytest.mark.parametrize("name", SETTLE_RECORDS)
+def test_settle_time_rejects(name):
+    t, v = SETTLE_RECORDS[name]
+    with pytest.raises(ValueError):
+        measure.settle_time(t, v, RESET, LEVEL)
+
+
+@pytest.mark.parametrize("start", [None, math.nan, "late", 5e-6, -1e-6])
+def test_window_rejects_bad_start(start):
+    t = grid()
+    v = ramp(t)
+    with pytest.raises(ValueError):
+        measure.slope(t, v, start)
+    with pytest.raises(ValueError):
+        measure.inl(t, v, start)
+
+
+def test_window_selects_edges():
+    t = grid()
+    v = ramp(t)
+    t_window, v_window = measure.window(t, v, START)
+    assert t_window[0] == pytest.approx(START + measure.RAMP_BEGIN, abs=1e-15)
+    assert t_window[-1] == pytest.approx(START + measure.RAMP_END, abs=1e-15)
+    assert t_window.size == 3201
+
+
+# read_wrdata
+
+def test_read_wrdata_single_scale():
+    data = measure.read_wrdata(CASES / "wrdata_single.txt", ["v(out)", "v(vint)"])
+    assert data["time"] == pytest.approx([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    assert data["v(out)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
+    assert data["v(vint)"] == pytest.approx([1.8, 1.675, 1.55, 1.425, 1.3])
+
+
+def test_read_wrdata_names_in_any_case():
+    data = measure.read_wrdata(CASES / "wrdata_single.txt", "V(OUT)")
+    assert data["V(OUT)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
+
+
+def test_read_wrdata_pairs_without_header():
+    data = measure.read_wrdata(CASES / "wrdata_pairs.txt", ["v(out)", "v(vint)"])
+    assert data["time"] == pytest.approx([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    assert data["v(out)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
+    assert data["v(vint)"] == pytest.approx([1.8, 1.675, 1.55, 1.425, 1.3])
+
+
+def test_read_wrdata_complex():
+    data = measure.read_wrdata(CASES / "wrdata_complex.txt", "v(out)", scale="frequency")
+    assert data["frequency"] == pytest.approx([1e3, 1e4, 1e5])
+    assert data["v(out)"][2] == pytest.approx(9.99999605e-01 - 6.28318283e-04j)
+
+
+def test_read_wrdata_feeds_slope():
+    data = measure.read_wrdata(CASES / "wrdata_single.txt", "v(out)")
+    t = np.linspace(0, 4e-6, 401)
+    v = np.interp(t, data["time"], data["v(out)"])
+    assert measure.slope(t, v, 0.0) == pytest.approx(SLOPE, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", [
+    "wrdata_empty.txt",
+    "wrdata_header_only.txt",
+    "wrdata_truncated.txt",
+    "wrdata_token.txt",
+    "wrdata_nan.txt",
+    "wrdata_scales.txt",
+    "no_such_file.txt",
+])
+def test_read_wrdata_rejects_file(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name, ["v(out)", "v(vint)"])
+
+
+def test_read_wrdata_rejects_missing_vector():
+    with pytest.raises(ValueError, match="v\\(missing\\)"):
+        measure.read_wrdata(CASES / "wrdata_single.txt", ["v(out)", "v(missing)"])
+
+
+@pytest.mark.parametrize("names", [["v(out)"], ["v(a)", "v(b)", "v(c)", "v(d)"]])
+def test_read_wrdata_rejects_column_count(names):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "wrdata_pairs.txt", names)
+
+
+@pytest.mark.parametrize("names", [None, [], ()])
+def test_read_wrdata_rejects_missing_names(names):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / "wrdata_single.txt", names)
+
+
+def test_read_wrdata_rejects_folder():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES, "v(out)")
+
+
+def test_read_wrdata_rejects_missing_path():
+    with pytest.raises(ValueError):
+        measure.read_wrdata(None, "v(out)")

@@ -1,0 +1,75 @@
+# Bench post-processing helpers
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from zebline import measure
+
+UNIT_CURRENT = 390e-9
+CAPACITANCE = 50e-12
+RAMP_DURATION = 4e-6
+
+
+def nominal_swing(code, range_b=False):
+    """Swing in volts of a row at a code, from the nominal unit current and capacitance."""
+    current = (code + 1) * UNIT_CURRENT / (4 if range_b else 1)
+    return current * RAMP_DURATION / CAPACITANCE
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def load(name, vectors):
+    """Read vectors from a wrdata file in the run folder."""
+    return measure.read_wrdata(run_folder() / name, vectors)
+
+
+def crossings(t, v, level, falling):
+    """Interpolated times at which v crosses level in one direction."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if falling:
+        index = np.flatnonzero((v[:-1] > 0) & (v[1:] <= 0))
+    else:
+        index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    return [float(t[i] + (t[i + 1] - t[i]) * v[i] / (v[i] - v[i + 1])) for i in index]
+
+
+def reset_edges(data, count=None):
+    """Times at which rst falls and rises, at half its high level."""
+    rst = data["v(rst)"]
+    level = 0.5 * float(np.max(rst))
+    if level < 0.5:
+        raise ValueError(f"rst never rises above {2 * level:.3g} V")
+    falls = crossings(data["time"], rst, level, falling=True)
+    rises = crossings(data["time"], rst, level, falling=False)
+    if count is not None and len(falls) != count:
+        raise ValueError(f"expected {count} rows, found {len(falls)} falling edges of rst")
+    return falls, rises
+
+
+def value_at(t, v, time):
+    t = np.asarray(t, dtype=float)
+    if time < t[0] or time > t[-1]:
+        raise ValueError(f"time {time:.6g} s lies outside the record")
+    return float(np.interp(time, t, v))
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run(main):
+    """Run a post script, printing no figure on any measurement error."""
+    try:
+        main()
+    except ValueError as error:
+        print(f"no figure: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
