@@ -19,10 +19,12 @@ Vb1 b1_source 0 {vdd}
 Vb2 b2_source 0 {vdd}
 Vb3 b3_source 0 {vdd}
 
+.tran 2n {ta+4.5u} 0 10n
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n {ta+4.5u} 0 10n
+run
 wrdata gain_switching.dat v(rst) v(out)
 .endc
 .end

@@ -25,7 +25,7 @@ def settled_at(t, v, t_first, t_last, band, name):
 
 
 def main():
-    names = ["v(vdd)", "v(rst)", "v(out)", "v(xdut.xcore.ng)", "v(xdut.xbuf.sink_gate)"]
+    names = ["v(vdd)", "v(rst)", "v(out)", "v(iref)", "v(xdut.xbuf.nbias)"]
     data = bench.load("ramp.dat", names)
     t = data["time"]
     falls, _ = bench.reset_edges(data, count=1)
@@ -36,8 +36,8 @@ def main():
     supply_up = float(t[np.flatnonzero(vdd >= 0.999 * vdd.max())[0]])
 
     # bias lines must settle inside the hold
-    gate = settled_at(t, data["v(xdut.xcore.ng)"], supply_up, start, GATE_BAND, "mirror gate line")
-    sink = settled_at(t, data["v(xdut.xbuf.sink_gate)"], supply_up, start, SINK_BAND,
+    gate = settled_at(t, data["v(iref)"], supply_up, start, GATE_BAND, "mirror gate line")
+    sink = settled_at(t, data["v(xdut.xbuf.nbias)"], supply_up, start, SINK_BAND,
                       "sink bias line")
     print(f"mirror gate line settled {gate * 1e6:.3g} us and sink bias line "
           f"{sink * 1e6:.3g} us after the supply", flush=True)

@@ -16,10 +16,12 @@ Vb2 b2_source 0 PWL(0 0 {tsupply} {vdd})
 Vb3 b3_source 0 PWL(0 0 {tsupply} {vdd})
 Vrng rng_source 0 0
 
+.tran 2n {tfall+5u} 0 10n
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n {tfall+5u} 0 10n
-wrdata ramp.dat v(vdd) v(rst) v(out) v(vint) v(xdut.xcore.ng) v(xdut.xbuf.sink_gate)
+run
+wrdata ramp.dat v(vdd) v(rst) v(out) v(vint) v(iref) v(xdut.xbuf.nbias)
 .endc
 .end

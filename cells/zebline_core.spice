@@ -10,8 +10,8 @@ XDUM4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 p
 
 * reference, fixed units
 * The mirror gate line is the iref pin itself, so the bench current lifts it at power-up while every cascode is still off.
-XMR1 ref_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 36 um2 gate, gm/ID 9.8 at 390 nA, L at the 20 um bin limit
-XCR1 iref ncas ref_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ short cascode, gm/ID 18 keeps the mirror Vds near 0.3 V
+XMR1 ref_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 36 um2 gate, gm/ID 9.8 at 390 nA (tt), L at the 20 um bin limit
+XCR1 iref ncas ref_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ mirror width for matched rows, 4 um length gives over 10 GOhm a unit
 XMR2 ref_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XCR2 iref ncas ref_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMR3 ref_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
@@ -20,6 +20,7 @@ XMR4 ref_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.52
 XCR4 iref ncas ref_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * reference, range B units
+* Range B units sit on ncas_range, which is grounded in range A to switch them off.
 XMR5 ref_5 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XCR5 iref ncas_range ref_5 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMR6 ref_6 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
@@ -104,19 +105,23 @@ XDUM7 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 
 XDUM8 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 
 * cascode bias
-XNB pgate iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ plain unit, no cascode, so the leg conducts as soon as iref rises
-XPD pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long pair for a 1:1 copy
+XNB pgate iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ plain unit without a cascode, so the leg conducts as soon as iref rises
+XPD pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2 pair copies the leg current 1:1
 XPM ncas pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XND ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ratio sets mirror Vds
+XND1 ncas ncas ncas_stack vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow 40 um stack keeps every mirror at least 75 mV above Vdsat
+XND2 ncas_stack ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider lower half trims ncas to the middle of its window
 
 * range switch
-XRN ncas rng_q ncas_range vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC current
-XRP ncas rng_qn ncas_range vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRN ncas rng_q ncas_range vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries no DC current
+XRP ncas rng_qn ncas_range vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes ncas when the nfet is weak at ss
 XRD ncas_range rng_qn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage off ncas in range B
 
+* Steering switches are pfet_01v8 at L = 0.2 um. At 0.15 um they leak about 1000 times more at ff 85 C,
+* and pfet_01v8_lvt leaks several nA a switch there, which would skew code 0 in range B.
+
 * steering, group u
-XIONU drain_u ion_n_u vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.85 uA at 50 mV, Vsg 1.05 V, ss -40 C
-XDMPU drain_u dmp_n_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full vdd on the gate
+XIONU drain_u ion_n_u vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 0.85 uA at 50 mV with Vsg 1.05 V and body at vdd (ss, -40 C), twice the group
+XDMPU drain_u dmp_n_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full supply on the gate, so a small device passes the group
 
 * steering, group b0
 XION0 drain_0 ion_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
