@@ -16,7 +16,7 @@ Vrng rng_source 0 0
 * mid-ramp hold of vint, first through 1 Ohm to find the array current
 Vmid middle 0 {vdd-0.25}
 Rhold vint middle 1
-Ihold vdd vint 0
+Ihold vdd vint dc 0 ac 1
 
 .control
 set wr_singlescale
@@ -25,22 +25,24 @@ set wr_vecnames
 * find the array current at mid-ramp
 op
 let array_current = -i(vmid)
-let middle_level = v(middle)
+set array_current = "$&array_current"
 
 * hold vint with that current and 10 GOhm
+* The held node has a 10 GOhm load, so the noise analysis needs more operating-point iterations.
 alter rhold 10G
-alter ihold dc = array_current
+alter ihold dc = $array_current
+option itl1=2000 gminsteps=200
 op
-let hold_level = v(vint)
-let hold_current = array_current
-let level_error = hold_level - middle_level
+let hold_current = $array_current
+let level_error = v(vint) - v(middle)
 wrdata dark_frame_op.dat hold_current level_error
 
-* noise at out over the band
+* noise at out, with device totals
 noise v(out) ihold dec 50 100k 2G 1
-setplot noise1
+set integrated = $curplot
+setplot previous
 wrdata dark_frame_noise.dat onoise_spectrum
-setplot noise2
-print all
+setplot $integrated
+wrdata dark_frame_contributions.dat all
 .endc
 .end

@@ -31,16 +31,17 @@ def main():
     falls, _ = bench.reset_edges(data, count=1)
     start = falls[0]
 
-    # time at which the supply has reached its level
-    vdd = data["v(vdd)"]
-    supply_up = float(t[np.flatnonzero(vdd >= 0.999 * vdd.max())[0]])
+    # time the bias lines from the start of the supply ramp
+    supply_start = float(t[0])
+    if data["v(vdd)"][0] > 0.01:
+        raise ValueError(f"record starts with vdd at {data['v(vdd)'][0]:.3g} V, not from zero")
 
     # bias lines must settle inside the hold
-    gate = settled_at(t, data["v(iref)"], supply_up, start, GATE_BAND, "mirror gate line")
-    sink = settled_at(t, data["v(xdut.xbuf.nbias)"], supply_up, start, SINK_BAND,
+    gate = settled_at(t, data["v(iref)"], supply_start, start, GATE_BAND, "mirror gate line")
+    sink = settled_at(t, data["v(xdut.xbuf.nbias)"], supply_start, start, SINK_BAND,
                       "sink bias line")
     print(f"mirror gate line settled {gate * 1e6:.3g} us and sink bias line "
-          f"{sink * 1e6:.3g} us after the supply", flush=True)
+          f"{sink * 1e6:.3g} us after the supply started", flush=True)
     bench.report("startup_us", gate * 1e6)
 
     # swing of the row
