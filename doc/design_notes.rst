@@ -1,0 +1,67 @@
+Design notes
+============
+
+These notes keep each failure met while the first cut of the ramp generator was designed, with its cause and the fix. Figures come from schematic runs at tt unless a note says otherwise.
+
+Isolation diodes of the follower lose current
+---------------------------------------------
+
+The first buffer placed the kit's p-well to deep n-well diode (pw2dn) on out and its deep n-well to substrate diode (ps2dn) on vdd. In a whole-circuit row conversion run at tt the output wandered by 40 mV during reset and code 15 read 16.8 mV of INL. A run of the buffer alone at ff and 85 C showed the cause: the sink carried 192 uA but the follower only 139 uA. The diode models put about 1e-12 Ohm in series with the junction, and with the anode on a node that no source holds, ngspice loses current through it. The bare diode lost 72 uA with both the default and the KLU solver.
+
+Both diodes were taken out of the buffer. Together they add 0.24 pF on out, which is 0.1 % of the 200 pF load, and 0.14 pF between the supplies. This remains a gap in the schematic, because the junctions are not simulated.
+
+Bench current drove iref to kilovolts during power-up
+-----------------------------------------------------
+
+With an ideal 1.56 uA source from the bench supply, the ramp bench started with vdd at 0 V and every device off, so the source pushed iref to about 1.3 kV before the supply rose. The transient then failed. A real current source loses its current as its headroom goes, so the bench source now falls off within a few tens of millivolts of its supply. In DC it gives exactly 1.56 uA, and its 1 GOhm output resistance is kept.
+
+Narrow long nfet fails to converge at the slow corner
+-----------------------------------------------------
+
+An nfet_01v8 of W = 0.42 um and L = 20 um in the ncas diode stack stopped the operating point at ss ("timestep too small") when started from zero bias. The diode stack now uses W = 0.5 um and W = 1 um at L = 20 um, which converge at every corner run.
+
+Unit size against the gm/ID rule
+--------------------------------
+
+A unit mirror of W = 2.5 um and L = 20 um (50 um2 of gate) runs at gm/ID 11.5 /V at 390 nA, above the 10 /V that keeps the units in strong inversion. Since L cannot exceed 20 um in the kit's bins, the unit became W = 1.8 um, L = 20 um (36 um2, gm/ID 9.8 /V at tt). The price is mismatch. The unit mismatch table (zebline/tables/unit_mismatch.csv, 200 instances of the 50 um2 device) gives 0.62 % in range A and 0.96 % in range B for the larger device, so the 36 um2 unit is near 1.1 % in range B against the 0.8 % that the code consistency budget assumed. The code consistency bench over 20 mismatch samples shows the margin that remains.
+
+Sink mirror drawn as one wide device
+------------------------------------
+
+The 1:128 sink mirror gave 167 uA at tt instead of 200 uA when the sink was one wide device and the reference one narrow device, because the narrow-width effect differs. The sink is now 128 fingers of the reference device, and it carries 200.7 uA at tt.
+
+Noise analysis lost its operating point
+---------------------------------------
+
+The dark frame bench holds vint with a current source and 10 GOhm. The first operating point converged, but the one that .noise computes for itself ran out of iterations ("Too many iterations without convergence"). Raising itl1 to 2000 and the gmin steps to 200 before the noise analysis fixed it. The bench still checks the array current and vint of the held point before it prints a figure.
+
+Solver tolerance
+----------------
+
+Every transient runs at reltol 1e-5 with a 10 ns maximum step. To show that this leaves the solver term of the INL budget small, row conversion and back-to-back rows were rerun by hand at tt with reltol 1e-6 and a 5 ns maximum step, from the decks that the ramp generator's sign-off command wrote for its tt runs. The table gives both results (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-5, 10 ns
+     - reltol 1e-6, 5 ns
+     - Difference
+   * - INL, code 0 (uV)
+     - 1.074
+     - 1.077
+     - 0.004 uV
+   * - INL, code 15 (uV)
+     - 145.650
+     - 145.634
+     - 0.016 uV
+   * - Slope, code 0 (mV/us)
+     - -7.664383
+     - -7.664381
+     - 0.00002 %
+   * - Settling after a code-15 row (us)
+     - 0.3282
+     - 0.3291
+     - 1.0 ns
+
+Each difference is far below 10 % of its limit.
