@@ -15,14 +15,14 @@ XMC ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.122 as=0.122 
 
 * filter the sink gate
 XR1 nref nr1 vss sky130_fd_pr__res_high_po W=0.35 L=80 $ four segments of 75 kOhm
-XR2 nr1 nr2 vss sky130_fd_pr__res_high_po W=0.35 L=80
-XR3 nr2 nr3 vss sky130_fd_pr__res_high_po W=0.35 L=80
-XR4 nr3 nbias vss sky130_fd_pr__res_high_po W=0.35 L=80
+XR2 nr1 nr2 vss sky130_fd_pr__res_high_po W=0.35 L=80 $ filter segment, 75 kOhm
+XR3 nr2 nr3 vss sky130_fd_pr__res_high_po W=0.35 L=80 $ filter segment, 75 kOhm
+XR4 nr3 nbias vss sky130_fd_pr__res_high_po W=0.35 L=80 $ filter segment, 75 kOhm
 XMCF vss nbias vss vss sky130_fd_pr__nfet_01v8 W=60 L=20 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.4 pF gate, tau near 3 us with 300 kOhm
 
 * filter the sink cascode gate
 XR5 ncas nc1 vss sky130_fd_pr__res_high_po W=0.35 L=80 $ 150 kOhm and 8.4 pF, pole near 70 kHz
-XR6 nc1 ncasf vss sky130_fd_pr__res_high_po W=0.35 L=80
+XR6 nc1 ncasf vss sky130_fd_pr__res_high_po W=0.35 L=80 $ filter segment, 75 kOhm
 XMCC vss ncasf vss vss sky130_fd_pr__nfet_01v8 W=60 L=20 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 8.4 pF, same cell as the sink gate cap
 
 * cascoded sink
