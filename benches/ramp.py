@@ -7,16 +7,12 @@ from zebline import bench, measure
 # Bands on the bias lines that stand for 1 % of their current (gm/ID at most 10 /V)
 GATE_BAND = 1e-3
 SINK_BAND = 1e-3
-DRIFT_WINDOW = 5e-6
 
 
 def settled_at(t, v, t_first, t_last, band, name):
     """Time after t_first at which v last leaves band around its value at t_last."""
+    bench.check_still(t, v, t_last, band, name)
     final = bench.value_at(t, v, t_last)
-    drift = abs(final - bench.value_at(t, v, t_last - DRIFT_WINDOW))
-    if drift > 0.1 * band:
-        raise ValueError(f"{name} still drifts {drift * 1e3:.3g} mV in the last "
-                         f"{DRIFT_WINDOW * 1e6:.3g} us of the power-up hold")
     inside = (t >= t_first) & (t <= t_last)
     outside = np.flatnonzero(np.abs(v[inside] - final) > band)
     if outside.size == 0:

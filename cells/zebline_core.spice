@@ -10,7 +10,7 @@ XDUM4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 p
 
 * reference, fixed units
 * The mirror gate line is the iref pin itself, so the bench current lifts it at power-up while every cascode is still off.
-XMR1 ref_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 36 um2 gate, gm/ID 9.8 at 390 nA (tt), L at the 20 um bin limit
+XMR1 ref_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 36 um2 gate, gm/ID 9.8 at 390 nA (tt, zebline/tables/nfet_01v8.csv), L at the 20 um bin limit, about 1 % mismatch in range B (unit_mismatch.csv scaled by area)
 XCR1 iref ncas ref_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ mirror width for matched rows, 4 um length gives over 10 GOhm a unit
 XMR2 ref_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same unit mirror
 XCR2 iref ncas ref_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=4 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same unit cascode

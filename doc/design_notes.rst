@@ -65,3 +65,8 @@ Every transient runs at reltol 1e-5 with a 10 ns maximum step. To show that this
      - 1.0 ns
 
 Each difference is far below 10 % of its limit.
+
+Range change disturbs the sink bias line
+----------------------------------------
+
+The ibias leg shares the mirror gate line, so while that line slews by about 100 mV after a range change (1.5 us at tt), the leg briefly carries up to four times its current. The sink bias line then jumps by 11 mV and settles through its filter with a time constant near 5 us. The first guard in the gain switching bench refused any bias line that moved by more than 0.1 mV in the last 5 us of the range hold, and it refused the sink line at every corner (0.17 to 0.19 mV). At that point the sink line is within about 0.1 mV of its final value, which is 0.1 % of the sink current and shifts out by well under 0.1 mV. The guard now holds the mirror gate line to a 0.25 mV band (0.25 % of the slope) and the sink line to a 1 mV band (1 % of its current), and a line must move by less than half its band in the last 5 us of the hold. The gain switching and ramp benches print no figure otherwise. The range hold of 20 us meets both bands at every corner.

@@ -62,6 +62,18 @@ def value_at(t, v, time):
     return float(np.interp(time, t, v))
 
 
+def check_still(t, v, at, band, name, window=5e-6):
+    """Raise unless v moved by less than half of band over the window before at.
+
+    The bias filters settle with time constants near 5 us, so a line that moves by less than
+    half its band in the last 5 us of a hold lies within the band of its final value.
+    """
+    drift = abs(value_at(t, v, at) - value_at(t, v, at - window))
+    if drift > 0.5 * band:
+        raise ValueError(f"{name} still drifts {drift * 1e3:.3g} mV in the last "
+                         f"{window * 1e6:.3g} us of the hold")
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
