@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 RAMP_BEGIN = 0.4e-6
 RAMP_END = 3.6e-6
@@ -90,8 +91,7 @@ def window(t, v, t_start, begin=RAMP_BEGIN, end=RAMP_END):
 def slope(t, v, t_start):
     """Least-squares slope in V/s over 0.4 to 3.6 us after t_start."""
     t_window, v_window = window(t, v, t_start)
-    dt = t_window - t_window.mean()
-    return float(np.sum(dt * (v_window - v_window.mean())) / np.sum(dt * dt))
+    return float(stats.linregress(t_window - t_window[0], v_window).slope)
 
 
 def inl(t, v, t_start):
