@@ -113,6 +113,18 @@ def sweep_deck(device):
     return "\n".join(lines) + "\n"
 
 
+
+def echo_samples(label, current):
+    """Control lines that print the gate voltage and current of every sample."""
+    lines = []
+    for index in range(1, SAMPLES + 1):
+        lines += [
+            f"let vgs = v(g{index})",
+            f"let current = i(vsense{index})",
+            f'echo "{label} {current:g} {index} $&vgs $&current"',
+        ]
+    return lines
+
 def mismatch_deck():
     lines = [
         "* Zebline unit device mismatch",
@@ -144,24 +156,14 @@ def mismatch_deck():
             "alter vservo dc=1",
             "op",
         ]
-        for index in range(1, SAMPLES + 1):
-            lines += [
-                f"let vgs = v(g{index})",
-                f"let current = i(vsense{index})",
-                f'echo "gate {current:g} {index} $&vgs $&current"',
-            ]
+        lines += echo_samples("gate", current)
         lines += [
             f"let mean = ({gates})/{SAMPLES}",
             "alter vfixed dc=$&mean",
             "alter vservo dc=0",
             "op",
         ]
-        for index in range(1, SAMPLES + 1):
-            lines += [
-                f"let vgs = v(g{index})",
-                f"let current = i(vsense{index})",
-                f'echo "fixed {current:g} {index} $&vgs $&current"',
-            ]
+        lines += echo_samples("fixed", current)
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
