@@ -21,7 +21,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - A range change or power-up moves the mirror gate line and the sink bias filter by far more than a 1 us reset can settle, so the first row after it is 13 to 45 % off in slope.
      - Blocks rows
      - Reset is stretched to a range hold (20 us) after a range change and to a power-up hold (40 us) after power-up. Both holds live in one file that the benches read. The sink current does not depend on the range bit.
-     - The gain switching bench runs A, B, A through the range hold in one transient. The ramp bench prints no figure unless the mirror gate line and the sink bias line have settled inside the power-up hold.
+     - The gain switching bench runs A, B, A through the range hold in one transient and prints no figure unless the mirror gate line and the sink bias line have settled inside the range hold. The ramp bench does the same for the power-up hold.
    * - 3
      - A flat trace has zero INL and never leaves the settling band, so a dead ramp or a reset switch drawn 100 times too long could pass.
      - False pass on two rows
@@ -56,7 +56,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The sequencer's hold count, its own bench and the transistor benches can each be set to a different hold, so the shipped macro can start a range B row before the bias has settled.
      - Blocks rows
      - Both holds are kept once, in the benches' holds file, which the sequencer and its bench are to read. The ramp bench refuses a figure while a bias line still drifts at the end of the power-up hold.
-     - Ramp and gain switching benches. The sequencer and its bench are not built yet, listed as open.
+     - Ramp and gain switching benches, which read the holds file and refuse a figure while a bias line is unsettled. The sequencer and its bench are not built yet, listed as open.
    * - 10
      - Dropping enable in the middle of a ramp can freeze the sequencer with rst low, so vint falls until the array collapses and the next row starts from a disturbed mirror.
      - Blocks rows

@@ -454,8 +454,9 @@ def test_window_selects_edges():
 
 # read_wrdata
 
-def test_read_wrdata_single_scale():
-    data = measure.read_wrdata(CASES / "wrdata_single.txt", ["v(out)", "v(vint)"])
+@pytest.mark.parametrize("name", ["wrdata_single.txt", "wrdata_pairs.txt"])
+def test_read_wrdata_layouts(name):
+    data = measure.read_wrdata(CASES / name, ["v(out)", "v(vint)"])
     assert data["time"] == pytest.approx([0, 1e-6, 2e-6, 3e-6, 4e-6])
     assert data["v(out)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
     assert data["v(vint)"] == pytest.approx([1.8, 1.675, 1.55, 1.425, 1.3])
@@ -464,13 +465,6 @@ def test_read_wrdata_single_scale():
 def test_read_wrdata_names_in_any_case():
     data = measure.read_wrdata(CASES / "wrdata_single.txt", "V(OUT)")
     assert data["V(OUT)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
-
-
-def test_read_wrdata_pairs_without_header():
-    data = measure.read_wrdata(CASES / "wrdata_pairs.txt", ["v(out)", "v(vint)"])
-    assert data["time"] == pytest.approx([0, 1e-6, 2e-6, 3e-6, 4e-6])
-    assert data["v(out)"] == pytest.approx([1.2, 1.075, 0.95, 0.825, 0.7])
-    assert data["v(vint)"] == pytest.approx([1.8, 1.675, 1.55, 1.425, 1.3])
 
 
 def test_read_wrdata_complex():
