@@ -6,6 +6,7 @@ from zebline import bench, measure
 # line, because it sets the slope, and 1 % of the sink current, which only shifts the output
 BIAS_LINES = {
     "v(iref)": ("mirror gate line", 0.25e-3),
+    "v(xdut.xcore.gate)": ("array gate line", 0.25e-3),
     "v(xdut.xbuf.nbias)": ("sink bias line", 1e-3),
 }
 

@@ -21,7 +21,7 @@ def settled_at(t, v, t_first, t_last, band, name):
 
 
 def main():
-    names = ["v(vdd)", "v(rst)", "v(out)", "v(iref)", "v(xdut.xbuf.nbias)"]
+    names = ["v(vdd)", "v(rst)", "v(out)", "v(iref)", "v(xdut.xcore.gate)", "v(xdut.xbuf.nbias)"]
     data = bench.load("ramp.dat", names)
     t = data["time"]
     falls, _ = bench.reset_edges(data, count=1)
@@ -34,11 +34,13 @@ def main():
 
     # bias lines must settle inside the hold
     gate = settled_at(t, data["v(iref)"], supply_start, start, GATE_BAND, "mirror gate line")
+    array = settled_at(t, data["v(xdut.xcore.gate)"], supply_start, start, GATE_BAND,
+                       "array gate line")
     sink = settled_at(t, data["v(xdut.xbuf.nbias)"], supply_start, start, SINK_BAND,
                       "sink bias line")
-    print(f"mirror gate line settled {gate * 1e6:.3g} us and sink bias line "
-          f"{sink * 1e6:.3g} us after the supply started", flush=True)
-    bench.report("startup_us", gate * 1e6)
+    print(f"mirror gate line settled {gate * 1e6:.3g} us, array gate line {array * 1e6:.3g} us "
+          f"and sink bias line {sink * 1e6:.3g} us after the supply started", flush=True)
+    bench.report("startup_us", max(gate, array) * 1e6)
 
     # swing of the row
     swing = measure.swing(t, data["v(out)"], start)

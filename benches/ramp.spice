@@ -22,6 +22,6 @@ Vrng rng_source 0 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp.dat v(vdd) v(rst) v(out) v(vint) v(iref) v(xdut.xbuf.nbias)
+wrdata ramp.dat v(vdd) v(rst) v(out) v(vint) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)
 .endc
 .end

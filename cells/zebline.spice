@@ -38,4 +38,9 @@ Cw_rst_n rst_n vss 30f $ 150 um to the reset switch beside the capacitor
 * wire loads of zebline_buffer nets
 Cw_out out vss 50f $ 250 um to the macro edge
 
+* well junctions of the follower
+* The kit's pw2dn and ps2dn diodes lose current in ngspice, so their zero-bias capacitance stands in.
+Cj_pwell out vdd 0.57p $ p-well to deep n-well, about 1800 um2 and 200 um of edge under the W = 800 um follower
+Cj_dnw vdd vss 0.4p $ deep n-well to substrate, about 2500 um2 and 200 um of edge
+
 .ends zebline

@@ -30,9 +30,9 @@ XM2 out ncasf nsink vss sky130_fd_pr__nfet_01v8 W=128 L=0.5 nf=128 ad=37.12 as=3
 XM1 nsink nbias vss vss sky130_fd_pr__nfet_01v8 W=128 L=2 nf=128 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ 200 uA, 256 um2 of gate and gm/ID 11 to 12 (nfet_01v8.csv, L = 2) for low flicker and thermal noise
 
 * follower in deep n-well
-XMF vdd vint out out sky130_fd_pr__nfet_01v8 W=400 L=0.5 nf=20 ad=116 as=116 pd=800.58 ps=800.58 $ gm 3.2 mS at ff 85 C and 172 uA, Vgs 0.68 V at ss -40 C, L = 0.5 for flicker (nfet_01v8.csv)
+XMF vdd vint out out sky130_fd_pr__nfet_01v8 W=800 L=1 nf=40 ad=232 as=232 pd=1601.2 ps=1601.2 $ gm 3.6 mS at ff 85 C, Vgs 0.65 V at ss -40 C; L = 1 um at the first cut's W/L flattens gds/gm along the ramp
 
-* The p-well and deep n-well junctions (pw2dn on out, ps2dn on vdd) are not placed.
-* The kit's models give them a series resistance near 1e-12 Ohm, which loses KCL at
-* a free node (53 uA on out at ff 85 C). Their 0.24 pF on out is 0.1% of the load.
+* The p-well and deep n-well junctions (pw2dn on out, ps2dn on vdd) are not placed, because the kit's
+* models give them a series resistance near 1e-12 Ohm, which loses KCL at a free node (53 uA on out
+* at ff 85 C). Their capacitances stand in the top cell beside the wire loads.
 .ends zebline_buffer

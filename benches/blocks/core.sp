@@ -41,9 +41,9 @@ set numdgt=7
 * start-up from a supply ramp, range A, code 15
 * The unit current is read from one b3 mirror because the ramp of vint adds tens of nA of displacement current at vint.
 echo "running supply ramp"
-save @m.xcore.xma31.msky130_fd_pr__nfet_01v8[id] vvint#branch iref
+save @m.xcore.xma31b.msky130_fd_pr__nfet_01v8[id] vvint#branch iref
 tran 20n 40u
-let unit = @m.xcore.xma31.msky130_fd_pr__nfet_01v8[id]
+let unit = @m.xcore.xma31b.msky130_fd_pr__nfet_01v8[id]
 let sink = -i(Vvint)
 meas tran unit_final avg unit from=39u to=40u
 meas tran sink_final avg sink from=39u to=40u
@@ -70,9 +70,9 @@ let sink = -i(Vvint)
 let ibias = -i(Vibias)
 let ncas = v(xcore.ncas)
 let mirror_vds = v(xcore.array_3_1)
-let margin_mirror = @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_mirror = @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_cascode = @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_reference_mirror = @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_reference_mirror = @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_reference_cascode = @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_bias_cascode = @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vdsat]
 set a15 = $curplot
@@ -87,9 +87,9 @@ alter Vvint dc=1.05
 op
 let sink = -i(Vvint)
 let drain_b3 = v(xcore.drain_3)
-let margin_mirror = @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_mirror = @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_cascode = @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_reference_mirror = @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_reference_mirror = @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_reference_cascode = @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_bias_cascode = @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vdsat]
 set low = $curplot
@@ -124,9 +124,9 @@ let sink = -i(Vvint)
 let ibias = -i(Vibias)
 let ncas = v(xcore.ncas)
 let mirror_vds = v(xcore.array_3_1)
-let margin_mirror = @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_mirror = @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xma31a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_cascode = @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xca31.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_reference_mirror = @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_reference_mirror = @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xmr1a.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_reference_cascode = @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcr1.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_bias_cascode = @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcb1.msky130_fd_pr__nfet_01v8[vdsat]
 set b15 = $curplot
