@@ -14,8 +14,7 @@ def range_errors(name, range_b):
     for code, start in enumerate(falls):
         measure.check_swing(t, out, start, bench.nominal_swing(code, range_b))
         slopes.append(measure.slope(t, out, start))
-    full = slopes[-1]
-    errors = [(slope / full * CODES / (code + 1) - 1) * 100 for code, slope in enumerate(slopes)]
+    errors = measure.code_errors(slopes)
     print(f"range {'B' if range_b else 'A'} errors (%): "
           + " ".join(f"{error:+.3f}" for error in errors), flush=True)
     return errors

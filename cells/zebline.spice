@@ -15,10 +15,12 @@ Xdrive vdd vss rst b0 b1 b2 b3 rng ion_n_u ion_n_0 ion_n_1 ion_n_2 ion_n_3
 Xint vdd vss vint rst_n zebline_integrator
 Xbuf vdd vss vint ibias out zebline_buffer
 
-* wire loads of zebline_core nets
-Cw_vint vint vss 150f $ 400 um of met3 from the array across the capacitor to the follower gate
-Cw_ibias ibias vss 30f $ 150 um from the ibias leg to the buffer's diode
-Cw_iref iref vss 20f $ 100 um from the pin to the reference stack
+* routes of zebline_core nets between blocks
+* The wires inside the drawn core come from its extraction, so these cover only the routes
+* outside it, which no layout draws yet.
+Cw_vint vint vss 110f $ 300 um of met3 from the core's edge across the capacitor to the follower gate
+Cw_ibias ibias vss 25f $ 120 um from the core's edge to the buffer's diode
+Cw_iref iref vss 20f $ 100 um from the pin to the core's edge
 
 * wire loads of zebline_drive nets
 Cw_ion_u ion_n_u vss 15f $ 80 um gate line to the steering row

@@ -80,3 +80,42 @@ Three faults stopped benches before any figure came out, and one was in the meas
 - The dark frame deck used a vector made after its first operating point in the second one, but each op starts a new plot, so the vector was missing. The array current now passes through a control variable. The noise plots are reached relative to the current plot, because their numbers depend on earlier analyses.
 - The first synthetic rows in the post-processing tests returned to the reset level exactly 4 us after rst fell, so the swing check read half the swing. A real row is still at its bottom at that instant, and the synthetic rows now are too.
 - read_wrdata raised TypeError instead of ValueError when it was given no file name, which the measurement tests caught. It now checks for a missing name first.
+
+Second cut: corners, mismatch and the drawn core
+=================================================
+
+The notes below were met while the first cut was made to hold with margin over mismatch and at the crossings. Unless a note says otherwise, each figure comes from the schematic in a single-bench run, `signoff sim signoff/zebline.toml BENCH --corner CORNER` (with `--samples 0` where it says no mismatch), or from the core testbench benches/blocks/core.sp run by hand with ngspice at the corner named.
+
+Load on vint changed with the code
+----------------------------------
+
+With no mismatch, code 0 of the first cut read +1.05 % (range A) and +1.18 % (range B) against (k+1)/16 of code 15, because every switched-on steering pfet adds its channel and its drain node to vint. Narrowing the on-switches to a tenth of their width brought this to 0.11 % and 0.20 % at tt and cut the code-15 INL at ff_1v98_85c to 88 uV. It failed at the slow, cold, cap-low crossing, though. With the n-well at vdd, a pfet at Vsg 1.05 V and -40 C is deep in subthreshold, and in the core testbench at ss, -40 C and 1.62 V with vint held at 1.05 V the b3 group's drain fell to 57 mV and the array carried 3.50 uA instead of 6.24 uA. The first cut's widths (W = 120 um for b3) keep that drain at 1.035 V there. The whole-circuit row at that crossing still passed with the narrow switches, but only because vint ended near 1.07 V, about 20 mV above the collapse.
+
+A pfet_01v8_lvt switch is not a way out. In the same testbench the off-switches' leakage left code 0 of range B at 0.92 of its share at tt, and at ff and 85 C the leakage exceeded the array current of code 0.
+
+The on-switches keep the first cut's widths, and each group now has a balance capacitor on vint: a pfet with drain and source on vint, driven by the group's dmp_n, so that its channel forms exactly while the group is dumped. The first try used a copy of the on-switch with its drain left open. It balanced the load (0.09 % at tt), but its open drain charged to vdd in every reset and leaked into vint along the row, which raised the code-15 INL at ff_1v98_85c to 269 uV (188 uV at vint). Two fingers with vint on the shared diffusion gave 249 uV, and a half-width, double-length copy 209 uV. As a capacitor with both ends on vint there is no open node, and a quarter of the on-switch's width at L = 1 um (the same gate area plus a quarter) trims the residue to at most 0.02 % in range A and 0.12 % in range B at all three corners (`--samples 0`). The code-15 INL at ff_1v98_85c is 181 uV, of which 109 uV is at vint.
+
+Stacked unit moved the range change
+-----------------------------------
+
+The mirror unit is now two L = 20 um halves in one diffusion, 72 um2 of gate, which took the worst of 20 mismatch samples of code consistency at tt from 2.77 % to 1.28 % (whole circuit, schematic). The longer unit runs in stronger inversion, so a range change moves the mirror gate line by 147 mV instead of about 100 mV, and the glitch of the ibias leg that follows lasts longer. The sink bias line then jumped by 21 to 23 mV and still drifted 0.55 to 0.63 mV in the last 5 us of the 20 us range hold, so the gain switching bench refused a figure at every corner. Rerun with `--at thold_range=25u,30u`, both holds passed the guards at all three corners with ratios of 0.25006 to 0.25015. The range hold in benches/holds.spice is now 30 us, which leaves margin for the crossings and the extracted core.
+
+Array gate filter
+-----------------
+
+A filter of 112 kOhm on the array's gate line gave its pole at 211 kHz, not near 100 kHz, because the stacked array units present 6.7 pF of gate (an AC run of the core alone at tt). The filter is two res_high_po segments of 112 kOhm, which put the pole at 105 kHz. The filter resistors make noise of their own (5.3 uV each over 100 kHz to 2 GHz in the dark frame bench's contributions at ff_1v98_85c), so the output noise at ff fell only from 16.47 to 16.29 uVrms between 112 and 224 kOhm. Most of the drop from the first cut's 23.7 uVrms came with the stacked unit, which alone gave 16.96 uVrms at ff, before the filter and the longer follower. Both gate lines are guarded: the gain switching bench refuses a figure unless the array gate line has settled inside the range hold, and the ramp bench times start-up to the later of the two lines.
+
+Follower length
+---------------
+
+Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-15 INL at ff_1v98_85c from 134 to 88 uV, in a run with the narrow switches. A follower at L = 2 um (W = 1600 um) made it worse, 246 uV at ff, because its larger gate adds more nonlinear capacitance on vint, so L = 1 um is kept. In the buffer testbench the follower's Vgs is 0.65 V at ss and -40 C and its gm is 3.6 mS at ff and 85 C.
+
+Planted reset fault
+-------------------
+
+A reset switch 100 times too long (L = 35 um) has no model in the kit's bins, and ngspice stopped with "could not find a valid modelname", which the fault check counts as an error, not as a catch. At L = 20 um, the longest that the kit models, vint was still 210 mV from its level at the end of the back-to-back record, so the bench printed no figure, which is also an error rather than a failing figure. The planted fault is therefore a slipped decimal point, L = 3.5 um for 0.35 um, and the back-to-back record now holds 4 us of reset, so that a slow reset gives a settling time: 3.06 us at ss_1v62_m40c and 1.70 us at ff_1v98_85c with the fault, against the 1.0 us limit.
+
+Code-0 INL read as a unit slip
+------------------------------
+
+At ss_1v62_m40c the code-0 INL is 0.48 uV, and the sign-off command refused it as a figure that seems to lack its unit's prefix. The value is right, so the row conversion bench lists inl_code0_uv as printed as it is.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added the three cases at the end of the table.
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - A flat trace has zero INL and never leaves the settling band, so a dead ramp or a reset switch drawn 100 times too long could pass.
      - False pass on two rows
      - A record whose last sample lies outside the band has no settling time. Every bench that prints INL or settling first checks that its row swung within 50 % of the nominal swing for its code.
-     - The measurement tests with a flat, a never-settling and a half-swing trace. The planted long reset switch is not built yet and is listed as open.
+     - The measurement tests with a flat, a never-settling and a half-swing trace. The planted fault long_reset (the reset switch ten times too long) must fail the back-to-back row in every sign-off run.
    * - 4
      - The simulator's default relative tolerance allows about 1 mV of error on a 1 V node, the size of the settling band and twice the INL limit.
      - Costs margin
@@ -67,3 +67,38 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - Blocks rows
      - A one-clock frame_start pulse latches range_in in any state and takes effect at the next reset, or at once inside a reset, restarting the range hold when the range changes.
      - Sequencer bench, a case in each state. Not built yet, listed as open.
+   * - 12
+     - Every switched-on steering pfet adds its channel and drain node to vint, so the load grows with the code and code 0 sits 1.05 % (range A) and 1.18 % (range B) off its share with no mismatch.
+     - Costs margin on two rows
+     - The on-switches keep their width (see case 18), and each group has a balance capacitor on vint, a pfet with drain and source on vint that forms its channel while the group is dumped.
+     - Code consistency with no mismatch (`signoff sim signoff/zebline.toml code_consistency --samples 0`) at all three corners, and the array consistency row of the core's own configuration.
+   * - 13
+     - Code consistency passes its 20 samples by chance: over 100 samples at tt three exceed 3 %.
+     - Blocks the row at volume
+     - The mirror unit is two L = 20 um halves in one diffusion, and the systematic part of case 12 is removed.
+     - `make mismatch`, 100 samples at tt on the extracted core, recorded in the mismatch record. The code consistency row runs 20 samples in every sign-off run.
+   * - 14
+     - The follower's gds/gm falls along the ramp, which bends the output by about 100 uV at ff.
+     - Stretch row
+     - The follower is 1 um long at the first cut's W/L.
+     - Row conversion at ff_1v98_85c in every sign-off run, and at the crossings in the crossing record.
+   * - 15
+     - The four reference units set most of the output noise, amplified four times by the mirror ratio.
+     - Stretch row
+     - A filter of 224 kOhm (kit poly resistors) and the array's own gates puts a pole at 105 kHz on the array's gate line.
+     - Dark frame at every corner. The gain switching and ramp benches refuse a figure unless the array gate line has settled inside its hold.
+   * - 16
+     - The slope has little room for bench-current error: at ss a bench current 10 % low gives 97.5 mV/us, under the 100 mV/us limit.
+     - User-facing
+     - The datasheet is to state the bench current's required accuracy. The start-up slope calibration is the remedy.
+     - A datasheet bench at ss with the bench current 5 % and 10 % low and high. Not built yet, listed as open with the datasheet.
+   * - 17
+     - vint resets to vdd, so supply noise at the moment reset opens moves the whole ramp of every column alike.
+     - User-facing
+     - The datasheet is to give the supply sensitivity of the start level and slope, and the reset's sampled noise.
+     - A datasheet bench, labelled as the estimate it is. Not built yet, listed as open with the datasheet.
+   * - 18
+     - Narrowed to a tenth of their width, the steering switches starve at ss, -40 C, 1.62 V with cap low, where vint ends near 1.05 V and the switch with its n-well at vdd is deep in subthreshold. The b3 group's drain fell to 57 mV with vint held at 1.05 V.
+     - Blocks rows at a crossing
+     - The on-switches keep the first cut's widths, and case 12 is met by the balance capacitors instead.
+     - The core testbench and row conversion at that crossing, in the crossing record.

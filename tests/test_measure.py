@@ -327,6 +327,42 @@ def test_noise_rejects_bad_band(low, high):
         measure.integrate_noise(f, np.full(f.size, 1e-9), low, high)
 
 
+# code errors
+
+def test_code_errors_of_an_exact_array_are_zero():
+    values = [(code + 1) * 0.39 for code in range(16)]
+    assert measure.code_errors(values) == pytest.approx([0.0] * 16, abs=1e-9)
+
+
+def test_code_errors_find_a_low_code_zero():
+    values = [(code + 1) * 0.39 for code in range(16)]
+    values[0] *= 0.97
+    errors = measure.code_errors(values)
+    assert errors[0] == pytest.approx(-3.0)
+    assert errors[1:] == pytest.approx([0.0] * 15, abs=1e-9)
+
+
+def test_code_errors_take_code_15_as_the_reference():
+    values = [(code + 1) * 0.39 for code in range(16)]
+    values[15] *= 2
+    errors = measure.code_errors(values)
+    assert errors[0] == pytest.approx(-50.0)
+    assert errors[15] == pytest.approx(0.0)
+
+
+def test_code_errors_keep_the_sign_of_falling_slopes():
+    values = [-(code + 1) * 7.8 for code in range(16)]
+    values[3] *= 1.02
+    assert measure.code_errors(values)[3] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("values", [None, [1.0] * 15, [1.0] * 17, [1.0] * 15 + [0.0],
+                                    [1.0] * 15 + [math.nan], ["one"] * 16])
+def test_code_errors_reject_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.code_errors(values)
+
+
 # worst
 
 @pytest.mark.parametrize("values, expected", [

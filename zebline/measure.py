@@ -221,6 +221,21 @@ def worst(values):
     return float(array[int(np.argmax(np.abs(array)))])
 
 
+def code_errors(values):
+    """Error in percent of each code's value against (k+1)/16 of the code-15 value.
+
+    values holds one slope or current for each code from 0 to 15, in code order.
+    """
+    array = _array(values, "values")
+    if array.size != 16:
+        raise ValueError(f"expected 16 codes, got {array.size}")
+    full = array[-1]
+    if full == 0:
+        raise ValueError("the code-15 value is zero")
+    codes = np.arange(1, 17)
+    return list((array / full * 16 / codes - 1) * 100)
+
+
 def _parse_row(line, number):
     try:
         return [float(token) for token in line.split()]
