@@ -23,6 +23,7 @@ POSTS = {
     "gain_switching": "gain_switching.dat",
     "back_to_back": "back_to_back.dat",
     "budget": "budget.dat",
+    "core_array": "run.log",
 }
 
 
@@ -96,3 +97,48 @@ def test_absolute_gain_reports_slope_magnitude(tmp_path):
     assert code == 0
     assert len(figures) == 1 and figures[0].startswith("slope_mv_per_us = ")
     assert float(figures[0].split(" = ")[1]) == pytest.approx(100, rel=1e-4)
+
+
+def write_currents(path, scale=None, drop=None):
+    """Write the core array bench's echo lines for exact currents, with one value changed."""
+    lines = ["Note: the simulator's own lines come first"]
+    for range_b in (0, 1):
+        unit = 390e-9 / (4 if range_b else 1)
+        for code in range(16):
+            if (range_b, code) == drop:
+                continue
+            current = (code + 1) * unit
+            if scale and scale[0] == (range_b, code):
+                current *= scale[1]
+            lines.append(f"array_current {range_b} {code} {current:.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_core_array_prints_zero_for_an_exact_array(tmp_path):
+    write_currents(tmp_path / "run.log")
+    code, figures = run_post("core_array", tmp_path)
+    assert code == 0
+    assert len(figures) == 1 and figures[0].startswith("worst_error_pct = ")
+    assert float(figures[0].split(" = ")[1]) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("key", [(0, 0), (1, 0), (1, 7)])
+def test_core_array_finds_one_low_code(tmp_path, key):
+    write_currents(tmp_path / "run.log", scale=(key, 0.975))
+    code, figures = run_post("core_array", tmp_path)
+    assert code == 0
+    assert float(figures[0].split(" = ")[1]) == pytest.approx(2.5, rel=1e-4)
+
+
+def test_core_array_refuses_a_missing_code(tmp_path):
+    write_currents(tmp_path / "run.log", drop=(1, 15))
+    code, figures = run_post("core_array", tmp_path)
+    assert code != 0
+    assert figures == []
+
+
+def test_core_array_refuses_a_dead_group(tmp_path):
+    write_currents(tmp_path / "run.log", scale=((0, 8), 0.4))
+    code, figures = run_post("core_array", tmp_path)
+    assert code != 0
+    assert figures == []
