@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check ramp gmid signoff
+.PHONY: check ramp gmid signoff mismatch crossings layout layout-plot
 
 check:
 	$(PYTHON) -m pytest -v tests
@@ -15,5 +15,17 @@ ramp:
 gmid:
 	$(PYTHON) -m zebline.gmid
 
+layout:
+	$(PYTHON) layout/core.py build/gds/zebline_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/zebline_core.gds doc/core_layout.png
+
+mismatch:
+	$(PYTHON) -m zebline.mismatch --samples 100 -j 2
+
 signoff:
 	signoff run signoff/zebline.toml
+
+crossings:
+	$(PYTHON) -m zebline.crossings --schematic

@@ -154,7 +154,7 @@ XNBA pgate iref nb_s vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.3
 XNBB nb_s iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18 $ lower half of the plain unit
 XPD pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2 pair copies the leg current 1:1
 XPM ncas pgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror half of the 1:1 pair
-XND1 ncas ncas ncas_stack vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow 40 um stack keeps every mirror at least 75 mV above Vdsat
+XND1 ncas ncas ncas_stack vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow 40 um stack keeps the mirrors 68 mV above Vdsat in range A and 38 mV in range B at the worst crossing
 XND2 ncas_stack ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider lower half trims ncas to the middle of its window
 
 * range switch

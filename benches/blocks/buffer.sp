@@ -1,16 +1,13 @@
 Zebline buffer block testbench
 
-* corner (also ss at 1.62 V and -40 C, ff at 1.98 V and 85 C)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param supply=1.8
-.temp 27
+.param vdd=1.8
 
 * Sparse 1.3 solver throughout, because KLU gives wrong .noise results.
 .option sparse reltol=1e-5
 .include ../../cells/zebline_buffer.spice
 
 * supplies
-vdd vdd 0 {supply}
+vdd vdd 0 {vdd}
 vss vss 0 0
 
 * bias current taken by the core
@@ -18,6 +15,8 @@ ibias ibias vss 390n
 rbias ibias vss 1g
 
 * input and load
+* The input stays between 1.55 V and 1.05 V at every supply, because vint starts at vdd (1.62 V at least)
+* and its lowest level in a row is 1.05 V at the slow, cold corner.
 vint vint 0 dc 1.55 ac 1 pwl(0 1.55 4u 1.05)
 xbuffer vdd vss vint ibias out zebline_buffer
 cload out vss 200p

@@ -1,15 +1,13 @@
-* Zebline core block testbench
+Zebline core block testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/zebline_core.spice
-.temp 27
-.param supply=1.8 head=1.3
+.param vdd=1.8 head=1.3
 
 * Tight tolerances because the droop and range figures are differences of 1e-4.
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 * supply and bench current
-Vvdd vdd 0 dc {supply} pwl(0 0 10u {supply})
+Vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vvss vss 0 0
 * The bench current falls off within 20 mV of vdd, as a real source would, because an ideal one drives iref to kilovolts while vdd is still low.
 Biref vdd iref i = 1.56u * tanh((v(vdd) - v(iref)) / 0.02)
@@ -17,7 +15,7 @@ Rref vdd iref 1G
 
 * held pins
 Vvint vint 0 dc {head} pwl(0 0 10u {head})
-Vibias ibias 0 dc {supply-0.8} pwl(0 0 10u {supply-0.8})
+Vibias ibias 0 dc {vdd-0.8} pwl(0 0 10u {vdd-0.8})
 
 * steering and range inputs
 Vionu ion_n_u 0 dc 0 pwl(0 0 10u 0)
@@ -25,13 +23,13 @@ Vion0 ion_n_0 0 dc 0 pwl(0 0 10u 0)
 Vion1 ion_n_1 0 dc 0 pwl(0 0 10u 0)
 Vion2 ion_n_2 0 dc 0 pwl(0 0 10u 0)
 Vion3 ion_n_3 0 dc 0 pwl(0 0 10u 0)
-Vdmpu dmp_n_u 0 dc {supply} pwl(0 0 10u {supply})
-Vdmp0 dmp_n_0 0 dc {supply} pwl(0 0 10u {supply})
-Vdmp1 dmp_n_1 0 dc {supply} pwl(0 0 10u {supply})
-Vdmp2 dmp_n_2 0 dc {supply} pwl(0 0 10u {supply})
-Vdmp3 dmp_n_3 0 dc {supply} pwl(0 0 10u {supply})
+Vdmpu dmp_n_u 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdmp0 dmp_n_0 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdmp1 dmp_n_1 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdmp2 dmp_n_2 0 dc {vdd} pwl(0 0 10u {vdd})
+Vdmp3 dmp_n_3 0 dc {vdd} pwl(0 0 10u {vdd})
 Vrngq rng_q 0 dc 0 pwl(0 0 10u 0)
-Vrngqn rng_qn 0 dc {supply} pwl(0 0 10u {supply})
+Vrngqn rng_qn 0 dc {vdd} pwl(0 0 10u {vdd})
 
 Xcore vdd vss iref vint ibias ion_n_u ion_n_0 ion_n_1 ion_n_2 ion_n_3 dmp_n_u dmp_n_0 dmp_n_1 dmp_n_2 dmp_n_3 rng_q rng_qn zebline_core
 

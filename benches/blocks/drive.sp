@@ -1,5 +1,5 @@
 Zebline drive block testbench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
 .include ../../cells/zebline_drive.spice
 .param vdd=1.8
 
@@ -38,9 +38,15 @@ meas tran ionu_rst find v(ion_n_u) at=0.8u
 meas tran dmpu_rst find v(dmp_n_u) at=0.8u
 meas tran rstn_row find v(rst_n) at=3u
 * make before break: on falling rst, ion_n_0 falls before dmp_n_0 rises
-meas tran t_ion_on when v(ion_n_0)=0.9 fall=1
-meas tran t_dmp_off when v(dmp_n_0)=0.9 rise=1
-meas tran t_dmp_on when v(dmp_n_0)=0.9 fall=1
-meas tran t_ion_off when v(ion_n_0)=0.9 rise=1
+let half = vecmax(v(vdd))/2
+meas tran t_ion_on when v(ion_n_0)=$&half fall=1
+meas tran t_dmp_off when v(dmp_n_0)=$&half rise=1
+meas tran t_dmp_on when v(dmp_n_0)=$&half fall=1
+meas tran t_ion_off when v(ion_n_0)=$&half rise=1
+* overlaps of both steering gates, positive for make before break
+let make_start_ns = (t_dmp_off - t_ion_on)*1e9
+let make_end_ns = (t_ion_off - t_dmp_on)*1e9
+echo "make_start_ns = $&make_start_ns"
+echo "make_end_ns = $&make_end_ns"
 .endc
 .end
