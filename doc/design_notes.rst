@@ -69,7 +69,7 @@ Each difference is far below 10 % of its limit.
 Range change disturbs the sink bias line
 ----------------------------------------
 
-The ibias leg shares the mirror gate line, so while that line slews by about 100 mV after a range change (1.5 us at tt), the leg briefly carries up to four times its current. The sink bias line then jumps by 11 mV and settles through its filter with a time constant near 5 us. These figures come from the gain switching bench run alone at tt, ss_1v62_m40c and ff_1v98_85c (`signoff sim`). Its first guard refused any bias line that moved by more than 0.1 mV in the last 5 us of the range hold, and it refused the sink line at every corner (0.17 to 0.19 mV). At that point the sink line is within about 0.1 mV of its final value, which is 0.1 % of the sink current and shifts out by well under 0.1 mV. The guard now holds the mirror gate line to a 0.25 mV band (0.25 % of the slope) and the sink line to a 1 mV band (1 % of its current), and a line must move by less than half its band in the last 5 us of the hold. The gain switching and ramp benches print no figure otherwise. The range hold of 20 us meets both bands at every corner.
+The ibias leg shares the mirror gate line, so while that line slews by about 100 mV after a range change (1.5 us at tt), the leg briefly carries up to four times its current. The sink bias line then jumps by 11 mV and settles through its filter with a time constant near 5 us. These figures come from the gain switching bench run alone at tt, ss_1v62_m40c and ff_1v98_85c (`signoff sim`). Its first guard refused any bias line that moved by more than 0.1 mV in the last 5 us of the range hold, and it refused the sink line at every corner (0.17 to 0.19 mV). At that point the sink line is within about 0.1 mV of its final value, which is 0.1 % of the sink current and shifts out by well under 0.1 mV. The guard now holds the mirror gate line to a 0.25 mV band (0.25 % of the slope) and the sink line to a 1 mV band (1 % of its current), and a line must move by less than half its band in the last 5 us of the hold. The gain switching and ramp benches print no figure otherwise. The range hold of 20 us met both bands at every corner with the first cut.
 
 Bench and measurement faults
 ----------------------------
@@ -108,7 +108,7 @@ A filter of 112 kOhm on the array's gate line gave its pole at 211 kHz, not near
 Follower length
 ---------------
 
-Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-15 INL at ff_1v98_85c from 134 to 88 uV, in a run with the narrow switches. A follower at L = 2 um (W = 1600 um) made it worse, 246 uV at ff, because its larger gate adds more nonlinear capacitance on vint, so L = 1 um is kept. In the buffer testbench the follower's Vgs is 0.65 V at ss and -40 C and its gm is 3.6 mS at ff and 85 C.
+Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-15 INL at ff_1v98_85c from 134 to 88 uV, in a run with the narrow switches. A follower at L = 2 um (W = 1600 um) made it worse, 246 uV at ff, because its larger gate adds more nonlinear capacitance on vint, so L = 1 um is kept. A drain that follows the source was tried in a copy of the buffer: an nfet_01v8_lvt (W = 800 um, L = 0.5 um) with its gate on vint feeds the follower's drain, so the follower's Vds stays nearly constant. At ff_1v98_85c (schematic) it cut the follower's share of the code-15 INL from 72 to 38 uV, but its own gate added nonlinear load on vint (107 to 124 uV there), so the output fell only from 179 to 162 uV, and it is not kept. In the buffer testbench the follower's Vgs is 0.65 V at ss and -40 C and its gm is 3.6 mS at ff and 85 C.
 
 Planted reset fault
 -------------------
@@ -119,3 +119,9 @@ Code-0 INL read as a unit slip
 ------------------------------
 
 At ss_1v62_m40c the code-0 INL is 0.48 uV, and the sign-off command refused it as a figure that seems to lack its unit's prefix. The value is right, so the row conversion bench lists inl_code0_uv as printed as it is.
+
+Code-15 INL at the slow, cold, cap-low crossing
+-----------------------------------------------
+
+At ss, -40 C, 1.62 V with res and cap low, the code-15 INL is 228 uV on the schematic and 209 uV with the extracted core (crossing record). Of the schematic figure, 207 uV is already at vint, in a copy of the bench that also saved vint. Near the end of that row vint approaches 1.05 V and the wide on-switches leave strong inversion, so their channel charge, about 0.4 pF at code 15, falls away in the last part of the row and the slope changes. The row's 500 uV limit holds with margin there, and the 150 uV stretch goal is missed at that crossing and at ff_1v98_85c, where the best figure is 162 uV on the extracted core.
+

@@ -20,7 +20,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
    * - 2
      - A range change or power-up moves the mirror gate line and the sink bias filter by far more than a 1 us reset can settle, so the first row after it is 13 to 45 % off in slope.
      - Blocks rows
-     - Reset is stretched to a range hold (20 us) after a range change and to a power-up hold (40 us) after power-up. Both holds live in one file that the benches read. The sink current does not depend on the range bit.
+     - Reset is stretched to a range hold (30 us since the second cut, 20 us before) after a range change and to a power-up hold (40 us) after power-up. Both holds live in one file that the benches read. The sink current does not depend on the range bit.
      - The gain switching bench runs A, B, A through the range hold in one transient and prints no figure unless the mirror gate line and the sink bias line have settled inside the range hold. The ramp bench does the same for the power-up hold.
    * - 3
      - A flat trace has zero INL and never leaves the settling band, so a dead ramp or a reset switch drawn 100 times too long could pass.
@@ -41,7 +41,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - At the slow, cold corner with low capacitance, vint falls to 1.05 V and the b3 steering switch starves, so its cascode drain collapses near the end of the row.
      - Costs margin at a crossing
      - Each steering switch passes twice its group current with Vsd under 50 mV at Vsg 1.05 V, with the n-well at vdd, at ss and -40 C.
-     - Crossing run of row conversion and ramp at ss, -40 C, 1.62 V with res and cap low. Not run yet, listed as open.
+     - The core testbench, row conversion and ramp at ss, -40 C, 1.62 V with res and cap low, in the crossing record, on the schematic and on the extracted core.
    * - 7
      - The model's capacitance from the integrator alone misses 0.3 to 0.8 % of the real load on vint.
      - Costs margin

@@ -26,7 +26,7 @@ def main(folder, target):
     axis.plot(t[window], data["v(rst)"][window], label="rst", linewidth=0.8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title(f"Code-15 row, range A, schematic ({files[-1].parent.name})")
+    axis.set_title(f"Code-15 row, range A, extracted core ({files[-1].parent.name})")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="center right")
     figure.tight_layout()

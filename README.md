@@ -22,26 +22,49 @@ Zebline is a programmable falling ramp generator for the column single-slope ADC
  +--------------------+
 ```
 
+Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within about 1.3 % of its share over mismatch. The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz, so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope.
+
+The drawn core is one row of 41 unit columns, each a mirror stack with its cascode above it, placed symmetrically about the centre, with the reference and the b1, b2 and b3 groups in mirrored pairs and two dummy units at each end. The steering and range pfets share one n-well above the array, and the filter resistors run below it.
+
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the sign-off run `signoff run signoff/zebline.toml` of this revision (corners tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with res and cap high, ff at 1.98 V and 85 C with res and cap low). No layout has been drawn or extracted yet.
+The core (reference mirror, array and steering switches) is drawn by layout/core.py and is clean in Magic DRC and the kit's KLayout deck, and matches its schematic in netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too.
 
-| Row | Limit | tt | ss_1v62_m40c | ff_1v98_85c | Status |
-|---|---|---|---|---|---|
-| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | 486.2 | 433.3 | 549.4 | met |
-| INL, code 0 (uV) | 500 (stretch 150) | 1.1 | 0.7 | 1.0 | met, stretch met |
-| INL, code 15 (uV) | 500 (stretch 150) | 145.6 | 119.3 | 205.6 | met, stretch missed at ff |
-| Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | 20.3 | 17.6 | 23.7 | met, stretch missed at tt and ff |
-| Code consistency, worst of 20 mismatch samples (%) | 3 | 2.77 | | | met |
-| Slope, code 15, range A (mV/us) | 100 to 150 | 121.4 | 108.4 | 136.9 | met |
-| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | 0.2498 | 0.2498 | 0.2497 | met |
-| Settling after a full row (us) | 1.0 | 0.33 | 0.39 | 0.33 | met |
-| Power, code 15, range A (mW) | 0.75 | 0.383 | | | met |
-| Start-up from the supply ramp (us) | none | 9.9 | 10.9 | 9.1 | printed |
+Each figure below comes from one of two runs of this revision at the sign-off corners (tt at 1.8 V and 27 C, ss_1v62_m40c at 1.62 V and -40 C with res and cap high, ff_1v98_85c at 1.98 V and 85 C with res and cap low):
 
-The model agreement, sequencer and flow rows are not measured yet, because the Verilog-A model and the sequencer are not built. They stand in signoff/pending with every other open item.
+- extracted: `signoff run signoff/zebline.toml`, with the extracted core;
+- schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every bench, with the core as its schematic.
+
+| Row | Limit | View | tt | ss_1v62_m40c | ff_1v98_85c | Status |
+|---|---|---|---|---|---|---|
+| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted | 476.7 | 427.2 | 535.6 | met |
+| | | schematic | 478.5 | 428.7 | 537.8 | met |
+| INL, code 0 (uV) | 500 (stretch 150) | extracted | 1.2 | 0.7 | 1.3 | met, stretch met |
+| | | schematic | 1.2 | 0.7 | 1.6 | met, stretch met |
+| INL, code 15 (uV) | 500 (stretch 150) | extracted | 106.1 | 88.7 | 161.9 | met, stretch missed at ff |
+| | | schematic | 118.4 | 98.8 | 178.9 | met, stretch missed at ff |
+| Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted | 13.8 | 11.9 | 16.1 | met, stretch met |
+| | | schematic | 13.9 | 12.0 | 16.3 | met, stretch met |
+| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted | 1.13 | | | met |
+| | | schematic | 1.28 | | | met |
+| Slope, code 15, range A (mV/us) | 100 to 150 | extracted | 121.0 | 108.1 | 136.4 | met |
+| | | schematic | 121.4 | 108.4 | 137.0 | met |
+| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted | 0.2499 | 0.2499 | 0.2499 | met |
+| | | schematic | 0.2499 | 0.2499 | 0.2499 | met |
+| Settling after a full row (us) | 1.0 | extracted | 0.32 | 0.38 | 0.31 | met |
+| | | schematic | 0.32 | 0.38 | 0.31 | met |
+| Power, code 15, range A (mW) | 0.75 | extracted | 0.383 | | | met |
+| | | schematic | 0.383 | | | met |
+| Start-up from the supply ramp (us) | none | extracted | 12.8 | 19.4 | 17.1 | printed |
+| | | schematic | 13.2 | 19.0 | 16.9 | printed |
+
+The core's own row, the array current of every code in both ranges against (k+1)/16 of code 15 with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %, `signoff run signoff/core.toml`).
+
+Records too long for CI are kept in doc/: 100 mismatch samples of code consistency (doc/mismatch.rst, `make mismatch`) and every bench at six crossings of process, temperature, supply and passives (doc/crossings.rst, `make crossings`). The model agreement, sequencer and flow rows are not measured yet, because the Verilog-A model and the sequencer are not built. They stand in signoff/pending with every other open item.
 
 ![Code-15 row at tt](doc/ramp.png)
+
+![Drawn core](doc/core_layout.png)
 
 ## Using it
 
@@ -53,8 +76,12 @@ You need ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the pack
 | `make check` | runs the tests of the measurement code |
 | `make gmid` | rebuilds the gm/ID and mismatch tables in zebline/tables |
 | `make signoff` | runs every bench at every corner and holds each figure to the specification |
+| `make layout` | draws the core into build/gds/zebline_core.gds, which the sign-off runs extract |
+| `make layout-plot` | draws the core and writes doc/core_layout.png |
+| `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst (about 10 minutes on 5 cores) |
+| `make crossings` | runs every bench at the six crossings on the schematic and writes doc/crossings.rst |
 
-CI runs `.ci/run`, which installs the Python packages, runs `make check`, runs `signoff run` on each configuration in signoff/ and prints signoff/pending with its wall time.
+CI runs `.ci/run`, which installs the Python packages, runs `make check` and `make layout`, runs `signoff run` on each configuration in signoff/ (the whole ramp and the drawn core) and prints signoff/pending with its wall time.
 
 ## Ports
 
@@ -68,15 +95,16 @@ CI runs `.ci/run`, which installs the Python packages, runs `make check`, runs `
 | out | output | ramp into 200 pF |
 | vint | analog | integration node, a test pin for benches only |
 
-After a range change the reset must be held for 20 us, and after power-up for 40 us. Both holds are kept in benches/holds.spice.
+After a range change the reset must be held for 30 us, and after power-up for 40 us. Both holds are kept in benches/holds.spice.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top zebline.spice with the wire loads |
-| benches | sign-off testbenches and their post scripts, and block testbenches in benches/blocks |
+| layout | the gdstk script of the drawn core and its plot |
+| benches | sign-off testbenches and their post scripts, block testbenches in benches/blocks, and the crossing configuration |
 | zebline | measurement code, bench helpers, the gm/ID table generator and its tables |
-| tests | tests of the measurement code, with their input files in tests/cases |
-| doc | design review, design notes and plots |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | tests of the measurement code, with their input files in tests/cases, and the planted faults in tests/faults |
+| doc | design review, design notes, the mismatch and crossing records, and plots |
+| signoff | the sign-off configurations of the whole ramp and the core, the locked limits and the pending list |
