@@ -23,7 +23,7 @@ An nfet_01v8 of W = 0.42 um and L = 20 um in the ncas diode stack stopped the op
 Unit size against the gm/ID rule
 --------------------------------
 
-In the core testbench at tt, a unit mirror of W = 2.5 um and L = 20 um (50 um2 of gate) runs at gm/ID 11.5 /V at 390 nA, above the 10 /V that keeps the units in strong inversion. Since L cannot exceed 20 um in the kit's bins, the unit became W = 1.8 um, L = 20 um (36 um2, gm/ID 9.8 /V at tt). The price is mismatch. The unit mismatch table that `make gmid` writes (zebline/tables/unit_mismatch.csv, 200 instances of the 50 um2 device at tt, seed 1) gives 0.62 % in range A and 0.96 % in range B for the larger device, so the 36 um2 unit is near 1.1 % in range B against the 0.8 % that the code consistency budget assumed. The code consistency bench over 20 mismatch samples at tt, in the whole `signoff run` of this revision, gives 2.77 % against the 3 % limit, so little margin remains.
+In the core testbench at tt, a unit mirror of W = 2.5 um and L = 20 um (50 um2 of gate) runs at gm/ID 11.5 /V at 390 nA, above the 10 /V that keeps the units in strong inversion. Since L cannot exceed 20 um in the kit's bins, the unit became W = 1.8 um, L = 20 um (36 um2, gm/ID 9.8 /V at tt). The price is mismatch. The unit mismatch table that `make gmid` writes (zebline/tables/unit_mismatch.csv, 200 instances of the 50 um2 device at tt, seed 1) gives 0.62 % in range A and 0.96 % in range B for the larger device, so the 36 um2 unit is near 1.1 % in range B against the 0.8 % that the code consistency budget assumed. The code consistency bench over 20 mismatch samples at tt, in the whole `signoff run` of the first cut, gave 2.77 % against the 3 % limit, so little margin remained. The second cut stacks two such devices in series, as its notes below describe.
 
 Sink mirror drawn as one wide device
 ------------------------------------

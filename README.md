@@ -60,7 +60,7 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 
 The core's own row, the array current of every code in both ranges against (k+1)/16 of code 15 with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %, `signoff run signoff/core.toml`).
 
-Records too long for CI are kept in doc/: 100 mismatch samples of code consistency (doc/mismatch.rst, `make mismatch`) and every bench at six crossings of process, temperature, supply and passives (doc/crossings.rst, `make crossings`). The model agreement, sequencer and flow rows are not measured yet, because the Verilog-A model and the sequencer are not built. They stand in signoff/pending with every other open item.
+Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`). Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV extracted). The model agreement, sequencer and flow rows are not measured yet, because the Verilog-A model and the sequencer are not built. They stand in signoff/pending with every other open item.
 
 ![Code-15 row at tt](doc/ramp.png)
 
