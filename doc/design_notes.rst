@@ -125,3 +125,10 @@ Code-15 INL at the slow, cold, cap-low crossing
 
 At ss, -40 C, 1.62 V with res and cap low, the code-15 INL is 228 uV on the schematic and 209 uV with the extracted core (crossing record). Of the schematic figure, 207 uV is already at vint, in a copy of the bench that also saved vint. Near the end of that row vint approaches 1.05 V and the wide on-switches leave strong inversion, so their channel charge, about 0.4 pF at code 15, falls away in the last part of the row and the slope changes. The row's 500 uV limit holds with margin there, and the 150 uV stretch goal is missed at that crossing and at ff_1v98_85c, where the best figure is 162 uV on the extracted core.
 
+
+Drawn core
+----------
+
+layout/core.py draws the core as one row of 41 unit columns at a 3.8 um pitch (171.7 um by 78.6 um), with the cascodes in a matched row on the same diffusions as their mirror stacks and two dummy units at each end of the row. The units of the odd-sized legs (the three switched ibias units and the plain unit of the ncas leg) cannot all sit about the centre, so they are placed near the row's ends. No dummy rows run above or below the array, because every unit has the same neighbours in that direction (its cascode above, the tap row below). In `signoff run signoff/core.toml` the core is clean in Magic's full rules and the kit's KLayout deck, 146 devices and 17 ports match in LVS, and extraction gives 994 fF of wiring (80 fF on vint, 188 fF on the array gate line).
+
+With the core extracted, the top cell keeps estimated loads only for the routes between blocks, which no layout draws yet. The vint route from the core's edge across the capacitor to the follower gate is taken as 300 um (110 fF), where the first cut's 400 um also counted the run across the array.
