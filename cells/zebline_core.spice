@@ -165,32 +165,33 @@ XRD ncas_range rng_qn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=
 * Steering switches are pfet_01v8 at L = 0.2 um. At 0.15 um they leak about 1000 times more at ff 85 C,
 * and pfet_01v8_lvt leaks microamps there. With the n-well at vdd, a switch at Vsg 1.05 V and -40 C is
 * deep in subthreshold, so the on-switches stay as wide as the first cut (W/L 600 for b3).
-* Each group also has a balance switch of the same size on vint, driven by dmp_n and open into its own
-* drain node, so vint carries one switch channel and one drain per group at every code.
+* Each group also has a balance capacitor on vint, a pfet with drain and source on vint whose channel
+* forms while dmp_n is low, so vint carries about the same channel charge at every code. It has no
+* open node, because an open drain charges to vdd in reset and leaks into vint along the row.
 
 * steering, group u
-XIONU drain_u ion_n_u vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=2 ad=4.35 as=2.175 pd=16.16 ps=0.58 $ 0.85 uA at 50 mV with Vsg 1.05 V and body at vdd (ss, -40 C), twice the group
-XBALU vint dmp_n_u vint vdd sky130_fd_pr__pfet_01v8 W=3.75 L=1.0 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ same as its on-switch, closed while the group is dumped
+XIONU drain_u ion_n_u vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=2 ad=4.35 as=2.175 pd=16.16 ps=0.58 $ W/L 75 for each unit of the group, as in every group: 15 mV of Vsd with vint at 1.05 V and body at vdd (b3 in the core testbench at ss, -40 C, 1.62 V, cap low)
+XBALU vint dmp_n_u vint vdd sky130_fd_pr__pfet_01v8 W=3.75 L=1.0 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ a quarter of the on-switch's width at five times its length, trimmed so code 0 of range A sits within 0.06 % of its share
 XDMPU drain_u dmp_n_u vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full supply on the gate, so a small device passes the group
 
 * steering, group b0
-XION0 drain_0 ion_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=2 ad=4.35 as=2.175 pd=16.16 ps=0.58 $ 1 times group u
-XBAL0 vint dmp_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=3.75 L=1.0 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ same as its on-switch, closed while the group is dumped
+XION0 drain_0 ion_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=0.2 nf=2 ad=4.35 as=2.175 pd=16.16 ps=0.58 $ same as group u
+XBAL0 vint dmp_n_0 vint vdd sky130_fd_pr__pfet_01v8 W=3.75 L=1.0 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ a quarter of its on-switch's width, L = 1 um as in group u
 XDMP0 drain_0 dmp_n_0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full supply on the gate, scaled with the group
 
 * steering, group b1
-XION1 drain_1 ion_n_1 vint vdd sky130_fd_pr__pfet_01v8 W=30 L=0.2 nf=2 ad=8.7 as=4.35 pd=31.16 ps=0.58 $ 2 times group u
-XBAL1 vint dmp_n_1 vint vdd sky130_fd_pr__pfet_01v8 W=7.5 L=1.0 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ same as its on-switch, closed while the group is dumped
+XION1 drain_1 ion_n_1 vint vdd sky130_fd_pr__pfet_01v8 W=30 L=0.2 nf=2 ad=8.7 as=4.35 pd=31.16 ps=0.58 $ twice group u
+XBAL1 vint dmp_n_1 vint vdd sky130_fd_pr__pfet_01v8 W=7.5 L=1.0 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ a quarter of its on-switch's width, L = 1 um as in group u
 XDMP1 drain_1 dmp_n_1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full supply on the gate, scaled with the group
 
 * steering, group b2
-XION2 drain_2 ion_n_2 vint vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=2 ad=17.4 as=8.7 pd=61.16 ps=0.58 $ 4 times group u
-XBAL2 vint dmp_n_2 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=1.0 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ same as its on-switch, closed while the group is dumped
+XION2 drain_2 ion_n_2 vint vdd sky130_fd_pr__pfet_01v8 W=60 L=0.2 nf=2 ad=17.4 as=8.7 pd=61.16 ps=0.58 $ four times group u
+XBAL2 vint dmp_n_2 vint vdd sky130_fd_pr__pfet_01v8 W=15 L=1.0 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ a quarter of its on-switch's width, L = 1 um as in group u
 XDMP2 drain_2 dmp_n_2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full supply on the gate, scaled with the group
 
 * steering, group b3
-XION3 drain_3 ion_n_3 vint vdd sky130_fd_pr__pfet_01v8 W=120 L=0.2 nf=2 ad=34.8 as=17.4 pd=121.2 ps=0.58 $ 8 times group u
-XBAL3 vint dmp_n_3 vint vdd sky130_fd_pr__pfet_01v8 W=30 L=1.0 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ same as its on-switch, closed while the group is dumped
+XION3 drain_3 ion_n_3 vint vdd sky130_fd_pr__pfet_01v8 W=120 L=0.2 nf=2 ad=34.8 as=17.4 pd=121.2 ps=0.58 $ eight times group u
+XBAL3 vint dmp_n_3 vint vdd sky130_fd_pr__pfet_01v8 W=30 L=1.0 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ a quarter of its on-switch's width, L = 1 um as in group u
 XDMP3 drain_3 dmp_n_3 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ full supply on the gate, scaled with the group
 
 .ends zebline_core

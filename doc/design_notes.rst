@@ -93,7 +93,7 @@ With no mismatch, code 0 of the first cut read +1.05 % (range A) and +1.18 % (ra
 
 A pfet_01v8_lvt switch is not a way out. In the same testbench the off-switches' leakage left code 0 of range B at 0.92 of its share at tt, and at ff and 85 C the leakage exceeded the array current of code 0.
 
-The on-switches keep the first cut's widths, and each group now has a balance capacitor on vint: a pfet with drain and source on vint, driven by the group's dmp_n, so that its channel forms exactly while the group is dumped. The first try used a copy of the on-switch with its drain left open. It balanced the load (0.09 % at tt), but its open drain charged to vdd in every reset and leaked into vint along the row, which raised the code-15 INL at ff_1v98_85c to 269 uV (188 uV at vint). Two fingers with vint on the shared diffusion gave 249 uV, and a half-width, double-length copy 209 uV. As a capacitor with both ends on vint there is no open node, and a quarter of the on-switch's width at L = 1 um (the same gate area plus a quarter) trims the residue to at most 0.02 % in range A and 0.12 % in range B at all three corners (`--samples 0`). The code-15 INL at ff_1v98_85c is 181 uV, of which 109 uV is at vint.
+The on-switches keep the first cut's widths, and each group now has a balance capacitor on vint: a pfet with drain and source on vint, driven by the group's dmp_n, so that its channel forms exactly while the group is dumped. The first try used a copy of the on-switch with its drain left open. It balanced the load (0.09 % at tt), but its open drain charged to vdd in every reset and leaked into vint along the row, which raised the code-15 INL at ff_1v98_85c to 269 uV (188 uV at vint). Two fingers with vint on the shared diffusion gave 249 uV, and a half-width, double-length copy 209 uV. As a capacitor with both ends on vint there is no open node, and a quarter of the on-switch's width at L = 1 um (the same gate area plus a quarter) trims the residue to at most 0.06 % in range A (ff_1v98_85c) and 0.12 % in range B at all three corners (`--samples 0`). The code-15 INL at ff_1v98_85c was then 181 uV, of which 109 uV is at vint, in a copy of the row conversion bench that also saved vint, before the array gate filter reached its final 224 kOhm.
 
 Stacked unit moved the range change
 -----------------------------------
@@ -113,7 +113,7 @@ Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-1
 Planted reset fault
 -------------------
 
-A reset switch 100 times too long (L = 35 um) has no model in the kit's bins, and ngspice stopped with "could not find a valid modelname", which the fault check counts as an error, not as a catch. At L = 20 um, the longest that the kit models, vint was still 210 mV from its level at the end of the back-to-back record, so the bench printed no figure, which is also an error rather than a failing figure. The planted fault is therefore a slipped decimal point, L = 3.5 um for 0.35 um, and the back-to-back record now holds 4 us of reset, so that a slow reset gives a settling time: 3.06 us at ss_1v62_m40c and 1.70 us at ff_1v98_85c with the fault, against the 1.0 us limit.
+A reset switch 100 times too long (L = 35 um) has no model in the kit's bins, and ngspice stopped with "could not find a valid modelname", which the fault check counts as an error, not as a catch. At L = 20 um, the longest that the kit models, vint was still 210 mV from its level at the end of the back-to-back record, so the bench printed no figure, which is also an error rather than a failing figure. The planted fault is therefore a slipped decimal point, L = 3.5 um for 0.35 um, and the back-to-back record now holds 4 us of reset, so that a slow reset gives a settling time. In a patched copy of the project (`signoff sim signoff/zebline.toml back_to_back`, schematic) the fault gave 3.06 us at ss_1v62_m40c and 1.70 us at ff_1v98_85c, against the 1.0 us limit.
 
 Code-0 INL read as a unit slip
 ------------------------------

@@ -22,7 +22,7 @@ Zebline is a programmable falling ramp generator for the column single-slope ADC
  +--------------------+
 ```
 
-Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within about 1.3 % of its share over mismatch. The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz, so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope.
+Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within 1.21 % of its share over 100 mismatch samples (extracted core, doc/mismatch.rst). The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz (AC run of the core schematic at tt), so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope (code consistency with no mismatch at ff_1v98_85c, extracted core).
 
 The drawn core is one row of 41 unit columns, each a mirror stack with its cascode above it, placed symmetrically about the centre, with the reference and the b1, b2 and b3 groups in mirrored pairs and two dummy units at each end. The steering and range pfets share one n-well above the array, and the filter resistors run below it.
 
