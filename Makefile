@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check ramp gmid signoff mismatch crossings layout layout-plot
+.PHONY: check ramp gmid signoff mismatch crossings layout layout-plot model rtl holds records logic flow schematic plots datasheet
 
 check:
 	$(PYTHON) -m pytest -v tests
@@ -29,3 +29,32 @@ signoff:
 
 crossings:
 	$(PYTHON) -m zebline.crossings --schematic
+
+holds:
+	$(PYTHON) -m zebline.holds
+
+model:
+	mkdir -p build/model
+	openvaf model/zebline.va -o build/model/zebline.osdi
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Irtl -o build/rtl/zebline_seq.vvp rtl/zebline_seq.sv
+
+logic:
+	$(PYTHON) -m benches.logic
+
+flow:
+	$(PYTHON) -m benches.flow
+
+records: model
+	$(PYTHON) -m zebline.records
+
+schematic:
+	signoff sim signoff/zebline.toml ramp row_conversion dark_frame code_consistency absolute_gain gain_switching back_to_back budget --schematic --out build/schematic -j 4
+
+plots:
+	$(PYTHON) -m zebline.plot_datasheet build/signoff/zebline
+
+datasheet:
+	$(PYTHON) -m zebline.datasheet --extracted build/signoff/zebline --schematic build/schematic

@@ -12,6 +12,7 @@ def main():
     measure.check_swing(t, out, falls[0], bench.nominal_swing(15))
     slope = measure.slope(t, out, falls[0])
     bench.report("slope_mv_per_us", -slope * 1e-3)
+    bench.report("start_level_mv", bench.value_at(t, out, falls[0]) * 1e3)
 
 
 bench.run(main)

@@ -9,7 +9,8 @@ Xdut vdd vss iref rst b0 b1 b2 b3 rng out vint zebline
 * bench current with a finite output resistance
 * The source loses its current within a few tens of millivolts of its supply, as a real one does,
 * so it cannot drive iref far above vdd while the supply ramps up.
-Bref vref iref I = 1.56u * (1 - exp(-max(v(vref, iref), 0) / 5m))
+.param bench_current=1.56u
+Bref vref iref I = bench_current * (1 - exp(-max(v(vref, iref), 0) / 5m))
 Riref vref iref 1G
 
 * input source impedance

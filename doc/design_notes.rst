@@ -132,3 +132,39 @@ Drawn core
 layout/core.py draws the core as one row of 41 unit columns at a 3.8 um pitch (171.7 um by 78.6 um), with the cascodes in a matched row on the same diffusions as their mirror stacks and two dummy units at each end of the row. The units of the odd-sized legs (the three switched ibias units and the plain unit of the ncas leg) cannot all sit about the centre, so they are placed near the row's ends. No dummy rows run above or below the array, because every unit has the same neighbours in that direction (its cascode above, the tap row below). In `signoff run signoff/core.toml` the core is clean in Magic's full rules and the kit's KLayout deck, 146 devices and 17 ports match in LVS, and extraction gives 994 fF of wiring (80 fF on vint, 188 fF on the array gate line).
 
 With the core extracted, the top cell keeps estimated loads only for the routes between blocks, which no layout draws yet. The vint route from the core's edge across the capacitor to the follower gate is taken as 300 um (110 fF), where the first cut's 400 um also counted the run across the array.
+
+Third cut: model, sequencer and the whole ramp
+===============================================
+
+The notes below were met while the Verilog-A model, the sequencer and its place in the ramp bench were added. Each names its run.
+
+Co-simulation lost a step
+-------------------------
+
+The first ramp bench with the sequencer in Icarus (d_cosim) clocked it from a digital oscillator that started at 0 s. At tt (`signoff sim signoff/zebline.toml ramp --corner tt`) ngspice printed "XSPICE time is behind vtime" and "time reversal (1e-08->9.137925905e-09) in Icarus Shim VPI", so the run was void. The co-simulator had already run to the first clock edge at 10 ns when ngspice rejected the step and went back to 9.14 ns, and Icarus cannot go back in time. The pixel clock is now a pulse source with 1 ns edges that starts at 1 us, after the first steps of the supply ramp, and reaches the sequencer through an ADC bridge. Its edges are breakpoints of the analog solver. No run since has lost a step, at any corner, with the schematic or the extracted core. The first run of that bench also ran into a second row, because the sequencer starts the next reset 4 us after the ramp, so the record now ends 4.8 us after the power-up hold.
+
+Power-up hold one edge short
+----------------------------
+
+The same bench printed a power-up hold of 39.98 us at every corner, from the sequencer's reset release to the fall of rst at the macro. The counter ended the hold on the 2000th clock edge after the release, and the first of those edges can come almost a whole cycle after it. The bench also released the reset on a clock edge. The count now ends on edge 2001, and the bench releases the reset 5 ns after the supply ramp, between edges. The hold then reads 40.02 us at every corner (`signoff sim signoff/zebline.toml ramp --schematic`).
+
+Sequencer faults found by its testbench
+---------------------------------------
+
+The first run of the self-checking testbench (`python3 -m benches.logic`) found 4868 failed checks in five faults of rtl/zebline_seq.sv, each fixed with a small change:
+
+- After enable returned, the reset lasted 49 cycles, because the count's floor while disabled was one short of a whole reset.
+- A ramp that ran its 200 cycles gave no row_done when enable fell on its last edge.
+- A range that was pending from mid-ramp, or that came with the edge on which enable fell, was applied one edge after rst rose.
+- A range change inside a longer running hold moved the end of that hold one cycle later.
+- The counter's width came from the power-up hold alone, so a range hold longer than it would have wrapped. This could not happen with the present holds.
+
+Model capacitance
+-----------------
+
+A model with one capacitance on vint matched the code-7 slope of the transistors to 0.03 % at tt, but its INL was under 0.1 uV, against 106 uV on the transistors. The capacitance on vint falls by 0.2 to 0.6 pF over the swing, because the steering channels and the junctions on vint lose capacitance as vint falls, at a rate that depends on the code. The model now adds a charge between vdd and vint that gives c_volt + c_volt_code (k - 7) per volt below the reference level, both read from an AC run of vint at 0.05 to 0.45 V below vdd at codes 0, 7 and 15. Its code-15 INL is then 97, 107 and 132 uV at tt, ss_1v62_m40c and ff_1v98_85c, against 106, 89 and 162 uV on the transistors (extracted core), and the code-7 slope still agrees to 0.04 %. The admittance is read at 10 kHz, because at 100 kHz the follower already lags and code 15 read 0.02 % low. The model leaves out the leakage into vint, which at ff_1v98_85c leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15, and the follower's curvature.
+
+Sequencer constraints
+---------------------
+
+The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power, 131 uW at tt (`make flow`), assumes 0.1 transitions a cycle on every input and is an estimate from OpenSTA, not a figure from the testbench's waveforms.

@@ -45,8 +45,8 @@ The plan of the ramp generator was reviewed before design work began, by readers
    * - 7
      - The model's capacitance from the integrator alone misses 0.3 to 0.8 % of the real load on vint.
      - Costs margin
-     - The model bench is to measure the whole capacitance on vint with the core and buffer attached.
-     - Model agreement row. The model is not built yet, listed as open.
+     - The model bench measures the whole capacitance on vint with the core, integrator and loaded buffer attached, at codes 0, 7 and 15 and over the swing (51.26 pF at tt against 50 pF drawn).
+     - Model agreement row at every corner: 0.028, 0.013 and 0.040 % at tt, ss_1v62_m40c and ff_1v98_85c (signoff run, extracted core).
    * - 8
      - Flicker noise of a short follower and sink was missing from the noise budget and alone approaches the stretch goal.
      - Costs margin
@@ -56,17 +56,17 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The sequencer's hold count, its own bench and the transistor benches can each be set to a different hold, so the shipped macro can start a range B row before the bias has settled.
      - Blocks rows
      - Both holds are kept once, in the benches' holds file, which the sequencer and its bench are to read. The ramp bench refuses a figure while a bias line still drifts at the end of the power-up hold.
-     - Ramp and gain switching benches, which read the holds file and refuse a figure while a bias line is unsettled. The sequencer and its bench are not built yet, listed as open.
+     - Ramp and gain switching benches, which read the holds file and refuse a figure while a bias line is unsettled. The sequencer reads the same file through rtl/zebline_holds.svh, which `make holds` generates and a test compares with a fresh render. The logic bench checks both holds on every clock, and the ramp bench runs the sequencer in Icarus from its own reset to a row (power-up hold 40.018 us at every corner).
    * - 10
      - Dropping enable in the middle of a ramp can freeze the sequencer with rst low, so vint falls until the array collapses and the next row starts from a disturbed mirror.
      - Blocks rows
      - Enable low raises rst on the next clock edge and holds it, and re-enabling starts with a full reset.
-     - Sequencer bench, mid-ramp case. Not built yet, listed as open.
+     - Logic bench (logic_bench row): enable dropped in every state, mid-ramp among them, with rst checked on the next edge and the reset length after re-enabling.
    * - 11
      - A frame_start pulse that arrives outside a reset can be read as lost, as deferred or as cutting the row short, so the controller and the sequencer can disagree on the range.
      - Blocks rows
      - A one-clock frame_start pulse latches range_in in any state and takes effect at the next reset, or at once inside a reset, restarting the range hold when the range changes.
-     - Sequencer bench, a case in each state. Not built yet, listed as open.
+     - Logic bench (logic_bench row): frame_start with a new and with the same range in the ramp, the plain reset, the range hold, the power-up hold and while disabled, each a coverage bin that must be hit.
    * - 12
      - Every switched-on steering pfet adds its channel and drain node to vint, so the load grows with the code and code 0 sits 1.05 % (range A) and 1.18 % (range B) off its share with no mismatch.
      - Costs margin on two rows
@@ -90,13 +90,13 @@ The plan of the ramp generator was reviewed before design work began, by readers
    * - 16
      - The slope has little room for bench-current error: at ss a bench current 10 % low gives 97.5 mV/us, under the 100 mV/us limit.
      - User-facing
-     - The datasheet is to state the bench current's required accuracy. The start-up slope calibration is the remedy.
-     - A datasheet bench at ss with the bench current 5 % and 10 % low and high. Not built yet, listed as open with the datasheet.
+     - The datasheet states the bench current's required accuracy, -7 % to +9 %. The start-up slope calibration is the remedy.
+     - The bench current bench (benches/bench_current.spice, run from benches/datasheet.toml) at ss_1v62_m40c with the bench current 5 % and 10 % low and high, extracted core: 97.2 mV/us at 10 % low. The figures are in the datasheet.
    * - 17
      - vint resets to vdd, so supply noise at the moment reset opens moves the whole ramp of every column alike.
      - User-facing
-     - The datasheet is to give the supply sensitivity of the start level and slope, and the reset's sampled noise.
-     - A datasheet bench, labelled as the estimate it is. Not built yet, listed as open with the datasheet.
+     - The datasheet gives the supply sensitivity of the start level (999 mV/V) and of the slope (0.06 %/V at tt), and the reset's sampled noise (6.9 to 9.5 uVrms on vint), each as an estimate.
+     - The supply bench (benches/supply.spice, run from benches/datasheet.toml) at the three corners and the absolute gain bench at tt with vdd at 1.75, 1.8 and 1.85 V, extracted core.
    * - 18
      - Narrowed to a tenth of their width, the steering switches starve at ss, -40 C, 1.62 V with cap low, where vint ends near 1.05 V and the switch with its n-well at vdd is deep in subthreshold. The b3 group's drain fell to 57 mV with vint held at 1.05 V.
      - Blocks rows at a crossing

@@ -22,6 +22,7 @@ POSTS = {
     "absolute_gain": "absolute_gain.dat",
     "gain_switching": "gain_switching.dat",
     "back_to_back": "back_to_back.dat",
+    "supply": "supply_op.dat",
     "budget": "budget.dat",
     "core_array": "run.log",
 }
@@ -95,8 +96,10 @@ def test_absolute_gain_reports_slope_magnitude(tmp_path):
     write_rows(tmp_path / "absolute_gain.dat", [15], [400e-3])
     code, figures = run_post("absolute_gain", tmp_path)
     assert code == 0
-    assert len(figures) == 1 and figures[0].startswith("slope_mv_per_us = ")
-    assert float(figures[0].split(" = ")[1]) == pytest.approx(100, rel=1e-4)
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in figures}
+    assert sorted(values) == ["slope_mv_per_us", "start_level_mv"]
+    assert values["slope_mv_per_us"] == pytest.approx(100, rel=1e-4)
+    assert values["start_level_mv"] == pytest.approx(1200, rel=1e-6)
 
 
 def write_currents(path, scale=None, drop=None):
@@ -140,5 +143,76 @@ def test_core_array_refuses_a_missing_code(tmp_path):
 def test_core_array_refuses_a_dead_group(tmp_path):
     write_currents(tmp_path / "run.log", scale=((0, 8), 0.4))
     code, figures = run_post("core_array", tmp_path)
+    assert code != 0
+    assert figures == []
+
+
+def write_power_up(path, release=10e-6, fall=50e-6, swing=0.5):
+    """Write a ramp bench record: supply ramp, sequencer release, hold, one row."""
+    t = np.arange(0, 54.8e-6, 10e-9)
+    vdd = 1.8 * np.minimum(t / 10e-6, 1.0)
+    por = (t >= release).astype(float)
+    rst = np.where((t >= fall) & (t < fall + 4e-6), 0.0, vdd)
+    out = 1.2 - swing * np.clip((t - fall) / 4e-6, 0, 1)
+    settle = 1 - np.exp(-t / 1e-6)
+    columns = [t, vdd, por, rst, out, 0.7 * settle, 0.7 * settle, 0.6 * settle]
+    names = "time v(vdd) v(por) v(rst) v(out) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)"
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text(f" {names}\n{rows}\n")
+
+
+def test_ramp_prints_hold_and_swing(tmp_path):
+    write_power_up(tmp_path / "ramp.dat", release=10e-6, fall=50e-6, swing=0.5)
+    code, figures = run_post("ramp", tmp_path)
+    assert code == 0
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in figures}
+    assert sorted(values) == ["power_hold_us", "startup_us", "swing_mv"]
+    assert values["power_hold_us"] == pytest.approx(40, abs=0.02)
+    assert values["swing_mv"] == pytest.approx(500, abs=1.0)
+
+
+def test_ramp_refuses_a_row_before_the_release(tmp_path):
+    write_power_up(tmp_path / "ramp.dat", release=51e-6, fall=50e-6)
+    code, figures = run_post("ramp", tmp_path)
+    assert code != 0
+    assert figures == []
+
+
+def write_range_rows(path, tau=2e-6, step=50e-3):
+    """Write a gain switching record: rows A, B, A with bias lines that settle after each change."""
+    t = np.arange(0, 74.5e-6, 10e-9)
+    starts, swings = [1e-6, 35.5e-6, 70e-6], [0.5, 0.125, 0.5]
+    changes = [5.5e-6, 40e-6]
+    rst = np.full(t.size, 1.8)
+    out = np.full(t.size, 1.2)
+    for start, swing in zip(starts, swings):
+        rst[(t >= start) & (t < start + 4e-6)] = 0.0
+        ramp = (t >= start) & (t <= start + 4e-6 + 5e-9)
+        out[ramp] = 1.2 - swing * np.minimum(t[ramp] - start, 4e-6) / 4e-6
+    rng = np.where((t >= changes[0]) & (t < changes[1]), 1.8, 0.0)
+    line = np.full(t.size, 0.7)
+    for change, sign in zip(changes, (1, -1)):
+        after = t >= change
+        line[after] += sign * step * np.exp(-(t[after] - change) / tau)
+    columns = [t, rst, rng, out, line, line, line - 0.1]
+    names = "time v(rst) v(rng) v(out) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)"
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text(f" {names}\n{rows}\n")
+
+
+def test_gain_switching_prints_ratio_and_settling(tmp_path):
+    write_range_rows(tmp_path / "gain_switching.dat", tau=2e-6, step=50e-3)
+    code, figures = run_post("gain_switching", tmp_path)
+    assert code == 0
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in figures}
+    assert sorted(values) == ["range_settle_us", "ratio"]
+    assert values["ratio"] == pytest.approx(0.25, abs=1e-4)
+    # the 0.25 mV band of the gate lines is left 2 us * ln(200) after each change
+    assert values["range_settle_us"] == pytest.approx(2 * np.log(200), abs=0.02)
+
+
+def test_gain_switching_refuses_an_unsettled_line(tmp_path):
+    write_range_rows(tmp_path / "gain_switching.dat", tau=12e-6, step=50e-3)
+    code, figures = run_post("gain_switching", tmp_path)
     assert code != 0
     assert figures == []

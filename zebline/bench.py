@@ -74,6 +74,17 @@ def check_still(t, v, at, band, name, window=5e-6):
                          f"{window * 1e6:.3g} us of the hold")
 
 
+def settled_at(t, v, t_first, t_last, band, name):
+    """Time after t_first at which v last leaves band around its value at t_last."""
+    check_still(t, v, t_last, band, name)
+    final = value_at(t, v, t_last)
+    inside = (t >= t_first) & (t <= t_last)
+    outside = np.flatnonzero(np.abs(v[inside] - final) > band)
+    if outside.size == 0:
+        return 0.0
+    return float(t[inside][outside[-1]] - t_first)
+
+
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 

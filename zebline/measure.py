@@ -94,8 +94,8 @@ def slope(t, v, t_start):
     return float(stats.linregress(t_window - t_window[0], v_window).slope)
 
 
-def inl(t, v, t_start):
-    """Largest distance in volts from the endpoint line over 0.4 to 3.6 us after t_start."""
+def inl_trace(t, v, t_start):
+    """Samples of t and of v less the endpoint line over 0.4 to 3.6 us after t_start."""
     t, v = _trace(t, v, "t", "v")
     t_window, v_window = window(t, v, t_start)
 
@@ -105,7 +105,13 @@ def inl(t, v, t_start):
     v_first = float(np.interp(first, t, v))
     v_last = float(np.interp(last, t, v))
     line = v_first + (v_last - v_first) * (t_window - first) / (last - first)
-    return float(np.max(np.abs(v_window - line)))
+    return t_window, v_window - line
+
+
+def inl(t, v, t_start):
+    """Largest distance in volts from the endpoint line over 0.4 to 3.6 us after t_start."""
+    _, residual = inl_trace(t, v, t_start)
+    return float(np.max(np.abs(residual)))
 
 
 def swing(t, v, t_start, duration=RAMP_DURATION):

@@ -1,0 +1,135 @@
+// Zebline macro real-valued model
+`timescale 1ns / 1ps
+
+module zebline_macro_model #(
+    parameter real Supply = 1.8,
+    parameter real Capacitance = 50e-12,
+    parameter real UnitCurrentA = 390e-9,
+    parameter real BufferGain = 0.98,
+    parameter real BufferOffset = 0.75,
+    parameter real ResetTau = 50e-9,
+    parameter real RangeSettle = 25e-6,
+    parameter real PowerSettle = 20e-6,
+    parameter real TickNs = 10.0
+) (
+    input  logic       powered,
+    input  logic       rst,
+    input  logic [3:0] code,
+    input  logic       rng,
+    output real        vint,
+    output real        out
+);
+
+  real updated_at;
+  real ramp_current;
+  logic ramping;
+
+  // bias line state
+  real bias_from;
+  real bias_to;
+  real bias_since;
+  real bias_tau;
+  real settled_at;
+
+  function automatic real now_s();
+    return $realtime * 1e-9;
+  endfunction
+
+  function automatic real range_unit(logic range_b);
+    return range_b ? UnitCurrentA / 4.0 : UnitCurrentA;
+  endfunction
+
+  // Snap the bias to its final value at the settling time. Four time constants leave 1.8 % of
+  // the step just before it, which puts a row that starts early well outside the testbench's
+  // slope tolerance after a range change or power-up.
+  function automatic real bias_at(real t);
+    if (!powered)
+      return 0.0;
+    if (t >= settled_at)
+      return bias_to;
+    return bias_to + (bias_from - bias_to) * $exp(-(t - bias_since) / bias_tau);
+  endfunction
+
+  // move the bias towards a new unit current
+  task automatic start_settling(real target, real settle);
+    real t;
+    t = now_s();
+    bias_from = bias_at(t);
+    bias_to = target;
+    bias_since = t;
+    bias_tau = settle / 4.0;
+    if (t + settle > settled_at)
+      settled_at = t + settle;
+  endtask
+
+  // Integrate in the mode that was set at the last event, never in the one that rst shows
+  // now, because a tick can run between an edge of rst and the block that follows it.
+  task automatic advance();
+    real t;
+    real dt;
+    t = now_s();
+    dt = t - updated_at;
+    if (!ramping)
+      vint = Supply + (vint - Supply) * $exp(-dt / ResetTau);
+    else begin
+      vint = vint - ramp_current * dt / Capacitance;
+      if (vint < 0.0)
+        vint = 0.0;
+    end
+    updated_at = t;
+    out = BufferGain * vint - BufferOffset;
+  endtask
+
+  // The ramp keeps the unit current that the bias had when it started, so a row begun before
+  // the bias settles is off for its whole length.
+  task automatic take_ramp_current();
+    ramping = 1'b1;
+    ramp_current = (code + 1) * bias_at(now_s());
+  endtask
+
+  initial begin
+    vint = 0.0;
+    updated_at = 0.0;
+    ramp_current = 0.0;
+    ramping = 1'b0;
+    bias_from = 0.0;
+    bias_to = 0.0;
+    bias_since = 0.0;
+    bias_tau = 1e-6;
+    settled_at = 0.0;
+    out = BufferGain * vint - BufferOffset;
+  end
+
+  // power-up
+  always @(posedge powered) begin
+    advance();
+    start_settling(range_unit(rng), PowerSettle);
+    advance();
+  end
+
+  // range change
+  always @(rng) begin
+    advance();
+    if (powered)
+      start_settling(range_unit(rng), RangeSettle);
+    if (rst === 1'b0)
+      take_ramp_current();
+    advance();
+  end
+
+  // reset and code
+  always @(rst or code) begin
+    advance();
+    if (rst === 1'b0)
+      take_ramp_current();
+    else begin
+      ramping = 1'b0;
+      ramp_current = 0.0;
+    end
+    advance();
+  end
+
+  // keep the outputs current between events
+  always #(TickNs) advance();
+
+endmodule

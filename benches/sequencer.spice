@@ -1,0 +1,43 @@
+* Zebline sequencer in the testbench
+
+* pixel clock and power-on reset
+* The power-on reset releases the sequencer just after the supply ramp ends, between clock edges.
+.param tclock=20n
+Vclock clock 0 PULSE(0 1 1u 1n 1n {tclock/2-1n} {tclock})
+Vpor por 0 PWL(0 0 {tsupply+5n} 0 {tsupply+6n} 1)
+abridge_in [clock por] [clk rst_n] input_bridge
+.model input_bridge adc_bridge in_low=0.5 in_high=0.5
+
+* static sequencer inputs, code 15 in range A
+aenable enable logic_high
+acode3 code_in3 logic_high
+acode2 code_in2 logic_high
+acode1 code_in1 logic_high
+acode0 code_in0 logic_high
+arange range_in logic_low
+aframe frame_start logic_low
+.model logic_high d_pullup
+.model logic_low d_pulldown
+
+* sequencer RTL in Icarus
+aseq [clk rst_n enable code_in3 code_in2 code_in1 code_in0 range_in frame_start]
++ [seq_rst seq_b3 seq_b2 seq_b1 seq_b0 seq_rng row_done] sequencer
+.model sequencer d_cosim simulation="ivlng" irreversible=1 sim_args=["$ROOT/build/rtl/zebline_seq.vvp"]
+
+* output bridges and drivers
+* Each output is a two-stage CMOS buffer on vdd, so it follows the supply ramp as the sequencer's own cells would.
+abridge [seq_rst seq_b3 seq_b2 seq_b1 seq_b0 seq_rng] [drv_rst drv_b3 drv_b2 drv_b1 drv_b0 drv_rng] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+Xdrv_rst drv_rst rst_source vdd vss output_driver
+Xdrv_b3 drv_b3 b3_source vdd vss output_driver
+Xdrv_b2 drv_b2 b2_source vdd vss output_driver
+Xdrv_b1 drv_b1 b1_source vdd vss output_driver
+Xdrv_b0 drv_b0 b0_source vdd vss output_driver
+Xdrv_rng drv_rng rng_source vdd vss output_driver
+
+.subckt output_driver in out vdd vss
+XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 W=1.3 L=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+.ends output_driver

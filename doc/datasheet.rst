@@ -1,0 +1,266 @@
+Zebline ramp generator
+======================
+
+Zebline is a programmable falling ramp for the column single-slope ADCs of a 1.8 V SKY130 image sensor. A bench current of 1.56 uA sets the unit current of a cascoded NMOS reference mirror. A binary-weighted array of the same units sinks k + 1 units from a 50 pF MIM integration capacitor, which a PMOS switch resets to the supply, and a deep-n-well source follower copies the integration node onto 200 pF of comparator inputs. A 4-bit code k gives 7.8 to 125 mV/us in range A and a quarter of that in range B, over a 4 us ramp and a 1 us reset. The row sequencer zebline_seq, a small synthesised block on the 50 MHz pixel clock, drives the macro's reset, code and range pins.
+
+.. code-block:: text
+
+    clk  code_in  range_in  frame_start  enable
+     |      |        |          |          |
+   +-v------v--------v----------v----------v-+
+   |               zebline_seq               |  50 MHz, sky130hd cells
+   +----+---------+---------+----------------+
+        | rst     | b3..b0  | rng
+        |         |         |
+   iref |  +------v---------v-------+
+    ----+->|     zebline_drive      |  steering gates, make before break
+        |  +--+-----------------+---+
+        |     | ion_n/dmp_n     | rst_n
+   +----v-----v---------+   +---v-----------------+
+   |   zebline_core     |   | zebline_integrator  |
+   | reference mirror   |   | 50 pF MIM to vss    |
+   | 16 + 16 units      |   | PMOS reset to vdd   |
+   | PMOS steering      |   +---+-----------------+
+   +--+-------------+---+       |
+      | ibias       +-----------+ vint (test pin)
+   +--v-------------v---+
+   |   zebline_buffer   |----> out, 200 pF
+   | DNW follower, sink |
+   +--------------------+
+
+Operation
+---------
+
+A row lasts 5 us. While rst is high, every array group is steered to the supply and the reset switch holds vint at vdd. When rst falls, the groups selected by the code are steered onto vint and the reset switch opens, so vint falls at (k + 1) Iunit / C. The output starts near vdd - 0.58 V and falls by (k + 1) Iunit 4 us / C, which is 500 mV at code 15 in range A with nominal parts. The sequencer holds rst high for 50 clock cycles and low for 200, and loads the code on every clock edge of the reset, so the code that you present one clock before rst falls is the code of the row.
+
+The range bit changes the reference from 4 to 16 units, which moves the mirror gate line by about 150 mV. The bias lines then need tens of microseconds to settle, so the sequencer applies a new range only inside a reset that it stretches to the range hold, and it holds reset for the power-up hold after its own reset is released. Both holds are set in benches/holds.spice, which the testbenches read and from which `make holds` generates the sequencer's include (rtl/zebline_holds.svh).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold
+     - Length
+     - Measured bias settling (extracted core, worst corner)
+   * - Range hold, after a range change
+     - 30 us (1500 cycles)
+     - 17.5 us at tt, the last bias line inside its band after either change (gain switching bench)
+   * - Power-up hold, after the sequencer's reset is released
+     - 40 us (2000 cycles)
+     - array gate line 19.4 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (ramp bench)
+
+The bands are 0.25 % of the unit current on the mirror and array gate lines and 1 % of the sink current on the sink bias line. The gain switching and ramp benches print no figure unless every line has settled inside its hold. In the whole-circuit ramp the sequencer's hold reads 40.018 us from the release of its reset to the fall of rst at the macro, at every corner.
+
+Ports
+-----
+
+.. list-table:: Macro zebline (cells/zebline.spice)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - bench current, 1.56 uA sunk into the macro
+   * - rst
+     - input
+     - high holds vint at vdd and dumps every group, low runs the ramp
+   * - b3, b2, b1, b0
+     - input
+     - code k, change only while rst is high
+   * - rng
+     - input
+     - low for range A, high for range B, change only inside the range hold
+   * - out
+     - output
+     - ramp into the comparator inputs, 200 pF
+   * - vint
+     - analog test pin
+     - integration node, for testbenches only
+
+.. list-table:: Sequencer zebline_seq (rtl/zebline_seq.sv)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - pixel clock, 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released by a synchroniser on clk
+   * - enable
+     - input
+     - low raises rst on the next clock edge and holds it, high again starts with a full reset of 50 cycles
+   * - code_in[3:0]
+     - input
+     - code of the next row
+   * - range_in, frame_start
+     - input
+     - a one-clock frame_start latches range_in in any state; a new range takes effect at the next reset, or at once inside a reset, and starts the range hold
+   * - rst, code[3:0], rng
+     - output
+     - to the macro's rst, b3 to b0 and rng
+   * - row_done
+     - output
+     - one-clock pulse when a ramp of 200 cycles ends
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Bench current
+     - 1.56 uA, within -7 % and +9 % (see below)
+   * - Load on out
+     - 200 pF of comparator inputs
+   * - Pixel clock
+     - 50 MHz
+   * - Input edges at the macro
+     - from a 1 kOhm source, as in every testbench
+
+Performance
+-----------
+
+Each row below is held at the three sign-off corners: tt (1.8 V, 27 C), ss_1v62_m40c (1.62 V, -40 C, res and cap high) and ff_1v98_85c (1.98 V, 85 C, res and cap low). The figures come from these runs:
+
+- extracted: `signoff run signoff/zebline.toml` (SIGNOFF PASS), with the core drawn by layout/core.py and extracted for capacitance, the other blocks as schematics with estimated wire loads; the range-change settling and the ratio also from `signoff sim signoff/zebline.toml gain_switching`, run after that bench began to print its settling time;
+- schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every bench, in three commands (the ramp bench after the sequencer's hold changed, and the gain switching bench after it began to print its settling);
+- model: the Verilog-A model (model/zebline.va) in the code-sweep records of `make records`, with the parameters that the model bench measured at each corner (doc/records.rst).
+
+The table is written by `make datasheet` from those runs.
+
+.. include:: datasheet_rows.rst
+
+The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Every other row, and every stretch goal but that one, is met at every corner.
+
+.. image:: ramp_corners.png
+   :alt: Code-15 row after power-up at the three corners
+
+.. image:: inl.png
+   :alt: Code-15 row less its endpoint line at the three corners
+
+.. image:: noise.png
+   :alt: Output noise density mid-ramp at the three corners
+
+.. image:: slope_code.png
+   :alt: Slope against code in both ranges, from the model
+
+Power
+-----
+
+The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.128 mW at tt, 50 MHz, from OpenSTA's report of the routed design with 0.1 transitions a cycle on every input (flow bench, in the same sign-off run), which is an estimate and not a figure from a waveform. The sum, 0.511 mW, stays under the 0.75 mW that the specification allows.
+
+Bench current
+-------------
+
+The slope follows the bench current, so the absolute gain limit of 100 to 150 mV/us sets the accuracy that the bench current needs. The slowest corner is the binding one. The figures below come from a code-15 row in range A at ss_1v62_m40c with the bench current moved by the given fraction (`signoff sim benches/datasheet.toml bench_current --corner ss_1v62_m40c --at iref_error=-0.1,-0.05,0,0.05,0.1`, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench current error
+     - -10 %
+     - -5 %
+     - 0
+     - +5 %
+     - +10 %
+   * - Slope at ss_1v62_m40c (mV/us)
+     - 97.2
+     - 102.7
+     - 108.1
+     - 113.5
+     - 118.9
+
+A bench current 10 % low misses the 100 mV/us limit at the slow corner. Scaled from these runs, the slope stays at 100 mV/us or more down to a bench current 7.4 % low, and at ff_1v98_85c (136.4 mV/us) it stays at 150 mV/us or less up to 10 % high. The bench current must therefore lie within -7 % and +9 % of 1.56 uA over supply and temperature. A start-up slope calibration against the pixel clock would remove this requirement.
+
+Supply sensitivity and reset noise
+----------------------------------
+
+vint resets to the supply, so the start level of every ramp follows vdd, and supply noise at the moment the reset opens moves the whole ramp, in every column alike (row noise). The figures below are estimates from short runs with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+     - Run
+   * - Start level (mV)
+     - 1218.5
+     - 974.2
+     - 1454.1
+     - supply bench, operating point with rst high
+   * - Start level against supply at 1 kHz (mV/V)
+     - 999
+     - 999
+     - 999
+     - supply bench, AC from vdd to out with rst high
+   * - Noise sampled on vint as the reset opens (uVrms)
+     - 8.2
+     - 6.9
+     - 9.5
+     - supply bench, .noise of vint with rst high, 1 Hz to 10 GHz
+   * - Slope against supply, 1.75 to 1.85 V (%/V)
+     - 0.06
+     -
+     -
+     - absolute gain bench at tt with vdd 1.75, 1.8 and 1.85 V
+
+The supply bench is `signoff sim benches/datasheet.toml supply`, and the slope runs are `signoff sim signoff/zebline.toml absolute_gain --corner tt --at vdd=1.75,1.8,1.85`, which gave 120.965, 120.968 and 120.972 mV/us. A supply disturbance of 1 mV at the instant the reset opens therefore shifts that row by 1 mV, so supply noise at that instant must stay well under the ADC's least significant bit. The sampled reset noise is a .noise estimate of the reset switch and the 50 pF capacitor in equilibrium, because ngspice has no periodic noise analysis. The textbook kT/C of 50 pF at 27 C is 9.1 uVrms, and of the 51.3 pF that the model bench measures on vint at tt it is 9.0 uVrms. The estimate lies about 9 % under that, and the difference was not traced. The noise sampled on vint appears at out through the follower's gain of 0.994.
+
+Model
+-----
+
+model/zebline.va is a Verilog-A model of the macro for system simulation, compiled with OpenVAF (`make model`). It has the macro's ports. While rst is high, vint is pulled to vdd through r_reset. While rst is low, vint falls at (k + 1) Iunit / C, with Iunit set by rng, and out follows as gain · vint + offset. The capacitance on vint has a small code- and level-dependent part, so the model also shows the INL that comes from vint. Reset, code and range are level inputs, and the model uses continuous-time equations only. The model bench (`signoff sim signoff/zebline.toml model`) measures every parameter from block runs at the corner and compares a code-7 row of the model with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - iunit_a (nA)
+     - 390.3
+     - 390.2
+     - 390.4
+   * - iunit_b (nA)
+     - 97.64
+     - 97.61
+     - 97.67
+   * - c_int (pF)
+     - 51.26
+     - 57.33
+     - 45.47
+   * - gain
+     - 0.9941
+     - 0.9942
+     - 0.9938
+   * - offset (mV)
+     - -570.9
+     - -636.4
+     - -513.5
+   * - r_reset (Ohm)
+     - 695
+     - 888
+     - 606
+
+The model leaves out the leakage into vint and the follower's curvature. At ff_1v98_85c that leakage leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15.
+
+Limits of this release
+----------------------
+
+The core (reference mirror, array and steering switches) is drawn and extracted, but the drive, the integrator and the buffer are schematics, and the routes between the blocks are estimated capacitances. The follower's p-well and deep n-well junctions are estimated capacitances too, because the kit's diode models lose current in ngspice. Noise is a .noise estimate at a held mid-ramp point, not a periodic noise analysis. The sequencer has no reset synchroniser of its own.

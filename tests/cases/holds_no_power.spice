@@ -1,0 +1,3 @@
+* Hold times with no power-up hold
+
+.param thold_range=30u

@@ -1,0 +1,43 @@
+# Sequencer hold include tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from zebline import holds  # noqa: E402
+
+
+def test_committed_include_is_generated(tmp_path):
+    rendered = tmp_path / "zebline_holds.svh"
+    result = subprocess.run([sys.executable, "-m", "zebline.holds", "--out", str(rendered)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert rendered.read_text() == (ROOT / "rtl" / "zebline_holds.svh").read_text()
+
+
+def test_holds_in_cycles():
+    text = holds.render(holds.read_holds(CASES / "holds_30u_40u.spice"), "holds_30u_40u.spice")
+    assert "localparam int RangeHoldCycles = 1500;" in text
+    assert "localparam int PowerHoldCycles = 2000;" in text
+
+
+def test_partial_cycle_rounds_up():
+    assert holds.cycles(30e-6) == 1500
+    assert holds.cycles(30.01e-6) == 1501
+
+
+def test_hold_under_a_plain_reset_fails():
+    with pytest.raises(ValueError, match="shorter than the plain reset"):
+        holds.cycles(0.5e-6)
+
+
+def test_missing_power_hold_fails():
+    with pytest.raises(ValueError, match="thold_power"):
+        holds.read_holds(CASES / "holds_no_power.spice")

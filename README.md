@@ -28,11 +28,13 @@ The drawn core is one row of 41 unit columns, each a mirror stack with its casco
 
 ## Results
 
-The core (reference mirror, array and steering switches) is drawn by layout/core.py and is clean in Magic DRC and the kit's KLayout deck, and matches its schematic in netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too.
+The datasheet (doc/datasheet.rst) is the user guide: operation, both holds, ports, operating conditions, every row at each corner from the schematic, the extracted core and the model, the bench current's required accuracy, the supply sensitivity and the power with the sequencer.
+
+The core (reference mirror, array and steering switches) is drawn by layout/core.py and is clean in Magic DRC and the kit's KLayout deck, and matches its schematic in netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too. In the ramp bench the sequencer, rtl/zebline_seq.sv in Icarus through d_cosim, drives the macro from its own reset release through the power-up hold to a code-15 row.
 
 Each figure below comes from one of two runs of this revision at the sign-off corners (tt at 1.8 V and 27 C, ss_1v62_m40c at 1.62 V and -40 C with res and cap high, ff_1v98_85c at 1.98 V and 85 C with res and cap low):
 
-- extracted: `signoff run signoff/zebline.toml`, with the extracted core;
+- extracted: `signoff run signoff/zebline.toml`, with the extracted core (SIGNOFF PASS);
 - schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every bench, with the core as its schematic.
 
 | Row | Limit | View | tt | ss_1v62_m40c | ff_1v98_85c | Status |
@@ -55,20 +57,33 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | | | schematic | 0.32 | 0.38 | 0.31 | met |
 | Power, code 15, range A (mW) | 0.75 | extracted | 0.383 | | | met |
 | | | schematic | 0.383 | | | met |
+| Model against transistors, code-7 slope (%) | 2 | extracted | 0.028 | 0.013 | 0.040 | met |
 | Start-up from the supply ramp (us) | none | extracted | 12.8 | 19.4 | 17.1 | printed |
 | | | schematic | 13.2 | 19.0 | 16.9 | printed |
 
+The sequencer rows come from the same sign-off run and do not depend on a corner.
+
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Sequencer testbench, failed checks (RTL in Icarus) | 0 | 0 | met |
+| Sequencer reset test, unknown outputs (RTL in Icarus) | 0 | 0 | met |
+| Flow violations (routed layout) | 0 | 0 | met |
+| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.35 | met |
+| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.245 | met |
+
+The sequencer takes 0.128 mW at tt and 50 MHz by OpenSTA's estimate on the routed design, so the macro and the sequencer together take 0.511 mW against the 0.75 mW limit. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement (33.3 %), and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
+
 The core's own row, the array current of every code in both ranges against (k+1)/16 of code 15 with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %, `signoff run signoff/core.toml`).
 
-Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`). Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV extracted). The model agreement, sequencer and flow rows are not measured yet, because the Verilog-A model and the sequencer are not built. They stand in signoff/pending with every other open item.
+Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV extracted). The model's code sweeps, every code in both ranges over 16 rows at each corner, are in doc/records.rst (`make records`), and none of their 1536 rows failed. The only open row is the code-15 INL stretch goal at ff_1v98_85c, which stands in signoff/pending with its best figure.
 
-![Code-15 row at tt](doc/ramp.png)
+![Code-15 row at the three corners](doc/ramp_corners.png)
 
 ![Drawn core](doc/core_layout.png)
 
 ## Using it
 
-You need ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the packages in requirements.txt, and the sign-off command `signoff`, which the project needs to judge its rows. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
+You need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the packages in requirements.txt, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which the project needs to judge its rows. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -80,8 +95,17 @@ You need ngspice 45, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the pack
 | `make layout-plot` | draws the core and writes doc/core_layout.png |
 | `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst (about 10 minutes on 5 cores) |
 | `make crossings` | runs every bench at the six crossings on the schematic and writes doc/crossings.rst |
+| `make model` | compiles model/zebline.va with OpenVAF into build/model/zebline.osdi |
+| `make rtl` | compiles the sequencer for Icarus into build/rtl/zebline_seq.vvp, which the ramp bench runs through d_cosim |
+| `make holds` | writes rtl/zebline_holds.svh from benches/holds.spice |
+| `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures and unknown_outputs |
+| `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/) and prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, and its power (about 1.5 minutes on 2 cores) |
+| `make records` | runs the model bench at each corner, then every code in both ranges for 16 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png |
+| `make schematic` | runs every whole-circuit bench at the three corners with the core as its schematic |
+| `make plots` | draws doc/ramp_corners.png, doc/inl.png and doc/noise.png from the last `make signoff` |
+| `make datasheet` | writes the datasheet's table of rows, doc/datasheet_rows.rst, from `make signoff`, `make schematic` and doc/records.csv |
 
-CI runs `.ci/run`, which installs the Python packages, runs `make check` and `make layout`, runs `signoff run` on each configuration in signoff/ (the whole ramp and the drawn core) and prints signoff/pending with its wall time.
+CI runs `.ci/run`, which checks for the tools, installs the Python packages, runs `make check`, builds the model and the sequencer and draws the core (`make model rtl layout`), runs `signoff run` on each configuration in signoff/ (the whole ramp with the model, sequencer and flow benches, and the drawn core) and prints signoff/pending with its wall time. The model, logic and flow benches build what they judge from the sources on every run.
 
 ## Ports
 
@@ -102,9 +126,12 @@ After a range change the reset must be held for 30 us, and after power-up for 40
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top zebline.spice with the wire loads |
+| model | the Verilog-A model of the macro |
+| rtl | the row sequencer and its generated hold include |
+| flow | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | layout | the gdstk script of the drawn core and its plot |
-| benches | sign-off testbenches and their post scripts, block testbenches in benches/blocks, and the crossing configuration |
+| benches | sign-off testbenches and their post scripts, the model, logic and flow benches, the sequencer's testbenches in benches/logic, block testbenches in benches/blocks, and the crossing and datasheet configurations |
 | zebline | measurement code, bench helpers, the gm/ID table generator and its tables |
 | tests | tests of the measurement code, with their input files in tests/cases, and the planted faults in tests/faults |
-| doc | design review, design notes, the mismatch and crossing records, and plots |
+| doc | the datasheet, design review, design notes, the mismatch, crossing and model records, and plots |
 | signoff | the sign-off configurations of the whole ramp and the core, the locked limits and the pending list |
