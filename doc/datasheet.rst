@@ -43,10 +43,10 @@ The range bit changes the reference from 4 to 16 units, which moves the mirror g
      - Measured bias settling (extracted core, worst corner)
    * - Range hold, after a range change
      - 30 us (1500 cycles)
-     - 17.5 us at tt, the last bias line inside its band after either change (gain switching bench)
+     - 17.5 us at tt, the last bias line inside its band after either change (`signoff sim signoff/zebline.toml gain_switching`, extracted core)
    * - Power-up hold, after the sequencer's reset is released
      - 40 us (2000 cycles)
-     - array gate line 19.4 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (ramp bench)
+     - array gate line 19.4 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (ramp bench in `signoff run signoff/zebline.toml`, extracted core)
 
 The bands are 0.25 % of the unit current on the mirror and array gate lines and 1 % of the sink current on the sink bias line. The gain switching and ramp benches print no figure unless every line has settled inside its hold. In the whole-circuit ramp the sequencer's hold reads 40.018 us from the release of its reset to the fall of rst at the macro, at every corner.
 
@@ -145,6 +145,8 @@ The table is written by `make datasheet` from those runs.
 
 The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Every other row, and every stretch goal but that one, is met at every corner.
 
+The first three plots are drawn by `make plots` from the records of the extracted sign-off run above. The slope against code comes from the model, in `make records`.
+
 .. image:: ramp_corners.png
    :alt: Code-15 row after power-up at the three corners
 
@@ -224,7 +226,7 @@ The supply bench is `signoff sim benches/datasheet.toml supply`, and the slope r
 Model
 -----
 
-model/zebline.va is a Verilog-A model of the macro for system simulation, compiled with OpenVAF (`make model`). It has the macro's ports. While rst is high, vint is pulled to vdd through r_reset. While rst is low, vint falls at (k + 1) Iunit / C, with Iunit set by rng, and out follows as gain · vint + offset. The capacitance on vint has a small code- and level-dependent part, so the model also shows the INL that comes from vint. Reset, code and range are level inputs, and the model uses continuous-time equations only. The model bench (`signoff sim signoff/zebline.toml model`) measures every parameter from block runs at the corner and compares a code-7 row of the model with the transistors.
+model/zebline.va is a Verilog-A model of the macro for system simulation, compiled with OpenVAF (`make model`). It has the macro's ports. While rst is high, vint is pulled to vdd through r_reset. While rst is low, vint falls at (k + 1) Iunit / C, with Iunit set by rng, and out follows as gain · vint + offset. The capacitance on vint has a small code- and level-dependent part, so the model also shows the INL that comes from vint. Reset, code and range are level inputs, and the model uses continuous-time equations only. The model bench (`signoff sim signoff/zebline.toml model`) measures every parameter from block runs at the corner and compares a code-7 row of the model with the transistors. The parameters below are those that it printed in the runs of `make records`, with the extracted core, and the sign-off run printed the same values.
 
 .. list-table::
    :header-rows: 1

@@ -162,9 +162,19 @@ The first run of the self-checking testbench (`python3 -m benches.logic`) found 
 Model capacitance
 -----------------
 
-A model with one capacitance on vint matched the code-7 slope of the transistors to 0.03 % at tt, but its INL was under 0.1 uV, against 106 uV on the transistors. The capacitance on vint falls by 0.2 to 0.6 pF over the swing, because the steering channels and the junctions on vint lose capacitance as vint falls, at a rate that depends on the code. The model now adds a charge between vdd and vint that gives c_volt + c_volt_code (k - 7) per volt below the reference level, both read from an AC run of vint at 0.05 to 0.45 V below vdd at codes 0, 7 and 15. Its code-15 INL is then 97, 107 and 132 uV at tt, ss_1v62_m40c and ff_1v98_85c, against 106, 89 and 162 uV on the transistors (extracted core), and the code-7 slope still agrees to 0.04 %. The admittance is read at 10 kHz, because at 100 kHz the follower already lags and code 15 read 0.02 % low. The model leaves out the leakage into vint, which at ff_1v98_85c leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15, and the follower's curvature.
+A model with one capacitance on vint matched the code-7 slope of the transistors to 0.03 % at tt (`signoff sim signoff/zebline.toml model --corner tt`, extracted core, and a copy of the model row that also printed INL), but its INL was under 0.1 uV, against 106 uV on the transistors. The capacitance on vint falls by 0.2 to 0.6 pF over the swing, because the steering channels and the junctions on vint lose capacitance as vint falls, at a rate that depends on the code. The model now adds a charge between vdd and vint that gives c_volt + c_volt_code (k - 7) per volt below the reference level, both read from an AC run of vint at 0.05 to 0.45 V below vdd at codes 0, 7 and 15. Its code-15 INL is then 97, 107 and 132 uV at tt, ss_1v62_m40c and ff_1v98_85c (model, `make records`), against 106, 89 and 162 uV on the transistors (extracted core, `signoff run signoff/zebline.toml`), and the code-7 slope still agrees to 0.04 % (model bench in the same run). The admittance is read at 10 kHz, because at 100 kHz the follower already lags and code 15 read 0.02 % low. The model leaves out the leakage into vint, which at ff_1v98_85c leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15, and the follower's curvature.
 
 Sequencer constraints
 ---------------------
 
-The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power, 131 uW at tt (`make flow`), assumes 0.1 transitions a cycle on every input and is an estimate from OpenSTA, not a figure from the testbench's waveforms.
+The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power, 131 uW at tt in a `make flow` run before the testbench's RTL fixes and 128 uW in `signoff run signoff/zebline.toml` after them (routed layout), assumes 0.1 transitions a cycle on every input and is an estimate from OpenSTA, not a figure from the testbench's waveforms.
+
+Planted drive fault gave no figure
+----------------------------------
+
+With bits b2 and b3 swapped in the drive, the model bench's transistor row at ff_1v98_85c swung 401.7 mV against a nominal 249.6 mV for code 7, so the two-sided swing check refused it and the bench printed no figure, which the fault check counts as an error rather than a catch (`signoff sim signoff/zebline.toml model` in a patched copy). The transistor row now only has to swing more than half its nominal swing, which still refuses a dead or half-dead row, and the model row keeps the two-sided check. The fault then reads 33.3 % at every corner.
+
+Bench current sweep refused
+---------------------------
+
+The first bench current runs gave the error as a parameter of the harness and swept it with `--at` on the absolute gain bench, and the sign-off command stopped because that deck never uses the parameter itself. The sweep now has its own deck, benches/bench_current.spice, which sets the harness's bench current from iref_error, and it runs from benches/datasheet.toml so that CI never runs it.

@@ -71,7 +71,7 @@ The sequencer rows come from the same sign-off run and do not depend on a corner
 | Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.35 | met |
 | Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.245 | met |
 
-The sequencer takes 0.128 mW at tt and 50 MHz by OpenSTA's estimate on the routed design, so the macro and the sequencer together take 0.511 mW against the 0.75 mW limit. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement (33.3 %), and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
+The sequencer takes 0.128 mW at tt and 50 MHz by OpenSTA's estimate on the routed design (flow bench in the same `signoff run`, 0.1 transitions a cycle on every input), so the macro and the sequencer together take 0.511 mW against the 0.75 mW limit. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement (33.3 %), and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
 
 The core's own row, the array current of every code in both ranges against (k+1)/16 of code 15 with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %, `signoff run signoff/core.toml`).
 
