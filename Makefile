@@ -3,58 +3,80 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: check ramp gmid signoff mismatch crossings layout layout-plot model rtl holds records logic flow schematic plots datasheet
+GDS = build/gds/zebline_core.gds
+VVP = build/rtl/zebline_seq.vvp
+OSDI = build/model/zebline.osdi
+PACKAGES = build/python.stamp
 
-check:
+.PHONY: check ramp packages gmid signoff mismatch crossings layout layout-plot model rtl holds \
+	records logic flow schematic plots datasheet
+
+check: $(PACKAGES)
 	$(PYTHON) -m pytest -v tests
 
-ramp:
+ramp: $(PACKAGES) $(GDS) $(VVP)
 	signoff sim signoff/zebline.toml ramp --corner $(CORNER)
 	$(PYTHON) -m zebline.plot_ramp build/signoff/zebline.sim.ramp doc/ramp.png
 
-gmid:
+# install the Python packages once for each change of the list
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+gmid: $(PACKAGES)
 	$(PYTHON) -m zebline.gmid
 
-layout:
-	$(PYTHON) layout/core.py build/gds/zebline_core.gds
+# draw the core on every call, because a planted layout fault patches a copy in place
+layout: $(PACKAGES)
+	$(PYTHON) layout/core.py $(GDS)
 
-layout-plot: layout
-	$(PYTHON) layout/plot.py build/gds/zebline_core.gds doc/core_layout.png
+$(GDS): layout/core.py $(PACKAGES)
+	$(PYTHON) layout/core.py $@
 
-mismatch:
+layout-plot: $(GDS)
+	$(PYTHON) layout/plot.py $(GDS) doc/core_layout.png
+
+mismatch: $(PACKAGES) $(GDS)
 	$(PYTHON) -m zebline.mismatch --samples 100 -j 2
 
-signoff:
+signoff: $(PACKAGES) $(GDS) $(VVP) $(OSDI)
 	signoff run signoff/zebline.toml
 
-crossings:
+crossings: $(PACKAGES) $(GDS) $(VVP)
 	$(PYTHON) -m zebline.crossings --schematic
 
-holds:
+holds: $(PACKAGES)
 	$(PYTHON) -m zebline.holds
 
-model:
-	mkdir -p build/model
-	openvaf model/zebline.va -o build/model/zebline.osdi
+model: $(OSDI)
 
-rtl:
-	mkdir -p build/rtl
-	iverilog -g2012 -Irtl -o build/rtl/zebline_seq.vvp rtl/zebline_seq.sv
+$(OSDI): model/zebline.va
+	mkdir -p $(dir $@)
+	openvaf model/zebline.va -o $@
 
-logic:
+rtl: $(VVP)
+
+$(VVP): rtl/zebline_seq.sv rtl/zebline_holds.svh
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Irtl -o $@ rtl/zebline_seq.sv
+
+logic: $(PACKAGES)
 	$(PYTHON) -m benches.logic
 
-flow:
+flow: $(PACKAGES)
 	$(PYTHON) -m benches.flow
 
-records: model
+records: $(PACKAGES) $(OSDI) $(GDS)
 	$(PYTHON) -m zebline.records
 
-schematic:
+schematic: $(PACKAGES) $(GDS) $(VVP)
 	signoff sim signoff/zebline.toml ramp row_conversion dark_frame code_consistency absolute_gain gain_switching back_to_back budget --schematic --out build/schematic -j 4
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m zebline.plot_datasheet build/signoff/zebline
 
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) -m zebline.datasheet --extracted build/signoff/zebline --schematic build/schematic

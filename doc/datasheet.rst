@@ -92,7 +92,7 @@ Ports
      - pixel clock, 50 MHz
    * - rst_n
      - input
-     - asynchronous reset, active low, released by a synchroniser on clk
+     - asynchronous reset, active low; its release must be synchronous to clk (see below)
    * - enable
      - input
      - low raises rst on the next clock edge and holds it, high again starts with a full reset of 50 cycles
@@ -108,6 +108,10 @@ Ports
    * - row_done
      - output
      - one-clock pulse when a ramp of 200 cycles ends
+
+The sequencer has no synchroniser of its own. rst_n clears every flop at once when it falls, but its rising edge must meet the recovery and removal times of the flops on clk, so you must release it from a reset synchroniser on clk (two flops, asserted asynchronously and released on clk). enable, code_in, range_in and frame_start are sampled on the rising edge of clk and must meet its setup and hold times.
+
+Bring frame_start and range_in from another clock domain as follows. Pass frame_start through a two-flop synchroniser on clk followed by an edge detector, so that the sequencer sees a one-clock pulse, and set range_in before the frame start and hold it until at least three clk cycles after it, so that it is steady when the pulse samples it. Never drive frame_start straight from another clock. It reaches the range flop and the hold counter's flops through paths of different delay, so an edge that arrives between their sampling instants applies the new range with the old count and skips the range hold.
 
 Operating conditions
 --------------------
@@ -265,4 +269,4 @@ The model leaves out the leakage into vint and the follower's curvature. At ff_1
 Limits of this release
 ----------------------
 
-The core (reference mirror, array and steering switches) is drawn and extracted, but the drive, the integrator and the buffer are schematics, and the routes between the blocks are estimated capacitances. The follower's p-well and deep n-well junctions are estimated capacitances too, because the kit's diode models lose current in ngspice. Noise is a .noise estimate at a held mid-ramp point, not a periodic noise analysis. The sequencer has no reset synchroniser of its own.
+The core (reference mirror, array and steering switches) is drawn and extracted, but the drive, the integrator and the buffer are schematics, and the routes between the blocks are estimated capacitances. The follower's p-well and deep n-well junctions are estimated capacitances too, because the kit's diode models lose current in ngspice. Noise is a .noise estimate at a held mid-ramp point, not a periodic noise analysis. The sequencer has no reset synchroniser of its own, so its reset must be released by one on clk.
