@@ -8,20 +8,38 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "zebline_seq.sdc"
 STA_SCRIPT = ROOT / "flow" / "sta.tcl"
+ACTIVITY_BENCH = ROOT / "flow" / "zebline_seq_activity_tb.sv"
 WORK = ROOT / "build" / "flow"
 CORES = 2
+DESIGN = "zebline_seq"
+
+# Record ten steady rows of the routed netlist for the power figure.
+ACTIVITY_TOP = "zebline_seq_activity_tb"
+ACTIVITY_ROWS = 10
+ROW_CYCLES = 250
+CLOCK_PERIOD = 20e-9
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
+# li1 and met1 to met5, whose pins the flow writes on datatype 16 only
+PIN_LAYERS = range(67, 73)
+PIN_DATATYPE = 16
+DRAWING_DATATYPE = 20
 
 # OpenSTA gives 1e30 as the slack of a design with no constrained path.
 UNBOUNDED = 1e29
 
 FLOW_FOLDERS = ["RESULTS_DIR", "LOG_DIR", "REPORTS_DIR", "OBJECTS_DIR"]
 LIBRARIES = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typical": "ZEBLINE_POWER_LIB"}
+KIT_FILES = ["ZEBLINE_CELL_MODELS", "ZEBLINE_DRC_DECK"]
 SESSION_COUNTS = ["max_slew_violations", "max_capacitance_violations", "max_fanout_violations"]
 SIZE_KEYS = {
     "cells": "finish__design__instance__count__stdcell",
@@ -149,6 +167,97 @@ def total_power_uw(text):
     return total * 1e6
 
 
+def gds_drc_count(text, top_cell):
+    """Markers in a KLayout report database of the kit's deck, each counted as often as it
+    occurs in the layout."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the GDS DRC report cannot be read: {error}") from None
+    if root.tag != "report-database":
+        raise FlowError(f"the GDS DRC report is a {root.tag}, not a report database")
+    if root.findtext("top-cell") != top_cell:
+        raise FlowError(f"the GDS DRC report checks {root.findtext('top-cell')}, not {top_cell}")
+    names = {name.text for name in root.iterfind("categories/category/name")}
+    items = root.find("items")
+    if not names or items is None:
+        raise FlowError("the GDS DRC report has no rules or no item list")
+
+    violations = 0
+    for item in items.iterfind("item"):
+        category = (item.findtext("category") or "").strip("'")
+        if category not in names:
+            raise FlowError(f"the GDS DRC report lists an item of no rule ({category})")
+        multiplicity = item.findtext("multiplicity", "1")
+        if not re.fullmatch(r"[1-9]\d*", multiplicity):
+            raise FlowError(f"the GDS DRC report gives a multiplicity of '{multiplicity}'")
+        violations += int(multiplicity)
+    return violations
+
+
+def copy_pins(source, target):
+    """Write a copy of a GDS with every pin shape also on the drawing datatype, because the
+    kit's deck checks drawing shapes only. Returns the top cell and the shapes copied."""
+    try:
+        library = gdstk.read_gds(str(source))
+    except (OSError, RuntimeError) as error:
+        raise FlowError(f"cannot read {source}: {error}") from None
+    tops = library.top_level()
+    if len(tops) != 1:
+        raise FlowError(f"{source} has {len(tops)} top cells")
+    copied = 0
+    for cell in library.cells:
+        pins = [shape for shape in cell.polygons
+                if shape.layer in PIN_LAYERS and shape.datatype == PIN_DATATYPE]
+        for shape in pins:
+            drawing = shape.copy()
+            drawing.datatype = DRAWING_DATATYPE
+            cell.add(drawing)
+        copied += len(pins)
+    if copied == 0:
+        raise FlowError(f"{source} has no pin shapes on datatype {PIN_DATATYPE}")
+    library.write_gds(str(target))
+    return tops[0].name, copied
+
+
+def read_counts(text, names):
+    """Counts printed as 'name = N', once each."""
+    counts = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (.*)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"the activity record printed {len(found)} values of {name}")
+        counts[name] = count(found[0].strip(), name)
+    return counts
+
+
+def vcd_span(text):
+    """Seconds from the first to the last time of a VCD."""
+    scale = re.search(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end", text)
+    if scale is None:
+        raise FlowError("the VCD has no timescale")
+    times = [int(time) for time in re.findall(r"^#(\d+)\s*$", text, re.MULTILINE)]
+    if len(times) < 2 or times != sorted(times):
+        raise FlowError(f"the VCD has {len(times)} times, too few or out of order")
+    return (times[-1] - times[0]) * int(scale.group(1)) * VCD_UNITS[scale.group(2)]
+
+
+def check_activity(text):
+    """Pins annotated from the gate-level record, which must reach every pin."""
+    warnings = re.findall(r"^\[WARNING STA-145\d\].*$", text, re.MULTILINE)
+    if warnings:
+        raise FlowError(f"reading the record warned: {warnings[0]}")
+    annotated = re.findall(r"^Annotated (\d+) pin activities\.$", text, re.MULTILINE)
+    from_record = re.findall(r"^vcd\s+(\d+)$", text, re.MULTILINE)
+    left = re.findall(r"^unannotated\s+(\d+)$", text, re.MULTILINE)
+    if len(annotated) != 1 or len(from_record) != 1 or len(left) != 1:
+        raise FlowError("the session printed no single activity annotation")
+    annotated, from_record, left = int(annotated[0]), int(from_record[0]), int(left[0])
+    if annotated == 0 or from_record != annotated or left != 0:
+        raise FlowError(f"the record annotated {from_record} pins and left {left}")
+    return annotated
+
+
 def design_size(metrics):
     """Logic cells, their area and the die area from the final metrics, without tap cells."""
     try:
@@ -184,7 +293,8 @@ def summarize(route_count, sessions):
 
 
 def flow_home():
-    missing = [tool for tool in ["openroad", "yosys", "make"] if shutil.which(tool) is None]
+    tools = ["openroad", "yosys", "make", "klayout", "iverilog", "vvp"]
+    missing = [tool for tool in tools if shutil.which(tool) is None]
     if missing:
         raise FlowError(f"missing tool: {', '.join(missing)}")
     home = os.environ.get("FLOW_HOME")
@@ -204,7 +314,7 @@ def flow_environment():
 
 
 def flow_variables(home):
-    names = FLOW_FOLDERS + list(LIBRARIES.values())
+    names = FLOW_FOLDERS + list(LIBRARIES.values()) + KIT_FILES
     result = subprocess.run(flow_command(home, *[f"print-{name}" for name in names]) + ["-s"],
                             cwd=WORK, env=flow_environment(), capture_output=True, text=True)
     if result.returncode != 0:
@@ -234,14 +344,18 @@ def run_flow(home, log_path):
         raise FlowError(f"the flow stopped with exit {process.returncode}, see {log_path}")
 
 
-def read_file(path):
+def read_path(path):
     path = Path(path)
     if not path.is_file():
         raise FlowError(f"missing {path}")
-    return path.read_text(errors="replace")
+    return path
 
 
-def run_session(task, library, results, name):
+def read_file(path):
+    return read_path(path).read_text(errors="replace")
+
+
+def run_session(task, library, results, name, **settings):
     folder = WORK / "sta"
     folder.mkdir(parents=True, exist_ok=True)
     drc_report = folder / f"{name}_drc.rpt"
@@ -250,7 +364,7 @@ def run_session(task, library, results, name):
                        ZEBLINE_ODB=str(results / "6_final.odb"),
                        ZEBLINE_SPEF=str(results / "6_final.spef"), ZEBLINE_SDC=str(SDC),
                        ZEBLINE_REPORT=str(folder / f"{name}.rpt"),
-                       ZEBLINE_DRC_REPORT=str(drc_report))
+                       ZEBLINE_DRC_REPORT=str(drc_report), **settings)
     command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(STA_SCRIPT)]
     result = subprocess.run(command, cwd=WORK, env=environment, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -262,15 +376,75 @@ def run_session(task, library, results, name):
     return result.stdout
 
 
+def run_logged(command, log_path, what, cwd=WORK):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    Path(log_path).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FlowError(f"{what} stopped with exit {result.returncode}, see {log_path}")
+    return result.stdout
+
+
+def check_gds(source, deck, folder):
+    """Violations of the kit's KLayout deck in the final GDS, run on one thread."""
+    folder.mkdir(parents=True, exist_ok=True)
+    report = folder / "6_final.lyrdb"
+    report.unlink(missing_ok=True)
+
+    # put the pins on the drawing datatype
+    gds = folder / "6_final_pins.gds"
+    top, copied = copy_pins(read_path(source), gds)
+    if top != DESIGN:
+        raise FlowError(f"the final GDS's top cell is {top}, not {DESIGN}")
+    progress(f"copied {copied} pin shapes onto datatype {DRAWING_DATATYPE}")
+
+    # run every rule group but the seal ring and floating metal
+    command = ["klayout", "-b", "-r", str(read_path(deck)), "-rd", f"input={gds}",
+               "-rd", f"top_cell={top}", "-rd", f"report={report}", "-rd", "thr=1",
+               "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
+    run_logged(command, folder / "klayout.log", "KLayout's DRC")
+    return gds_drc_count(read_file(report), top)
+
+
+def record_activity(sources, folder, includes=()):
+    """Record ten steady rows of the sources as a VCD in Icarus, with zero cell delays."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / f"{ACTIVITY_TOP}.vvp"
+    record = folder / f"{ACTIVITY_TOP}.vcd"
+    for path in [program, record]:
+        path.unlink(missing_ok=True)
+
+    # compile
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=",
+               *[f"-I{path}" for path in includes], "-s", ACTIVITY_TOP, "-o", str(program),
+               *[str(read_path(path)) for path in sources], str(ACTIVITY_BENCH)]
+    run_logged(command, folder / "iverilog.log", "iverilog")
+
+    # run to ten rows after the power-up hold
+    text = run_logged(["vvp", "-n", str(program), f"+vcd={record}"], folder / "vvp.log", "vvp")
+    counts = read_counts(text, ["ramps", "row_ends"])
+    if counts != {"ramps": ACTIVITY_ROWS, "row_ends": ACTIVITY_ROWS}:
+        raise FlowError(f"the activity record holds {counts['ramps']} ramps and "
+                        f"{counts['row_ends']} row ends, not {ACTIVITY_ROWS}")
+
+    # the record must span the rows exactly, because OpenSTA divides by its span
+    span = vcd_span(read_file(record))
+    expected = ACTIVITY_ROWS * ROW_CYCLES * CLOCK_PERIOD
+    if abs(span - expected) > 1e-6 * expected:
+        raise FlowError(f"the activity record spans {span * 1e6:g} us, not {expected * 1e6:g} us")
+    return record
+
+
 def main():
     home = flow_home()
     WORK.mkdir(parents=True, exist_ok=True)
     settings = flow_variables(home)
     for name in FLOW_FOLDERS:
         clear(settings[name])
-    for name in LIBRARIES.values():
+    for name in list(LIBRARIES.values()) + ["ZEBLINE_DRC_DECK"]:
         read_file(settings[name])
-    for path in [CONFIG, SDC, STA_SCRIPT]:
+    for path in settings["ZEBLINE_CELL_MODELS"].split():
+        read_path(path)
+    for path in [CONFIG, SDC, STA_SCRIPT, ACTIVITY_BENCH]:
         read_file(path)
 
     # run RTL to the routed design
@@ -278,8 +452,8 @@ def main():
     results = Path(settings["RESULTS_DIR"])
     reports = Path(settings["REPORTS_DIR"])
     logs = Path(settings["LOG_DIR"])
-    for name in ["6_final.odb", "6_final.spef"]:
-        read_file(results / name)
+    for name in ["6_final.odb", "6_final.spef", "6_final.gds", "6_final.v"]:
+        read_path(results / name)
 
     # count what the router left
     route_count = route_violations(read_file(reports / "5_route_drc.rpt"),
@@ -292,6 +466,12 @@ def main():
     cells, area, die_area = design_size(metrics)
     progress(f"{cells} logic cells on {area:.1f} um2, die {die_area:.1f} um2")
 
+    # check the final GDS with the kit's deck
+    progress("running the kit's KLayout DRC on the final GDS")
+    gds_errors = check_gds(results / "6_final.gds", settings["ZEBLINE_DRC_DECK"],
+                           WORK / "gds_drc")
+    progress(f"KLayout's DRC found {gds_errors} violations in the final GDS")
+
     # time each corner in its own session
     sessions = {}
     for corner in ["slow", "fast"]:
@@ -301,13 +481,25 @@ def main():
         progress(f"{corner}: " + ", ".join(f"{key} {value:g}"
                                            for key, value in sessions[corner].items()))
 
-    # take power at the typical library
+    # estimate power at the typical library
     progress("power at the typical library, input activity 0.1 a cycle, duty 0.5")
-    power = total_power_uw(run_session("power", settings[LIBRARIES["typical"]], results,
-                                       "typical"))
+    estimate = total_power_uw(run_session("power", settings[LIBRARIES["typical"]], results,
+                                          "typical"))
+
+    # take power from a gate-level record of ten rows
+    progress(f"recording {ACTIVITY_ROWS} rows of the routed netlist in Icarus")
+    record = record_activity([*settings["ZEBLINE_CELL_MODELS"].split(), results / "6_final.v"],
+                             WORK / "activity")
+    progress("power at the typical library from the recorded activity")
+    text = run_session("activity", settings[LIBRARIES["typical"]], results, "activity",
+                       ZEBLINE_VCD=str(record), ZEBLINE_VCD_SCOPE=f"{ACTIVITY_TOP}/dut")
+    progress(f"the record annotated {check_activity(text)} pins")
+    recorded = total_power_uw(text)
 
     figures = summarize(route_count, sessions)
-    figures["power_uw"] = power
+    figures["gds_drc_errors"] = gds_errors
+    figures["power_estimate_uw"] = estimate
+    figures["power_vcd_uw"] = recorded
     progress("flow bench done")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

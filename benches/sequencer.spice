@@ -1,10 +1,14 @@
 * Zebline sequencer in the testbench
 
 * pixel clock and power-on reset
-* The power-on reset releases the sequencer just after the supply ramp ends, between clock edges.
+* The power-on reset starts high and falls at 10 ns, because the co-simulation hands the
+* sequencer its first input values without an event. A reset that is low from 0 s never reaches
+* the asynchronous reset and leaves the outputs unknown until the first clock edge. The reset
+* releases the sequencer just after the supply ramp ends, between clock edges.
 .param tclock=20n
+.param tpor=10n
 Vclock clock 0 PULSE(0 1 1u 1n 1n {tclock/2-1n} {tclock})
-Vpor por 0 PWL(0 0 {tsupply+5n} 0 {tsupply+6n} 1)
+Vpor por 0 PWL(0 1 {tpor} 1 {tpor+1n} 0 {tsupply+5n} 0 {tsupply+6n} 1)
 abridge_in [clock por] [clk rst_n] input_bridge
 .model input_bridge adc_bridge in_low=0.5 in_high=0.5
 

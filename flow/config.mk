@@ -24,8 +24,15 @@ export FAST_LIB_FILES = $(ZEBLINE_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
-# typical library for the power figure
+# typical library for the power figures
 export ZEBLINE_POWER_LIB = $(ZEBLINE_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# cell models for the gate-level activity record
+ZEBLINE_VERILOG_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+export ZEBLINE_CELL_MODELS = $(ZEBLINE_VERILOG_DIR)/primitives.v $(ZEBLINE_VERILOG_DIR)/sky130_fd_sc_hd.v
+
+# kit's KLayout deck for the final GDS
+export ZEBLINE_DRC_DECK = $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 
 # size the floorplan
 export CORE_UTILIZATION = 30

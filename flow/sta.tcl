@@ -19,6 +19,11 @@ if { $::env(ZEBLINE_TASK) == "power" } {
   # set a default activity on every input
   set_power_activity -input -activity 0.1 -duty 0.5
   report_power -digits 6
+} elseif { $::env(ZEBLINE_TASK) == "activity" } {
+  # take every pin's activity from the gate-level record
+  read_vcd -scope $::env(ZEBLINE_VCD_SCOPE) $::env(ZEBLINE_VCD)
+  report_activity_annotation
+  report_power -digits 6
 } else {
   puts "setup_slack [worst_slack -max]"
   puts "hold_slack [worst_slack -min]"

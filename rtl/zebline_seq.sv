@@ -21,7 +21,10 @@ module zebline_seq (
   localparam int RampCycles = 200;
   localparam int LongestHold =
       PowerHoldCycles > RangeHoldCycles ? PowerHoldCycles : RangeHoldCycles;
-  localparam int CountBits = $clog2(LongestHold + 1);
+
+  // Size the count for the ramp too, because short holds would truncate it.
+  localparam int LongestCount = LongestHold > RampCycles ? LongestHold : RampCycles;
+  localparam int CountBits = $clog2(LongestCount + 1);
 
   typedef logic [CountBits-1:0] count_t;
 
@@ -58,8 +61,13 @@ module zebline_seq (
         row_done <= !rst && remaining == 0;
         code <= code_in;
         if (range_now != rng) begin
+          // Start the range hold afresh when this edge cuts a ramp, because the count then
+          // holds the rest of the ramp and not a hold.
           rng <= range_now;
-          remaining <= at_least(remaining - count_t'(remaining != 0), RangeHoldCycles - 1);
+          if (!rst)
+            remaining <= count_t'(RangeHoldCycles - 1);
+          else
+            remaining <= at_least(remaining - count_t'(remaining != 0), RangeHoldCycles - 1);
         end else if (!rst)
           remaining <= count_t'(ResetCycles);
         else

@@ -2,11 +2,13 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,8 +169,10 @@ def test_design_size_missing_fails():
 
 
 def test_printed_settings():
-    values = flow.read_printed(case("flow_printed.txt"), ["RESULTS_DIR"])
+    values = flow.read_printed(case("flow_printed.txt"), ["RESULTS_DIR", "ZEBLINE_CELL_MODELS"])
     assert values["RESULTS_DIR"].endswith("results/sky130hd/zebline_seq/base")
+    assert [Path(path).name for path in values["ZEBLINE_CELL_MODELS"].split()] == [
+        "primitives.v", "sky130_fd_sc_hd.v"]
     for name in ["FAST_LIB_FILES", "LOG_DIR"]:
         with pytest.raises(flow.FlowError, match=name):
             flow.read_printed(case("flow_printed.txt"), [name])
@@ -177,6 +181,182 @@ def test_printed_settings():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing"):
         flow.read_file(tmp_path / "6_final.odb")
+
+
+# KLayout DRC of the final GDS
+
+def test_gds_report_counts_each_marker_by_its_multiplicity():
+    # m3.1 once, m3.6 once, li.3 twice
+    assert flow.gds_drc_count(case("flow_gds_drc_four.lyrdb"), "zebline_seq") == 4
+
+
+def test_clean_gds_report():
+    assert flow.gds_drc_count(case("flow_gds_drc_clean.lyrdb"), "zebline_seq") == 0
+
+
+def test_garbled_gds_report_fails():
+    with pytest.raises(flow.FlowError, match="cannot be read"):
+        flow.gds_drc_count(case("flow_gds_drc_garbled.lyrdb"), "zebline_seq")
+
+
+def test_missing_gds_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.read_file(tmp_path / "6_final.lyrdb")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("<top-cell>zebline_seq</top-cell>", "<top-cell>other</top-cell>", "not zebline_seq"),
+    ("<category>'li.3'</category>", "<category>'li.9'</category>", "no rule"),
+    ("<multiplicity>2</multiplicity>", "<multiplicity>two</multiplicity>", "multiplicity"),
+    ("<multiplicity>2</multiplicity>", "<multiplicity>0</multiplicity>", "multiplicity"),
+    ("report-database>", "report>", "not a report database"),
+])
+def test_wrong_gds_report_fails(old, new, message):
+    text = case("flow_gds_drc_four.lyrdb").replace(old, new)
+    with pytest.raises(flow.FlowError, match=message):
+        flow.gds_drc_count(text, "zebline_seq")
+
+
+def test_gds_report_without_rules_fails():
+    text = re.sub(r"<categories>.*</categories>\n <cells>", "<categories>\n </categories>\n <cells>",
+                  case("flow_gds_drc_clean.lyrdb"), flags=re.DOTALL)
+    with pytest.raises(flow.FlowError, match="no rules"):
+        flow.gds_drc_count(text, "zebline_seq")
+
+
+def write_gds(path, pins, tops=("zebline_seq",)):
+    """A top cell with a child cell, with pin shapes as (layer, cell, box) on datatype 16."""
+    library = gdstk.Library()
+    child = library.new_cell("child")
+    child.add(gdstk.rectangle((0, 0), (2, 2), layer=67, datatype=20))
+    for name in tops:
+        top = library.new_cell(name)
+        top.add(gdstk.Reference(child, (10, 10)))
+    cells = {cell.name: cell for cell in library.cells}
+    for layer, name, corner, size in pins:
+        cells[name].add(gdstk.rectangle(corner, (corner[0] + size, corner[1] + size), layer=layer,
+                                        datatype=16))
+    library.write_gds(str(path))
+
+
+def shapes(path, layer, datatype):
+    library = gdstk.read_gds(str(path))
+    return sorted((cell.name, tuple(map(tuple, shape.bounding_box())))
+                  for cell in library.cells for shape in cell.polygons
+                  if shape.layer == layer and shape.datatype == datatype)
+
+
+def test_pins_are_copied_to_drawing(tmp_path):
+    write_gds(tmp_path / "in.gds", [(70, "zebline_seq", (0, 5), 0.5), (67, "child", (1, 1), 0.2),
+                                    (64, "child", (0, 0), 1.0)])
+    top, copied = flow.copy_pins(tmp_path / "in.gds", tmp_path / "out.gds")
+    assert (top, copied) == ("zebline_seq", 2)
+    assert shapes(tmp_path / "out.gds", 70, 20) == shapes(tmp_path / "in.gds", 70, 16)
+    assert len(shapes(tmp_path / "out.gds", 70, 20)) == 1
+    assert shapes(tmp_path / "out.gds", 67, 20) == sorted(
+        shapes(tmp_path / "in.gds", 67, 20) + shapes(tmp_path / "in.gds", 67, 16))
+
+    # n-well pins are not metal, so they stay as they were
+    assert shapes(tmp_path / "out.gds", 64, 20) == []
+
+
+def test_gds_without_pins_fails(tmp_path):
+    write_gds(tmp_path / "in.gds", [])
+    with pytest.raises(flow.FlowError, match="no pin shapes"):
+        flow.copy_pins(tmp_path / "in.gds", tmp_path / "out.gds")
+
+
+def test_gds_with_two_tops_fails(tmp_path):
+    write_gds(tmp_path / "in.gds", [(70, "zebline_seq", (0, 5), 0.5)], tops=("zebline_seq", "other"))
+    with pytest.raises(flow.FlowError, match="2 top cells"):
+        flow.copy_pins(tmp_path / "in.gds", tmp_path / "out.gds")
+
+
+def test_garbled_gds_fails(tmp_path):
+    (tmp_path / "in.gds").write_text("not a GDS\n")
+    with pytest.raises(flow.FlowError, match="cannot read"):
+        flow.copy_pins(tmp_path / "in.gds", tmp_path / "out.gds")
+
+
+def kit_deck():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+
+
+@pytest.mark.parametrize("size, errors", [(1.0, 0), (0.1, 3)])
+def test_kit_deck_sees_pins_only_after_the_copy(tmp_path, size, errors):
+    # A met3 pin of 0.1 um is too narrow on both sides (m3.1) and too small (m3.6).
+    write_gds(tmp_path / "6_final.gds", [(70, "zebline_seq", (0, 5), size)])
+    assert flow.check_gds(tmp_path / "6_final.gds", kit_deck(), tmp_path / "drc") == errors
+
+
+def test_gds_check_of_another_top_fails(tmp_path):
+    write_gds(tmp_path / "6_final.gds", [(70, "other", (0, 5), 1.0)], tops=("other",))
+    with pytest.raises(flow.FlowError, match="top cell is other"):
+        flow.check_gds(tmp_path / "6_final.gds", kit_deck(), tmp_path / "drc")
+
+
+def test_gds_check_without_the_deck_fails(tmp_path):
+    write_gds(tmp_path / "6_final.gds", [(70, "zebline_seq", (0, 5), 1.0)])
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.check_gds(tmp_path / "6_final.gds", tmp_path / "nokit.drc", tmp_path / "drc")
+
+
+# gate-level activity
+
+def test_activity_counts():
+    assert flow.read_counts(case("flow_activity_tb.log"), ["ramps", "row_ends"]) == {
+        "ramps": 10, "row_ends": 10}
+
+
+@pytest.mark.parametrize("old, new", [("ramps = 10\n", ""), ("ramps = 10", "ramps = ten"),
+                                      ("row_ends = 10", "row_ends = -1")])
+def test_broken_activity_counts_fail(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.read_counts(case("flow_activity_tb.log").replace(old, new), ["ramps", "row_ends"])
+
+
+def test_vcd_span():
+    assert flow.vcd_span(case("flow_activity_small.vcd")) == pytest.approx(50e-6, rel=1e-12)
+    scaled = case("flow_activity_small.vcd").replace("\t1ps", "\t10ps")
+    assert flow.vcd_span(scaled) == pytest.approx(500e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new", [("\t1ps", "\tsoon"), ("#90031000", "#30000000"),
+                                      ("#", "@")])
+def test_broken_vcd_fails(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.vcd_span(case("flow_activity_small.vcd").replace(old, new))
+
+
+def test_activity_session():
+    text = case("flow_activity_session.txt")
+    assert flow.check_activity(text) == 628
+    assert flow.total_power_uw(text) == pytest.approx(79.81252, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["flow_activity_unannotated.txt", "flow_activity_period.txt",
+                                  "flow_activity_partial.txt", "flow_power_typical.txt"])
+def test_broken_activity_session_fails(name):
+    with pytest.raises(flow.FlowError):
+        flow.check_activity(case(name))
+
+
+def test_activity_record_of_the_rtl(tmp_path):
+    record = flow.record_activity([ROOT / "rtl" / "zebline_seq.sv"], tmp_path,
+                                  includes=[ROOT / "rtl"])
+    text = record.read_text()
+    assert flow.vcd_span(text) == pytest.approx(50e-6, rel=1e-9)
+
+    # 2500 clock cycles, each with two edges, in the record
+    clock = re.search(r"^\$var wire 1 (\S+) clk \$end$", text, re.MULTILINE).group(1)
+    values = re.findall(rf"^([01]){re.escape(clock)}$", text, re.MULTILINE)
+    assert len(values) == 1 + 2 * 2500
+
+
+def test_activity_record_with_other_rows_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "ACTIVITY_ROWS", 9)
+    with pytest.raises(flow.FlowError, match="10 ramps"):
+        flow.record_activity([ROOT / "rtl" / "zebline_seq.sv"], tmp_path, includes=[ROOT / "rtl"])
 
 
 # whole bench

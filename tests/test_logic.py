@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +10,18 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-FAKE_ICARUS = Path(__file__).resolve().parent / "cases" / "fake_icarus"
+CASES = Path(__file__).resolve().parent / "cases"
+FAKE_ICARUS = CASES / "fake_icarus"
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import RTL, TESTBENCHES, parse_count  # noqa: E402
+from benches.logic import RTL, TESTBENCHES, parse_count, run_testbench  # noqa: E402
+from zebline import holds  # noqa: E402
+from zebline.bench import crossings  # noqa: E402
+from zebline.measure import read_wrdata  # noqa: E402
+
+# The macro model's bias lines settle in 25 us after a range change and 20 us after power-up.
+# A run with short holds must settle them sooner, or every row after a change fails on slope.
+SHORT_SETTLE = {"RangeSettle": "1.5e-6", "PowerSettle": "1.5e-6"}
 
 ROW = re.compile(r"row \d+ at .*: code (\d+) range ([AB]), ([0-9.]+) mV/us, swing ([0-9.]+) mV")
 
@@ -79,10 +88,10 @@ def test_two_lines_fail():
 
 # Runner with stand-in tools
 
-def test_good_runs_print_both_figures(tmp_path):
+def test_good_runs_print_every_figure(tmp_path):
     code, figures = run_bench(tmp_path, fake_path())
     assert code == 0
-    assert figures == ["failures = 2", "unknown_outputs = 0"]
+    assert figures == ["failures = 2", "unknown_outputs = 0", "unknown_state = 3"]
 
 
 def test_missing_tools_print_no_figure(tmp_path):
@@ -99,7 +108,7 @@ def test_compile_error_prints_no_figure(tmp_path):
     assert figures == []
 
 
-@pytest.mark.parametrize("mode", ["crash", "silent", "garbled"])
+@pytest.mark.parametrize("mode", ["crash", "silent", "garbled", "short"])
 def test_failed_run_prints_no_figure(tmp_path, mode):
     code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP=mode)
     assert code != 0
@@ -108,6 +117,12 @@ def test_failed_run_prints_no_figure(tmp_path, mode):
 
 def test_one_failed_run_keeps_the_other_figure(tmp_path):
     code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP="crash:zebline_seq_reset_tb")
+    assert code != 0
+    assert figures == ["failures = 2"]
+
+
+def test_one_garbled_count_drops_both_reset_figures(tmp_path):
+    code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP="garbled:zebline_seq_reset_tb")
     assert code != 0
     assert figures == ["failures = 2"]
 
@@ -128,7 +143,7 @@ def test_known_slopes():
 def test_sequencer_passes_both_testbenches(tmp_path):
     code, figures = run_bench(tmp_path, os.environ["PATH"])
     assert code == 0
-    assert figures == ["failures = 0", "unknown_outputs = 0"]
+    assert figures == ["failures = 0", "unknown_outputs = 0", "unknown_state = 0"]
 
     # every complete row has the slope and swing of its code and range
     rows = ROW.findall((tmp_path / "zebline_seq_tb.log").read_text())
@@ -140,15 +155,160 @@ def test_sequencer_passes_both_testbenches(tmp_path):
         assert float(swing) == pytest.approx(4 * expected, rel=2e-3, abs=0.01)
 
 
-def test_short_range_hold_fails_on_slope(tmp_path):
-    name, top, sources = TESTBENCHES[0]
-    program = tmp_path / f"{top}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Itests/cases/holds_short", "-Irtl", "-s", top, "-o",
-                    str(program), *RTL, *sources], cwd=ROOT, check=True)
-    log = subprocess.run(["vvp", "-n", str(program)], cwd=tmp_path, capture_output=True,
-                         text=True, check=True).stdout
-    failed = [line for line in log.splitlines() if line.startswith("FAIL")]
+def failed_checks(folder, top):
+    failed = [line for line in (folder / f"{top}.log").read_text().splitlines()
+              if line.startswith("FAIL")]
     print("\n".join(failed))
-    assert parse_count(log, name) > 0
+    return failed
+
+
+def test_short_range_hold_fails_on_slope(tmp_path):
+    names, top, sources = TESTBENCHES[0]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[CASES / "holds_short"])
+    failed = failed_checks(tmp_path, top)
+    assert counts["failures"] > 0
     assert any(re.search(r"macro: row \d+ slope", line) for line in failed)
     assert not any("scoreboard" in line for line in failed)
+
+
+# Holds shorter than a ramp
+
+def short_holds(folder):
+    """The hold include of 2 us and 2.4 us holds, from a SPICE file as make holds writes it."""
+    (folder / "zebline_holds.svh").write_text(
+        holds.render(holds.read_holds(CASES / "holds_2u_2u4.spice"), "holds_2u_2u4.spice"))
+    return folder
+
+
+def test_short_holds_are_under_a_ramp(tmp_path):
+    text = (short_holds(tmp_path) / "zebline_holds.svh").read_text()
+    assert "RangeHoldCycles = 100;" in text
+    assert "PowerHoldCycles = 120;" in text
+
+
+def test_sequencer_passes_with_short_holds(tmp_path):
+    names, top, sources = TESTBENCHES[0]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[short_holds(tmp_path)],
+                           parameters=SHORT_SETTLE)
+    assert counts == {"failures": 0}
+
+    # complete rows of 200 cycles in both ranges
+    rows = ROW.findall((tmp_path / f"{top}.log").read_text())
+    assert len(rows) >= 100
+    assert {name for _, name, _, _ in rows} == {"A", "B"}
+    for row_code, name, _, swing in rows:
+        assert float(swing) == pytest.approx(4 * expected_slope(int(row_code), name), rel=2e-3,
+                                             abs=0.01)
+
+
+def test_reset_test_passes_with_short_holds(tmp_path):
+    names, top, sources = TESTBENCHES[1]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[short_holds(tmp_path)])
+    assert counts == {"unknown_outputs": 0, "unknown_state": 0}
+
+
+def patched_rtl(folder, patch):
+    """A copy of rtl with one of the deliberate test bugs applied."""
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / patch)], cwd=folder, check=True)
+    assert (folder / "rtl" / "zebline_seq.sv").read_text() != (ROOT / RTL[0]).read_text()
+    return folder / "rtl"
+
+
+def test_counter_sized_from_the_holds_alone_fails_with_short_holds(tmp_path):
+    rtl = patched_rtl(tmp_path, "seq_count_from_holds.patch")
+    names, top, sources = TESTBENCHES[0]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[short_holds(tmp_path), rtl],
+                           parameters=SHORT_SETTLE, rtl=[rtl / "zebline_seq.sv"])
+    failed = failed_checks(tmp_path, top)
+    assert counts["failures"] > 1000
+    assert any("ramp of 72 cycles with enable high" in line for line in failed)
+
+
+# Reset test against sequencers with a register left out of the reset
+
+def test_reset_test_catches_an_unreset_pending_range(tmp_path):
+    rtl = patched_rtl(tmp_path, "seq_range_next_unreset.patch")
+    names, top, sources = TESTBENCHES[1]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
+                           rtl=[rtl / "zebline_seq.sv"])
+    log = (tmp_path / f"{top}.log").read_text()
+
+    # every output stays known, so only the state check sees it
+    assert counts["unknown_outputs"] == 0
+    assert counts["unknown_state"] > 0
+    assert "UNKNOWN STATE" in log and "with rst_n asserted: range_next 1111" in log
+
+
+def test_reset_test_catches_an_unreset_counter(tmp_path):
+    rtl = patched_rtl(tmp_path, "seq_count_unreset.patch")
+    names, top, sources = TESTBENCHES[1]
+    with pytest.raises(ValueError, match="vvp exited with 1"):
+        run_testbench(names, top, sources, tmp_path, includes=[rtl], rtl=[rtl / "zebline_seq.sv"])
+    log = (tmp_path / f"{top}.log").read_text()
+    assert parse_count(log, "unknown_outputs") == 0
+    assert parse_count(log, "unknown_state") > 0
+    assert "start 0 began no ramp" in log
+
+
+# Sequencer in the ramp bench's co-simulation
+
+def cosimulate(folder, deck_text, stop="1.5u"):
+    """Run the clock, power-on reset and sequencer of a bench deck in ngspice, to stop."""
+    program = folder / "zebline_seq.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Irtl", "-o", str(program), *RTL], cwd=ROOT, check=True)
+    inputs = deck_text.split("* output bridges and drivers")[0]
+    assert "d_cosim" in inputs
+    deck = "\n".join([
+        "Sequencer co-simulation from power-on",
+        ".param tsupply=10u",
+        inputs.replace("$ROOT/build/rtl/zebline_seq.vvp", str(program)),
+        "abridge [seq_rst seq_b3 seq_b0 seq_rng] [rst b3 b0 rng] output_bridge",
+        ".model output_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n",
+        f".tran 1n {stop}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata sequencer.dat v(por) v(clock) v(rst) v(b3) v(b0) v(rng)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / "sequencer.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "sequencer.spice"], cwd=folder, capture_output=True,
+                            text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    assert "time reversal" not in result.stdout + result.stderr
+    return read_wrdata(folder / "sequencer.dat",
+                       ["v(por)", "v(clock)", "v(rst)", "v(b3)", "v(b0)", "v(rng)"])
+
+
+def test_power_on_reset_sets_the_outputs_before_the_clock(tmp_path):
+    data = cosimulate(tmp_path, (ROOT / "benches" / "sequencer.spice").read_text())
+    t = data["time"]
+    falls = crossings(t, data["v(por)"], 0.5, falling=True)
+    clock = crossings(t, data["v(clock)"], 0.5, falling=False)
+    print(f"por falls at {falls} s, first clock edge at {clock[0]:.4g} s")
+    assert len(falls) == 1 and falls[0] < 20e-9 < clock[0]
+
+    # reset state within 5 ns of the fall, long before the first clock edge
+    after = t >= falls[0] + 5e-9
+    assert after.any()
+    assert data["v(rst)"][after].min() > 0.99
+    for name in ["v(b3)", "v(b0)", "v(rng)"]:
+        assert data[name][after].max() < 0.01
+
+
+def test_power_on_reset_low_from_the_start_leaves_the_outputs_unset(tmp_path):
+    # A por that is low from 0 s never reaches the asynchronous reset.
+    text = (ROOT / "benches" / "sequencer.spice").read_text()
+    old = re.sub(r"^Vpor por 0 PWL\(.*\)$", "Vpor por 0 PWL(0 0 {tsupply+5n} 0 {tsupply+6n} 1)",
+                 text, flags=re.MULTILINE)
+    assert old != text
+    data = cosimulate(tmp_path, old)
+    t = data["time"]
+    before_clock = (t > 20e-9) & (t < 0.9e-6)
+    assert data["v(rst)"][before_clock].max() < 0.01

@@ -22,6 +22,8 @@ module zebline_seq_reset_tb;
   logic [Starts-1:0] rng;
   logic [Starts-1:0] row_done;
   logic [4*Starts-1:0] code;
+  logic [Starts-1:0] range_next_unknown;
+  logic [Starts-1:0] count_unknown;
 
   for (genvar index = 0; index < Starts; index++) begin : start
     zebline_seq dut (
@@ -36,9 +38,14 @@ module zebline_seq_reset_tb;
         .rng(rng[index]),
         .row_done(row_done[index])
     );
+
+    // flag unknown internal state
+    assign range_next_unknown[index] = $isunknown(dut.range_next);
+    assign count_unknown[index] = $isunknown(dut.remaining);
   end
 
   int unknown_outputs = 0;
+  int unknown_state = 0;
   int samples = 0;
   int seed = Seed;
   logic running = 1'b0;
@@ -55,6 +62,14 @@ module zebline_seq_reset_tb;
     return count;
   endfunction
 
+  function automatic int unknown_state_now();
+    int count;
+    count = 0;
+    for (int index = 0; index < Starts; index++)
+      count += range_next_unknown[index] + count_unknown[index];
+    return count;
+  endfunction
+
   task automatic check_outputs(string when);
     samples++;
     if (unknown_now() != 0) begin
@@ -62,6 +77,12 @@ module zebline_seq_reset_tb;
       if (unknown_outputs <= ShownUnknowns)
         $display("UNKNOWN at %t %s: rst %b code %h rng %b row_done %b", $realtime, when, rst,
                  code, rng, row_done);
+    end
+    if (unknown_state_now() != 0) begin
+      unknown_state += unknown_state_now();
+      if (unknown_state <= ShownUnknowns)
+        $display("UNKNOWN STATE at %t %s: range_next %b, count %b", $realtime, when,
+                 range_next_unknown, count_unknown);
     end
   endtask
 
@@ -109,7 +130,8 @@ module zebline_seq_reset_tb;
 
     // show that the outputs start unknown, so the checks below can see an x
     #2;
-    $display("%0d of %0d outputs unknown before rst_n was asserted", unknown_now(), 4 * Starts);
+    $display("%0d of %0d outputs and %0d of %0d state registers unknown before rst_n was asserted",
+             unknown_now(), 4 * Starts, unknown_state_now(), 2 * Starts);
 
     // assert rst_n with the clock still unknown
     #1;
@@ -135,10 +157,17 @@ module zebline_seq_reset_tb;
       @(negedge clk);
       draw_inputs(1'b1);
     end
-    $display("%0d cycles checked after the release, %0d output samples", ReleasedCycles, samples);
+    $display("%0d cycles checked after the release, %0d samples", ReleasedCycles, samples);
     for (int index = 0; index < Starts; index++)
       $display("start %0d began %0d ramps", index, ramps[index]);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("unknown_state = %0d", unknown_state);
+
+    // Stop with an error when a start never ramped, because its outputs were then only seen
+    // in reset.
+    for (int index = 0; index < Starts; index++)
+      if (ramps[index] == 0)
+        $fatal(1, "start %0d began no ramp", index);
     $finish;
   end
 

@@ -1,7 +1,10 @@
 // Zebline sequencer testbench
 `timescale 1ns / 1ps
 
-module zebline_seq_tb;
+module zebline_seq_tb #(
+    parameter real RangeSettle = 25e-6,
+    parameter real PowerSettle = 20e-6
+);
 
 `include "zebline_holds.svh"
 
@@ -13,6 +16,11 @@ module zebline_seq_tb;
   localparam int WaitLimit = 20000;
   localparam int ShownFailures = 40;
   localparam int Seed = 7411;
+
+  // Place the directed steps by twentieths of the power-up hold and fifteenths of the range
+  // hold, so that the bench runs unchanged with short holds.
+  localparam int PowerStep = PowerHoldCycles / 20;
+  localparam int RangeStep = RangeHoldCycles / 15;
 
   // macro model figures
   localparam real Supply = 1.8;
@@ -74,7 +82,7 @@ module zebline_seq_tb;
 
   zebline_macro_model #(
       .Supply(Supply), .Capacitance(Capacitance), .UnitCurrentA(UnitCurrentA),
-      .BufferGain(BufferGain)
+      .BufferGain(BufferGain), .RangeSettle(RangeSettle), .PowerSettle(PowerSettle)
   ) macro (
       .powered, .rst, .code, .rng, .vint, .out
   );
@@ -576,15 +584,15 @@ module zebline_seq_tb;
 
     // power-up hold
     step("frame_start with the present range in the power-up hold");
-    wait_for(PowerHold, 100, "the power-up hold");
+    wait_for(PowerHold, PowerStep, "the power-up hold");
     frame(1'b0);
     step("new range early in the power-up hold");
-    wait_for(PowerHold, 300, "the power-up hold");
+    wait_for(PowerHold, 3 * PowerStep, "the power-up hold");
     frame(1'b1);
-    wait_for(PowerHold, 700, "the power-up hold");
+    wait_for(PowerHold, 7 * PowerStep, "the power-up hold");
     frame(1'b1);
     step("new range late in the power-up hold");
-    wait_for(PowerHold, 800, "the power-up hold");
+    wait_for(PowerHold, 8 * PowerStep, "the power-up hold");
     frame(1'b0);
     next_rows(3);
 
@@ -597,12 +605,12 @@ module zebline_seq_tb;
     wait_for(Ramp, 80, "a ramp");
     frame(1'b1);
     step("frame_start with the present range in a range hold");
-    wait_for(RangeHold, 200, "the range hold");
+    wait_for(RangeHold, 2 * RangeStep, "the range hold");
     frame(1'b1);
     step("new ranges inside a range hold");
-    wait_for(RangeHold, 400, "the range hold");
+    wait_for(RangeHold, 4 * RangeStep, "the range hold");
     frame(1'b0);
-    wait_for(RangeHold, 900, "the range hold");
+    wait_for(RangeHold, 9 * RangeStep, "the range hold");
     frame(1'b1);
     next_rows(3);
     step("new range inside a plain reset");
@@ -657,18 +665,19 @@ module zebline_seq_tb;
     frame(1'b0);
     cycles(10);
     enable = 1'b1;
+    // The age counts from the rise of rst, and this hold began in the disabled reset above.
     step("enable dropped mid-hold and raised while the hold runs");
-    wait_for(RangeHold, 300, "the range hold");
+    wait_for(RangeHold, ResetCycles + RangeStep, "the range hold");
     enable = 1'b0;
-    cycles(200);
+    cycles(2 * RangeStep);
     enable = 1'b1;
     next_rows(1);
     step("enable dropped late in a hold and raised after it");
     wait_for(Ramp, 100, "a ramp");
     frame(1'b1);
-    wait_for(RangeHold, 1400, "the range hold");
+    wait_for(RangeHold, 14 * RangeStep, "the range hold");
     enable = 1'b0;
-    cycles(150);
+    cycles(RangeHoldCycles - 14 * RangeStep + RangeStep / 2);
     enable = 1'b1;
     next_rows(1);
     step("enable dropped in a plain reset for a hundred cycles");
@@ -685,12 +694,12 @@ module zebline_seq_tb;
     cycles(3);
     rst_n = 1'b1;
     step("new range early in the power-up hold, which must still end on time");
-    wait_for(PowerHold, 200, "the power-up hold");
+    wait_for(PowerHold, 2 * PowerStep, "the power-up hold");
     frame(1'b1);
     step("enable dropped inside the power-up hold");
-    wait_for(PowerHold, 500, "the power-up hold");
+    wait_for(PowerHold, 5 * PowerStep, "the power-up hold");
     enable = 1'b0;
-    cycles(200);
+    cycles(2 * PowerStep);
     enable = 1'b1;
     next_rows(2);
     step("rst_n asserted in a plain reset");
