@@ -1,5 +1,6 @@
 # Dark frame noise post-processing
 
+import math
 import re
 
 from zebline import bench, measure
@@ -24,14 +25,30 @@ def main():
                          f"{LEVEL_WINDOW * 1e3:.3g} mV")
 
     # list the largest device contributions, integrated by the simulator over 100 kHz to 2 GHz
-    header, values = (bench.run_folder() / "dark_frame_contributions.dat").read_text().split("\n")[:2]
+    contributions = bench.run_folder() / "dark_frame_contributions.dat"
+    if not contributions.is_file():
+        raise ValueError(f"{contributions} does not exist")
+    lines = contributions.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{contributions} holds no values under its header")
+    names, words = lines[0].split(), lines[1].split()
+    if len(names) != len(words):
+        raise ValueError(f"{contributions} has {len(names)} names but {len(words)} values")
     totals = {}
-    for name, value in zip(header.split(), values.split()):
+    for name, word in zip(names, words):
         device = re.fullmatch(r"onoise_total\.m\.(.+)\.msky130_fd_pr__\w+", name)
         resistor = re.fullmatch(r"onoise_total_r\.(.+\.r(?:head|body))", name)
         match = device or resistor
         if match:
-            totals[match.group(1)] = float(value)
+            try:
+                value = float(word)
+            except ValueError:
+                raise ValueError(f"{contributions} gives {name} as {word!r}") from None
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"{contributions} gives {name} as {value}")
+            totals[match.group(1)] = value
+    if not totals:
+        raise ValueError(f"{contributions} names no device or resistor contribution")
     print("largest contributions, 100 kHz to 2 GHz (uVrms):", flush=True)
     for name, value in sorted(totals.items(), key=lambda item: -item[1])[:8]:
         print(f"  {name:40s} {value * 1e6:8.3f}", flush=True)

@@ -33,11 +33,11 @@ def main():
                       "sink bias line")
     print(f"mirror gate line settled {gate * 1e6:.3g} us, array gate line {array * 1e6:.3g} us "
           f"and sink bias line {sink * 1e6:.3g} us after the supply started", flush=True)
-    bench.report("startup_us", max(gate, array) * 1e6)
-    bench.report("power_hold_us", (start - release[0]) * 1e6)
 
     # swing of the row
     swing = measure.swing(t, data["v(out)"], start)
+    bench.report("startup_us", max(gate, array) * 1e6)
+    bench.report("power_hold_us", (start - release[0]) * 1e6)
     bench.report("swing_mv", swing * 1e3)
 
 

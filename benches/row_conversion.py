@@ -11,8 +11,9 @@ def main():
     # check both rows swung, then take INL
     for code, start in zip((0, 15), falls):
         measure.check_swing(t, out, start, bench.nominal_swing(code))
-    for code, start in zip((0, 15), falls):
-        bench.report(f"inl_code{code}_uv", measure.inl(t, out, start) * 1e6)
+    inl = {code: measure.inl(t, out, start) for code, start in zip((0, 15), falls)}
+    for code, value in inl.items():
+        bench.report(f"inl_code{code}_uv", value * 1e6)
 
 
 bench.run(main)

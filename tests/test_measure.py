@@ -516,6 +516,62 @@ def test_read_wrdata_feeds_slope():
     assert measure.slope(t, v, 0.0) == pytest.approx(SLOPE, rel=1e-9)
 
 
+def test_read_wrdata_keeps_one_row_of_a_printed_repeat():
+    # two solver points 0.3 fs apart print the same time; rst moved 0.55 uV between them
+    data = measure.read_wrdata(CASES / "wrdata_repeat.txt", ["v(rst)", "v(out)"])
+    print(f"read {data['time'].size} rows of 7")
+    assert data["time"].size == 6
+    assert np.all(np.diff(data["time"]) > 0)
+    assert data["time"][2] == 2.0002e-05
+    assert data["v(rst)"][2] == 1.7759013124
+    assert data["v(rst)"][3] == 1.7759029805
+
+
+def test_read_wrdata_refuses_a_repeat_with_another_value():
+    with pytest.raises(ValueError, match="line 5 repeats time .* beyond the solver's tolerance"):
+        measure.read_wrdata(CASES / "wrdata_repeat_differs.txt", ["v(rst)", "v(out)"])
+
+
+def test_read_wrdata_refuses_a_time_that_goes_back():
+    with pytest.raises(ValueError, match="line 5: time goes back"):
+        measure.read_wrdata(CASES / "wrdata_back.txt", ["v(rst)", "v(out)"])
+
+
+def write_repeats(path, rows, header=True):
+    text = "".join(" " + " ".join(f"{value:.10e}" for value in row) + "\n" for row in rows)
+    path.write_text((" time v(rst) v(out)\n" if header else "") + text)
+
+
+@pytest.mark.parametrize("header", [True, False])
+def test_read_wrdata_merges_a_run_of_repeats(tmp_path, header):
+    rows = [(1e-6, 1.8, 1.2), (2e-6, 1.8, 1.1), (2e-6, 1.8 + 1e-5, 1.1), (2e-6, 1.8 - 1e-5, 1.1),
+            (3e-6, 0.0, 1.0)]
+    write_repeats(tmp_path / "run.txt", rows, header)
+    data = measure.read_wrdata(tmp_path / "run.txt", ["v(rst)", "v(out)"])
+    assert list(data["time"]) == [1e-6, 2e-6, 3e-6]
+    assert list(data["v(rst)"]) == [1.8, 1.8, 0.0]
+
+
+@pytest.mark.parametrize("shift, accepted", [(0.9e-5, True), (1.1e-5, False)])
+def test_read_wrdata_repeat_tolerance_is_reltol_of_full_scale(tmp_path, shift, accepted):
+    # out spans up to 1.2 V, so a repeat may differ by 12 uV
+    rows = [(1e-6, 1.8, 1.2), (2e-6, 1.8, 1.1), (2e-6, 1.8, 1.1 + 1.2 * shift), (3e-6, 0.0, 1.0)]
+    write_repeats(tmp_path / "run.txt", rows)
+    if accepted:
+        assert measure.read_wrdata(tmp_path / "run.txt", "v(out)")["time"].size == 3
+    else:
+        with pytest.raises(ValueError, match="v\\(out\\)"):
+            measure.read_wrdata(tmp_path / "run.txt", "v(out)")
+
+
+def test_read_wrdata_repeat_leaves_the_measures_strict():
+    # a repeated time handed to a measure directly is still refused
+    t = grid()
+    t[200] = t[199]
+    with pytest.raises(ValueError, match="not strictly increasing"):
+        measure.slope(t, ramp(t), START)
+
+
 @pytest.mark.parametrize("name", [
     "wrdata_empty.txt",
     "wrdata_header_only.txt",

@@ -14,10 +14,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "zebline" / "tables"
 SPICEINIT = ROOT / "benches" / "blocks"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-if (PDK / "sky130A").is_dir():
-    PDK = PDK / "sky130A"
-MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 
 TEMPERATURE = 27
 SUPPLY = 1.8
@@ -48,6 +44,21 @@ class RunError(Exception):
     pass
 
 
+def model_library():
+    """The kit's combined model library under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RunError("PDK_ROOT is not set, so the kit's model library cannot be found; "
+                       "set it to the folder that holds sky130A")
+    kit = Path(root)
+    if (kit / "sky130A").is_dir():
+        kit = kit / "sky130A"
+    library = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise RunError(f"model library {library} not found")
+    return library
+
+
 def geometry(width):
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
@@ -58,7 +69,7 @@ def parameter(index, polarity, name):
     return f"@m.xm{index}.msky130_fd_pr__{polarity}_01v8[{name}]"
 
 
-def sweep_deck(device):
+def sweep_deck(device, models):
     polarity = device.split("_")[0]
     lengths = DEVICES[device]["lengths"]
     low, high = DEVICES[device]["vgs"]
@@ -67,7 +78,7 @@ def sweep_deck(device):
 
     lines = [
         f"* Zebline {device} gm/ID sweep",
-        f".lib {MODELS} tt",
+        f".lib {models} tt",
         f".temp {TEMPERATURE}",
         f"vsupply vdd 0 {SUPPLY}",
     ]
@@ -125,10 +136,10 @@ def echo_samples(label, current):
         ]
     return lines
 
-def mismatch_deck():
+def mismatch_deck(models):
     lines = [
         "* Zebline unit device mismatch",
-        f".lib {MODELS} tt_mm",
+        f".lib {models} tt_mm",
         f".option seed={SEED}",
         f".temp {TEMPERATURE}",
         f"vdrain drain 0 {VDS}",
@@ -263,13 +274,15 @@ def write(path, header, columns, table, formats):
 
 def main():
     start = time.monotonic()
-    if not MODELS.is_file():
-        print(f"gmid: model library {MODELS} not found", file=sys.stderr)
+    try:
+        models = model_library()
+    except RunError as error:
+        print(f"gmid: {error}", file=sys.stderr)
         return 1
     TABLES.mkdir(parents=True, exist_ok=True)
 
-    jobs = {device: sweep_deck(device) for device in DEVICES}
-    jobs["unit_mismatch"] = mismatch_deck()
+    jobs = {device: sweep_deck(device, models) for device in DEVICES}
+    jobs["unit_mismatch"] = mismatch_deck(models)
     try:
         with tempfile.TemporaryDirectory(prefix="zebline-gmid-") as folder:
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:

@@ -16,6 +16,11 @@ MIN_NOISE_POINTS = 10
 # t_start + 0.4e-6 and a simulator time point can differ in the last bits.
 EDGE_TOLERANCE = 1e-6
 
+# Rows that print the same scale value are solver points closer than the last printed digit,
+# which ngspice places around a breakpoint (0.3 fs apart in one record). One is kept when every
+# column agrees within this fraction of its full scale, which is the benches' reltol.
+REPEAT_TOLERANCE = 1e-5
+
 
 def _number(value, name):
     if value is None:
@@ -270,10 +275,44 @@ def _header_columns(tokens):
     return scale, scales, vectors
 
 
+def _merge_repeats(path, data, column, numbers, titles):
+    """Rows of data with the scale rising, one row kept of each printed repeat.
+
+    A scale that goes back, or a repeat whose values differ by more than the solver's
+    tolerance, is a broken record and raises.
+    """
+    scale = data[:, column]
+    steps = np.diff(scale)
+    if np.any(steps < 0):
+        row = int(np.flatnonzero(steps < 0)[0]) + 1
+        raise ValueError(f"{path} line {numbers[row]}: {titles[column]} goes back from "
+                         f"{scale[row - 1]:.12g} to {scale[row]:.12g}")
+
+    # compare each repeat with the row that is kept
+    allowed = REPEAT_TOLERANCE * np.max(np.abs(data), axis=0)
+    keep = np.ones(len(data), dtype=bool)
+    kept = 0
+    for row in range(1, len(data)):
+        if steps[row - 1] > 0:
+            kept = row
+            continue
+        difference = np.abs(data[row] - data[kept])
+        if np.any(difference > allowed):
+            bad = int(np.flatnonzero(difference > allowed)[0])
+            raise ValueError(
+                f"{path} line {numbers[row]} repeats {titles[column]} {scale[row]:.12g} with "
+                f"{titles[bad]} {data[row, bad]:.12g} against {data[kept, bad]:.12g}, beyond "
+                f"the solver's tolerance")
+        keep[row] = False
+    return data[keep]
+
+
 def read_wrdata(path, names, scale="time"):
     """Read vectors from an ngspice wrdata file, with or without its header line.
 
-    A file without a header takes scale as the name of its scale vector.
+    A file without a header takes scale as the name of its scale vector. The scale must rise.
+    A row that repeats the scale value of the row before it is dropped when its values agree
+    with that row within the solver's tolerance, and refused otherwise.
     """
     if names is None:
         raise ValueError("no vector names given")
@@ -336,6 +375,10 @@ def read_wrdata(path, names, scale="time"):
     for column in scales[1:]:
         if not np.array_equal(data[:, column], data[:, scales[0]]):
             raise ValueError(f"{path} holds vectors on different scales")
+
+    # drop printed repeats of a time point
+    titles = header if header else [scale] + [f"column {column + 1}" for column in range(1, width)]
+    data = _merge_repeats(path, data, scales[0], [number for number, _ in lines], titles)
 
     result = {scale: data[:, scales[0]].copy()}
     lowered = {key.lower(): key for key in vectors}
