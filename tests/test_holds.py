@@ -33,9 +33,14 @@ def test_partial_cycle_rounds_up():
     assert holds.cycles(30.01e-6) == 1501
 
 
-def test_hold_under_a_plain_reset_fails():
-    with pytest.raises(ValueError, match="shorter than the plain reset"):
-        holds.cycles(0.5e-6)
+@pytest.mark.parametrize("seconds", [0.5e-6, 1e-6])
+def test_hold_of_a_plain_reset_or_less_fails(seconds):
+    with pytest.raises(ValueError, match="no longer than the plain reset"):
+        holds.cycles(seconds)
+
+
+def test_hold_one_cycle_over_a_plain_reset_passes():
+    assert holds.cycles(1.02e-6) == 51
 
 
 def test_missing_power_hold_fails():

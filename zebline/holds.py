@@ -27,8 +27,9 @@ def read_holds(path):
 def cycles(seconds):
     """Whole clock cycles that cover a time."""
     count = math.ceil(round(seconds / CLOCK_PERIOD, 6))
-    if count < PLAIN_RESET_CYCLES:
-        raise ValueError(f"a hold of {seconds:g} s is shorter than the plain reset")
+    # A hold of exactly one reset would end a cycle early after a range change while disabled.
+    if count <= PLAIN_RESET_CYCLES:
+        raise ValueError(f"a hold of {seconds:g} s is no longer than the plain reset")
     return count
 
 
