@@ -4,19 +4,9 @@ import os
 import time
 from pathlib import Path
 
-from zebline import bench, measure, model
+import numpy as np
 
-FIGURES = (
-    ("iunit_a_na", "iunit_a", 1e9),
-    ("iunit_b_na", "iunit_b", 1e9),
-    ("c_int_pf", "c_int", 1e12),
-    ("c_code_ff", "c_code", 1e15),
-    ("c_volt_ff_per_v", "c_volt", 1e15),
-    ("c_volt_code_ff_per_v", "c_volt_code", 1e15),
-    ("gain", "gain", 1),
-    ("offset_mv", "offset", 1e3),
-    ("r_reset_ohm", "r_reset", 1),
-)
+from zebline import bench, measure, model
 
 
 def environment(name, file=False):
@@ -45,6 +35,8 @@ def main():
     if abs(vdd - signoff_vdd) > 1e-9:
         raise ValueError(f"the header sets vdd = {vdd} but SIGNOFF_VDD is {signoff_vdd}")
     progress(started, f"corner {corner}, vdd {vdd} V, run folder {folder}")
+    center = vdd - model.CENTER_DROP
+    includes = [f".include {header}", f".include {netlist}"]
 
     # compile the model into the run folder
     osdi = model.compile_model(folder / "zebline.osdi")
@@ -55,70 +47,215 @@ def main():
     (folder / "top.spice").write_text(top)
     blocks, ports = model.blocks_subckt(model.TOP.read_text())
     (folder / "blocks.spice").write_text(blocks)
+    deck_args = (header, netlist, "blocks.spice", ports, vdd)
 
-    # unit current and reset switch
-    log = model.run_ngspice(folder, "unit.spice",
-                            model.unit_deck(header, netlist, "blocks.spice", ports, vdd))
-    names = [f"array_{name}_{code}" for name in model.RANGES for code in model.UNIT_CODES]
-    units = model.unit_parameters(model.read_printed(log, names + ["reset_current"]))
-    progress(started, f"unit current {units['iunit_a'] * 1e9:.4f} nA (A), "
-                      f"{units['iunit_b'] * 1e9:.4f} nA (B)")
+    # group currents, bench current, supply current and reset switch
+    log = model.run_ngspice(folder, "unit.spice", model.unit_deck(*deck_args))
+    units = model.unit_parameters(model.read_printed(log, model.unit_names()), vdd)
+    words = ", ".join(f"{group} {units[model.group_parameter(group, 'a')] * 1e9:.3f}"
+                      for group in model.GROUPS)
+    progress(started, f"range A groups {words} nA, sums off by {units['sum_error_a_pct']:+.4f} % "
+                      f"(A) and {units['sum_error_b_pct']:+.4f} % (B)")
+    progress(started, f"bench exponent {units['bench_exponent']:.4f}, supply "
+                      f"{units['i_supply'] * 1e6:.2f} uA")
 
-    # whole capacitance on vint
-    model.run_ngspice(folder, "capacitance.spice",
-                      model.capacitance_deck(header, netlist, "blocks.spice", ports, vdd))
-    values = {code: [model.read_capacitance(folder / model.capacitance_file(code, index))
-                     for index in range(len(model.CAPACITANCE_DROPS))]
-              for code in model.CAPACITANCE_CODES}
-    capacitances = model.capacitance_parameters(values)
-    for code, levels in values.items():
-        words = ", ".join(f"{value * 1e12:.4f}" for value in levels)
-        progress(started, f"code {code} capacitance {words} pF at "
-                          f"{', '.join(f'vdd - {drop:g}' for drop in model.CAPACITANCE_DROPS)} V")
+    # capacitance and currents of vint at every level, slow branch and supply coupling
+    log = model.run_ngspice(folder, "capacitance.spice", model.capacitance_deck(*deck_args))
+    levels = model.level_values(model.read_printed(log, model.level_names()), vdd)
+    indices = range(len(model.CAPACITANCE_DROPS))
+    capacitance_levels = {
+        code: [model.read_capacitance(folder / model.capacitance_file(code, index))
+               for index in indices]
+        for code in model.CAPACITANCE_CODES}
+    swing = model.row_swing(16 * units["iunit_a"], capacitance_levels[15])
+    mask = model.swing_levels(swing)
+    capacitances = model.capacitance_parameters(capacitance_levels, mask)
+    branches = {}
+    for name in model.RANGES:
+        frequency, full = model.read_spectrum(folder / model.spectrum_file(name, 15))
+        empty_frequency, empty = model.read_spectrum(folder / model.spectrum_file(name, 0))
+        if not np.array_equal(frequency, empty_frequency):
+            raise ValueError(f"the range {name.upper()} spectra lie on different frequencies")
+        branches[name] = model.slow_branches(frequency, full, empty)
+        words = ", ".join(f"{value * 1e15:+.2f}" for value in branches[name])
+        progress(started, f"range {name.upper()} slow branches {words} fF")
+    drags = {}
+    for name in model.RANGES:
+        for code in model.DRAG_CODES:
+            drags[(name, code)] = model.drag_terms(folder / model.drag_file(name, code))
+        words = ", ".join(f"{value * 1e9:+.3f}" for value in drags[(name, 15)])
+        progress(started, f"range {name.upper()} drag of out at code 15 {words} ns")
+    c_supply = model.read_coupling(folder / model.SUPPLY_FILE)
+    full_a = capacitances["c_means"][15]
+    terms = {name: model.current_terms(levels["vint"][mask], levels[f"all_{name}"][mask],
+                                       levels["none"][mask], center) for name in model.RANGES}
+    progress(started, f"code 15 capacitance {full_a * 1e12:.4f} pF, supply coupling "
+                      f"{c_supply * 1e15:.1f} fF, terms fitted over {np.count_nonzero(mask)} "
+                      f"levels for a swing of {swing * 1e3:.1f} mV")
 
-    # follower line over the code-15 swing
-    model.run_ngspice(folder, "follower.spice",
-                      model.follower_deck(header, netlist, "blocks.spice", ports, vdd))
-    sweep = measure.read_wrdata(folder / model.FOLLOWER_FILE, ["v(vint)", "v(out)"],
-                                scale="v-sweep")
-    gain, offset = model.fit_line(sweep["v(vint)"], sweep["v(out)"])
-    progress(started, f"follower gain {gain:.5f}, offset {offset * 1e3:.3f} mV")
+    # follower with the load current of a code-15 row
+    load_current = model.LOAD * 16 * units["iunit_a"] / full_a
+    log = model.run_ngspice(folder, "output.spice", model.output_deck(*deck_args, load_current))
+    outputs = model.follower_values(model.read_printed(log, model.follower_names()), vdd)
+    follower = model.follower_terms(outputs["vint"][mask], outputs["rest"][mask], center)
+    resistance = model.resistance_terms(outputs["vint"][mask], outputs["rest"][mask],
+                                        outputs["loaded"][mask], load_current, center)
+    r_out = resistance["r_out"]
+    k_supply = model.read_supply_gain(folder / model.OUTPUT_FILES["supply"])
+    c_gs, c_node = model.read_probe(folder / model.OUTPUT_FILES["probe"])
+    c_out = c_node - model.LOAD - c_gs
+    if c_out < 0:
+        raise ValueError(f"out holds {c_node * 1e12:.4g} pF, less than its load and gate")
+    progress(started, f"follower gain {follower['gain']:.5f}, r_out {r_out:.2f} Ohm at "
+                      f"{load_current * 1e6:.2f} uA "
+                      f"({resistance['r_out_slope'] * 1e6:+.0f} ppm/V), supply gain "
+                      f"{k_supply * 1e3:.3f} mV/V, gate {c_gs * 1e12:.3f} pF, "
+                      f"out {c_out * 1e12:.3f} pF")
 
-    parameters = {"iunit_a": units["iunit_a"], "iunit_b": units["iunit_b"],
-                  "c_int": capacitances["c_int"], "c_code": capacitances["c_code"],
-                  "c_volt": capacitances["c_volt"], "c_volt_code": capacitances["c_volt_code"],
-                  "gain": gain, "offset": offset, "r_reset": units["r_reset"]}
-
-    # code-7 row on the transistors
+    # charge left on vint by the reset release, with the drive
     harness = model.HARNESS.read_text()
-    deck = model.row_deck("Zebline model bench, transistor row",
-                          model.harness_with(top, harness),
-                          [f".include {header}", f".include {netlist}"],
-                          file="row_transistors.dat")
-    model.run_ngspice(folder, "row_transistors.spice", deck)
-    slope_transistors = model.row_slope(folder / "row_transistors.dat", model.MODEL_CODE,
-                                        bounded=False)
-    progress(started, f"transistor row {-slope_transistors * 1e-3:.4f} mV/us")
+    transistors = model.harness_with(top, harness)
+    charges = {}
+    for code, file in model.INJECTION_FILES.items():
+        deck = model.injection_deck(f"Zebline model bench, reset release at code {code}",
+                                    transistors, includes, code, file)
+        model.run_ngspice(folder, f"injection_{code}.spice", deck)
+        charges[code] = model.injected_charge(folder / file)
+    progress(started, f"reset release leaves {charges[0] * 1e15:.2f} fC (code 0) and "
+                      f"{charges[15] * 1e15:.2f} fC (code 15) on vint")
 
-    # code-7 row on the model
-    deck = model.row_deck("Zebline model bench, model row",
-                          model.harness_with(model.model_subckt(parameters), harness),
-                          [f".param vdd={vdd:.6g}"], osdi=osdi, file="row_model.dat")
-    model.run_ngspice(folder, "row_model.spice", deck)
-    slope_model = model.row_slope(folder / "row_model.dat", model.MODEL_CODE)
-    progress(started, f"model row {-slope_model * 1e-3:.4f} mV/us")
+    # range change with every group on
+    model.run_ngspice(folder, "range.spice", model.range_deck(*deck_args))
+    data = model.read_record(folder / model.RANGE_FILE, ["i(vhold)", "i(vdd)"])
+    t, array, supply = data["time"], -data["i(vhold)"], -data["i(vdd)"]
+    first, second = model.RANGE_CHANGES
+    windows = {"b": (first, second - model.RANGE_GUARD),
+               "a": (second, model.RANGE_STOP - model.RANGE_GUARD)}
+    lags, sinks, peaks = {}, [], {}
+    for name, (change, end) in windows.items():
+        lags[name] = model.settling_lag(t, array, change, end, model.GATE_BAND)
+        _, array_mean = model.response_times(t, array, change, end)
+        _, supply_mean = model.response_times(t, supply, change, end)
+        sinks.append(supply_mean - array_mean)
+        peaks[name] = model.excursion(t, supply, change, end)
+    tau_sink = float(np.mean(sinks))
+    if tau_sink <= 0:
+        raise ValueError(f"the supply current leads the array current by "
+                         f"{-tau_sink * 1e6:.3g} us")
+
+    # scale the model's kick of the sink current to the measured one of each range
+    ratio = sum(units[model.group_parameter(group, "b")] for group in model.GROUPS) / sum(
+        units[model.group_parameter(group, "a")] for group in model.GROUPS)
+    kicks = {"b": peaks["b"] / model.lag_peak(1 / ratio - 1, lags["b"], tau_sink),
+             "a": peaks["a"] / model.lag_peak(ratio - 1, lags["a"], tau_sink)}
+    if min(kicks.values()) <= 0:
+        raise ValueError(f"the sink current kicks the wrong way: {kicks}")
+    progress(started, f"gate line {lags['a'] * 1e6:.3f} us into A, "
+                      f"{lags['b'] * 1e6:.3f} us into B, sink line {tau_sink * 1e6:.3f} us, "
+                      f"sink kick {peaks['b'] * 100:+.1f} % into B and "
+                      f"{peaks['a'] * 100:+.1f} % into A")
+
+    # dark-frame noise of the transistors
+    model.run_ngspice(folder, "dark_frame.spice", model.dark_frame_deck(
+        transistors, includes, model.DARK_FRAME.read_text()))
+    hold_current, level_error, frequency, density = model.read_noise(folder)
+    model.check_hold(hold_current, level_error, 16 * units["iunit_a"])
+    noise_transistors = measure.integrate_noise(frequency, density, *model.NOISE_BAND)
+    shape = model.noise_shape(frequency, density)
+    sources = model.noise_sources(shape, full_a - sum(branches["a"]), follower["gain"])
+    progress(started, f"dark frame {noise_transistors * 1e6:.3f} uVrms, pole "
+                      f"{shape['pole'] * 1e-6:.3f} MHz")
+
+    # model card
+    parameters = {key: units[key] for key in model.GROUP_PARAMETERS}
+    for index, tau in enumerate(model.SLOW_TIMES, 1):
+        parameters[f"tau_slow{index}"] = tau
+        for name in model.RANGES:
+            parameters[f"c_slow{index}_{name}"] = branches[name][index - 1]
+            for code in model.DRAG_CODES:
+                parameters[f"k_slow{index}_{name}{code}"] = drags[(name, code)][index - 1]
+    parameters.update({
+        "lambda_a": terms["a"]["lambda"], "lambda_b": terms["b"]["lambda"],
+        "i_leak": units["i_leak"], "g_leak": terms["a"]["g_leak"],
+        "i_bench": units["i_bench"], "v_gate_a": units["v_gate_a"], "v_gate_b": units["v_gate_b"],
+        "v_slope": units["v_slope"], "bench_exponent": units["bench_exponent"],
+        "tau_gate_a": lags["a"], "tau_gate_b": lags["b"], "tau_sink": tau_sink,
+        "kick_a": kicks["a"], "kick_b": kicks["b"],
+        "v_center": center, "c_int": capacitances["c_int"], "c_code": capacitances["c_code"],
+        "c_volt": capacitances["c_volt"], "c_volt2": capacitances["c_volt2"],
+        "c_volt3": capacitances["c_volt3"], "c_volt_code": capacitances["c_volt_code"],
+        "c_volt2_code": capacitances["c_volt2_code"], "c_volt3_code": capacitances["c_volt3_code"],
+        "c_supply": c_supply,
+        "r_reset": units["r_reset"], **follower, **resistance, "v_supply": vdd,
+        "k_supply": k_supply, "i_supply": units["i_supply"],
+        "bench_measured": units["bench_measured"], "q_inject_0": charges[0],
+        "q_inject_15": charges[15], "c_gs": c_gs, "c_out": c_out, **sources})
+
+    # rows of code 7, code 15 and code 15 with a supply step, on both views
+    quiet = model.harness_with(model.model_subckt(parameters, noise=False), harness)
+    rows = {}
+    for view, dut, extra in (("transistors", transistors, includes),
+                             ("model", quiet, [f".param vdd={vdd:.6g}"])):
+        for name, code, step in (("code7", 7, 0.0), ("code15", 15, 0.0),
+                                 ("step", 15, model.STEP_SIZE)):
+            file = f"row_{name}_{view}.dat"
+            deck = model.row_deck(f"Zebline model bench, {view} row", dut, extra, code=code,
+                                  supply_step=step, osdi=osdi if view == "model" else None,
+                                  file=file)
+            model.run_ngspice(folder, f"row_{name}_{view}.spice", deck)
+            rows[(view, name)] = folder / file
+        progress(started, f"{view} rows done")
+
+    # held mid-ramp on the model with its noise
+    deck = model.hold_deck("Zebline model bench, held mid-ramp with noise",
+                           model.harness_with(model.model_subckt(parameters), harness),
+                           [f".param vdd={vdd:.6g}"], osdi)
+    model.run_ngspice(folder, "noise_hold.spice", deck)
+    data = model.read_record(folder / model.HOLD_FILE, ["v(out)"])
+    noise_model = measure.band_rms(data["time"], data["v(out)"], *model.NOISE_BAND,
+                                   model.NOISE_STEP, model.NOISE_SEGMENT)
+    progress(started, f"model noise {noise_model * 1e6:.3f} uVrms")
+
+    # compare
+    slope_transistors = model.row_slope(rows[("transistors", "code7")], 7, bounded=False)
+    slope_model = model.row_slope(rows[("model", "code7")], 7)
+    figures = {view: model.row_figures(rows[(view, "code15")], 15)
+               for view in ("transistors", "model")}
+    early7 = {view: model.row_figures(rows[(view, "code7")], 7, bounded=False)["early"]
+              for view in ("transistors", "model")}
+    steps = {view: model.step_response(rows[(view, "code15")], rows[(view, "step")])
+             for view in ("transistors", "model")}
+    if steps["transistors"] == 0:
+        raise ValueError("the transistors' out does not move with the supply step")
 
     # report
-    error = 100 * abs(slope_model - slope_transistors) / abs(slope_transistors)
-    bench.report("code7_error_pct", error)
-    for figure, name, scale in FIGURES:
-        bench.report(figure, parameters[name] * scale)
+    transistor, modelled = figures["transistors"], figures["model"]
+    bench.report("code7_error_pct",
+                 100 * abs(slope_model - slope_transistors) / abs(slope_transistors))
+    bench.report("inl_code15_error_uv", (modelled["inl"] - transistor["inl"]) * 1e6)
+    bench.report("early_error_mv", (modelled["early"] - transistor["early"]) * 1e3)
+    bench.report("start_error_mv", (modelled["start"] - transistor["start"]) * 1e3)
+    bench.report("supply_step_error_pct",
+                 100 * (steps["model"] - steps["transistors"]) / steps["transistors"])
+    bench.report("noise_error_pct", 100 * (noise_model / noise_transistors - 1))
     bench.report("slope_transistors_mv_per_us", -slope_transistors * 1e-3)
     bench.report("slope_model_mv_per_us", -slope_model * 1e-3)
+    bench.report("inl_code15_transistors_uv", transistor["inl"] * 1e6)
+    bench.report("inl_code15_model_uv", modelled["inl"] * 1e6)
+    bench.report("early_transistors_mv", transistor["early"] * 1e3)
+    bench.report("early_code7_error_mv", (early7["model"] - early7["transistors"]) * 1e3)
+    bench.report("start_transistors_mv", transistor["start"] * 1e3)
+    bench.report("supply_step_transistors_mv", steps["transistors"] * 1e3)
+    bench.report("supply_step_model_mv", steps["model"] * 1e3)
+    bench.report("supply_current_error_pct",
+                 100 * (modelled["supply"] / transistor["supply"] - 1))
+    bench.report("noise_transistors_uvrms", noise_transistors * 1e6)
+    bench.report("noise_model_uvrms", noise_model * 1e6)
+    bench.report("noise_pole_mhz", shape["pole"] * 1e-6)
+    for figure, name, scale in model.FIGURES:
+        bench.report(figure, parameters[name] * scale)
     for name in model.RANGES:
-        for code in model.UNIT_CODES[:-1]:
-            key = f"unit_{name}_code{code}_pct"
-            bench.report(key, units[key])
+        bench.report(f"sum_error_{name}_pct", units[f"sum_error_{name}_pct"])
     for code, mean in capacitances["c_means"].items():
         bench.report(f"c_code{code}_pf", mean * 1e12)
 

@@ -1,9 +1,9 @@
 Code-sweep records on the model
 ===============================
 
-These records run the Verilog-A model of the ramp generator (model/zebline.va) at every code in both ranges, 16 consecutive rows of 5 us each (1 us of reset, then a 4 us ramp), in the same testbench harness as the sign-off benches. Each corner's model takes the parameters that the model bench measured from block simulations at that corner. Every figure on this page comes from the model, not from the transistors. The transistors and the model are compared at code 7 in range A only, by the model agreement row, whose figure is repeated below.
+These records run the Verilog-A model of the ramp generator (model/zebline.va) in the same testbench harness as the sign-off benches, with the parameters that the model bench measured from the transistors at each corner. Every figure on this page comes from the model, except the comparisons that the model bench made with the transistors in the same run.
 
-For each row, the slope is the least-squares fit of out over 0.4 to 3.6 us after rst falls, INL is the largest distance from the endpoint line over the same window, and the code error is the slope against (k+1)/16 of the code-15 slope of the same row, corner and range.
+The model draws from vint the sum of the five group currents (u, b0, b1, b2 and b3) that the model bench measured one by one, so a missing or swapped group shows as a code error here. The model is deterministic without its noise, so each code runs one row of 5 us (1 us of reset, then a 4 us ramp). The slope is the least-squares fit of out over 0.4 to 3.6 us after rst falls, INL is the largest distance from the endpoint line over the same window, and the code error is the slope against (k+1)/16 of the code-15 slope of the same corner and range. 8 consecutive rows of code 15 in each range then run with the model's seeded noise.
 
 Run
 ---
@@ -12,47 +12,72 @@ You can regenerate this page, doc/records.csv and doc/slope_code.png with ``make
 
     python3 -m zebline.records
 
-It ran the model bench once at each corner under signoff and read the parameters from the figures that the bench printed in its own command.log:
+It ran the model bench once at each corner under signoff, and fails when signoff fails the bench:
 
 - ``signoff sim signoff/zebline.toml model --corner tt --out build/records/tt -j 2`` (netlists: the extracted layout of zebline_core with the schematic of zebline_drive, zebline_integrator, zebline_buffer).
 - ``signoff sim signoff/zebline.toml model --corner ss_1v62_m40c --out build/records/ss_1v62_m40c -j 2`` (netlists: the extracted layout of zebline_core with the schematic of zebline_drive, zebline_integrator, zebline_buffer).
 - ``signoff sim signoff/zebline.toml model --corner ff_1v98_85c --out build/records/ff_1v98_85c -j 2`` (netlists: the extracted layout of zebline_core with the schematic of zebline_drive, zebline_integrator, zebline_buffer).
 
+Model against transistors
+-------------------------
+
+The model bench compares code 15 in range A (code 7 for the slope) and a held mid-ramp with the transistors at the same corner.
+
+========================================================  ======  ============  ===========
+Figure                                                    tt      ss_1v62_m40c  ff_1v98_85c
+========================================================  ======  ============  ===========
+Code-7 slope error (%)                                    0.006   0.004         0.006
+Code-15 INL, model less transistors (uV)                  +3.2    +3.9          +1.4
+Out 0.4 us into the row, model less transistors (mV)      -0.090  -0.047        -0.136
+Start level, model less transistors (mV)                  +0.000  +0.000        +0.001
+Supply step response, model against transistors (%)       -1.2    -5.5          +1.1
+Held mid-ramp noise, model against the .noise figure (%)  -3.6    -2.7          -5.0
+========================================================  ======  ============  ===========
+
 Parameters
 ----------
 
-The unit current of each range is a sixteenth of the code-15 array current with vint held at vdd - 0.3 V. The capacitance C is that of code 7 with vint at vdd - 0.25 V. The model adds c_code for each code above 7, and c_volt for each volt that vint lies further below, which itself changes by c_volt_code a code.
+These are some of the parameters that the model bench measured. doc/records.csv holds them all.
 
-============  ============  ============  ======  ===========  =============  ==================  =======  ===========  =============  ================
-Corner        Iunit A (nA)  Iunit B (nA)  C (pF)  c_code (fF)  c_volt (fF/V)  c_volt_code (fF/V)  Gain     Offset (mV)  r_reset (Ohm)  Code 7 error (%)
-============  ============  ============  ======  ===========  =============  ==================  =======  ===========  =============  ================
-tt            390.303       97.641        51.255  8.55         -280.5         2.09                0.99413  -570.93      695            0.028
-ss_1v62_m40c  390.234       97.611        57.333  11.93        -588.6         22.69               0.99419  -636.39      888            0.013
-ff_1v98_85c   390.360       97.666        45.465  7.57         -237.0         -1.77               0.99379  -513.54      606            0.040
-============  ============  ============  ======  ===========  =============  ==================  =======  ===========  =============  ================
-
-The model gives every code exactly k + 1 units and has a linear follower. On the transistors, the array current of code 0 (range A and range B) differs from a sixteenth of code 15 by -0.002 % and -0.007 % at tt, -0.002 % and -0.007 % at ss_1v62_m40c, -0.113 % and -0.479 % at ff_1v98_85c. The model leaves this difference out of its code errors, and the curvature of the follower out of its INL.
+============================================  =======  ============  ===========
+Figure                                        tt       ss_1v62_m40c  ff_1v98_85c
+============================================  =======  ============  ===========
+Group u, range A (nA)                         390.063  390.046       390.102
+Group b3, range A (nA)                        3120.51  3120.37       3120.79
+Group u, range B (nA)                         97.575   97.560        97.621
+C at code 7 (pF)                              51.258   57.359        45.463
+Slow branch of 2 us at code 15, range A (fF)  +21.0    +24.8         +18.9
+Follower gain                                 0.99412  0.99420       0.99378
+Follower output resistance (Ohm)              246.8    200.5         296.0
+Gate line into range A (us)                   2.83     2.83          2.83
+Gate line into range B (us)                   1.88     2.38          1.80
+Sink line (us)                                2.84     2.90          2.67
+Supply onto vint (fF)                         621      569           625
+Supply current (uA)                           204.7    214.3         197.0
+Noise current into vint (fA/sqrt(Hz))         1708     1609          1841
+Noise voltage at out (nV/sqrt(Hz))            3.39     2.82          3.80
+============================================  =======  ============  ===========
 
 Results
 -------
 
-Slopes are magnitudes averaged over the rows. INL and code error are the worst over every row and code, with the code where the worst occurs. The row spread is the largest change of one code's slope from row to row, against its mean.
+INL and code error are the worst over the codes of the range, with the code where the worst occurs. The noisy rows give the spread of the code-15 slope (sample standard deviation over its mean) and the worst INL among them.
 
-============  =====  ==============  ===============  ========  ====  ==============  ====  ==============  ===========
-Corner        Range  Code 0 (mV/us)  Code 15 (mV/us)  INL (uV)  Code  Code error (%)  Code  Row spread (%)  Failed rows
-============  =====  ==============  ===============  ========  ====  ==============  ====  ==============  ===========
-tt            A      7.5687          120.956          96.80     15    +0.119          0     0.0003          0 of 256
-tt            B      1.8933          30.231           6.04      15    +0.206          0     0.0001          0 of 256
-ss_1v62_m40c  A      6.7559          108.065          106.55    15    +0.046          6     0.0005          0 of 256
-ss_1v62_m40c  B      1.6897          27.000           6.64      15    +0.130          0     0.0001          0 of 256
-ff_1v98_85c   A      8.5327          136.357          132.17    15    +0.122          0     0.0006          0 of 256
-ff_1v98_85c   B      2.1347          34.077           8.25      15    +0.229          0     0.0001          0 of 256
-============  =====  ==============  ===============  ========  ====  ==============  ====  ==============  ===========
+============  =====  ==============  ===============  ========  ====  ==============  ====  ======================  ==============
+Corner        Range  Code 0 (mV/us)  Code 15 (mV/us)  INL (uV)  Code  Code error (%)  Code  Noisy slope spread (%)  Noisy INL (uV)
+============  =====  ==============  ===============  ========  ====  ==============  ====  ======================  ==============
+tt            A      7.5653          120.973          109.17    15    +0.0592         0     0.0169                  144.32
+tt            B      1.8928          30.227           8.65      15    +0.1945         0     0.0662                  58.84
+ss_1v62_m40c  A      6.7591          108.066          92.35     15    +0.0740         0     0.0159                  124.72
+ss_1v62_m40c  B      1.6909          27.003           5.19      15    +0.1918         0     0.0628                  48.63
+ff_1v98_85c   A      8.5204          136.380          162.94    15    -0.0398         0     0.0182                  205.45
+ff_1v98_85c   B      2.1279          34.071           16.43     15    +0.1074         3     0.0709                  74.79
+============  =====  ==============  ===============  ========  ====  ==============  ====  ======================  ==============
 
 .. image:: slope_code.png
-   :alt: Slope against code in both ranges
+   :alt: Slope and code error against code in both ranges
 
 Failures
 --------
 
-No corner and no row failed.
+No corner, row or noise run failed.

@@ -5,51 +5,248 @@
 module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
     inout vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint;
     electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint;
+    electrical gate, sink, opening, slow1, slow2, slow3, slow4;
 
-    // The unit current is a parameter taken from block runs, so iref sinks no current and
-    // only keeps its pin.
-    parameter real iunit_a = 390e-9 from (0:inf);
-    parameter real iunit_b = 97.5e-9 from (0:inf);
+    // group currents drawn from vint at v_center, range A and range B
+    parameter real i_u_a = 390e-9 from (0:inf);
+    parameter real i_b0_a = 390e-9 from (0:inf);
+    parameter real i_b1_a = 780e-9 from (0:inf);
+    parameter real i_b2_a = 1.56e-6 from (0:inf);
+    parameter real i_b3_a = 3.12e-6 from (0:inf);
+    parameter real i_u_b = 97.5e-9 from (0:inf);
+    parameter real i_b0_b = 97.5e-9 from (0:inf);
+    parameter real i_b1_b = 195e-9 from (0:inf);
+    parameter real i_b2_b = 390e-9 from (0:inf);
+    parameter real i_b3_b = 780e-9 from (0:inf);
+    parameter real lambda_a = 0;
+    parameter real lambda_b = 0;
+    parameter real i_leak = 0;
+    parameter real g_leak = 0;
+
+    // bench current on iref
+    parameter real i_bench = 1.56e-6 from (0:inf);
+    parameter real v_gate_a = 0.8;
+    parameter real v_gate_b = 0.65;
+    parameter real v_slope = 0.1 from (0:inf);
+    parameter real bench_exponent = 1 from (0:inf);
+
+    // slow bias lines
+    parameter real tau_gate_a = 2e-6 from (0:inf);
+    parameter real tau_gate_b = 2e-6 from (0:inf);
+    parameter real tau_sink = 3e-6 from (0:inf);
+    parameter real kick_a = 1;
+    parameter real kick_b = 1;
+
+    // capacitance on vint
+    parameter real v_center = 1.55;
     parameter real c_int = 50e-12 from (0:inf);
-    parameter real c_code = 0 from (-inf:inf);
-    parameter real c_volt = 0 from (-inf:inf);
-    parameter real c_volt_code = 0 from (-inf:inf);
-    parameter real v_ref = 0.25 from [0:inf);
+    parameter real c_code = 0;
+    parameter real c_volt = 0;
+    parameter real c_volt2 = 0;
+    parameter real c_volt3 = 0;
+    parameter real c_volt_code = 0;
+    parameter real c_volt2_code = 0;
+    parameter real c_volt3_code = 0;
+    parameter real c_slow1_a = 0;
+    parameter real c_slow2_a = 0;
+    parameter real c_slow3_a = 0;
+    parameter real c_slow4_a = 0;
+    parameter real c_slow1_b = 0;
+    parameter real c_slow2_b = 0;
+    parameter real c_slow3_b = 0;
+    parameter real c_slow4_b = 0;
+    parameter real k_slow1_a0 = 0;
+    parameter real k_slow2_a0 = 0;
+    parameter real k_slow3_a0 = 0;
+    parameter real k_slow4_a0 = 0;
+    parameter real k_slow1_a15 = 0;
+    parameter real k_slow2_a15 = 0;
+    parameter real k_slow3_a15 = 0;
+    parameter real k_slow4_a15 = 0;
+    parameter real k_slow1_b0 = 0;
+    parameter real k_slow2_b0 = 0;
+    parameter real k_slow3_b0 = 0;
+    parameter real k_slow4_b0 = 0;
+    parameter real k_slow1_b15 = 0;
+    parameter real k_slow2_b15 = 0;
+    parameter real k_slow3_b15 = 0;
+    parameter real k_slow4_b15 = 0;
+    parameter real tau_slow1 = 0.2e-6 from (0:inf);
+    parameter real tau_slow2 = 0.6e-6 from (0:inf);
+    parameter real tau_slow3 = 2e-6 from (0:inf);
+    parameter real tau_slow4 = 6e-6 from (0:inf);
+    parameter real c_supply = 0 from [0:inf);
+    parameter real q_inject_0 = 0;
+    parameter real q_inject_15 = 0;
+    parameter real tau_inject = 10e-9 from (0:inf);
+    parameter real r_reset = 500 from (0:inf);
+
+    // follower and sink
     parameter real gain = 1 from (0:inf);
     parameter real offset = 0;
-    parameter real r_reset = 500 from (0:inf);
-    parameter real r_out = 10 from (0:inf);
-    parameter real v_smooth = 0.05 from (0:inf);
+    parameter real follower_square = 0;
+    parameter real follower_cube = 0;
+    parameter real r_out = 250 from (0:inf);
+    parameter real r_out_slope = 0;
+    parameter real c_gs = 0 from [0:inf);
+    parameter real c_out = 0 from [0:inf);
+    parameter real v_supply = 1.8 from (0:inf);
+    parameter real k_supply = 0;
+    parameter real i_supply = 0 from [0:inf);
+    parameter real bench_measured = 1 from (0:inf);
 
-    real threshold, reset, range_b, code, unit, capacitance, depth, falloff;
+    parameter real v_smooth = 0.25 from (0:inf);
+
+    // A level input turns from 0 to 1 over v_smooth on either side of half the supply, along a
+    // quintic with flat ends, so it is exactly 0 or 1 outside that band and smooth inside it.
+    analog function real logic_level;
+        input value, center, width;
+        real value, center, width, x;
+        begin
+            x = (value - center) / (2 * width) + 0.5;
+            if (x <= 0)
+                logic_level = 0;
+            else if (x >= 1)
+                logic_level = 1;
+            else
+                logic_level = x * x * x * (10 + x * (6 * x - 15));
+        end
+    endfunction
+
+    // A value measured at codes 0 and 15 of both ranges, taken between the codes by the share of
+    // the way from code 0 to code 15 and between the ranges by the range input.
+    analog function real blend;
+        input a0, a15, b0, b15, share, range;
+        real a0, a15, b0, b15, share, range, value_a;
+        begin
+            value_a = a0 + share * (a15 - a0);
+            blend = value_a + range * (b0 + share * (b15 - b0) - value_a);
+        end
+    endfunction
+
+    real threshold, reset, range_b, bit0, bit1, bit2, bit3, unit_count;
+    real ratio, bench, target, tau, scale, selected_a, selected_b, all_a, all_b;
+    real selected, all, lambda, level, depth, slope, square, cube, c_fixed, scale_slow;
+    real c_slow1, c_slow2, c_slow3, c_slow4;
+    real drive, resistance, code_share, drag, line, bias;
 
     analog begin
         // read the level inputs against half the supply
         threshold = 0.5 * V(vdd, vss);
-        reset = 0.5 * (1 + tanh((V(rst, vss) - threshold) / v_smooth));
-        range_b = 0.5 * (1 + tanh((V(rng, vss) - threshold) / v_smooth));
-        code = 0.5 * (1 + tanh((V(b0, vss) - threshold) / v_smooth))
-             + 1.0 * (1 + tanh((V(b1, vss) - threshold) / v_smooth))
-             + 2.0 * (1 + tanh((V(b2, vss) - threshold) / v_smooth))
-             + 4.0 * (1 + tanh((V(b3, vss) - threshold) / v_smooth));
+        reset = logic_level(V(rst, vss), threshold, v_smooth);
+        range_b = logic_level(V(rng, vss), threshold, v_smooth);
+        bit0 = logic_level(V(b0, vss), threshold, v_smooth);
+        bit1 = logic_level(V(b1, vss), threshold, v_smooth);
+        bit2 = logic_level(V(b2, vss), threshold, v_smooth);
+        bit3 = logic_level(V(b3, vss), threshold, v_smooth);
+        unit_count = 1 + bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3;
 
-        // integrate k + 1 units on the capacitance of the code
-        unit = iunit_a + range_b * (iunit_b - iunit_a);
-        capacitance = c_int + c_code * (code - 7);
-        I(vint, vss) <+ ddt(capacitance * V(vint, vss));
-        I(vint, vss) <+ (1 - reset) * (code + 1) * unit;
+        // bench current through the reference, read as a fraction of its nominal value
+        I(iref, vss) <+ i_bench * limexp((V(iref, vss) - v_gate_a - range_b * (v_gate_b - v_gate_a))
+                                         / v_slope);
+        bench = limexp(bench_exponent * (V(iref, vss) - v_gate_a - range_b * (v_gate_b - v_gate_a))
+                       / v_slope);
 
-        // The switch channels and junctions on vint lose capacitance as vint falls below vdd,
-        // at a rate that depends on the code. This charge between vdd and vint adds
-        // falloff * (V(vdd, vint) - v_ref) to the capacitance above.
-        depth = V(vdd, vint) - v_ref;
-        falloff = c_volt + c_volt_code * (code - 7);
-        I(vdd, vint) <+ ddt(0.5 * falloff * depth * depth);
+        // The gate line holds the unit current as a fraction of range A's. It follows a range
+        // change or the bench current through one lag, so a new range takes effect over
+        // microseconds.
+        all_a = i_u_a + i_b0_a + i_b1_a + i_b2_a + i_b3_a;
+        all_b = i_u_b + i_b0_b + i_b1_b + i_b2_b + i_b3_b;
+        ratio = all_b / all_a;
+        target = bench * (1 - range_b * (1 - ratio));
+        tau = tau_gate_a + range_b * (tau_gate_b - tau_gate_a);
 
-        // reset switch to the supply
+        // The internal nodes hold each line's departure from 1 in hundredths, so that the
+        // simulator's voltage tolerance stays far under the supply current's. The lag's charge
+        // keeps a fixed coefficient and its conductance carries the range's time constant,
+        // because OpenVAF turns a variable times ddt() into an extra implicit equation.
+        I(gate, vss) <+ (V(gate, vss) - 100 * (target - 1)) * tau_gate_a / tau
+                        + tau_gate_a * ddt(V(gate, vss));
+        line = 1 + 0.01 * V(gate, vss);
+        scale = (line - ratio) / (1 - ratio);
+
+        // The sink bias comes from the ibias leg, which has four times the units in range B on the
+        // lagging gate line, so a range change kicks the sink current before it settles. The
+        // kick is scaled to the measured one of each range, because the reference gate that the
+        // leg sits on moves faster than the array's.
+        I(sink, vss) <+ V(sink, vss) - 100 * (bench - 1 + (kick_a + range_b * (kick_b - kick_a))
+                                              * (line * (1 + range_b * (1 / ratio - 1)) - bench))
+                       + tau_sink * ddt(V(sink, vss));
+        bias = 1 + 0.01 * V(sink, vss);
+
+        // sum the selected groups, each interpolated between its two range currents
+        selected_a = i_u_a + bit0 * i_b0_a + bit1 * i_b1_a + bit2 * i_b2_a + bit3 * i_b3_a;
+        selected_b = i_u_b + bit0 * i_b0_b + bit1 * i_b1_b + bit2 * i_b2_b + bit3 * i_b3_b;
+        selected = selected_b + (selected_a - selected_b) * scale;
+        all = all_b + (all_a - all_b) * scale;
+        lambda = lambda_a + range_b * (lambda_b - lambda_a);
+        level = V(vint, vss) - v_center;
+        I(vint, vss) <+ (1 - reset) * selected * (1 + lambda * level);
+        I(vint, vss) <+ i_leak + g_leak * level;
+
+        // unselected groups and every group in reset draw their current from the supply
+        I(vdd, vss) <+ all - (1 - reset) * selected;
+
+        // The capacitance c_int + c_code (k - 7) + c_volt x + c_volt2 x^2 + c_volt3 x^3, with
+        // x = v_center - V(vint) and each term changing by its _code parameter a code step from
+        // code 7, is split into a fixed part, four slow series branches and the follower's
+        // bootstrapped gate. The part c_supply that lies to the supply moves vint with vdd, but
+        // draws no current from vdd, because the trapezoidal rule rings in the supply's branch
+        // current on the fast edge of vint at a reset and stalls the time step.
+        depth = v_center - V(vint, vss);
+        slope = c_volt + c_volt_code * (unit_count - 8);
+        square = c_volt2 + c_volt2_code * (unit_count - 8);
+        cube = c_volt3 + c_volt3_code * (unit_count - 8);
+        scale_slow = unit_count * unit_count / 256;
+        c_slow1 = (c_slow1_a + range_b * (c_slow1_b - c_slow1_a)) * scale_slow;
+        c_slow2 = (c_slow2_a + range_b * (c_slow2_b - c_slow2_a)) * scale_slow;
+        c_slow3 = (c_slow3_a + range_b * (c_slow3_b - c_slow3_a)) * scale_slow;
+        c_slow4 = (c_slow4_a + range_b * (c_slow4_b - c_slow4_a)) * scale_slow;
+        c_fixed = c_int + c_code * (unit_count - 8) - c_slow1 - c_slow2 - c_slow3 - c_slow4
+                - c_gs * (1 - gain);
+        I(vint, vss) <+ ddt(c_fixed * V(vint, vss) - slope * depth * depth / 2
+                            - square * depth * depth * depth / 3
+                            - cube * depth * depth * depth * depth / 4);
+        I(vint, vss) <+ -c_supply * ddt(V(vdd, vss));
+
+        // Each slow branch is a capacitance in series with a resistance that gives it its time
+        // constant, so a positive one lets the ramp start fast and slow down as it charges. A
+        // branch may be negative, because it stands for bias lines that the ramp drags through
+        // their own filters. Each node holds vint through the branch's lag, with a positive time
+        // constant whatever the sign of the branch, and the branch current follows from it.
+        I(slow1, vss) <+ V(slow1, vint) + tau_slow1 * ddt(V(slow1, vss));
+        I(slow2, vss) <+ V(slow2, vint) + tau_slow2 * ddt(V(slow2, vss));
+        I(slow3, vss) <+ V(slow3, vint) + tau_slow3 * ddt(V(slow3, vss));
+        I(slow4, vss) <+ V(slow4, vint) + tau_slow4 * ddt(V(slow4, vss));
+        I(vint, vss) <+ c_slow1 / tau_slow1 * V(vint, slow1) + c_slow2 / tau_slow2 * V(vint, slow2)
+                      + c_slow3 / tau_slow3 * V(vint, slow3) + c_slow4 / tau_slow4 * V(vint, slow4);
+
+        // reset switch, and the charge that opening it leaves on vint through a 10 ns lag
         I(vdd, vint) <+ reset * V(vdd, vint) / r_reset;
+        I(opening, vss) <+ V(opening, vss) - reset + tau_inject * ddt(V(opening, vss));
+        I(vint, vss) <+ ddt((q_inject_0 + (q_inject_15 - q_inject_0) * (unit_count - 1) / 15)
+                            * V(opening, vss));
 
-        // follower line into the load
-        I(out, vss) <+ (V(out, vss) - gain * V(vint, vss) - offset) / r_out;
+        // The ramp drags the sink's bias and the ibias leg, so out moves by each drag gain times
+        // the slope of vint through the same lags as the slow branches.
+        code_share = (unit_count - 1) / 15;
+        drag = blend(k_slow1_a0, k_slow1_a15, k_slow1_b0, k_slow1_b15, code_share, range_b)
+                 * V(vint, slow1) / tau_slow1
+             + blend(k_slow2_a0, k_slow2_a15, k_slow2_b0, k_slow2_b15, code_share, range_b)
+                 * V(vint, slow2) / tau_slow2
+             + blend(k_slow3_a0, k_slow3_a15, k_slow3_b0, k_slow3_b15, code_share, range_b)
+                 * V(vint, slow3) / tau_slow3
+             + blend(k_slow4_a0, k_slow4_a15, k_slow4_b0, k_slow4_b15, code_share, range_b)
+                 * V(vint, slow4) / tau_slow4;
+
+        // follower from the supply into the load, shifted by the sink current it carries
+        resistance = r_out * (1 + r_out_slope * level);
+        drive = offset + gain * V(vint, vss) + follower_square * level * level
+              + follower_cube * level * level * level + k_supply * (V(vdd, vss) - v_supply)
+              - resistance * i_supply * (bias / bench_measured - 1) + drag;
+        I(vdd, out) <+ (drive - V(out, vss)) / resistance;
+        I(vdd, vss) <+ i_supply * bias / bench_measured;
+        I(vint, out) <+ c_gs * ddt(V(vint, out));
+        I(out, vss) <+ c_out * ddt(V(out, vss));
     end
 endmodule

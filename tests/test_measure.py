@@ -555,3 +555,65 @@ def test_read_wrdata_rejects_folder():
 def test_read_wrdata_rejects_missing_path():
     with pytest.raises(ValueError):
         measure.read_wrdata(None, "v(out)")
+
+
+# band rms of a transient record
+
+def noise_grid(stop=600e-6, step=5e-9):
+    return np.arange(int(round(stop / step))) * step
+
+
+@pytest.mark.parametrize("amplitude", [1e-5, 2e-5])
+def test_band_rms_of_a_sine_inside_the_band(amplitude):
+    t = noise_grid()
+    v = 1.2 + amplitude * np.sin(2 * math.pi * 1e6 * t)
+    rms = measure.band_rms(t, v, 200e3, 1e9, 10e-9, 100e-6)
+    assert rms == pytest.approx(amplitude / math.sqrt(2), rel=1e-3, abs=0)
+
+
+def test_band_rms_leaves_out_a_sine_below_the_band_and_a_drift():
+    t = noise_grid()
+    v = 1.2 - 1e2 * t + 1e-3 * np.sin(2 * math.pi * 50e3 * t)
+    assert measure.band_rms(t, v, 200e3, 1e9, 10e-9, 100e-6) < 1e-6
+
+
+def test_band_rms_of_white_noise():
+    t = noise_grid(step=10e-9)
+    v = np.random.default_rng(7).normal(0, 1e-5, t.size)
+    expected = 1e-5 * math.sqrt((50e6 - 200e3) / 50e6)
+    assert measure.band_rms(t, v, 200e3, 1e9, 10e-9, 100e-6) == pytest.approx(expected, rel=0.02,
+                                                                              abs=0)
+
+
+def test_band_rms_accepts_a_repeated_time_but_not_a_backward_one():
+    t = noise_grid()
+    v = 1e-5 * np.sin(2 * math.pi * 1e6 * t)
+    repeated_t, repeated_v = np.insert(t, 500, t[500]), np.insert(v, 500, v[500])
+    assert measure.band_rms(repeated_t, repeated_v, 200e3, 1e9, 10e-9, 100e-6) == pytest.approx(
+        1e-5 / math.sqrt(2), rel=1e-3, abs=0)
+    backward = t.copy()
+    backward[500], backward[501] = backward[501], backward[500]
+    with pytest.raises(ValueError):
+        measure.band_rms(backward, v, 200e3, 1e9, 10e-9, 100e-6)
+
+
+@pytest.mark.parametrize("stop, low, high, segment", [
+    (150e-6, 200e3, 1e9, 100e-6),
+    (600e-6, 10e3, 1e9, 100e-6),
+    (600e-6, 1e6, 1e5, 100e-6),
+    (600e-6, 200e3, 1e9, 50e-9),
+])
+def test_band_rms_refuses_a_short_record_or_a_bad_band(stop, low, high, segment):
+    t = noise_grid(stop)
+    with pytest.raises(ValueError):
+        measure.band_rms(t, np.sin(2 * math.pi * 1e6 * t), low, high, 10e-9, segment)
+
+
+def test_band_rms_refuses_a_garbled_record():
+    t = noise_grid()
+    v = np.sin(2 * math.pi * 1e6 * t)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.band_rms(t, v, 200e3, 1e9, 10e-9, 100e-6)
+    with pytest.raises(ValueError):
+        measure.band_rms(t, v[:-1], 200e3, 1e9, 10e-9, 100e-6)

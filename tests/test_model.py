@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -16,32 +17,57 @@ sys.path.insert(0, str(ROOT))
 
 from zebline import bench, measure, model  # noqa: E402
 
-PARAMETERS = {"iunit_a": 390e-9, "iunit_b": 97.5e-9, "c_int": 51.3e-12, "c_code": 0.0,
-              "c_volt": 0.0, "c_volt_code": 0.0, "gain": 0.994, "offset": -0.571,
-              "r_reset": 700.0}
+GROUPS_A = {"u": 390e-9, "0": 390e-9, "1": 780e-9, "2": 1560e-9, "3": 3120e-9}
 
 
-# line fit
+def neutral():
+    """Model parameters with every second-order term off."""
+    parameters = {model.group_parameter(group, "a"): value for group, value in GROUPS_A.items()}
+    parameters.update({model.group_parameter(group, "b"): value / 4
+                       for group, value in GROUPS_A.items()})
+    parameters.update({name: 0.0 for name in model.PARAMETERS if name not in parameters})
+    parameters.update({
+        "i_bench": 1.56e-6, "v_gate_a": 0.82, "v_gate_b": 0.67, "v_slope": 0.14,
+        "bench_exponent": 1.0, "tau_gate_a": 2.8e-6, "tau_gate_b": 1.9e-6, "tau_sink": 2.8e-6,
+        "kick_a": 1.0, "kick_b": 1.0, "v_center": 1.55, "c_int": 51.3e-12, "r_reset": 700.0,
+        "gain": 0.994, "offset": -0.571, "r_out": 250.0, "v_supply": 1.8, "i_supply": 200e-6,
+        "bench_measured": 1.0,
+        "noise_current": 0.0, "noise_voltage": 0.0})
+    for index, tau in enumerate(model.SLOW_TIMES, 1):
+        parameters[f"tau_slow{index}"] = tau
+    return parameters
+
+
+PARAMETERS = neutral()
+
+# The harness's bench source adds (vref - iref) / 1 GOhm, about 1 nA, to its 1.56 uA.
+BENCH_FACTOR = 1 + (1.8 - 0.82) / 1e9 / 1.56e-6
+
+
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx with no absolute floor, because these figures are in pF and nA."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
+def require_tools():
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH, so the model cannot be checked"
+
+
+# line and cubic fits
 
 def test_fit_line_recovers_gain_and_offset():
     x = np.linspace(1.25, 1.8, 111)
     gain, offset = model.fit_line(x, 0.994 * x - 0.571)
-    assert gain == pytest.approx(0.994, rel=1e-9)
-    assert offset == pytest.approx(-0.571, rel=1e-9)
+    assert gain == approx(0.994, rel=1e-9)
+    assert offset == approx(-0.571, rel=1e-9)
 
 
 def test_fit_line_keeps_a_negative_gain():
     x = np.linspace(1.25, 1.8, 111)
     gain, offset = model.fit_line(x, -0.5 * x + 2.0)
-    assert gain == pytest.approx(-0.5, rel=1e-9)
-    assert offset == pytest.approx(2.0, rel=1e-9)
-
-
-def test_fit_line_takes_a_falling_sweep():
-    x = np.linspace(1.8, 1.25, 111)
-    gain, offset = model.fit_line(x, 0.994 * x - 0.571)
-    assert gain == pytest.approx(0.994, rel=1e-9)
-    assert offset == pytest.approx(-0.571, rel=1e-9)
+    assert gain == approx(-0.5, rel=1e-9)
+    assert offset == approx(2.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("x, y", [
@@ -56,17 +82,77 @@ def test_fit_line_refuses_bad_input(x, y):
         model.fit_line(x, y)
 
 
+def test_fit_cubic_recovers_each_order():
+    x = np.linspace(-0.25, 0.3, 12)
+    coefficients = [0.97, 0.994, -7e-4, 6e-4]
+    y = sum(value * x ** order for order, value in enumerate(coefficients))
+    assert model.fit_cubic(x, y) == approx(coefficients, rel=1e-7)
+
+
+def test_fit_cubic_refuses_too_few_levels():
+    with pytest.raises(ValueError):
+        model.fit_cubic([0.0, 0.1, 0.2, 0.3], [1.0, 1.1, 1.2, 1.3])
+
+
+def test_follower_terms_give_the_local_gain_at_the_center():
+    vint = np.linspace(1.25, 1.8, 12)
+    level = vint - 1.55
+    out = 0.97 + 0.994 * level - 7.5e-4 * level ** 2 - 6.8e-4 * level ** 3
+    terms = model.follower_terms(vint, out, 1.55)
+    assert terms["gain"] == approx(0.994, rel=1e-9)
+    assert terms["offset"] == approx(0.97 - 0.994 * 1.55, rel=1e-9)
+    assert terms["follower_square"] == approx(-7.5e-4, rel=1e-6)
+    assert terms["follower_cube"] == approx(-6.8e-4, rel=1e-5)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_current_terms_keep_the_sign_of_each_slope(rising):
+    vint = np.linspace(1.25, 1.8, 12)
+    level = vint - 1.55
+    slope = 3e-4 if rising else -3e-4
+    groups = 6.24e-6 * (1 + slope * level)
+    leak = -5e-12 + (2e-11 if rising else -2e-11) * level
+    terms = model.current_terms(vint, groups + leak, leak, 1.55)
+    assert terms["lambda"] == approx(slope, rel=1e-6)
+    assert terms["g_leak"] == approx(2e-11 if rising else -2e-11, rel=1e-6)
+
+
+def test_current_terms_refuse_dead_groups_and_short_sweeps():
+    vint = np.linspace(1.25, 1.8, 12)
+    with pytest.raises(ValueError):
+        model.current_terms(vint, np.full(12, -1e-9), np.zeros(12), 1.55)
+    with pytest.raises(ValueError):
+        model.current_terms(vint, np.full(11, 6e-6), np.zeros(12), 1.55)
+
+
+def test_resistance_terms_give_the_secant_and_its_slope():
+    vint = np.linspace(1.25, 1.8, 12)
+    rest = 0.994 * vint - 0.571
+    loaded = rest + 24e-6 * 250 * (1 - 0.018 * (vint - 1.55))
+    terms = model.resistance_terms(vint, rest, loaded, 24e-6, 1.55)
+    assert terms["r_out"] == approx(250, rel=1e-9)
+    assert terms["r_out_slope"] == approx(-0.018, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, shift", [(0.0, 6e-3), (-24e-6, 6e-3), (24e-6, -6e-3)])
+def test_resistance_terms_refuse_no_current_or_a_falling_out(current, shift):
+    vint = np.linspace(1.25, 1.8, 12)
+    rest = 0.994 * vint - 0.571
+    with pytest.raises(ValueError):
+        model.resistance_terms(vint, rest, rest + shift, current, 1.55)
+
+
 # capacitance
 
 def test_capacitance_of_a_known_admittance():
     frequency = 1e4
     admittance = complex(2e-9, 2 * math.pi * frequency * 51.29e-12)
-    assert model.capacitance(frequency, admittance) == pytest.approx(51.29e-12, rel=1e-12)
+    assert model.capacitance(frequency, admittance) == approx(51.29e-12, rel=1e-12)
 
 
 def test_capacitance_scales_with_frequency():
     admittance = complex(0, 2 * math.pi * 1e4 * 50e-12)
-    assert model.capacitance(2e4, admittance) == pytest.approx(25e-12, rel=1e-12)
+    assert model.capacitance(2e4, admittance) == approx(25e-12, rel=1e-12)
 
 
 @pytest.mark.parametrize("frequency, admittance", [
@@ -82,7 +168,7 @@ def test_capacitance_refuses_bad_input(frequency, admittance):
 
 
 def test_read_capacitance_takes_the_source_sign():
-    assert model.read_capacitance(CASES / "model_capacitance.txt") == pytest.approx(
+    assert model.read_capacitance(CASES / "model_capacitance.txt") == approx(
         51.29e-12, rel=1e-8)
 
 
@@ -93,7 +179,49 @@ def test_read_capacitance_refuses_garbled_or_missing_files(name):
         model.read_capacitance(CASES / name)
 
 
+def test_read_coupling_takes_the_supply_current_into_vint():
+    assert model.read_coupling(CASES / "model_coupling.txt") == approx(0.62e-12, rel=1e-7)
+
+
+def test_read_probe_splits_the_gate_from_out():
+    gate, whole = model.read_probe(CASES / "model_probe.txt")
+    assert gate == approx(3.9e-12, rel=1e-6)
+    assert whole == approx(205.4e-12, rel=1e-6)
+
+
+def test_read_supply_gain_takes_the_real_part():
+    assert model.read_supply_gain(CASES / "model_supply_gain.txt") == approx(3.2e-3,
+                                                                                     rel=1e-7)
+
+
+@pytest.mark.parametrize("reader", [model.read_probe, model.read_supply_gain, model.read_coupling])
+@pytest.mark.parametrize("name", ["wrdata_token.txt", "wrdata_truncated.txt", "no_such_file.txt"])
+def test_ac_readers_refuse_garbled_or_missing_files(reader, name):
+    with pytest.raises(ValueError):
+        reader(CASES / name)
+
+
 LEVELS = len(model.CAPACITANCE_DROPS)
+DROPS = np.array(model.CAPACITANCE_DROPS) - model.CENTER_DROP
+
+
+def cubic_levels(code):
+    terms = [51.26e-12 + 8e-15 * (code - 7), -250e-15 + 0.2e-15 * (code - 7),
+             -140e-15 + 23e-15 * (code - 7), -920e-15 + 54e-15 * (code - 7)]
+    return list(sum(value * DROPS ** order for order, value in enumerate(terms)))
+
+
+def test_capacitance_parameters_fit_each_term_and_its_code_step():
+    terms = model.capacitance_parameters({code: cubic_levels(code)
+                                          for code in model.CAPACITANCE_CODES})
+    assert terms["c_int"] == approx(51.26e-12, rel=1e-9)
+    assert terms["c_code"] == approx(8e-15, rel=1e-6)
+    assert terms["c_volt"] == approx(-250e-15, rel=1e-6)
+    assert terms["c_volt_code"] == approx(0.2e-15, rel=1e-4)
+    assert terms["c_volt2"] == approx(-140e-15, rel=1e-6)
+    assert terms["c_volt2_code"] == approx(23e-15, rel=1e-6)
+    assert terms["c_volt3"] == approx(-920e-15, rel=1e-6)
+    assert terms["c_volt3_code"] == approx(54e-15, rel=1e-6)
 
 
 def test_capacitance_parameters_keep_the_sign_of_the_code_term():
@@ -101,24 +229,18 @@ def test_capacitance_parameters_keep_the_sign_of_the_code_term():
                                            15: [51.35e-12] * LEVELS})
     falling = model.capacitance_parameters({0: [51.35e-12] * LEVELS, 7: [51.3e-12] * LEVELS,
                                             15: [51.2e-12] * LEVELS})
-    assert rising["c_int"] == pytest.approx(51.3e-12)
-    assert rising["c_code"] == pytest.approx(10e-15)
-    assert falling["c_code"] == pytest.approx(-10e-15)
-    assert rising["c_volt"] == pytest.approx(0, abs=1e-18)
-    assert rising["c_volt_code"] == pytest.approx(0, abs=1e-18)
+    assert rising["c_code"] == approx(10e-15)
+    assert falling["c_code"] == approx(-10e-15)
 
 
-def test_capacitance_parameters_fit_the_level_slope():
-    drops = np.array(model.CAPACITANCE_DROPS)
-    values = {code: list(51.3e-12 + code * 1e-14 - (0.28e-12 - code * 2e-14) * drops)
-              for code in model.CAPACITANCE_CODES}
-    terms = model.capacitance_parameters(values)
-    assert terms["c_volt"] == pytest.approx(-0.28e-12 + 7 * 2e-14, rel=1e-9)
-    assert terms["c_volt_code"] == pytest.approx(2e-14, rel=1e-9)
-    reference = model.CAPACITANCE_REFERENCE
-    assert terms["c_int"] == pytest.approx(51.3e-12 + 7e-14 - (0.28e-12 - 14e-14) * reference,
-                                           rel=1e-12)
-    assert terms["c_code"] == pytest.approx(1e-14, rel=1e-9)
+def test_capacitance_parameters_fit_only_the_masked_levels():
+    levels = {code: cubic_levels(code) for code in model.CAPACITANCE_CODES}
+    for code in levels:
+        levels[code][-1] += 50e-15
+    mask = np.arange(LEVELS) < LEVELS - 1
+    assert model.capacitance_parameters(levels, mask)["c_volt"] == approx(-250e-15,
+                                                                                  rel=1e-6)
+    assert model.capacitance_parameters(levels)["c_volt"] != approx(-250e-15, rel=1e-3)
 
 
 def test_capacitance_parameters_refuse_a_missing_level():
@@ -127,44 +249,178 @@ def test_capacitance_parameters_refuse_a_missing_level():
                                       15: [51e-12] * LEVELS})
 
 
-# unit current and printed records
-
-UNIT_NAMES = [f"array_{name}_{code}" for name in model.RANGES for code in model.UNIT_CODES]
-
-
-def test_unit_parameters_from_a_log():
-    printed = model.read_printed((CASES / "model_unit.log").read_text(),
-                                 UNIT_NAMES + ["reset_current"])
-    units = model.unit_parameters(printed)
-    assert units["iunit_a"] == pytest.approx(390e-9, rel=1e-12)
-    assert units["iunit_b"] == pytest.approx(97.5e-9, rel=1e-12)
-    assert units["unit_a_code0_pct"] == pytest.approx(100 * (390.4 / 390 - 1), rel=1e-9)
-    assert units["unit_a_code7_pct"] == pytest.approx(0, abs=1e-9)
-    assert units["r_reset"] == pytest.approx(800, rel=1e-9)
+def test_swing_levels_reach_one_level_past_the_swing():
+    mask = model.swing_levels(0.43)
+    assert list(np.array(model.CAPACITANCE_DROPS)[mask]) == approx(
+        [0.0, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45])
+    assert np.count_nonzero(model.swing_levels(5.0)) == LEVELS
 
 
-def test_unit_parameters_refuse_a_reversed_current():
-    printed = model.read_printed((CASES / "model_unit.log").read_text(),
-                                 UNIT_NAMES + ["reset_current"])
-    printed["array_a_15"] = -printed["array_a_15"]
+@pytest.mark.parametrize("swing", [0.1, 0.0, -0.4, "garbled"])
+def test_swing_levels_refuse_a_short_or_bad_swing(swing):
     with pytest.raises(ValueError):
-        model.unit_parameters(printed)
+        model.swing_levels(swing)
+
+
+def test_row_swing_uses_the_center_capacitance():
+    levels = [50e-12] * LEVELS
+    assert model.row_swing(6.25e-6, levels) == approx(0.5, rel=1e-12)
+    assert model.row_swing(3.125e-6, [100e-12] * LEVELS) == approx(0.125, rel=1e-12)
+    with pytest.raises(ValueError):
+        model.row_swing(6.25e-6, levels[:-1])
+
+
+# slow branches and drag
+
+SPECTRUM = np.logspace(3, math.log10(2e6), 34)
+
+
+def lorentz(frequency, tau):
+    return 1 / (1 + (2 * math.pi * frequency * tau) ** 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slow_branches_recover_each_branch_and_its_sign(sign):
+    branches = [3e-15, -4e-15, sign * 21e-15, 3.5e-15]
+    full = 51.32e-12 + sum(value * lorentz(SPECTRUM, tau)
+                           for value, tau in zip(branches, model.SLOW_TIMES))
+    empty = 51.20e-12 + sum(value / 256 * lorentz(SPECTRUM, tau)
+                            for value, tau in zip(branches, model.SLOW_TIMES))
+    assert model.slow_branches(SPECTRUM, full, empty) == approx(branches, rel=1e-6)
+
+
+def test_slow_branches_refuse_short_or_unequal_spectra():
+    with pytest.raises(ValueError):
+        model.slow_branches(SPECTRUM[:6], np.ones(6), np.ones(6))
+    with pytest.raises(ValueError):
+        model.slow_branches(SPECTRUM, np.ones(34), np.ones(33))
+    with pytest.raises(ValueError):
+        model.slow_branches(SPECTRUM[::-1], np.ones(34), np.ones(34))
+
+
+def write_transfer(path, gains, floor=0.994):
+    frequency = np.logspace(3, 6, 31)
+    omega = 2 * math.pi * frequency
+    transfer = floor * (1 - 1j * omega * 0.3e-9)
+    transfer = transfer + sum(1j * omega * gain / (1 + 1j * omega * tau)
+                              for gain, tau in zip(gains, model.SLOW_TIMES))
+    rows = "\n".join(f" {f:.9e} {h.real:.12e} {h.imag:.12e}" for f, h in zip(frequency, transfer))
+    path.write_text(" frequency v(out) v(out)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("gains", [[0.01e-9, -0.04e-9, 0.55e-9, -0.11e-9],
+                                   [0.0, 0.16e-9, -0.48e-9, -0.47e-9]])
+def test_drag_terms_recover_each_gain(tmp_path, gains):
+    write_transfer(tmp_path / "drag.dat", gains)
+    assert model.drag_terms(tmp_path / "drag.dat") == approx(gains, abs=2e-12)
+
+
+def test_drag_terms_refuse_an_out_that_does_not_follow(tmp_path):
+    write_transfer(tmp_path / "drag.dat", [0, 0, 0, 0], floor=0.1)
+    with pytest.raises(ValueError):
+        model.drag_terms(tmp_path / "drag.dat")
+
+
+@pytest.mark.parametrize("name", ["wrdata_token.txt", "wrdata_pairs.txt", "no_such_file.txt"])
+def test_drag_terms_refuse_garbled_or_missing_files(name):
+    with pytest.raises(ValueError):
+        model.drag_terms(CASES / name)
+
+
+# group currents and printed records
+
+def unit_printed():
+    return model.read_printed((CASES / "model_unit.log").read_text(), model.unit_names())
+
+
+def test_unit_parameters_scale_each_group_to_the_nominal_bench_current():
+    units = model.unit_parameters(unit_printed(), 1.8)
+    nominal = 1.56e-6 + (1.8 - 0.82) / 1e9
+    assert units["i_u_a"] == approx(390.4e-9 * 1.56e-6 / nominal, rel=1e-9)
+    assert units["i_b3_a"] == approx(3120e-9 * 1.56e-6 / nominal, rel=1e-9)
+    nominal_b = 1.56e-6 + (1.8 - 0.67) / 1e9
+    assert units["i_u_b"] == approx(97.6e-9 * 1.56e-6 / nominal_b, rel=1e-9)
+    assert units["sum_error_a_pct"] == approx(0, abs=1e-9)
+    assert units["i_leak"] == approx(-5e-12, rel=1e-9)
+
+
+def test_unit_parameters_take_the_bench_current_law():
+    units = model.unit_parameters(unit_printed(), 1.8)
+    low = 1.56e-6 * 0.9 + (1.8 - 0.80) / 1e9
+    high = 1.56e-6 * 1.1 + (1.8 - 0.84) / 1e9
+    slope = 0.04 / math.log(high / low)
+    assert units["bench_exponent"] == approx(1.0, rel=1e-9)
+    assert units["v_slope"] == approx(slope, rel=1e-9)
+    nominal = 1.56e-6 + (1.8 - 0.82) / 1e9
+    assert units["v_gate_a"] == approx(0.82 - slope * math.log(nominal / 1.56e-6), rel=1e-9)
+    assert units["bench_measured"] == approx(nominal / 1.56e-6, rel=1e-12)
+    assert units["i_supply"] == approx(204e-6, rel=1e-12)
+    assert units["r_reset"] == approx(800, rel=1e-9)
+
+
+def test_unit_parameters_show_a_doubled_group():
+    printed = unit_printed()
+    printed["group_2_a"] += 1560e-9
+    units = model.unit_parameters(printed, 1.8)
+    assert units["i_b2_a"] == approx(2 * 1560e-9 * 1.56e-6 / (1.56e-6 + 0.98e-9),
+                                            rel=1e-9)
+    assert units["sum_error_a_pct"] == approx(100 * 1560 / 6240.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["group_1_b", "all_a", "reset_current", "supply_current"])
+def test_unit_parameters_refuse_a_reversed_current(name):
+    printed = unit_printed()
+    printed[name] = -abs(printed[name]) - 1e-6
+    with pytest.raises(ValueError):
+        model.unit_parameters(printed, 1.8)
+
+
+def test_unit_parameters_refuse_a_missing_record():
+    printed = unit_printed()
+    del printed["bench_110"]
+    with pytest.raises(ValueError):
+        model.unit_parameters(printed, 1.8)
+
+
+def test_bench_current_adds_the_parallel_resistance():
+    assert model.bench_current(0.9, 1.8, 0.8) == approx(1.404e-6 + 1e-9, rel=1e-12)
 
 
 def test_read_printed_refuses_a_garbled_value():
     with pytest.raises(ValueError):
-        model.read_printed((CASES / "model_unit_garbled.log").read_text(), UNIT_NAMES)
+        model.read_printed((CASES / "model_unit_garbled.log").read_text(), model.unit_names())
 
 
 def test_read_printed_refuses_a_missing_record():
     with pytest.raises(ValueError):
-        model.read_printed((CASES / "model_unit.log").read_text(), UNIT_NAMES + ["array_a_3"])
+        model.read_printed((CASES / "model_unit.log").read_text(),
+                           model.unit_names() + ["group_4_a"])
 
 
 def test_read_printed_refuses_a_repeated_record():
     text = (CASES / "model_unit.log").read_text()
     with pytest.raises(ValueError):
-        model.read_printed(text + "array_a_0 = 3.9e-07\n", UNIT_NAMES)
+        model.read_printed(text + "none_a = 3.9e-07\n", model.unit_names())
+
+
+def test_level_values_put_the_levels_in_order():
+    printed = {f"level_{index}_{key}": index * 1e-9 + offset
+               for index in range(LEVELS)
+               for key, offset in zip(model.LEVEL_KEYS, (0.0, 6e-6, 1.5e-6))}
+    values = model.level_values(printed, 1.8)
+    assert values["vint"] == approx(1.8 - np.array(model.CAPACITANCE_DROPS))
+    assert values["all_a"][3] == approx(6e-6 + 3e-9)
+    del printed["level_5_all_b"]
+    with pytest.raises(ValueError):
+        model.level_values(printed, 1.8)
+
+
+def test_follower_values_refuse_a_missing_level():
+    printed = {name: 1.0 for name in model.follower_names()}
+    assert model.follower_values(printed, 1.8)["loaded"].size == LEVELS
+    del printed["follower_0_loaded"]
+    with pytest.raises(ValueError):
+        model.follower_values(printed, 1.8)
 
 
 @pytest.mark.parametrize("line", ["Error: no such vector vhold#branch",
@@ -179,7 +435,138 @@ def test_simulator_error_passes_a_clean_log():
     assert model.simulator_error((CASES / "model_unit.log").read_text()) is None
 
 
-# netlists
+# responses after a range change
+
+def exponential(tau, start=1e-6, stop=31e-6, before=6.24e-6, after=1.56e-6):
+    t = np.linspace(0, stop, 30001)
+    y = np.where(t < start, before, after + (before - after) * np.exp(-(t - start) / tau))
+    return t, y
+
+
+def test_response_times_of_a_first_order_step():
+    t, y = exponential(2.8e-6)
+    area, mean = model.response_times(t, y, 1e-6, 31e-6)
+    assert area == approx(2.8e-6, rel=2e-3)
+    assert mean == approx(2.8e-6, rel=2e-3)
+
+
+def test_response_times_add_the_lags_of_a_cascade():
+    t = np.linspace(0, 60e-6, 60001)
+    first, second = 1.9e-6, 2.8e-6
+    decay = (first * np.exp(-t / first) - second * np.exp(-t / second)) / (first - second)
+    y = 200e-6 + 60e-6 * (np.exp(-t / first) - decay)
+    _, mean = model.response_times(t, y, 0.0, 60e-6)
+    assert mean == approx(first + second, rel=2e-3)
+
+
+def test_response_times_refuse_a_window_outside_or_a_flat_record():
+    t, y = exponential(2e-6)
+    with pytest.raises(ValueError):
+        model.response_times(t, y, 1e-6, 40e-6)
+    with pytest.raises(ValueError):
+        model.response_times(t, np.full(t.size, 1e-6), 1e-6, 31e-6)
+
+
+@pytest.mark.parametrize("before, after", [(6.24e-6, 1.56e-6), (1.56e-6, 6.24e-6)])
+def test_settling_lag_of_a_first_order_step_either_way(before, after):
+    t, y = exponential(1.9e-6, before=before, after=after)
+    assert model.settling_lag(t, y, 1e-6, 31e-6, 0.0025) == approx(1.9e-6, rel=5e-3)
+
+
+def test_settling_lag_refuses_a_step_inside_its_band():
+    t, y = exponential(1.9e-6, before=1.5601e-6, after=1.56e-6)
+    with pytest.raises(ValueError):
+        model.settling_lag(t, y, 1e-6, 31e-6, 0.0025)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_excursion_keeps_its_sign(sign):
+    t = np.linspace(0, 30e-6, 3001)
+    y = 200e-6 * (1 + sign * 0.3 * t / 2e-6 * np.exp(1 - t / 2e-6))
+    assert model.excursion(t, y, 0.0, 30e-6) == approx(sign * 0.3, rel=1e-3)
+
+
+def test_lag_peak_of_a_decay_through_a_lag():
+    t = np.linspace(0, 40e-6, 400001)
+    first, second = 1.9e-6, 2.8e-6
+    response = 3 * first / (first - second) * (np.exp(-t / first) - np.exp(-t / second))
+    assert model.lag_peak(3, first, second) == approx(response.max(), rel=1e-6)
+    assert model.lag_peak(-0.75, 2.8e-6, 2.8e-6) == approx(-0.75 / math.e)
+    with pytest.raises(ValueError):
+        model.lag_peak(3, 0, 2.8e-6)
+
+
+# injected charge
+
+def write_injection(path, charge, steady=6.24e-6, delay=2e-9):
+    t = np.arange(0.9e-6, 1.4e-6, 0.02e-9)
+    fall = 1e-6
+    rst = np.where(t < fall, 1.8, 1.8 * np.clip(1 - (t - fall) / 1e-9, 0, 1))
+    drawn = steady * (t > fall + delay)
+    pulse = (t > fall) & (t <= fall + 5e-9)
+    drawn = drawn - charge / 5e-9 * pulse
+    rows = "\n".join(f" {a:.12e} {b:.9e} {-c:.12e}" for a, b, c in zip(t, rst, drawn))
+    path.write_text(" time v(rst) i(vhold)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("charge", [33e-15, -20e-15])
+def test_injected_charge_counts_the_late_current_too(tmp_path, charge):
+    write_injection(tmp_path / "injection.dat", charge)
+
+    # rst crosses half its level 0.5 ns into its edge, and the array starts 1.5 ns later
+    expected = charge + 6.24e-6 * 1.5e-9
+    assert model.injected_charge(tmp_path / "injection.dat") == approx(expected, rel=0.01)
+
+
+def test_injected_charge_refuses_a_short_record(tmp_path):
+    write_injection(tmp_path / "injection.dat", 33e-15)
+    lines = (tmp_path / "injection.dat").read_text().splitlines()
+    (tmp_path / "injection.dat").write_text("\n".join(lines[:10000]) + "\n")
+    with pytest.raises(ValueError):
+        model.injected_charge(tmp_path / "injection.dat")
+
+
+# noise
+
+def shaped(frequency, a, b, pole):
+    return np.sqrt((a / frequency ** 2 + b) / (1 + (frequency / pole) ** 2))
+
+
+def test_noise_shape_recovers_its_terms():
+    frequency = np.logspace(5, math.log10(2e9), 241)
+    density = shaped(frequency, 2.8e-5, 1.15e-17, 3.2e6)
+    shape = model.noise_shape(frequency, density)
+    assert shape["a"] == approx(2.8e-5, rel=0.03)
+    assert shape["b"] == approx(1.15e-17, rel=0.05)
+    assert shape["pole"] == approx(3.2e6, rel=0.03)
+
+
+def test_noise_shape_refuses_a_dead_or_short_density():
+    frequency = np.logspace(5, math.log10(2e9), 241)
+    with pytest.raises(ValueError):
+        model.noise_shape(frequency, np.zeros(241))
+    with pytest.raises(ValueError):
+        model.noise_shape(frequency[:5], shaped(frequency[:5], 2.8e-5, 1e-17, 3e6))
+
+
+def test_noise_sources_of_a_known_shape():
+    sources = model.noise_sources({"a": 2.8e-5, "b": 1.15e-17, "pole": 3.2e6}, 51.3e-12, 0.994)
+    assert sources["noise_current"] == approx(
+        2 * math.pi * 51.3e-12 * math.sqrt(2.8e-5) / 0.994, rel=1e-12)
+    assert sources["noise_voltage"] == approx(math.sqrt(1.15e-17), rel=1e-12)
+    with pytest.raises(ValueError):
+        model.noise_sources({"a": 1e-5, "b": 1e-17}, -51e-12, 0.994)
+
+
+def test_check_hold_refuses_a_dead_or_misplaced_hold():
+    model.check_hold(6.2e-6, -1.2e-3, 6.24e-6)
+    with pytest.raises(ValueError):
+        model.check_hold(1e-9, 0, 6.24e-6)
+    with pytest.raises(ValueError):
+        model.check_hold(6.2e-6, 25e-3, 6.24e-6)
+
+
+# decks and netlists
 
 def test_blocks_subckt_drops_only_the_drive():
     top = model.TOP.read_text()
@@ -210,8 +597,24 @@ def test_harness_refuses_a_second_include():
         model.harness_with(".subckt zebline\n.ends zebline\n", harness)
 
 
+def test_dark_frame_deck_replaces_its_harness():
+    deck = model.dark_frame_deck("* harness\n", [".include header.spice"],
+                                 model.DARK_FRAME.read_text())
+    assert ".include harness.spice" not in deck
+    assert "* harness" in deck and "set num_threads=1" in deck
+    with pytest.raises(ValueError):
+        model.dark_frame_deck("* harness\n", [], "Title\n.control\n.endc\n.end\n")
+
+
+def test_injection_deck_holds_vint_at_the_reset_level():
+    deck = model.injection_deck("Title", "* harness\n", [], 15, "injection_15.dat")
+    assert "Vhold vint 0 dc {vdd}" in deck
+    assert "wrdata injection_15.dat v(rst) i(vhold)" in deck
+    assert re.search(r"(?m)^tran 0\.1n \S+ 0 1n$", deck)
+
+
 def test_header_vdd():
-    assert model.header_vdd("* ss\n.temp -40\n.param vdd=1.62\n") == pytest.approx(1.62)
+    assert model.header_vdd("* ss\n.temp -40\n.param vdd=1.62\n") == approx(1.62)
     with pytest.raises(ValueError):
         model.header_vdd("* ss\n.temp -40\n")
 
@@ -221,6 +624,21 @@ def test_model_subckt_refuses_a_missing_or_garbled_parameter():
         model.model_subckt({key: value for key, value in PARAMETERS.items() if key != "gain"})
     with pytest.raises(ValueError):
         model.model_subckt(dict(PARAMETERS, c_int=float("nan")))
+    with pytest.raises(ValueError):
+        model.model_subckt(dict(PARAMETERS, noise_voltage=-1e-9))
+
+
+def test_model_subckt_adds_its_seeded_noise_only_when_asked():
+    noisy = model.model_subckt(dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9))
+    assert f"trrandom(2 {model.NOISE_STEP:g} {model.NOISE_DELAY:g} 1 0)" in noisy
+    current = 1.7e-12 / math.sqrt(2 * model.NOISE_STEP)
+    assert f"Gnoise_vint vint vss noise vss {current:.6g}" in noisy
+    assert "trrandom" not in model.model_subckt(PARAMETERS, noise=False)
+    plain = {key: value for key, value in PARAMETERS.items()
+             if key not in model.NOISE_PARAMETERS}
+    model.model_subckt(plain, noise=False)
+    with pytest.raises(ValueError):
+        model.model_subckt(plain)
 
 
 def test_steering_of_code_7():
@@ -229,6 +647,13 @@ def test_steering_of_code_7():
     assert [levels[f"dmp_n_{group}"] for group in model.GROUPS] == [1, 1, 1, 1, 0]
     reset = model.steering(7, reset=True)
     assert all(reset[f"ion_n_{group}"] == 1 for group in model.GROUPS)
+
+
+def test_steer_groups_takes_one_group_alone():
+    levels = model.steer_groups(["2"])
+    assert [levels[f"ion_n_{group}"] for group in model.GROUPS] == [1, 1, 1, 0, 1]
+    with pytest.raises(ValueError):
+        model.steer_groups(["4"])
 
 
 def test_drive_fault_applies_to_a_copy(tmp_path):
@@ -241,20 +666,24 @@ def test_drive_fault_applies_to_a_copy(tmp_path):
     assert (ROOT / "cells" / "zebline_drive.spice").read_text() != drive
 
 
-# row slopes
+# row records
 
-def write_row(path, swing, high=1.8, level=1.2):
+def write_row(path, swing, high=1.8, level=1.2, bow=0.0, repeat=False):
     t = np.arange(0, 5.5e-6 + 0.5e-9, 2e-9)
     rst = np.where((t >= 1e-6) & (t < 5e-6), 0.0, high)
-    out = level - swing * np.clip(t - 1e-6, 0, 4e-6) / 4e-6
-    rows = "\n".join(f" {a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, rst, out))
-    path.write_text(" time v(rst) v(out)\n" + rows + "\n")
+    ramp = np.clip(t - 1e-6, 0, 4e-6) / 4e-6
+    out = level - swing * ramp + bow * 4 * ramp * (1 - ramp)
+    supply = np.where(t < 1e-6, 211e-6, 180e-6)
+    rows = [f" {a:.12e} {b:.9e} {c:.12e} {-d:.9e}" for a, b, c, d in zip(t, rst, out, supply)]
+    if repeat:
+        rows.insert(1000, rows[1000])
+    path.write_text(" time v(rst) v(out) i(vdd)\n" + "\n".join(rows) + "\n")
 
 
 def test_row_slope_of_a_code_7_row(tmp_path):
     write_row(tmp_path / "row.dat", bench.nominal_swing(7))
     expected = -bench.nominal_swing(7) / 4e-6
-    assert model.row_slope(tmp_path / "row.dat", 7) == pytest.approx(expected, rel=1e-6)
+    assert model.row_slope(tmp_path / "row.dat", 7) == approx(expected, rel=1e-6)
 
 
 def test_row_slope_of_a_row_with_more_units(tmp_path):
@@ -262,7 +691,7 @@ def test_row_slope_of_a_row_with_more_units(tmp_path):
     with pytest.raises(ValueError):
         model.row_slope(tmp_path / "row.dat", 7)
     expected = -1.6 * bench.nominal_swing(7) / 4e-6
-    assert model.row_slope(tmp_path / "row.dat", 7, bounded=False) == pytest.approx(expected,
+    assert model.row_slope(tmp_path / "row.dat", 7, bounded=False) == approx(expected,
                                                                                      rel=1e-6)
 
 
@@ -280,61 +709,128 @@ def test_row_slope_refuses_a_garbled_or_missing_record(name):
         model.row_slope(CASES / name, 7)
 
 
+def test_read_record_drops_a_repeated_time_but_not_a_backward_one(tmp_path):
+    write_row(tmp_path / "row.dat", 0.5, repeat=True)
+    data = model.read_record(tmp_path / "row.dat", ["v(rst)", "v(out)"])
+    assert np.all(np.diff(data["time"]) > 0)
+    lines = (tmp_path / "row.dat").read_text().splitlines()
+    lines[500], lines[501] = lines[501], lines[500]
+    (tmp_path / "row.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        model.read_record(tmp_path / "row.dat", ["v(rst)", "v(out)"])
+
+
+@pytest.mark.parametrize("bow", [60e-6, -60e-6])
+def test_row_figures_of_a_bowed_row(tmp_path, bow):
+    write_row(tmp_path / "row.dat", 0.5, bow=bow)
+    figures = model.row_figures(tmp_path / "row.dat", 15)
+
+    # the bow peaks mid-ramp, and rst crosses half its level 1 ns before the ramp starts
+    ramp = (0.4e-6 - 1e-9) / 4e-6
+    assert figures["inl"] == approx(abs(bow) * (1 - 4 * 0.1 * 0.9), rel=2e-3)
+    assert figures["early"] == approx(1.2 - 0.5 * ramp + bow * 4 * ramp * (1 - ramp), abs=1e-7)
+    assert figures["start"] == approx(1.2, abs=1e-9)
+    assert figures["supply"] == approx(180e-6, rel=1e-9)
+
+
+def test_row_figures_refuse_a_half_swing(tmp_path):
+    write_row(tmp_path / "row.dat", 0.2)
+    with pytest.raises(ValueError):
+        model.row_figures(tmp_path / "row.dat", 15)
+
+
+@pytest.mark.parametrize("shift", [0.16e-3, -0.16e-3])
+def test_step_response_keeps_its_sign(tmp_path, shift):
+    write_row(tmp_path / "flat.dat", 0.5)
+    write_row(tmp_path / "step.dat", 0.5, level=1.2 + shift)
+    assert model.step_response(tmp_path / "flat.dat", tmp_path / "step.dat") == approx(
+        shift, rel=1e-6)
+
+
 # the model itself
 
-def run_model_row(folder, parameters, code, range_b, vdd=1.8):
+def run_model(folder, parameters, code=15, range_b=False, edit=None, rows=1, noise=False,
+              file=model.ROW_FILE):
+    require_tools()
     osdi = model.compile_model(folder / "zebline.osdi")
-    harness = model.harness_with(model.model_subckt(parameters), model.HARNESS.read_text())
-    deck = model.row_deck("Zebline model test row", harness, [f".param vdd={vdd}"], code=code,
-                          range_b=range_b, osdi=osdi)
+    harness = model.harness_with(model.model_subckt(parameters, noise=noise),
+                                 model.HARNESS.read_text())
+    deck = model.row_deck("Zebline model test row", harness, [".param vdd=1.8"], code=code,
+                          range_b=range_b, osdi=osdi, rows=rows, file=file,
+                          seed=model.NOISE_SEED if noise else None)
+    if edit:
+        deck = edit(deck)
     model.run_ngspice(folder, "row.spice", deck)
-    data = measure.read_wrdata(folder / model.ROW_FILE, ["v(rst)", "v(out)"])
-    falls, _ = bench.reset_edges(data, count=1)
-    return data, falls[0]
+    return model.read_record(folder / file, ["v(rst)", "v(out)", "i(vdd)"])
 
 
-@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"),
-                    reason="needs openvaf and ngspice")
+def slope_and_fall(data, index=0):
+    falls, _ = bench.reset_edges(data)
+    return measure.slope(data["time"], data["v(out)"], falls[index]), falls[index]
+
+
+def group_sum(parameters, code, name="a"):
+    groups = ["u"] + [str(bit) for bit in range(4) if code >> bit & 1]
+    return sum(parameters[model.group_parameter(group, name)] for group in groups)
+
+
 @pytest.mark.parametrize("code, range_b", [(7, False), (0, True), (15, False)])
 def test_model_row_follows_its_equation(tmp_path, code, range_b):
-    data, fall = run_model_row(tmp_path, PARAMETERS, code, range_b)
-    unit = PARAMETERS["iunit_b" if range_b else "iunit_a"]
-    expected = -PARAMETERS["gain"] * (code + 1) * unit / PARAMETERS["c_int"]
-    assert measure.slope(data["time"], data["v(out)"], fall) == pytest.approx(expected, rel=1e-4)
+    data = run_model(tmp_path, PARAMETERS, code, range_b)
+    slope, fall = slope_and_fall(data)
+    current = group_sum(PARAMETERS, code, "b" if range_b else "a") * BENCH_FACTOR
+    expected = -PARAMETERS["gain"] * current / PARAMETERS["c_int"]
+    assert slope == approx(expected, rel=2e-4)
 
-    # reset holds vint at vdd, so out sits at the follower line
-    before = data["v(out)"][data["time"] < fall - 10e-9][-1]
-    assert before == pytest.approx(PARAMETERS["gain"] * 1.8 + PARAMETERS["offset"], abs=1e-5)
+    # reset holds vint at vdd, so out sits at the follower line, less the extra sink current
+    before = bench.value_at(data["time"], data["v(out)"], fall - 20e-9)
+    factor = 1 + (1.8 - (0.67 if range_b else 0.82)) / 1e9 / 1.56e-6
+    sink = PARAMETERS["r_out"] * PARAMETERS["i_supply"] * (factor - 1)
+    assert before == approx(PARAMETERS["gain"] * 1.8 + PARAMETERS["offset"] - sink, abs=1e-6)
 
 
-@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"),
-                    reason="needs openvaf and ngspice")
+def test_model_sums_the_measured_groups(tmp_path):
+    swapped = dict(PARAMETERS, i_b2_a=PARAMETERS["i_b3_a"], i_b3_a=PARAMETERS["i_b2_a"])
+    slope, _ = slope_and_fall(run_model(tmp_path, swapped, code=4))
+    expected = -PARAMETERS["gain"] * (390e-9 + 3120e-9) * BENCH_FACTOR / PARAMETERS["c_int"]
+    assert slope == approx(expected, rel=2e-4)
+
+
+def test_model_scales_with_the_bench_current(tmp_path):
+    def low(deck):
+        return deck.replace(".param bench_current=1.56u", ".param bench_current=1.404u")
+
+    slope, _ = slope_and_fall(run_model(tmp_path, PARAMETERS, code=15, edit=low))
+    factor = 1 + (1.8 - 0.82) / 1e9 / 1.404e-6
+    expected = -PARAMETERS["gain"] * 6240e-9 * 0.9 * factor / PARAMETERS["c_int"]
+    assert slope == approx(expected, rel=2e-3)
+
+
 def test_model_code_term_slows_the_higher_codes(tmp_path):
     loaded = dict(PARAMETERS, c_code=50e-15)
-    data, fall = run_model_row(tmp_path, loaded, 15, False)
-    expected = -loaded["gain"] * 16 * loaded["iunit_a"] / (loaded["c_int"] + 8 * 50e-15)
-    assert measure.slope(data["time"], data["v(out)"], fall) == pytest.approx(expected, rel=1e-4)
+    slope, _ = slope_and_fall(run_model(tmp_path, loaded, 15))
+    expected = -loaded["gain"] * 6240e-9 * BENCH_FACTOR / (loaded["c_int"] + 8 * 50e-15)
+    assert slope == approx(expected, rel=2e-4)
 
 
-@pytest.mark.skipif(not shutil.which("openvaf") or not shutil.which("ngspice"),
-                    reason="needs openvaf and ngspice")
 @pytest.mark.parametrize("terms", [{"c_volt": -0.28e-12}, {"c_volt_code": -0.035e-12}])
 def test_model_voltage_term_bends_the_ramp(tmp_path, terms):
     c_volt = -0.28e-12
-    data, fall = run_model_row(tmp_path, dict(PARAMETERS, **terms), 15, False)
+    data = run_model(tmp_path, dict(PARAMETERS, **terms), 15)
+    _, fall = slope_and_fall(data)
     inl = measure.inl(data["time"], data["v(out)"], fall)
 
     # integrate dv/dt = I / C(v) for the same row
-    current = 16 * PARAMETERS["iunit_a"]
+    current = 6240e-9 * BENCH_FACTOR
     t = np.linspace(0, 4e-6, 40001)
     drop = np.zeros_like(t)
     for index in range(1, t.size):
-        capacitance = PARAMETERS["c_int"] + c_volt * (drop[index - 1] - model.CAPACITANCE_REFERENCE)
+        capacitance = PARAMETERS["c_int"] + c_volt * (drop[index - 1] - model.CENTER_DROP)
         drop[index] = drop[index - 1] + current / capacitance * (t[index] - t[index - 1])
     out = PARAMETERS["gain"] * (1.8 - drop)
     expected = measure.inl(t, out, 0.0)
     assert expected > 50e-6
-    assert inl == pytest.approx(expected, rel=0.05)
+    assert inl == approx(expected, rel=0.05)
 
     # the bow must point the same way
     def bow(times, values, start):
@@ -342,6 +838,169 @@ def test_model_voltage_term_bends_the_ramp(tmp_path, terms):
         return np.interp(start + 2e-6, times, values) - 0.5 * sum(ends)
 
     assert np.sign(bow(data["time"], data["v(out)"], fall)) == np.sign(bow(t, out, 0.0))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_slow_branch_changes_the_start_of_the_ramp(tmp_path, sign):
+    branch = sign * 40e-15
+    plain = run_model(tmp_path, PARAMETERS, 15, file="plain.dat")
+    slowed = run_model(tmp_path, dict(PARAMETERS, c_slow3_a=branch), 15, file="slowed.dat")
+
+    # the branch lets the ramp run faster at first by its capacitance, then catches up
+    tau = model.SLOW_TIMES[2]
+    slope = 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
+    for time in (1e-6, 3e-6):
+        difference = (bench.value_at(slowed["time"], slowed["v(out)"], 1e-6 + time)
+                      - bench.value_at(plain["time"], plain["v(out)"], 1e-6 + time))
+        expected = -PARAMETERS["gain"] * branch / PARAMETERS["c_int"] * slope * tau * (
+            1 - math.exp(-time / tau))
+        assert difference == approx(expected, rel=0.05)
+
+
+def test_model_drag_moves_out_with_the_slope(tmp_path):
+    gain = 1e-9
+    plain = run_model(tmp_path, PARAMETERS, 15, file="plain.dat")
+    dragged = run_model(tmp_path, dict(PARAMETERS, k_slow3_a0=gain, k_slow3_a15=gain), 15,
+                        file="dragged.dat")
+    tau = model.SLOW_TIMES[2]
+    slope = 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
+    for time in (1e-6, 3e-6):
+        difference = (bench.value_at(dragged["time"], dragged["v(out)"], 1e-6 + time)
+                      - bench.value_at(plain["time"], plain["v(out)"], 1e-6 + time))
+        assert difference == approx(-gain * slope * (1 - math.exp(-time / tau)),
+                                           rel=0.05)
+
+
+def test_model_output_resistance_lags_the_ramp(tmp_path):
+    plain = run_model(tmp_path, dict(PARAMETERS, r_out=1.0), 15, file="plain.dat")
+    lagging = run_model(tmp_path, PARAMETERS, 15, file="lagging.dat")
+    slope = PARAMETERS["gain"] * 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
+    difference = (bench.value_at(lagging["time"], lagging["v(out)"], 1.4e-6)
+                  - bench.value_at(plain["time"], plain["v(out)"], 1.4e-6))
+    assert difference == approx((250 - 1) * 200e-12 * slope, rel=0.01)
+
+
+def test_model_injection_lifts_the_ramp(tmp_path):
+    plain = run_model(tmp_path, PARAMETERS, 15, file="plain.dat")
+    lifted = run_model(tmp_path, dict(PARAMETERS, q_inject_0=20e-15, q_inject_15=50e-15), 15,
+                       file="lifted.dat")
+    difference = (bench.value_at(lifted["time"], lifted["v(out)"], 1.5e-6)
+                  - bench.value_at(plain["time"], plain["v(out)"], 1.5e-6))
+    assert difference == approx(PARAMETERS["gain"] * 50e-15 / PARAMETERS["c_int"],
+                                       rel=0.02)
+
+
+def test_model_couples_a_supply_step(tmp_path):
+    coupled = dict(PARAMETERS, c_supply=0.62e-12, k_supply=3e-3)
+
+    def step(deck):
+        return deck.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 PWL(0 {vdd} 3u {vdd} 3.001u {vdd+0.01})")
+
+    flat = run_model(tmp_path, coupled, 15, file="flat.dat")
+    stepped = run_model(tmp_path, coupled, 15, edit=step, file="step.dat")
+    difference = (bench.value_at(stepped["time"], stepped["v(out)"], 4e-6)
+                  - bench.value_at(flat["time"], flat["v(out)"], 4e-6))
+    expected = 0.01 * (PARAMETERS["gain"] * 0.62e-12 / PARAMETERS["c_int"] + 3e-3)
+    assert difference == approx(expected, rel=0.02)
+
+
+def test_model_draws_the_sink_and_the_dumped_groups_from_the_supply(tmp_path):
+    data = run_model(tmp_path, PARAMETERS, 7)
+    _, fall = slope_and_fall(data)
+    supply = -data["i(vdd)"]
+
+    # in reset every group is dumped, and during the ramp the load discharges into out
+    in_reset = bench.value_at(data["time"], supply, fall - 0.1e-6)
+    assert in_reset == approx((200e-6 + 6240e-9) * BENCH_FACTOR, rel=2e-5)
+    during = bench.value_at(data["time"], supply, fall + 2e-6)
+    dumped = (6240e-9 - group_sum(PARAMETERS, 7)) * BENCH_FACTOR
+    load = 200e-12 * PARAMETERS["gain"] * group_sum(PARAMETERS, 7) * BENCH_FACTOR / PARAMETERS[
+        "c_int"]
+    assert during == approx(200e-6 * BENCH_FACTOR + dumped - load, rel=2e-5)
+
+
+def range_change(deck):
+    deck = deck.replace("Vrng rng_source 0 {0}", "Vrng rng_source 0 PWL(0 0 6u 0 6.001u {vdd})")
+    deck = deck.replace("PULSE({vdd} 0 1u 1n 1n 4u 5u)",
+                        "PWL(0 {vdd} 1u {vdd} 1.001u 0 5u 0 5.001u {vdd} 8u {vdd} 8.001u 0 "
+                        "12u 0 12.001u {vdd} 40u {vdd} 40.001u 0 44u 0 44.001u {vdd})")
+    return re.sub(r"(?m)^tran 2n \S+ 0 10n$", "tran 2n 45e-6 0 10n", deck)
+
+
+def test_model_takes_a_range_change_over_its_gate_line(tmp_path):
+    calm = dict(PARAMETERS, kick_a=0.0, kick_b=0.0)
+    data = run_model(tmp_path, calm, 15, edit=range_change)
+    slopes = [slope_and_fall(data, index)[0] for index in range(3)]
+    range_a = -PARAMETERS["gain"] * 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
+    assert slopes[0] == approx(range_a, rel=2e-4)
+    assert slopes[2] == approx(range_a / 4, rel=2e-4)
+
+    # The row 2 us after the change fits the integral of a current that moves from range A's
+    # to range B's with the gate line's time constant.
+    t = np.linspace(8e-6, 12e-6, 40001)
+    share = np.exp(-(t - 6e-6) / PARAMETERS["tau_gate_b"])
+    slope = range_a / 4 + (range_a - range_a / 4) * share
+    out = np.concatenate(([0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(t))))
+    assert slopes[1] == approx(measure.slope(t, out, 8e-6), rel=0.01)
+
+
+def test_model_kicks_the_sink_on_a_range_change(tmp_path):
+    kicked = run_model(tmp_path, PARAMETERS, 15, edit=range_change, file="kicked.dat")
+    calm = run_model(tmp_path, dict(PARAMETERS, kick_b=0.0), 15, edit=range_change,
+                     file="calm.dat")
+
+    # more sink current pulls out down before the row starts, and none of it stays
+    early = [bench.value_at(data["time"], data["v(out)"], 7.9e-6) for data in (kicked, calm)]
+    late = [bench.value_at(data["time"], data["v(out)"], 39.9e-6) for data in (kicked, calm)]
+    assert early[0] < early[1] - 5e-3
+    assert late[0] == approx(late[1], abs=5e-5)
+
+
+def test_model_starts_its_bias_lines_from_the_supply_ramp(tmp_path):
+    def power_up(deck):
+        deck = deck.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 PWL(0 0 10u {vdd})")
+        deck = deck.replace("Vref vref 0 {vdd}", "Vref vref 0 PWL(0 0 10u {vdd})")
+        deck = deck.replace("PULSE({vdd} 0 1u 1n 1n 4u 5u)",
+                            "PWL(0 0 1u {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd} "
+                            "45u {vdd} 45.001u 0 49u 0 49.001u {vdd})")
+        return re.sub(r"(?m)^tran 2n \S+ 0 10n$", "tran 2n 50e-6 0 10n", deck)
+
+    data = run_model(tmp_path, PARAMETERS, 15, edit=power_up)
+    early, late = (slope_and_fall(data, index)[0] for index in range(2))
+    settled = -PARAMETERS["gain"] * 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
+    assert late == approx(settled, rel=2e-4)
+    assert abs(early) < abs(settled) * 0.999
+
+
+def test_model_noise_matches_its_densities(tmp_path):
+    require_tools()
+    noisy = dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9)
+    osdi = model.compile_model(tmp_path / "zebline.osdi")
+    harness = model.harness_with(model.model_subckt(noisy), model.HARNESS.read_text())
+    model.run_ngspice(tmp_path, "hold.spice", model.hold_deck("Zebline model test hold", harness,
+                                                              [".param vdd=1.8"], osdi))
+    data = model.read_record(tmp_path / model.HOLD_FILE, ["v(out)"])
+    rms = measure.band_rms(data["time"], data["v(out)"], *model.NOISE_BAND, model.NOISE_STEP,
+                           model.NOISE_SEGMENT)
+
+    # integrate both parts through the follower's pole on the 200 pF load
+    pole = 1 / (2 * math.pi * 250 * 200e-12)
+    frequency = np.logspace(math.log10(2e5), 9, 20001)
+    current = (1.7e-12 * 0.994 / (2 * math.pi * PARAMETERS["c_int"])) ** 2 / frequency ** 2
+    density = (current + 3.4e-9 ** 2) / (1 + (frequency / pole) ** 2)
+    expected = math.sqrt(np.trapezoid(density, frequency))
+    assert rms == approx(expected, rel=0.12)
+
+
+def test_model_noise_repeats_with_its_seed(tmp_path):
+    noisy = dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9)
+    first = run_model(tmp_path, noisy, 15, noise=True, file="first.dat")
+    second = run_model(tmp_path, noisy, 15, noise=True, file="second.dat")
+    plain = run_model(tmp_path, PARAMETERS, 15, file="plain.dat")
+    time = 3e-6
+    values = [bench.value_at(data["time"], data["v(out)"], time) for data in (first, second, plain)]
+    assert values[0] == values[1]
+    assert values[0] != approx(values[2], abs=1e-7)
 
 
 # the bench

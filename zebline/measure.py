@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
+from scipy import signal, stats
 
 RAMP_BEGIN = 0.4e-6
 RAMP_END = 3.6e-6
@@ -219,6 +219,48 @@ def integrate_noise(f, density, f_low=200e3, f_high=1e9):
         ([_log_interp(f, density, f_low)], density[inside], [_log_interp(f, density, f_high)]))
     power = d_band * d_band
     return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(f_band))))
+
+
+def band_rms(t, v, f_low, f_high, step, segment):
+    """RMS of a transient record over f_low to f_high, from Welch's density estimate.
+
+    The record is resampled every step, split into Hann-windowed segments of segment seconds
+    with half overlap, each less its own line. A time point repeated by the simulator is
+    dropped, but a time that runs back fails.
+    """
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} samples but v has {v.size}")
+    steps = np.diff(t)
+    if np.any(steps < 0):
+        raise ValueError(f"t runs back at index {int(np.flatnonzero(steps < 0)[0]) + 1}")
+    keep = np.concatenate((steps > 0, [True]))
+    t, v = _trace(t[keep], v[keep], "t", "v")
+    step = _number(step, "step")
+    segment = _number(segment, "segment")
+    f_low = _number(f_low, "f_low")
+    f_high = _number(f_high, "f_high")
+    if step <= 0 or segment <= 0:
+        raise ValueError("step and segment must be positive")
+    if f_low <= 0 or f_high <= f_low:
+        raise ValueError(f"band {f_low:.6g} to {f_high:.6g} Hz is not valid")
+    length = int(round(segment / step))
+    if length < 16:
+        raise ValueError(f"a segment of {segment:.6g} s holds under 16 steps of {step:.6g} s")
+    grid = np.arange(t[0], t[-1], step)
+    if grid.size < 2 * length:
+        raise ValueError(f"record of {t[-1] - t[0]:.6g} s holds fewer than two segments")
+    if f_low < 2 / segment:
+        raise ValueError(f"band starts at {f_low:.6g} Hz, within two bins of zero")
+
+    # estimate the one-sided density and integrate it over the band
+    frequency, density = signal.welch(np.interp(grid, t, v), fs=1 / step, window="hann",
+                                      nperseg=length, noverlap=length // 2, detrend="linear")
+    inside = (frequency >= f_low) & (frequency <= f_high)
+    if np.count_nonzero(inside) < MIN_NOISE_POINTS:
+        raise ValueError("the band holds too few frequency bins")
+    return float(math.sqrt(np.trapezoid(density[inside], frequency[inside])))
 
 
 def worst(values):

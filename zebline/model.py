@@ -12,6 +12,7 @@ from zebline import bench, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "harness.spice"
+DARK_FRAME = ROOT / "benches" / "dark_frame.spice"
 TOP = ROOT / "cells" / "zebline.spice"
 SOURCE = ROOT / "model" / "zebline.va"
 
@@ -20,32 +21,141 @@ DRIVE_NAME = "zebline_drive"
 BLOCKS_NAME = "zebline_blocks"
 MODEL_NAME = "zebline_model"
 
-HOLD_DROP = 0.3
+# Every block term is taken with vint at vdd - CENTER_DROP, the middle of a code-15 row in range A.
+CENTER_DROP = 0.25
 RESET_DROP = 0.01
-FOLLOWER_DROP = 0.55
-FOLLOWER_STEP = 5e-3
-CAPACITANCE_DROPS = (0.05, 0.15, 0.25, 0.35, 0.45)
-CAPACITANCE_REFERENCE = 0.25
+CAPACITANCE_DROPS = tuple(round(0.05 * index, 2) for index in range(12))
 CAPACITANCE_CODES = (0, 7, 15)
+BENCH_CURRENT = 1.56e-6
+BENCH_RESISTANCE = 1e9
+BENCH_STEPS = (0.9, 1.1)
+LOAD = 200e-12
 
-# The admittance is read at 10 kHz, where it matches 1 kHz within 2e-5, because at 100 kHz
-# code 15 already reads 0.02 % low.
+# The admittance is read at 10 kHz, where it matches 1 kHz within 2e-5. The slow branch on vint
+# is read from a spectrum that ends below the follower's pole.
 CAPACITANCE_FREQUENCY = 10e3
+SPECTRUM = (1e3, 2e6)
+SPECTRUM_POINTS = 10
+DRAG_TOP = 1e6
 
-UNIT_CODES = (0, 7, 15)
+# The follower's supply gain is read at the frequency of a 1 us decay, above the bias lines' poles.
+SUPPLY_FREQUENCY = 1 / (2 * math.pi * 1e-6)
+
+# Range change with vint held: A to B, then B to A, each followed by a 30 us hold.
+RANGE_CHANGES = (1e-6, 31e-6)
+RANGE_STOP = 61e-6
+
+# Each response ends this long before the next change, because the sample at a change already
+# holds part of its edge.
+RANGE_GUARD = 0.1e-6
+GATE_BAND = 0.0025
+
 MODEL_CODE = 7
 RANGES = ("a", "b")
 GROUPS = ("u", "0", "1", "2", "3")
 
+# Noise sources of the wrapper hold each value for NOISE_STEP, the ramp's largest time step.
+NOISE_STEP = 10e-9
+
+# The noise source's steps start off the round-number edges of a testbench, because a step that
+# meets an edge within rounding error stalls the transient there.
+NOISE_DELAY = 3.7e-9
+NOISE_BAND = (200e3, 1e9)
+NOISE_HOLD = 1e-3
+NOISE_SEGMENT = 100e-6
+NOISE_SEED = 1
+
+# supply step of the comparison rows, from the fall of rst
+STEP_AT = 2e-6
+STEP_READ = 3e-6
+STEP_SIZE = 10e-3
+EARLY = 0.4e-6
+START_BEFORE = 20e-9
+
+# The slow branches on vint have fixed time constants, a factor of about 3 apart, and a fitted
+# capacitance each, so a spectrum with a rise and a fall fits as well as one with a single step.
+SLOW_TIMES = (0.2e-6, 0.6e-6, 2e-6, 6e-6)
+SLOW_PARAMETERS = tuple(f"c_slow{index}_{name}" for name in RANGES
+                        for index in range(1, len(SLOW_TIMES) + 1)) + tuple(
+    f"tau_slow{index}" for index in range(1, len(SLOW_TIMES) + 1))
+
+# The same lags carry a part of out that follows the slope of vint, at codes 0 and 15 of each
+# range, because the ramp drags the sink's bias and, through the array, the ibias leg.
+DRAG_CODES = (0, 15)
+DRAG_PARAMETERS = tuple(f"k_slow{index}_{name}{code}" for name in RANGES for code in DRAG_CODES
+                        for index in range(1, len(SLOW_TIMES) + 1))
+
 # Each entry is a parameter of the Verilog-A module, so the model card and the figures agree.
-PARAMETERS = ("iunit_a", "iunit_b", "c_int", "c_code", "c_volt", "c_volt_code", "gain", "offset",
-              "r_reset")
+GROUP_PARAMETERS = tuple(f"i_{'u' if group == 'u' else 'b' + group}_{name}"
+                         for name in RANGES for group in GROUPS)
+PARAMETERS = GROUP_PARAMETERS + (
+    "lambda_a", "lambda_b", "i_leak", "g_leak",
+    "i_bench", "v_gate_a", "v_gate_b", "v_slope", "bench_exponent",
+    "tau_gate_a", "tau_gate_b", "tau_sink", "kick_a", "kick_b",
+    "v_center", "c_int", "c_code", "c_volt", "c_volt2", "c_volt3", "c_volt_code",
+    "c_volt2_code", "c_volt3_code", *SLOW_PARAMETERS, *DRAG_PARAMETERS, "c_supply", "r_reset",
+    "gain", "offset", "follower_square", "follower_cube", "r_out", "r_out_slope", "v_supply",
+    "k_supply",
+    "i_supply", "bench_measured", "q_inject_0", "q_inject_15", "c_gs", "c_out")
+NOISE_PARAMETERS = ("noise_current", "noise_voltage")
+
+# printed figure of each parameter, with its scale from SI
+FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
+    ("lambda_a_ppm_per_v", "lambda_a", 1e6),
+    ("lambda_b_ppm_per_v", "lambda_b", 1e6),
+    ("i_leak_pa", "i_leak", 1e12),
+    ("g_leak_pa_per_v", "g_leak", 1e12),
+    ("i_bench_ua", "i_bench", 1e6),
+    ("v_gate_a_mv", "v_gate_a", 1e3),
+    ("v_gate_b_mv", "v_gate_b", 1e3),
+    ("v_slope_mv", "v_slope", 1e3),
+    ("bench_exponent", "bench_exponent", 1),
+    ("tau_gate_a_us", "tau_gate_a", 1e6),
+    ("tau_gate_b_us", "tau_gate_b", 1e6),
+    ("tau_sink_us", "tau_sink", 1e6),
+    ("kick_a", "kick_a", 1),
+    ("kick_b", "kick_b", 1),
+    ("v_center_mv", "v_center", 1e3),
+    ("c_int_pf", "c_int", 1e12),
+    ("c_code_ff", "c_code", 1e15),
+    ("c_volt_ff_per_v", "c_volt", 1e15),
+    ("c_volt2_ff_per_v2", "c_volt2", 1e15),
+    ("c_volt3_ff_per_v3", "c_volt3", 1e15),
+    ("c_volt_code_ff_per_v", "c_volt_code", 1e15),
+    ("c_volt2_code_ff_per_v2", "c_volt2_code", 1e15),
+    ("c_volt3_code_ff_per_v3", "c_volt3_code", 1e15),
+    *((f"{name}_ff", name, 1e15) for name in SLOW_PARAMETERS if name.startswith("c_")),
+    *((f"{name}_us", name, 1e6) for name in SLOW_PARAMETERS if name.startswith("tau_")),
+    *((f"{name}_ns", name, 1e9) for name in DRAG_PARAMETERS),
+    ("c_supply_ff", "c_supply", 1e15),
+    ("r_reset_ohm", "r_reset", 1),
+    ("gain", "gain", 1),
+    ("offset_mv", "offset", 1e3),
+    ("follower_square_per_v", "follower_square", 1),
+    ("follower_cube_per_v2", "follower_cube", 1),
+    ("r_out_ohm", "r_out", 1),
+    ("r_out_slope_ppm_per_v", "r_out_slope", 1e6),
+    ("v_supply_mv", "v_supply", 1e3),
+    ("k_supply_mv_per_v", "k_supply", 1e3),
+    ("i_supply_ua", "i_supply", 1e6),
+    ("bench_measured", "bench_measured", 1),
+    ("q_inject_0_fc", "q_inject_0", 1e15),
+    ("q_inject_15_fc", "q_inject_15", 1e15),
+    ("c_gs_pf", "c_gs", 1e12),
+    ("c_out_pf", "c_out", 1e12),
+    ("noise_current_fa", "noise_current", 1e15),
+    ("noise_voltage_nv", "noise_voltage", 1e9),
+)
 
 SIMULATOR_ERROR = re.compile(
     r"(?i)^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted|"
     r"singular matrix.*aborted|no such vector|cannot open|could not find")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 PARAM_VDD = re.compile(r"(?im)^\s*\.param\s+vdd\s*=\s*(\S+)\s*$")
+
+
+def group_parameter(group, name):
+    return f"i_{'u' if group == 'u' else 'b' + group}_{name}"
 
 
 def logical_lines(text):
@@ -127,27 +237,43 @@ def code_bits(code):
 
 def steering(code, reset=False):
     """Gate levels (0 or 1 of vdd) of ion_n and dmp_n of every group."""
+    return steer_groups([] if reset else
+                        ["u"] + [str(bit) for bit, on in enumerate(code_bits(code)) if on])
+
+
+def steer_groups(groups):
+    """Gate levels of ion_n and dmp_n with exactly the given groups steered onto vint."""
+    unknown = [group for group in groups if group not in GROUPS]
+    if unknown:
+        raise ValueError(f"unknown groups: {', '.join(unknown)}")
     levels = {}
     for group in GROUPS:
-        on = not reset and (group == "u" or code_bits(code)[int(group)])
+        on = group in groups
         levels[f"ion_n_{group}"] = 0 if on else 1
         levels[f"dmp_n_{group}"] = 1 if on else 0
     return levels
 
 
 def blocks_bench(ports, vdd, hold):
-    """Sources, bench current and load around the blocks, vint held by Vhold at hold volts."""
+    """Sources, bench current and load around the blocks, vint held by Vhold at hold volts.
+
+    The bench current comes from its own supply vref, scaled by the voltage of Vscale, so the
+    supply current of vdd is the macro's own.
+    """
     drive = [port for port in ports if port.startswith(("ion_n", "dmp_n", "rst_n", "rng_q"))]
     lines = [
         "* supplies and bench current",
         "Vss vss 0 0",
-        "Vdd vdd 0 {vdd}",
-        "Bref vdd iref I = 1.56u * (1 - exp(-max(v(vdd, iref), 0) / 5m))",
-        "Riref vdd iref 1G",
+        "Vdd vdd 0 dc {vdd} ac 0",
+        "Vref vref 0 {vdd}",
+        "Vscale scale 0 dc 1",
+        f"Bref vref iref I = {BENCH_CURRENT:g} * v(scale) * (1 - exp(-max(v(vref, iref), 0) / 5m))",
+        f"Riref vref iref {BENCH_RESISTANCE:g}",
         "",
-        "* vint held, comparator inputs on out",
+        "* vint held, comparator inputs on out, an AC probe into out",
         f"Vhold vint 0 dc {hold:.6f} ac 1",
-        "Cload out vss 200p",
+        f"Cload out vss {LOAD * 1e12:g}p",
+        "Iprobe 0 out dc 0 ac 0",
         "",
         "* drive lines through 1 kOhm",
     ]
@@ -165,6 +291,12 @@ def set_drive(levels, vdd):
     return [f"alter V{net} dc = {level * vdd:.6f}" for net, level in levels.items()]
 
 
+def ramp_state(range_b, groups, vdd):
+    """alter lines for an open reset, a range and the steered groups."""
+    levels = {"rst_n": 1, "rng_q": int(range_b), "rng_qn": 1 - int(range_b), **steer_groups(groups)}
+    return set_drive(levels, vdd)
+
+
 def deck_head(title, header, netlist, blocks):
     return [title, f".include {header}", f".include {netlist}", f".include {blocks}", ""]
 
@@ -174,65 +306,364 @@ def control_head(saves):
             f"save {' '.join(saves)}"]
 
 
-def unit_deck(header, netlist, blocks, ports, vdd):
-    """Deck of the array current with vint held, every range and unit code, and the reset switch."""
-    lines = deck_head("Zebline model unit current", header, netlist, blocks)
-    lines += blocks_bench(ports, vdd, vdd - HOLD_DROP)
-    lines += control_head(["vhold#branch"])
+def print_op(name, expression):
+    return [f"let {name} = {expression}", f"print {name}"]
+
+
+def unit_names():
+    """Names that the unit deck prints."""
+    names = []
     for name in RANGES:
-        range_b = 1 if name == "b" else 0
-        for code in UNIT_CODES:
-            lines.append("")
-            lines.append(f"* range {name.upper()}, code {code}")
-            levels = {"rst_n": 1, "rng_q": range_b, "rng_qn": 1 - range_b, **steering(code)}
-            lines += set_drive(levels, vdd)
-            lines += ["op", f"let array_{name}_{code} = -i(vhold)", f"print array_{name}_{code}"]
+        names += [f"none_{name}", f"all_{name}", f"iref_{name}"]
+        names += [f"group_{group}_{name}" for group in GROUPS]
+    for step in BENCH_STEPS:
+        names += [f"bench_{step_name(step)}", f"bench_iref_{step_name(step)}"]
+    return names + ["supply_current", "reset_current"]
+
+
+def step_name(step):
+    return f"{round(step * 100):d}"
+
+
+def unit_deck(header, netlist, blocks, ports, vdd):
+    """Deck of the group currents with vint held, both ranges, the bench current, the supply
+    current and the reset switch."""
+    center = vdd - CENTER_DROP
+    lines = deck_head("Zebline model group currents", header, netlist, blocks)
+    lines += blocks_bench(ports, vdd, center)
+    lines += control_head(["vhold#branch", "vdd#branch", "v(iref)"])
+    for name in RANGES:
+        range_b = name == "b"
+
+        # every group dumped, then each group alone, then all
+        lines += ["", f"* range {name.upper()}"]
+        lines += ramp_state(range_b, [], vdd) + ["op"] + print_op(f"none_{name}", "-i(vhold)")
+        for group in GROUPS:
+            lines += ramp_state(range_b, [group], vdd) + ["op"]
+            lines += print_op(f"group_{group}_{name}", "-i(vhold)")
+        lines += ramp_state(range_b, GROUPS, vdd) + ["op"]
+        lines += print_op(f"all_{name}", "-i(vhold)") + print_op(f"iref_{name}", "v(iref)")
+        if not range_b:
+            lines += print_op("supply_current", "-i(vdd)")
+
+            # scale the bench current with every group on
+            for step in BENCH_STEPS:
+                lines += [f"alter Vscale dc = {step:g}", "op"]
+                lines += print_op(f"bench_{step_name(step)}", "-i(vhold)")
+                lines += print_op(f"bench_iref_{step_name(step)}", "v(iref)")
+            lines += ["alter Vscale dc = 1"]
 
     # close the reset switch with every group dumped
     lines += ["", "* reset switch just below vdd"]
-    levels = {"rst_n": 0, "rng_q": 0, "rng_qn": 1, **steering(0, reset=True)}
+    levels = {"rst_n": 0, "rng_q": 0, "rng_qn": 1, **steer_groups([])}
     lines += set_drive(levels, vdd)
-    lines += [f"alter Vhold dc = {vdd - RESET_DROP:.6f}", "op",
-              "let reset_current = i(vhold)", "print reset_current", ".endc", ".end"]
+    lines += [f"alter Vhold dc = {vdd - RESET_DROP:.6f}", "op"]
+    lines += print_op("reset_current", "i(vhold)") + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bench_current(scale, vdd, iref):
+    """Current of the bench source into iref: the scaled source and its parallel resistance."""
+    return BENCH_CURRENT * scale + (vdd - iref) / BENCH_RESISTANCE
+
+
+def unit_parameters(printed, vdd):
+    """Group currents of both ranges, leakage, bench-current terms, supply current and reset
+    switch from the printed values of the unit deck.
+
+    The bench source's 1 GOhm adds about 1 nA to its current, so the group currents are scaled
+    to exactly BENCH_CURRENT, and the gate voltages moved to it along the measured slope.
+    """
+    names = unit_names()
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise ValueError(f"unit records missing: {', '.join(missing)}")
+    values = {name: measure._number(printed[name], name) for name in names}
+    vdd = measure._number(vdd, "vdd")
+    result = {"i_bench": BENCH_CURRENT, "i_leak": values["none_a"]}
+
+    # bench current through the reference
+    currents = [values[f"bench_{step_name(step)}"] - values["none_a"] for step in BENCH_STEPS]
+    if min(currents) <= 0:
+        raise ValueError("the array sinks no current at a scaled bench current")
+    irefs = [values[f"bench_iref_{step_name(step)}"] for step in BENCH_STEPS]
+    benches = [bench_current(step, vdd, iref) for step, iref in zip(BENCH_STEPS, irefs)]
+    nepers = math.log(benches[1] / benches[0])
+    exponent = math.log(currents[1] / currents[0]) / nepers
+    slope = (irefs[1] - irefs[0]) / nepers
+    if slope <= 0:
+        raise ValueError(f"iref falls by {-slope:.4g} V a neper of bench current")
+    result["bench_exponent"] = exponent
+    result["v_slope"] = slope
+
+    # groups of each range at exactly the nominal bench current
+    for name in RANGES:
+        iref = values[f"iref_{name}"]
+        nepers = math.log(bench_current(1, vdd, iref) / BENCH_CURRENT)
+        result[f"v_gate_{name}"] = iref - slope * nepers
+        scale = math.exp(-exponent * nepers)
+        none = values[f"none_{name}"]
+        total = 0.0
+        for group in GROUPS:
+            current = values[f"group_{group}_{name}"] - none
+            if current <= 0:
+                raise ValueError(f"group {group} of range {name.upper()} sinks "
+                                 f"{current:.4g} A from vint")
+            result[group_parameter(group, name)] = current * scale
+            total += current
+        full = values[f"all_{name}"] - none
+        if full <= 0:
+            raise ValueError(f"range {name.upper()} sinks {full:.4g} A with every group on")
+        result[f"sum_error_{name}_pct"] = 100 * (total / full - 1)
+        result[f"iunit_{name}"] = full * scale / 16
+
+    if values["supply_current"] <= 0:
+        raise ValueError(f"the supply delivers {values['supply_current']:.4g} A")
+    result["i_supply"] = values["supply_current"]
+    result["bench_measured"] = bench_current(1, vdd, values["iref_a"]) / BENCH_CURRENT
+    if values["reset_current"] <= 0:
+        raise ValueError(f"the reset switch passes {values['reset_current']:.4g} A into vint")
+    result["r_reset"] = RESET_DROP / values["reset_current"]
+    return result
 
 
 def capacitance_file(code, index):
     return f"capacitance_{code}_{index}.dat"
 
 
+def spectrum_file(name, code):
+    return f"spectrum_{name}_{code}.dat"
+
+
+def drag_file(name, code):
+    return f"drag_{name}_{code}.dat"
+
+
+SUPPLY_FILE = "supply_coupling.dat"
+
+
 def capacitance_deck(header, netlist, blocks, ports, vdd):
-    """Deck of the admittance of vint at every code and level, reset open, range A."""
-    lines = deck_head("Zebline model capacitance on vint", header, netlist, blocks)
-    lines += blocks_bench(ports, vdd, vdd - CAPACITANCE_DROPS[0])
-    lines += control_head(["vhold#branch"])
+    """Deck of vint at every level: the admittance of codes 0, 7 and 15 of range A at 10 kHz,
+    and the currents with no group and with every group of both ranges. Then spectra
+    of codes 0 and 15 in both ranges and the current that the supply drives into held vint."""
+    center = vdd - CENTER_DROP
+    lines = deck_head("Zebline model capacitance and levels of vint", header, netlist, blocks)
+    lines += blocks_bench(ports, vdd, center)
+    lines += control_head(["vhold#branch", "v(out)"])
     lines += ["set wr_singlescale", "set wr_vecnames"]
-    for code in CAPACITANCE_CODES:
-        lines.append("")
-        lines.append(f"* code {code} ramp state")
-        levels = {"rst_n": 1, "rng_q": 0, "rng_qn": 1, **steering(code)}
-        lines += set_drive(levels, vdd)
-        for index, drop in enumerate(CAPACITANCE_DROPS):
-            lines += [f"alter Vhold dc = {vdd - drop:.6f}",
-                      f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+    frequency = f"{CAPACITANCE_FREQUENCY:g}"
+    for index, drop in enumerate(CAPACITANCE_DROPS):
+        lines += ["", f"* vdd - {drop:g} V", f"alter Vhold dc = {vdd - drop:.6f}"]
+        for code in CAPACITANCE_CODES:
+            lines += [*ramp_state(False, steering_groups(code), vdd),
+                      f"ac lin 1 {frequency} {frequency}",
                       f"wrdata {capacitance_file(code, index)} i(vhold)"]
-    lines += [".endc", ".end"]
+        for key, range_b, groups in (("none", False, []), ("all_a", False, GROUPS),
+                                     ("all_b", True, GROUPS)):
+            lines += [*ramp_state(range_b, groups, vdd), "op"]
+            lines += print_op(f"level_{index}_{key}", "-i(vhold)")
+
+    # spectra at the center level
+    lines += ["", "* spectra", f"alter Vhold dc = {center:.6f}"]
+    low, high = SPECTRUM
+    for name in RANGES:
+        for code in (0, 15):
+            lines += ramp_state(name == "b", steering_groups(code), vdd)
+            lines += [f"ac dec {SPECTRUM_POINTS} {low:g} {high:g}",
+                      f"wrdata {spectrum_file(name, code)} i(vhold)"]
+
+    # out against vint with a light load, so the follower's pole lies far above the spectrum
+    lines += ["", "* drag of out", "alter Cload = 1e-15"]
+    for name in RANGES:
+        for code in DRAG_CODES:
+            lines += ramp_state(name == "b", steering_groups(code), vdd)
+            lines += [f"ac dec {SPECTRUM_POINTS} {low:g} {DRAG_TOP:g}",
+                      f"wrdata {drag_file(name, code)} v(out)"]
+    lines += [f"alter Cload = {LOAD:g}"]
+
+    # supply into held vint, code 15 in range A
+    lines += ["", "* supply coupling", *ramp_state(False, GROUPS, vdd),
+              "alter Vhold ac = 0", "alter Vdd ac = 1", f"ac lin 1 {frequency} {frequency}",
+              f"wrdata {SUPPLY_FILE} i(vhold)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-FOLLOWER_FILE = "follower.dat"
+def steering_groups(code):
+    return ["u"] + [str(bit) for bit, on in enumerate(code_bits(code)) if on]
 
 
-def follower_deck(header, netlist, blocks, ports, vdd):
-    """Deck of a DC sweep of vint over the code-15 swing, code-7 ramp state, range A."""
-    lines = deck_head("Zebline model follower line", header, netlist, blocks)
-    lines += blocks_bench(ports, vdd, vdd)
-    lines += control_head(["v(vint)", "v(out)"])
-    lines += ["set wr_singlescale", "set wr_vecnames", ""]
-    levels = {"rst_n": 1, "rng_q": 0, "rng_qn": 1, **steering(MODEL_CODE)}
+LEVEL_KEYS = ("none", "all_a", "all_b")
+
+
+def level_names():
+    return [f"level_{index}_{key}" for index in range(len(CAPACITANCE_DROPS))
+            for key in LEVEL_KEYS]
+
+
+def level_values(printed, vdd):
+    """vint and the printed currents and out at every level, as arrays in level order."""
+    missing = [name for name in level_names() if name not in printed]
+    if missing:
+        raise ValueError(f"level records missing: {', '.join(missing[:4])}")
+    vdd = measure._number(vdd, "vdd")
+    result = {"vint": np.array([vdd - drop for drop in CAPACITANCE_DROPS])}
+    for key in LEVEL_KEYS:
+        result[key] = np.array([measure._number(printed[f"level_{index}_{key}"], key)
+                                for index in range(len(CAPACITANCE_DROPS))])
+    return result
+
+
+OUTPUT_FILES = {"supply": "output_supply.dat", "probe": "output_probe.dat"}
+
+
+def output_deck(header, netlist, blocks, ports, vdd, load_current):
+    """Deck of the follower with every group on: out at every level of vint at rest and carrying
+    load_current out of its load, then at the center its supply gain at SUPPLY_FREQUENCY and its
+    admittance at 10 kHz with the current that reaches held vint."""
+    center = vdd - CENTER_DROP
+    load_current = measure._number(load_current, "load current")
+    if load_current <= 0:
+        raise ValueError(f"the load current must be positive, got {load_current}")
+    lines = deck_head("Zebline model follower", header, netlist, blocks)
+    lines += blocks_bench(ports, vdd, center)
+    lines += control_head(["v(out)", "vhold#branch"])
+    lines += ["set wr_singlescale", "set wr_vecnames", *ramp_state(False, GROUPS, vdd)]
+    for index, drop in enumerate(CAPACITANCE_DROPS):
+        lines += ["", f"* vdd - {drop:g} V", f"alter Vhold dc = {vdd - drop:.6f}",
+                  "alter Iprobe dc = 0", "op", *print_op(f"follower_{index}_rest", "v(out)"),
+                  f"alter Iprobe dc = {load_current:.6g}", "op",
+                  *print_op(f"follower_{index}_loaded", "v(out)")]
+
+    # supply gain, then the probe into out
+    supply = f"{SUPPLY_FREQUENCY:.6g}"
+    frequency = f"{CAPACITANCE_FREQUENCY:g}"
+    lines += ["", "* supply gain at the center", f"alter Vhold dc = {center:.6f}",
+              "alter Iprobe dc = 0", "alter Vhold ac = 0", "alter Vdd ac = 1",
+              f"ac lin 1 {supply} {supply}", f"wrdata {OUTPUT_FILES['supply']} v(out)", "",
+              "* probe into out", "alter Vdd ac = 0", "alter Iprobe ac = 1",
+              f"ac lin 1 {frequency} {frequency}",
+              f"wrdata {OUTPUT_FILES['probe']} v(out) i(vhold)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def follower_names():
+    return [f"follower_{index}_{state}" for index in range(len(CAPACITANCE_DROPS))
+            for state in ("rest", "loaded")]
+
+
+def follower_values(printed, vdd):
+    """vint and out at rest and loaded at every level, as arrays in level order."""
+    missing = [name for name in follower_names() if name not in printed]
+    if missing:
+        raise ValueError(f"follower records missing: {', '.join(missing[:4])}")
+    vdd = measure._number(vdd, "vdd")
+    result = {"vint": np.array([vdd - drop for drop in CAPACITANCE_DROPS])}
+    for state in ("rest", "loaded"):
+        result[state] = np.array([measure._number(printed[f"follower_{index}_{state}"], state)
+                                  for index in range(len(CAPACITANCE_DROPS))])
+    return result
+
+
+def resistance_terms(vint, rest, loaded, current, center):
+    """Secant output resistance at center and its relative slope against vint.
+
+    At each level the resistance is the rise of out from rest to loaded over the load current,
+    which flows into out as a falling ramp's load does.
+    """
+    current = measure._number(current, "load current")
+    if current <= 0:
+        raise ValueError(f"the load current must be positive, got {current}")
+    vint = measure._array(vint, "vint")
+    rest = measure._array(rest, "out at rest")
+    loaded = measure._array(loaded, "out loaded")
+    if not vint.size == rest.size == loaded.size:
+        raise ValueError("the follower records have different lengths")
+    resistance = (loaded - rest) / current
+    if np.any(resistance <= 0):
+        raise ValueError("out does not rise with the load current at every level")
+    slope, intercept = fit_line(vint - measure._number(center, "center"), resistance)
+    return {"r_out": intercept, "r_out_slope": slope / intercept}
+
+
+def read_probe(path):
+    """Capacitance from out to held vint (the follower's gate) and the whole capacitance on out,
+    from a one-point AC record of out and of Vhold's current with 1 A driven into out."""
+    data = measure.read_wrdata(path, ["v(out)", "i(vhold)"], scale="frequency")
+    out, current = data["v(out)"], data["i(vhold)"]
+    if not (np.iscomplexobj(out) and np.iscomplexobj(current)) or out.size != 1:
+        raise ValueError(f"{path} holds no single complex v(out) and i(vhold)")
+    frequency = float(np.real(data["frequency"][0]))
+    if out[0] == 0:
+        raise ValueError(f"{path} holds no voltage at out")
+
+    # Vhold sinks what the gate capacitance passes from out, which flows into its positive node.
+    return capacitance(frequency, current[0] / out[0]), capacitance(frequency, 1 / out[0])
+
+
+INJECTION_FILES = {0: "injection_0.dat", 15: "injection_15.dat"}
+
+
+def injection_deck(title, harness, includes, code, file):
+    """Deck of one reset release at a code with vint held at vdd, in the testbench harness."""
+    deck = row_deck(title, harness, includes, code=code, file=file)
+    held = "* vint held at the reset level\nVhold vint 0 dc {vdd}\n\n* supplies"
+    deck = deck.replace("* supplies", held)
+    deck = deck.replace("save v(rst) v(out) i(vdd)", "save v(rst) i(vhold)")
+    deck = deck.replace(f"wrdata {file} v(rst) v(out) i(vdd)", f"wrdata {file} v(rst) i(vhold)")
+    stop = 1.05e-6 + INJECTION_STEADY[1]
+    return re.sub(r"(?m)^tran .*$", f"tran 0.1n {stop:g} 0 1n", deck)
+
+
+# window of the injected charge and of the steady current, from the fall of rst
+INJECTION_WINDOW = 30e-9
+INJECTION_STEADY = (150e-9, 300e-9)
+
+
+def injected_charge(path):
+    """Charge that a reset release puts into held vint, beyond the steady array current.
+
+    The current drawn from vint over INJECTION_WINDOW after the fall of rst is integrated less
+    the steady current of INJECTION_STEADY from the fall on, so a late array current counts too.
+    """
+    data = read_record(path, ["v(rst)", "i(vhold)"])
+    falls, _ = bench.reset_edges(data, count=1)
+    fall = falls[0]
+    t, drawn = measure._trace(data["time"], -data["i(vhold)"], "t", "i(vhold)")
+    first, last = INJECTION_STEADY
+    if t[-1] < fall + last:
+        raise ValueError(f"record ends {1e9 * (t[-1] - fall):.4g} ns after the fall of rst")
+    steady_times = (t >= fall + first) & (t <= fall + last)
+    if np.count_nonzero(steady_times) < measure.MIN_SAMPLES:
+        raise ValueError("too few samples of the steady current")
+    steady = float(np.trapezoid(drawn[steady_times], t[steady_times]) / (last - first))
+    inside = (t >= fall - INJECTION_WINDOW) & (t <= fall + INJECTION_WINDOW)
+    if np.count_nonzero(inside) < measure.MIN_SAMPLES:
+        raise ValueError("too few samples around the fall of rst")
+    excess = drawn[inside] - steady * (t[inside] > fall)
+    return -float(np.trapezoid(excess, t[inside]))
+
+
+RANGE_FILE = "range.dat"
+
+
+def range_deck(header, netlist, blocks, ports, vdd):
+    """Deck of a range change from A to B and back with every group on and vint held."""
+    center = vdd - CENTER_DROP
+    first, second = RANGE_CHANGES
+    lines = deck_head("Zebline model range change", header, netlist, blocks)
+    bench_lines = [line for line in blocks_bench(ports, vdd, center)
+                   if not line.startswith(("Vrng_q ", "Vrng_qn "))]
+    edge = 1e-9
+    high = f"{vdd:.6f}"
+    rise = f"0 0 {first:g} 0 {first + edge:g} {high} {second:g} {high} {second + edge:g} 0"
+    fall = f"0 {high} {first:g} {high} {first + edge:g} 0 {second:g} 0 {second + edge:g} {high}"
+    lines += bench_lines + [f"Vrng_q rng_q_source 0 PWL({rise})",
+                            f"Vrng_qn rng_qn_source 0 PWL({fall})", ""]
+    lines += control_head(["vhold#branch", "vdd#branch"])
+    levels = {"rst_n": 1, **steer_groups(GROUPS)}
     lines += set_drive(levels, vdd)
-    lines += [f"dc Vhold {vdd - FOLLOWER_DROP:.6f} {vdd:.6f} {FOLLOWER_STEP:g}",
-              f"wrdata {FOLLOWER_FILE} v(vint) v(out)", ".endc", ".end"]
+    lines += ["set wr_singlescale", "set wr_vecnames", f"tran 10n {RANGE_STOP:g} 0 20n",
+              f"wrdata {RANGE_FILE} i(vhold) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -246,44 +677,121 @@ def harness_with(dut_text, harness_text):
     return "\n".join(lines[:hits[0]] + [dut_text.rstrip("\n")] + lines[hits[0] + 1:]) + "\n"
 
 
+def dark_frame_deck(harness, includes, deck_text):
+    """The dark-frame deck with its harness include replaced by harness and includes added."""
+    lines = deck_text.splitlines()
+    hits = [index for index, line in enumerate(lines)
+            if re.match(r"(?i)^\s*\.include\s+harness\.spice\s*$", line)]
+    if len(hits) != 1:
+        raise ValueError(f"the dark-frame deck includes the harness {len(hits)} times, not once")
+    head = lines[:hits[0]] + includes + [harness.rstrip("\n")]
+    body = lines[hits[0] + 1:]
+    control = [index for index, line in enumerate(body) if line.strip().lower() == ".control"]
+    if len(control) != 1:
+        raise ValueError("the dark-frame deck has no single .control block")
+    body.insert(control[0] + 1, "set num_threads=1")
+    return "\n".join(head + body) + "\n"
+
+
 ROW_FILE = "row.dat"
 
 
 def row_deck(title, harness, includes, code=MODEL_CODE, range_b=False, rows=1, osdi=None,
-             file=ROW_FILE):
-    """Deck of rows at one code, each a 1 us reset and a 4 us ramp, in the testbench harness."""
+             file=ROW_FILE, supply_step=0.0, seed=None):
+    """Deck of rows at one code, each a 1 us reset and a 4 us ramp, in the testbench harness.
+
+    A supply step of supply_step volts lands STEP_AT after the first fall of rst.
+    """
     if rows < 1:
         raise ValueError(f"a record needs at least one row, not {rows}")
+    supply_step = measure._number(supply_step, "supply step")
     bits = code_bits(code)
     stop = 1e-6 + 5e-6 * rows - 0.5e-6
+    if supply_step:
+        at = 1e-6 + STEP_AT
+        supply = f"PWL(0 {{vdd}} {at:g} {{vdd}} {at + 1e-9:g} {{vdd+{supply_step:g}}})"
+    else:
+        supply = "{vdd}"
     lines = [title, *includes, harness.rstrip("\n"), "",
-             "* supplies", "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "",
+             "* supplies", f"Vdd vdd 0 {supply}", "Vref vref 0 {vdd}", "",
              f"* code {code} rows in range {'B' if range_b else 'A'}",
              "Vrst rst_source 0 PULSE({vdd} 0 1u 1n 1n 4u 5u)"]
     lines += [f"Vb{bit} b{bit}_source 0 {{{'vdd' if bits[bit] else 0}}}" for bit in range(4)]
-    lines += [f"Vrng rng_source 0 {{{'vdd' if range_b else 0}}}", "", ".control"]
+    lines += [f"Vrng rng_source 0 {{{'vdd' if range_b else 0}}}"]
+    if seed is not None:
+        lines += [f".options seed={int(seed)}"]
+    lines += ["", ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(rst) v(out)", f"tran 2n {stop:.4g} 0 10n",
-              f"wrdata {file} v(rst) v(out)", ".endc", ".end"]
+              "save v(rst) v(out) i(vdd)", f"tran 2n {stop:.4g} 0 10n",
+              f"wrdata {file} v(rst) v(out) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def model_subckt(parameters):
-    """A top subcircuit zebline that holds the Verilog-A model with its parameters."""
-    missing = [name for name in PARAMETERS if name not in parameters]
+HOLD_FILE = "noise_hold.dat"
+
+
+def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SEED):
+    """Deck of a held mid-ramp at code 15 in range A, reset open, as in the dark-frame bench.
+
+    vint is held at vdd - CENTER_DROP by 10 GOhm and a bench current equal to the array current
+    that a first operating point finds through 1 Ohm.
+    """
+    duration = measure._number(duration, "duration")
+    lines = [title, *includes, harness.rstrip("\n"), "",
+             "* supplies", "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "",
+             "* reset open at code 15, range A", "Vrst rst_source 0 0"]
+    lines += [f"Vb{bit} b{bit}_source 0 {{vdd}}" for bit in range(4)]
+    lines += ["Vrng rng_source 0 0", "",
+              "* mid-ramp hold of vint", f"Vmid middle 0 {{vdd-{CENTER_DROP:g}}}",
+              "Rhold vint middle 1", "Ihold vdd vint dc 0", f".options seed={int(seed)}", "",
+              ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "op", "let array_current = -i(vmid)",
+              'set array_current = "$&array_current"', "alter rhold 10G",
+              "alter ihold dc = $array_current", "save v(out)",
+              f"tran {NOISE_STEP:g} {duration:g} 0 {NOISE_STEP:g}", f"wrdata {HOLD_FILE} v(out)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_subckt(parameters, noise=True):
+    """A top subcircuit zebline that holds the Verilog-A model with its parameters.
+
+    With noise, one seeded trrandom source, a Gaussian value held for NOISE_STEP, drives two
+    transconductances: a current into vint and a current into out that stands for a voltage in
+    series with r_out. The two parts lie in quadrature, because one is integrated on vint, so
+    their densities add as if they were independent. A trrandom current source keeps its first
+    value in ngspice, and a voltage source between the follower and the load steps the charge
+    of two capacitors at once, which stops the transient with a time step too small.
+    """
+    names = PARAMETERS + (NOISE_PARAMETERS if noise else ())
+    missing = [name for name in names if name not in parameters]
     if missing:
         raise ValueError(f"model parameters missing: {', '.join(missing)}")
-    values = []
-    for name in PARAMETERS:
-        value = measure._number(parameters[name], name)
-        values.append(f"{name}={value:.9g}")
-    values.append(f"v_ref={CAPACITANCE_REFERENCE:g}")
+    values = {name: measure._number(parameters[name], name) for name in names}
+    card = " ".join(f"{name}={values[name]:.9g}" for name in PARAMETERS)
+    if not noise:
+        return "\n".join([
+            ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
+            "Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint " + MODEL_NAME,
+            f".model {MODEL_NAME} zebline {card}",
+            ".ends zebline",
+        ]) + "\n"
+
+    # a value held for a step has a one-sided density of 2 sigma^2 step at low frequency
+    for name in NOISE_PARAMETERS:
+        if values[name] < 0:
+            raise ValueError(f"{name} must not be negative, got {values[name]}")
+    current = values["noise_current"] / math.sqrt(2 * NOISE_STEP)
+    voltage = values["noise_voltage"] / math.sqrt(2 * NOISE_STEP)
     return "\n".join([
         ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
         "Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint " + MODEL_NAME,
-        f".model {MODEL_NAME} zebline " + " ".join(values),
+        f"Vnoise noise vss dc 0 trrandom(2 {NOISE_STEP:g} {NOISE_DELAY:g} 1 0)",
+        f"Gnoise_vint vint vss noise vss {current:.6g}",
+        f"Gnoise_out out vss noise vss {voltage / values['r_out']:.6g}",
+        f".model {MODEL_NAME} zebline {card}",
         ".ends zebline",
     ]) + "\n"
 
@@ -354,6 +862,50 @@ def fit_line(x, y):
     return float(fit.slope), float(fit.intercept)
 
 
+def fit_cubic(x, y):
+    """Coefficients c0, c1, c2, c3 of y = c0 + c1 x + c2 x^2 + c3 x^3 by least squares."""
+    x = measure._array(x, "x")
+    y = measure._array(y, "y")
+    if x.size != y.size:
+        raise ValueError(f"x has {x.size} points but y has {y.size}")
+    if np.unique(x).size < 5:
+        raise ValueError(f"a cubic fit needs at least 5 distinct points, got {np.unique(x).size}")
+    return [float(value) for value in np.polynomial.polynomial.polyfit(x, y, 3)]
+
+
+def follower_terms(vint, out, center):
+    """Gain, offset and curvature of the follower line about center.
+
+    out = offset + gain vint + square u^2 + cube u^3 with u = vint - center, so gain is the
+    local gain at center.
+    """
+    center = measure._number(center, "center")
+    vint = measure._array(vint, "vint")
+    c0, c1, c2, c3 = fit_cubic(vint - center, out)
+    return {"gain": c1, "offset": c0 - c1 * center, "follower_square": c2,
+            "follower_cube": c3}
+
+
+def current_terms(vint, current_all, current_none, center):
+    """Relative slope of the group current and the leakage slope against vint.
+
+    current_all is the array current with every group on and current_none with every group
+    dumped, both drawn from vint.
+    """
+    center = measure._number(center, "center")
+    vint = measure._array(vint, "vint")
+    current_all = measure._array(current_all, "current with every group")
+    current_none = measure._array(current_none, "current with no group")
+    if not vint.size == current_all.size == current_none.size:
+        raise ValueError("the sweeps have different lengths")
+    groups = current_all - current_none
+    slope, intercept = fit_line(vint - center, groups)
+    if intercept <= 0:
+        raise ValueError(f"the groups sink {intercept:.4g} A at the center")
+    leak_slope, _ = fit_line(vint - center, current_none)
+    return {"lambda": slope / intercept, "g_leak": leak_slope}
+
+
 def capacitance(frequency, admittance):
     """Capacitance in farads of a complex admittance in siemens at frequency in hertz."""
     frequency = measure._number(frequency, "frequency")
@@ -370,84 +922,362 @@ def capacitance(frequency, admittance):
     return result
 
 
-def read_capacitance(path):
-    """Capacitance from a one-point AC wrdata file of i(vhold), the source sinking the probe."""
+def read_source_current(path):
+    """Frequencies and the complex current of Vhold from an AC wrdata file."""
     data = measure.read_wrdata(path, ["i(vhold)"], scale="frequency")
-    if data["frequency"].size != 1:
-        raise ValueError(f"{path} holds {data['frequency'].size} frequencies, not one")
     current = data["i(vhold)"]
     if not np.iscomplexobj(current):
         raise ValueError(f"{path} holds no complex current")
+    return np.real(data["frequency"]), current
+
+
+def read_capacitance(path):
+    """Capacitance from a one-point AC wrdata file of i(vhold), the source sinking the probe."""
+    frequency, current = read_source_current(path)
+    if frequency.size != 1:
+        raise ValueError(f"{path} holds {frequency.size} frequencies, not one")
 
     # The source's current flows into its positive node, so the circuit draws its negative.
-    return capacitance(data["frequency"][0], -current[0])
+    return capacitance(frequency[0], -current[0])
 
 
-def unit_parameters(printed):
-    """Unit currents of both ranges from code 15, the reset resistance, and the unit spread.
+def read_spectrum(path):
+    """Frequencies and capacitance of vint from an AC sweep of i(vhold)."""
+    frequency, current = read_source_current(path)
+    if frequency.size < 5:
+        raise ValueError(f"{path} holds {frequency.size} frequencies, fewer than 5")
+    return frequency, np.array([capacitance(f, -i) for f, i in zip(frequency, current)])
 
-    printed holds the array currents array_R_K in amperes and reset_current.
+
+def read_coupling(path):
+    """Capacitance from the supply onto held vint, from the current of Vhold with vdd driven."""
+    frequency, current = read_source_current(path)
+    if frequency.size != 1:
+        raise ValueError(f"{path} holds {frequency.size} frequencies, not one")
+
+    # The supply pushes current into vint, which flows into Vhold's positive node.
+    return capacitance(frequency[0], current[0])
+
+
+def swing_levels(swing):
+    """Mask of the CAPACITANCE_DROPS that a row of swing volts reaches, and the next one.
+
+    The terms are fitted over these levels only, because at the slow corner the capacitance on
+    vint bends sharply just below the end of a code-15 row.
     """
-    names = [f"array_{name}_{code}" for name in RANGES for code in UNIT_CODES] + ["reset_current"]
-    missing = [name for name in names if name not in printed]
-    if missing:
-        raise ValueError(f"unit current records missing: {', '.join(missing)}")
-    values = {name: measure._number(printed[name], name) for name in names}
-    result = {}
-    for name in RANGES:
-        full = values[f"array_{name}_15"]
-        if full <= 0:
-            raise ValueError(f"range {name.upper()} code 15 sinks {full:.4g} A from vint")
-        unit = full / 16
-        result[f"iunit_{name}"] = unit
-        for code in UNIT_CODES:
-            if code != 15:
-                share = values[f"array_{name}_{code}"] / (code + 1)
-                result[f"unit_{name}_code{code}_pct"] = 100 * (share / unit - 1)
-    if values["reset_current"] <= 0:
-        raise ValueError(f"the reset switch passes {values['reset_current']:.4g} A into vint")
-    result["r_reset"] = RESET_DROP / values["reset_current"]
-    return result
-
-
-def capacitance_parameters(values):
-    """Capacitance terms from {code: [capacitance at each drop of vint below vdd]}.
-
-    A line through each code's levels gives its capacitance at the reference drop and its slope
-    against the drop. c_int and c_volt are those of the model code, and c_code and c_volt_code
-    their change for each code step from code 0 to code 15.
-    """
+    swing = measure._number(swing, "swing")
+    if swing <= 0:
+        raise ValueError(f"the swing must be positive, got {swing}")
     drops = np.array(CAPACITANCE_DROPS)
-    at_reference = {}
-    slopes = {}
+    beyond = np.flatnonzero(drops >= swing)
+    last = int(beyond[0]) if beyond.size else drops.size - 1
+    mask = np.arange(drops.size) <= last
+    if np.count_nonzero(mask) < 5:
+        raise ValueError(f"a swing of {swing * 1e3:.4g} mV reaches fewer than 5 levels")
+    return mask
+
+
+def row_swing(current, levels):
+    """Drop of vint over a row of RAMP_DURATION at current, on the capacitance at the center
+    interpolated from levels taken at every CAPACITANCE_DROPS."""
+    current = measure._number(current, "current")
+    levels = measure._array(levels, "capacitance levels")
+    if levels.size != len(CAPACITANCE_DROPS):
+        raise ValueError(f"expected {len(CAPACITANCE_DROPS)} capacitance levels")
+    center = float(np.interp(CENTER_DROP, CAPACITANCE_DROPS, levels))
+    if current <= 0 or center <= 0:
+        raise ValueError("current and capacitance must be positive")
+    return current * measure.RAMP_DURATION / center
+
+
+def capacitance_parameters(values, mask=None):
+    """Capacitance terms from {code: [capacitance at each of CAPACITANCE_DROPS]}, fitted over the
+    levels in mask (all by default).
+
+    A cubic in x = drop - CENTER_DROP through each code's levels gives its capacitance at the
+    center and its three voltage terms. c_int, c_volt, c_volt2 and c_volt3 are those of the
+    model code, and c_code and each _code term their change for each code step from code 0 to
+    code 15.
+    """
+    drops = np.array(CAPACITANCE_DROPS) - CENTER_DROP
+    mask = np.ones(drops.size, dtype=bool) if mask is None else np.asarray(mask, dtype=bool)
+    if mask.size != drops.size:
+        raise ValueError(f"the mask holds {mask.size} levels, not {drops.size}")
+    fits = {}
     for code in CAPACITANCE_CODES:
         levels = values.get(code)
         if levels is None or len(levels) != len(drops):
             raise ValueError(f"code {code} needs {len(drops)} capacitance levels")
-        slope, intercept = fit_line(drops, measure._array(levels, f"code {code} capacitance"))
-        at_reference[code] = intercept + slope * CAPACITANCE_REFERENCE
-        slopes[code] = slope
+        levels = measure._array(levels, f"code {code} capacitance")
+        fits[code] = fit_cubic(drops[mask], levels[mask])
     low, high = CAPACITANCE_CODES[0], CAPACITANCE_CODES[-1]
-    return {"c_int": at_reference[MODEL_CODE],
-            "c_code": (at_reference[high] - at_reference[low]) / (high - low),
-            "c_volt": slopes[MODEL_CODE],
-            "c_volt_code": (slopes[high] - slopes[low]) / (high - low),
-            "c_means": at_reference}
+    result = {"c_means": {code: fits[code][0] for code in CAPACITANCE_CODES}}
+    for order, name in enumerate(("c_int", "c_volt", "c_volt2", "c_volt3")):
+        result[name] = fits[MODEL_CODE][order]
+        code_name = "c_code" if order == 0 else f"{name}_code"
+        result[code_name] = (fits[high][order] - fits[low][order]) / (high - low)
+    return result
 
 
-def row_slope(path, code, bounded=True):
+def slow_branches(frequency, full, empty):
+    """Capacitances of the slow branches that code 15 adds to vint, one for each SLOW_TIMES.
+
+    full and empty are capacitance spectra of codes 15 and 0. Their difference is fitted by
+    least squares as a constant plus each branch's c / (1 + (2 pi f tau)^2). The branches grow
+    as the square of the units on, so code 0 holds 1/256 of them.
+    """
+    frequency, full = measure._trace(frequency, full, "frequency", "code-15 capacitance")
+    empty = measure._array(empty, "code-0 capacitance")
+    if empty.size != full.size:
+        raise ValueError("the two spectra have different lengths")
+    if frequency[0] <= 0:
+        raise ValueError(f"frequency must be positive, starts at {frequency[0]:.6g} Hz")
+    if frequency.size < 2 * (len(SLOW_TIMES) + 1):
+        raise ValueError(f"the spectrum holds {frequency.size} points, too few for the fit")
+    columns = [np.ones_like(frequency)]
+    columns += [1 / (1 + (2 * math.pi * frequency * tau) ** 2) for tau in SLOW_TIMES]
+    terms, *_ = np.linalg.lstsq(np.column_stack(columns), full - empty, rcond=None)
+    return [float(value) * 256 / 255 for value in terms[1:]]
+
+
+def drag_terms(path):
+    """Gains of the slow parts of out against vint, one for each SLOW_TIMES, from an AC record
+    of out with vint driven and a light load.
+
+    The delay -Im(H) / (2 pi f) of the transfer H is fitted by least squares as a constant
+    less each part's k / (1 + (2 pi f tau)^2), so k is the part's contribution to out per
+    volt a second of vint's slope, once its lag has passed.
+    """
+    data = measure.read_wrdata(path, ["v(out)"], scale="frequency")
+    transfer = data["v(out)"]
+    if not np.iscomplexobj(transfer):
+        raise ValueError(f"{path} holds no complex v(out)")
+    frequency, transfer = np.real(data["frequency"]), transfer
+    frequency, delay = measure._trace(frequency, -np.imag(transfer) / (2 * math.pi * frequency),
+                                      "frequency", "delay")
+    if frequency[0] <= 0:
+        raise ValueError(f"frequency must be positive, starts at {frequency[0]:.6g} Hz")
+    if frequency.size < 2 * (len(SLOW_TIMES) + 1):
+        raise ValueError(f"the record holds {frequency.size} points, too few for the fit")
+    if np.min(np.real(transfer)) < 0.5:
+        raise ValueError("out does not follow vint over the record")
+    columns = [np.ones_like(frequency)]
+    columns += [1 / (1 + (2 * math.pi * frequency * tau) ** 2) for tau in SLOW_TIMES]
+    terms, *_ = np.linalg.lstsq(np.column_stack(columns), delay, rcond=None)
+    return [-float(value) for value in terms[1:]]
+
+
+def read_supply_gain(path):
+    """Real part of out against vdd from a one-point AC wrdata file."""
+    data = measure.read_wrdata(path, ["v(out)"], scale="frequency")
+    out = data["v(out)"]
+    if not np.iscomplexobj(out) or out.size != 1:
+        raise ValueError(f"{path} holds no single complex v(out)")
+    return float(np.real(out[0]))
+
+
+def response_times(t, y, change, end):
+    """Area and mean time of a response after change, against its level at end.
+
+    The area is the integral of y - y(end) over y(change) - y(end), so a first-order step
+    response of time constant tau has an area of tau. The mean time is the first moment of
+    y - y(end) after change over its integral, which adds the time constants of lags in series.
+    """
+    t, y = measure._trace(t, y, "t", "y")
+    change = measure._number(change, "change")
+    end = measure._number(end, "end")
+    if not t[0] <= change < end <= t[-1]:
+        raise ValueError(f"the window {change:.6g} to {end:.6g} s lies outside the record")
+    inside = (t >= change) & (t <= end)
+    if np.count_nonzero(inside) < measure.MIN_SAMPLES:
+        raise ValueError("the response holds too few samples")
+    before = float(np.interp(change, t, y))
+    final = float(np.interp(end, t, y))
+    times = t[inside] - change
+    excess = y[inside] - final
+    integral = float(np.trapezoid(excess, times))
+    if before == final:
+        raise ValueError("the response starts at its final level")
+    if integral == 0:
+        raise ValueError("the response has no area")
+    return integral / (before - final), float(np.trapezoid(times * excess, times)) / integral
+
+
+def excursion(t, y, change, end):
+    """Largest departure of y after change from its level at end, over that level."""
+    t, y = measure._trace(t, y, "t", "y")
+    if not t[0] <= change < end <= t[-1]:
+        raise ValueError(f"the window {change:.6g} to {end:.6g} s lies outside the record")
+    final = float(np.interp(end, t, y))
+    if final == 0:
+        raise ValueError("the response ends at zero")
+    inside = (t >= change) & (t <= end)
+    departure = y[inside] - final
+    return float(departure[int(np.argmax(np.abs(departure)))]) / final
+
+
+def lag_peak(amplitude, tau_input, tau_lag):
+    """Extremum of a first-order lag of tau_lag driven by amplitude exp(-t / tau_input)."""
+    amplitude = measure._number(amplitude, "amplitude")
+    tau_input = measure._number(tau_input, "input time constant")
+    tau_lag = measure._number(tau_lag, "lag time constant")
+    if tau_input <= 0 or tau_lag <= 0:
+        raise ValueError("time constants must be positive")
+    if abs(tau_input - tau_lag) < 1e-6 * tau_lag:
+        return amplitude / math.e
+    ratio = tau_input / tau_lag
+    peak = math.log(ratio) * tau_input * tau_lag / (tau_input - tau_lag)
+    return amplitude * tau_input / (tau_input - tau_lag) * (
+        math.exp(-peak / tau_input) - math.exp(-peak / tau_lag))
+
+
+def settling_lag(t, y, change, end, band):
+    """Time constant of a response that enters band (a fraction of its final level) and stays.
+
+    A first-order response of a step from y(change) to y(end) enters the band at
+    tau ln(step / band), so tau is that time over the logarithm.
+    """
+    t, y = measure._trace(t, y, "t", "y")
+    band = measure._number(band, "band")
+    if band <= 0:
+        raise ValueError(f"band must be positive, got {band}")
+    if not t[0] <= change < end <= t[-1]:
+        raise ValueError(f"the window {change:.6g} to {end:.6g} s lies outside the record")
+    final = float(np.interp(end, t, y))
+    step = abs(float(np.interp(change, t, y)) - final)
+    width = band * abs(final)
+    if step <= width:
+        raise ValueError("the step lies inside its own band")
+    settle = bench.settled_at(t, y, change, end, width, "response")
+    if settle <= 0:
+        raise ValueError("the response never leaves its band")
+    return settle / math.log(step / width)
+
+
+def noise_shape(frequency, density, band=NOISE_BAND):
+    """Fit density^2 = (a / f^2 + b) / (1 + (f / pole)^2) over band.
+
+    a / f^2 is the current noise integrated on vint, b the white noise in series with the
+    follower, and pole the follower's. The pole is searched on a grid and a and b, which are
+    linear for a given pole, are fitted on the logarithm's scale by weighting each point with
+    its own density.
+    """
+    frequency, density = measure._trace(frequency, density, "frequency", "density")
+    low, high = band
+    inside = (frequency >= low) & (frequency <= min(high, frequency[-1]))
+    if np.count_nonzero(inside) < measure.MIN_NOISE_POINTS:
+        raise ValueError("the band holds too few noise points")
+    f = frequency[inside]
+    power = density[inside] ** 2
+    if np.any(power <= 0):
+        raise ValueError("the density has a point at or below zero")
+    best = None
+    for pole in np.logspace(np.log10(low), np.log10(f[-1]), 400):
+        shape = 1 / (1 + (f / pole) ** 2)
+        design = np.column_stack((shape / f ** 2, shape)) / power[:, None]
+        terms, *_ = np.linalg.lstsq(design, np.ones_like(f), rcond=None)
+        if np.any(terms < 0):
+            continue
+        error = float(np.sum(np.log(design @ terms) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(terms[0]), float(terms[1]), float(pole))
+    if best is None:
+        raise ValueError("no pole gives positive noise terms")
+    return {"a": best[1], "b": best[2], "pole": best[3]}
+
+
+def noise_sources(shape, capacitance_value, gain):
+    """Densities of the model's noise current into vint (A/sqrt(Hz)) and voltage at out
+    (V/sqrt(Hz)) from a fitted shape."""
+    capacitance_value = measure._number(capacitance_value, "capacitance")
+    gain = measure._number(gain, "gain")
+    if capacitance_value <= 0 or gain <= 0:
+        raise ValueError("capacitance and gain must be positive")
+    current = 2 * math.pi * capacitance_value * math.sqrt(shape["a"]) / gain
+    return {"noise_current": current, "noise_voltage": math.sqrt(shape["b"])}
+
+
+def read_noise(folder):
+    """Frequency and output density of the dark-frame run in folder, after its hold check.
+
+    The held array current must lie within 50 % of the code-15 current and vint within
+    20 mV of its mid-ramp level, so a dead or misbiased circuit gives no figure.
+    """
+    hold = measure.read_wrdata(Path(folder) / "dark_frame_op.dat", ["hold_current", "level_error"])
+    noise = measure.read_wrdata(Path(folder) / "dark_frame_noise.dat",
+                                ["frequency", "onoise_spectrum"])
+    return (float(hold["hold_current"][0]), float(hold["level_error"][0]),
+            np.real(noise["frequency"]), np.abs(noise["onoise_spectrum"]))
+
+
+def check_hold(current, level_error, expected):
+    current = measure._number(current, "hold current")
+    level_error = measure._number(level_error, "level error")
+    if not 0.5 * expected <= current <= 1.5 * expected:
+        raise ValueError(f"the held array current {current * 1e6:.4g} uA lies outside 50 % of "
+                         f"{expected * 1e6:.4g} uA")
+    if abs(level_error) > 20e-3:
+        raise ValueError(f"vint sits {level_error * 1e3:+.3g} mV from mid-ramp")
+
+
+def read_record(path, names):
+    """Vectors of a transient wrdata file with repeated time points dropped.
+
+    The simulator writes a time point twice where it cuts its step at an edge, and the copy adds
+    nothing, but a time that runs back means a broken record and fails.
+    """
+    data = measure.read_wrdata(path, names)
+    steps = np.diff(data["time"])
+    if np.any(steps < 0):
+        point = int(np.flatnonzero(steps < 0)[0]) + 1
+        raise ValueError(f"{path} runs back in time at point {point}")
+    keep = np.concatenate((steps > 0, [True]))
+    return {name: values[keep] for name, values in data.items()}
+
+
+def row_slope(path, code, bounded=True, range_b=False):
     """Slope in V/s of the one row in a wrdata file, refused unless it swung.
 
     An unbounded row need only reach half its nominal swing, because a drive fault that
     steers more units must give a large error figure rather than no figure.
     """
-    data = measure.read_wrdata(path, ["v(rst)", "v(out)"])
+    data = read_record(path, ["v(rst)", "v(out)"])
     falls, _ = bench.reset_edges(data, count=1)
     t, out = data["time"], data["v(out)"]
-    nominal = bench.nominal_swing(code)
+    nominal = bench.nominal_swing(code, range_b)
     if bounded:
         measure.check_swing(t, out, falls[0], nominal)
     elif not measure.swing(t, out, falls[0]) > 0.5 * nominal:
         raise ValueError(f"row swung {measure.swing(t, out, falls[0]) * 1e3:.4g} mV, under half "
                          f"of the nominal {nominal * 1e3:.4g} mV")
     return measure.slope(t, out, falls[0])
+
+
+def row_figures(path, code, bounded=True):
+    """INL, output EARLY after the fall of rst, start level and supply current mid-row of a
+    one-row record that swung within 50 % of its nominal swing, or, unbounded, over half of it."""
+    data = read_record(path, ["v(rst)", "v(out)", "i(vdd)"])
+    falls, _ = bench.reset_edges(data, count=1)
+    fall = falls[0]
+    t, out = data["time"], data["v(out)"]
+    nominal = bench.nominal_swing(code)
+    if bounded:
+        measure.check_swing(t, out, fall, nominal)
+    elif not measure.swing(t, out, fall) > 0.5 * nominal:
+        raise ValueError(f"row swung {measure.swing(t, out, fall) * 1e3:.4g} mV, under half of "
+                         f"the nominal {nominal * 1e3:.4g} mV")
+    return {"inl": measure.inl(t, out, fall),
+            "early": bench.value_at(t, out, fall + EARLY),
+            "start": bench.value_at(t, out, fall - START_BEFORE),
+            "supply": -bench.value_at(t, data["i(vdd)"], fall + 0.5 * measure.RAMP_DURATION)}
+
+
+def step_response(path_flat, path_step):
+    """Change of out STEP_READ after the fall of rst between a row with a supply step and the
+    same row without it."""
+    values = []
+    for path in (path_flat, path_step):
+        data = read_record(path, ["v(rst)", "v(out)"])
+        falls, _ = bench.reset_edges(data, count=1)
+        values.append(bench.value_at(data["time"], data["v(out)"], falls[0] + STEP_READ))
+    return values[1] - values[0]

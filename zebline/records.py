@@ -8,7 +8,7 @@ import subprocess
 import sys
 import time
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -24,25 +24,40 @@ OSDI = ROOT / "build" / "model" / "zebline.osdi"
 PAGE = "doc/records.rst"
 TABLE = "doc/records.csv"
 PLOT = "doc/slope_code.png"
-ROWS = 16
 CODES = 16
 RANGES = ("A", "B")
+NOISE_ROWS = 8
+NOISE_CODE = 15
 
-# bench figure, model parameter, scale from the printed unit to SI, printed unit
-PARAMETER_FIGURES = (
-    ("iunit_a_na", "iunit_a", 1e-9, "nA"),
-    ("iunit_b_na", "iunit_b", 1e-9, "nA"),
-    ("c_int_pf", "c_int", 1e-12, "pF"),
-    ("c_code_ff", "c_code", 1e-15, "fF"),
-    ("c_volt_ff_per_v", "c_volt", 1e-15, "fF/V"),
-    ("c_volt_code_ff_per_v", "c_volt_code", 1e-15, "fF/V"),
-    ("gain", "gain", 1.0, ""),
-    ("offset_mv", "offset", 1e-3, "mV"),
-    ("r_reset_ohm", "r_reset", 1.0, "Ohm"),
+# comparisons that the model bench prints, with their printed unit
+AGREEMENT = (
+    ("code7_error_pct", "Code-7 slope error (%)", "{:.3f}"),
+    ("inl_code15_error_uv", "Code-15 INL, model less transistors (uV)", "{:+.1f}"),
+    ("early_error_mv", "Out 0.4 us into the row, model less transistors (mV)", "{:+.3f}"),
+    ("start_error_mv", "Start level, model less transistors (mV)", "{:+.3f}"),
+    ("supply_step_error_pct", "Supply step response, model against transistors (%)", "{:+.1f}"),
+    ("noise_error_pct", "Held mid-ramp noise, model against the .noise figure (%)", "{:+.1f}"),
 )
-AGREEMENT = "code7_error_pct"
-SHARES = ("unit_a_code0_pct", "unit_b_code0_pct")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+ROW_LINE = re.compile(r"^row \w+, (missed|not measured)\b")
+
+# parameters shown on the page, with their printed figure and format
+SHOWN = (
+    ("i_u_a_na", "Group u, range A (nA)", "{:.3f}"),
+    ("i_b3_a_na", "Group b3, range A (nA)", "{:.2f}"),
+    ("i_u_b_na", "Group u, range B (nA)", "{:.3f}"),
+    ("c_int_pf", "C at code 7 (pF)", "{:.3f}"),
+    ("c_slow3_a_ff", "Slow branch of 2 us at code 15, range A (fF)", "{:+.1f}"),
+    ("gain", "Follower gain", "{:.5f}"),
+    ("r_out_ohm", "Follower output resistance (Ohm)", "{:.1f}"),
+    ("tau_gate_a_us", "Gate line into range A (us)", "{:.2f}"),
+    ("tau_gate_b_us", "Gate line into range B (us)", "{:.2f}"),
+    ("tau_sink_us", "Sink line (us)", "{:.2f}"),
+    ("c_supply_ff", "Supply onto vint (fF)", "{:.0f}"),
+    ("i_supply_ua", "Supply current (uA)", "{:.1f}"),
+    ("noise_current_fa", "Noise current into vint (fA/sqrt(Hz))", "{:.0f}"),
+    ("noise_voltage_nv", "Noise voltage at out (nV/sqrt(Hz))", "{:.2f}"),
+)
 
 
 @dataclass
@@ -50,7 +65,6 @@ class Row:
     corner: str
     range_name: str
     code: int
-    row: int
     slope: float = None
     inl: float = None
     error: float = None
@@ -63,14 +77,22 @@ class Row:
 
 
 @dataclass
+class Noise:
+    corner: str
+    range_name: str
+    slopes: list = field(default_factory=list)
+    inls: list = field(default_factory=list)
+    reason: str = None
+
+
+@dataclass
 class Corner:
     name: str
     command: str = ""
     last_line: str = ""
     vdd: float = None
     parameters: dict = None
-    agreement: float = None
-    shares: dict = None
+    figures: dict = None
     reason: str = None
 
 
@@ -94,15 +116,24 @@ def read_figures(text):
 
 def parameters_from(figures):
     """Model parameters in SI units from the bench's printed figures."""
-    missing = [figure for figure, _, _, _ in PARAMETER_FIGURES if figure not in figures]
-    missing += [figure for figure in (AGREEMENT, *SHARES) if figure not in figures]
+    missing = [figure for figure, _, _ in model.FIGURES if figure not in figures]
+    missing += [figure for figure, _, _ in AGREEMENT if figure not in figures]
     if missing:
         raise ValueError(f"the model bench printed no {', '.join(missing)}")
-    return {name: figures[figure] * scale for figure, name, scale, _ in PARAMETER_FIGURES}
+    return {name: figures[figure] / scale for figure, name, scale in model.FIGURES}
+
+
+def failed_rows(lines):
+    """signoff's lines of rows that were missed or not measured."""
+    return [line for line in lines if ROW_LINE.match(line)]
 
 
 def bench_parameters(corner, out, cores):
-    """Run the model bench at one corner under signoff and read its parameters."""
+    """Run the model bench at one corner under signoff and read its parameters.
+
+    A bench that signoff fails (a missed row, a run with no figure) fails the corner, so its
+    model runs no records.
+    """
     result = Corner(corner)
     folder = out / corner
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out",
@@ -116,13 +147,18 @@ def bench_parameters(corner, out, cores):
     progress(f"{corner}: running {result.command}")
     started = time.monotonic()
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    lines = [line.strip() for line in (process.stdout + process.stderr).splitlines() if line.strip()]
+    lines = [line.strip() for line in (process.stdout + process.stderr).splitlines()
+             if line.strip()]
     result.last_line = next((line for line in reversed(lines)
                              if mismatch.LAST_LINE.match(line)), "")
     progress(f"{corner}: signoff exited {process.returncode} after "
              f"{time.monotonic() - started:.0f} s")
 
     read_run(result, folder / "spec" / BENCH / corner)
+    if process.returncode != 0:
+        rows = failed_rows(lines)
+        words = "; ".join(rows) if rows else (lines[-1] if lines else "no output")
+        result.reason = f"the model bench failed under signoff (exit {process.returncode}): {words}"
     return result
 
 
@@ -134,55 +170,69 @@ def read_run(result, run):
             raise ValueError(f"no command.log or header.spice in {run}")
         figures = read_figures(log.read_text(errors="replace"))
         result.parameters = parameters_from(figures)
-        result.agreement = figures[AGREEMENT]
-        result.shares = {figure: figures[figure] for figure in SHARES}
+        result.figures = figures
         result.vdd = model.header_vdd(header.read_text())
     except ValueError as error:
         result.reason = f"model bench: {error}"
     return result
 
 
-def run_code(folder, corner, parameters, vdd, range_name, code, rows, osdi):
-    """Rows of one code on the model, each with its slope and INL, or its reason."""
+def run_code(folder, corner, parameters, vdd, range_name, code, osdi):
+    """One row of a code on the model without noise, with its slope and INL, or its reason."""
     name = f"code_{range_name.lower()}_{code}"
-    harness = model.harness_with(model.model_subckt(parameters), model.HARNESS.read_text())
+    harness = model.harness_with(model.model_subckt(parameters, noise=False),
+                                 model.HARNESS.read_text())
     deck = model.row_deck(f"Zebline model record, range {range_name}, code {code}", harness,
                           [f".param vdd={vdd:.6g}"], code=code, range_b=range_name == "B",
-                          rows=rows, osdi=osdi, file=f"{name}.dat")
-    results = [Row(corner, range_name, code, row) for row in range(rows)]
+                          osdi=osdi, file=f"{name}.dat")
+    result = Row(corner, range_name, code)
     try:
         model.run_ngspice(folder, f"{name}.spice", deck)
-        data = measure.read_wrdata(folder / f"{name}.dat", ["v(rst)", "v(out)"])
-        falls, _ = bench.reset_edges(data, count=rows)
+        data = model.read_record(folder / f"{name}.dat", ["v(rst)", "v(out)"])
+        falls, _ = bench.reset_edges(data, count=1)
+        t, out = data["time"], data["v(out)"]
+        measure.check_swing(t, out, falls[0], bench.nominal_swing(code, range_name == "B"))
+        result.slope = measure.slope(t, out, falls[0])
+        result.inl = measure.inl(t, out, falls[0])
     except ValueError as error:
-        for result in results:
-            result.reason = str(error)
-        return results
+        result.reason = str(error)
+    return result
 
-    # fit each row
-    t, out = data["time"], data["v(out)"]
-    nominal = bench.nominal_swing(code, range_b=range_name == "B")
-    for result, fall in zip(results, falls):
-        try:
+
+def run_noise(folder, corner, parameters, vdd, range_name, rows, osdi):
+    """Consecutive rows of code 15 on the model with its seeded noise."""
+    name = f"noise_{range_name.lower()}"
+    harness = model.harness_with(model.model_subckt(parameters), model.HARNESS.read_text())
+    deck = model.row_deck(f"Zebline model record, range {range_name}, noise", harness,
+                          [f".param vdd={vdd:.6g}"], code=NOISE_CODE, range_b=range_name == "B",
+                          rows=rows, osdi=osdi, file=f"{name}.dat", seed=model.NOISE_SEED)
+    result = Noise(corner, range_name)
+    try:
+        model.run_ngspice(folder, f"{name}.spice", deck)
+        data = model.read_record(folder / f"{name}.dat", ["v(rst)", "v(out)"])
+        falls, _ = bench.reset_edges(data, count=rows)
+        t, out = data["time"], data["v(out)"]
+        nominal = bench.nominal_swing(NOISE_CODE, range_name == "B")
+        for fall in falls:
             measure.check_swing(t, out, fall, nominal)
-            result.slope = measure.slope(t, out, fall)
-            result.inl = measure.inl(t, out, fall)
-        except ValueError as error:
-            result.reason = str(error)
-    return results
+            result.slopes.append(measure.slope(t, out, fall))
+            result.inls.append(measure.inl(t, out, fall))
+    except ValueError as error:
+        result.reason = str(error)
+    return result
 
 
 def add_code_errors(rows):
-    """Set each row's error against (k+1)/16 of code 15 in the same row of its corner and range."""
+    """Set each row's error against (k+1)/16 of code 15 of its corner and range."""
     groups = {}
     for row in rows:
-        groups.setdefault((row.corner, row.range_name, row.row), {})[row.code] = row
-    for key, codes in groups.items():
+        groups.setdefault((row.corner, row.range_name), {})[row.code] = row
+    for codes in groups.values():
         missing = [code for code in range(CODES) if code not in codes or codes[code].failed]
         if missing:
             for row in codes.values():
                 row.error_reason = (row.reason if row.failed else
-                                    f"code {missing[0]} failed in this row")
+                                    f"code {missing[0]} failed in this range")
             continue
         errors = measure.code_errors([codes[code].slope for code in range(CODES)])
         for code, error in enumerate(errors):
@@ -197,20 +247,22 @@ def worst_row(rows, attribute):
     return max(good, key=lambda row: abs(getattr(row, attribute)))
 
 
-def row_spread(rows):
-    """Largest (max - min) / |mean| in percent of one code's slopes over its rows, or None."""
-    spreads = []
-    for code in {row.code for row in rows}:
-        slopes = [row.slope for row in rows if row.code == code and row.slope is not None]
-        if len(slopes) > 1:
-            spreads.append(100 * (max(slopes) - min(slopes)) / abs(float(np.mean(slopes))))
-    return max(spreads) if spreads else None
+def spread(values):
+    """Sample standard deviation of values against the magnitude of their mean, in percent."""
+    array = measure._array(values, "values")
+    if array.size < 2:
+        raise ValueError(f"a spread needs at least 2 values, got {array.size}")
+    mean = float(np.mean(array))
+    if mean == 0:
+        raise ValueError("the values average to zero")
+    return 100 * float(np.std(array, ddof=1)) / abs(mean)
 
 
-def mean_slope(rows, corner, range_name, code):
-    slopes = [row.slope for row in rows if row.corner == corner and row.range_name == range_name
-              and row.code == code and row.slope is not None]
-    return -float(np.mean(slopes)) * 1e-3 if slopes else None
+def slope_of(rows, corner, range_name, code):
+    for row in rows:
+        if (row.corner, row.range_name, row.code) == (corner, range_name, code) and row.slope:
+            return -row.slope * 1e-3
+    return None
 
 
 def netlist_words(last_line):
@@ -218,24 +270,41 @@ def netlist_words(last_line):
     return mismatch.netlists(last_line, cells)[0]
 
 
-def page(corners, rows, command, row_count):
-    failed_rows = [row for row in rows if row.failed or row.error is None]
+def failures(corners, rows, noises):
+    """Lines that name every failed corner, row and noise run."""
+    lines = [f"- {corner.name}: {corner.reason}" for corner in corners if corner.reason]
+    reasons = {}
+    for row in rows:
+        if row.failed or row.error is None:
+            reason = row.reason if row.failed else f"no code error, because {row.error_reason}"
+            reasons.setdefault((row.corner, row.range_name, reason), []).append(row.code)
+    for (corner, range_name, reason), codes in reasons.items():
+        lines.append(f"- {corner}, range {range_name}, codes {', '.join(map(str, sorted(codes)))}: "
+                     f"{reason}")
+    lines += [f"- {noise.corner}, range {noise.range_name}, noise rows: {noise.reason}"
+              for noise in noises if noise.reason]
+    return lines
+
+
+def page(corners, rows, noises, command, noise_rows):
     lines = [
         "Code-sweep records on the model",
         "===============================",
         "",
-        "These records run the Verilog-A model of the ramp generator (model/zebline.va) at every "
-        f"code in both ranges, {row_count} consecutive rows of 5 us each (1 us of reset, then a "
-        "4 us ramp), in the same testbench harness as the sign-off benches. Each corner's model "
-        "takes the parameters that the model bench measured from block simulations at that "
-        "corner. Every figure on this page comes from the model, not from the transistors. The "
-        "transistors and the model are compared at code 7 in range A only, by the model "
-        "agreement row, whose figure is repeated below.",
+        "These records run the Verilog-A model of the ramp generator (model/zebline.va) in the "
+        "same testbench harness as the sign-off benches, with the parameters that the model "
+        "bench measured from the transistors at each corner. Every figure on this page comes "
+        "from the model, except the comparisons that the model bench made with the transistors "
+        "in the same run.",
         "",
-        "For each row, the slope is the least-squares fit of out over 0.4 to 3.6 us after rst "
-        "falls, INL is the largest distance from the endpoint line over the same window, and "
-        "the code error is the slope against (k+1)/16 of the code-15 slope of the same row, "
-        "corner and range.",
+        "The model draws from vint the sum of the five group currents (u, b0, b1, b2 and b3) "
+        "that the model bench measured one by one, so a missing or swapped group shows as a "
+        "code error here. The model is deterministic without its noise, so each code runs one "
+        "row of 5 us (1 us of reset, then a 4 us ramp). The slope is the least-squares fit of "
+        "out over 0.4 to 3.6 us after rst falls, INL is the largest distance from the endpoint "
+        "line over the same window, and the code error is the slope against (k+1)/16 of the "
+        f"code-15 slope of the same corner and range. {noise_rows} consecutive rows of code 15 "
+        "in each range then run with the model's seeded noise.",
         "",
         "Run",
         "---",
@@ -246,136 +315,112 @@ def page(corners, rows, command, row_count):
         "",
         f"    {command}",
         "",
-        "It ran the model bench once at each corner under signoff and read the parameters from "
-        "the figures that the bench printed in its own command.log:",
+        "It ran the model bench once at each corner under signoff, and fails when signoff "
+        "fails the bench:",
         "",
     ]
     for corner in corners:
-        state = f" It failed: {corner.reason}." if corner.reason else ""
+        state = " It failed, so that corner has no records." if corner.reason else ""
         lines.append(f"- ``{corner.command}`` (netlists: {netlist_words(corner.last_line)})."
                      f"{state}")
-    lines += ["", "Parameters", "----------", "",
-              "The unit current of each range is a sixteenth of the code-15 array current with "
-              "vint held at vdd - 0.3 V. The capacitance C is that of code 7 with vint at "
-              "vdd - 0.25 V. The model adds c_code for each code above 7, and c_volt for each "
-              "volt that vint lies further below, which itself changes by c_volt_code a code.", ""]
-    header = ["Corner", "Iunit A (nA)", "Iunit B (nA)", "C (pF)", "c_code (fF)",
-              "c_volt (fF/V)", "c_volt_code (fF/V)", "Gain", "Offset (mV)", "r_reset (Ohm)",
-              "Code 7 error (%)"]
-    body = []
-    for corner in corners:
-        if corner.parameters is None:
-            body.append([corner.name, *["failed"] * (len(header) - 1)])
-            continue
-        p = corner.parameters
-        body.append([corner.name, f"{p['iunit_a'] * 1e9:.3f}", f"{p['iunit_b'] * 1e9:.3f}",
-                     f"{p['c_int'] * 1e12:.3f}", f"{p['c_code'] * 1e15:.2f}",
-                     f"{p['c_volt'] * 1e15:.1f}", f"{p['c_volt_code'] * 1e15:.2f}",
-                     f"{p['gain']:.5f}", f"{p['offset'] * 1e3:.2f}",
-                     f"{p['r_reset']:.0f}", f"{corner.agreement:.3f}"])
+
+    # model against transistors
+    good = [corner for corner in corners if corner.figures]
+    lines += ["", "Model against transistors", "-------------------------", "",
+              "The model bench compares code 15 in range A (code 7 for the slope) and a held "
+              "mid-ramp with the transistors at the same corner.", ""]
+    header = ["Figure", *[corner.name for corner in good]]
+    body = [[title, *[form.format(corner.figures[figure]) for corner in good]]
+            for figure, title, form in AGREEMENT]
     lines += [*mismatch.table(header, body), ""]
 
-    # what the model leaves out
-    shares = [corner for corner in corners if corner.shares]
-    if shares:
-        words = ", ".join(f"{corner.shares['unit_a_code0_pct']:+.3f} % and "
-                          f"{corner.shares['unit_b_code0_pct']:+.3f} % at {corner.name}"
-                          for corner in shares)
-        lines += [
-            "The model gives every code exactly k + 1 units and has a linear follower. On the "
-            "transistors, the array current of code 0 (range A and range B) differs from a "
-            f"sixteenth of code 15 by {words}. The model leaves this difference out of its "
-            "code errors, and the curvature of the follower out of its INL.",
-            "",
-        ]
+    # parameters
+    lines += ["Parameters", "----------", "",
+              "These are some of the parameters that the model bench measured. doc/records.csv "
+              "holds them all.", ""]
+    body = [[title, *[form.format(corner.figures[figure]) for corner in good]]
+            for figure, title, form in SHOWN]
+    lines += [*mismatch.table(header, body), ""]
 
-    # summary of each corner and range
+    # results of every code
     lines += ["Results", "-------", "",
-              "Slopes are magnitudes averaged over the rows. INL and code error are the worst "
-              "over every row and code, with the code where the worst occurs. The row spread is "
-              "the largest change of one code's slope from row to row, against its mean.", ""]
+              "INL and code error are the worst over the codes of the range, with the code "
+              "where the worst occurs. The noisy rows give the spread of the code-15 slope "
+              "(sample standard deviation over its mean) and the worst INL among them.", ""]
     header = ["Corner", "Range", "Code 0 (mV/us)", "Code 15 (mV/us)", "INL (uV)", "Code",
-              "Code error (%)", "Code", "Row spread (%)", "Failed rows"]
+              "Code error (%)", "Code", "Noisy slope spread (%)", "Noisy INL (uV)"]
     body = []
     for corner in corners:
         for range_name in RANGES:
-            selected = [row for row in rows if row.corner == corner.name
-                        and row.range_name == range_name]
+            selected = [row for row in rows if (row.corner, row.range_name) ==
+                        (corner.name, range_name)]
             if not selected:
-                body.append([corner.name, range_name, *["failed"] * 7, "all"])
+                body.append([corner.name, range_name, *["failed"] * 8])
                 continue
-            code0 = mean_slope(rows, corner.name, range_name, 0)
-            code15 = mean_slope(rows, corner.name, range_name, 15)
+            code0 = slope_of(rows, corner.name, range_name, 0)
+            code15 = slope_of(rows, corner.name, range_name, 15)
             inl = worst_row(selected, "inl")
             error = worst_row(selected, "error")
-            failed = sum(row.failed for row in selected)
-            spread = row_spread(selected)
+            noise = next((noise for noise in noises if (noise.corner, noise.range_name) ==
+                          (corner.name, range_name) and not noise.reason), None)
             body.append([
                 corner.name, range_name,
                 f"{code0:.4f}" if code0 is not None else "failed",
                 f"{code15:.3f}" if code15 is not None else "failed",
                 f"{inl.inl * 1e6:.2f}" if inl else "failed", inl.code if inl else "",
-                f"{error.error:+.3f}" if error else "failed", error.code if error else "",
-                f"{spread:.4f}" if spread is not None else "failed", f"{failed} of {len(selected)}"])
+                f"{error.error:+.4f}" if error else "failed", error.code if error else "",
+                f"{spread(noise.slopes):.4f}" if noise else "failed",
+                f"{max(noise.inls) * 1e6:.2f}" if noise else "failed"])
     lines += [*mismatch.table(header, body), "",
-              ".. image:: slope_code.png", "   :alt: Slope against code in both ranges", ""]
+              ".. image:: slope_code.png", "   :alt: Slope and code error against code in both "
+              "ranges", ""]
 
     # failures
     lines += ["Failures", "--------", ""]
-    if not failed_rows and not any(corner.reason for corner in corners):
-        lines += ["No corner and no row failed.", ""]
-    else:
-        for corner in corners:
-            if corner.reason:
-                lines.append(f"- {corner.name}: {corner.reason}")
-        reasons = {}
-        for row in failed_rows:
-            reason = row.reason if row.failed else f"no code error, because {row.error_reason}"
-            reasons.setdefault((row.corner, row.range_name, reason), []).append(row)
-        for (corner, range_name, reason), group in reasons.items():
-            codes = sorted({row.code for row in group})
-            lines.append(f"- {corner}, range {range_name}, codes "
-                         f"{', '.join(map(str, codes))}, {len(group)} rows: {reason}")
-        lines.append("")
+    listed = failures(corners, rows, noises)
+    lines += (listed if listed else ["No corner, row or noise run failed."]) + [""]
     return "\n".join(lines)
 
 
-def write_table(path, corners, rows, command):
+def write_table(path, corners, rows, noises, command):
     with open(path, "w", newline="") as stream:
         stream.write(f"# Generated by zebline/records.py with: {command}\n")
-        stream.write("# Every figure comes from the Verilog-A model, with the parameters that "
-                     "the model bench printed at the same corner.\n")
+        stream.write("# Figures of the model bench at each corner (model parameters and its "
+                     "comparisons with the transistors), then figures of the Verilog-A model.\n")
         writer = csv.writer(stream)
-        writer.writerow(["corner", "range", "code", "row", "figure", "value", "unit", "status"])
+        writer.writerow(["corner", "range", "code", "figure", "value", "status"])
 
-        # parameters and agreement of each corner
+        # the model bench's figures
         for corner in corners:
-            for figure, name, scale, unit in PARAMETER_FIGURES:
-                if corner.parameters is None:
-                    writer.writerow([corner.name, "", "", "", figure, "", unit,
-                                     f"failed: {corner.reason}"])
-                else:
-                    writer.writerow([corner.name, "", "", "", figure,
-                                     f"{corner.parameters[name] / scale:.6g}", unit, "ok"])
-            if corner.agreement is None:
-                writer.writerow([corner.name, "A", 7, "", AGREEMENT, "", "%",
-                                 f"failed: {corner.reason}"])
-            else:
-                writer.writerow([corner.name, "A", 7, "", AGREEMENT, f"{corner.agreement:.6g}",
-                                 "%", "ok"])
+            status = f"failed: {corner.reason}" if corner.reason else "ok"
+            if not corner.figures:
+                writer.writerow([corner.name, "", "", "model bench", "", status])
+                continue
+            names = [name for name, _, _ in AGREEMENT] + [name for name, _, _ in model.FIGURES]
+            for figure in names:
+                writer.writerow([corner.name, "", "", figure, f"{corner.figures[figure]:.6g}",
+                                 status])
 
-        # figures of every row
+        # every code
         for row in rows:
-            for figure, value, scale, unit, reason in (
-                    ("slope_mv_per_us", row.slope, -1e-3, "mV/us", row.reason),
-                    ("inl_uv", row.inl, 1e6, "uV", row.reason),
-                    ("code_error_pct", row.error, 1, "%", row.error_reason or row.reason)):
-                if value is None:
-                    writer.writerow([row.corner, row.range_name, row.code, row.row, figure, "",
-                                     unit, f"failed: {reason}"])
-                else:
-                    writer.writerow([row.corner, row.range_name, row.code, row.row, figure,
-                                     f"{value * scale:.6g}", unit, "ok"])
+            for figure, value, scale, reason in (
+                    ("slope_mv_per_us", row.slope, -1e-3, row.reason),
+                    ("inl_uv", row.inl, 1e6, row.reason),
+                    ("code_error_pct", row.error, 1, row.error_reason or row.reason)):
+                writer.writerow([row.corner, row.range_name, row.code, figure,
+                                 "" if value is None else f"{value * scale:.6g}",
+                                 f"failed: {reason}" if value is None else "ok"])
+
+        # noisy rows
+        for noise in noises:
+            if noise.reason:
+                writer.writerow([noise.corner, noise.range_name, NOISE_CODE, "noise rows", "",
+                                 f"failed: {noise.reason}"])
+                continue
+            writer.writerow([noise.corner, noise.range_name, NOISE_CODE,
+                             "noisy_slope_spread_pct", f"{spread(noise.slopes):.6g}", "ok"])
+            writer.writerow([noise.corner, noise.range_name, NOISE_CODE, "noisy_inl_worst_uv",
+                             f"{max(noise.inls) * 1e6:.6g}", "ok"])
 
 
 def plot(path, corners, rows):
@@ -383,21 +428,29 @@ def plot(path, corners, rows):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(1, 2, figsize=(7, 3), dpi=100)
+    figure, axes = pyplot.subplots(2, 2, figsize=(7, 5), dpi=100, sharex=True)
     codes = np.arange(CODES)
-    for axis, range_name in zip(axes, RANGES):
+    for column, range_name in enumerate(RANGES):
         for corner in corners:
-            slopes = [mean_slope(rows, corner.name, range_name, code) for code in codes]
-            if any(slope is None for slope in slopes):
+            selected = {row.code: row for row in rows if (row.corner, row.range_name) ==
+                        (corner.name, range_name)}
+            if len(selected) != CODES or any(row.failed for row in selected.values()):
                 continue
-            axis.plot(codes, slopes, marker="o", markersize=3, linewidth=1, label=corner.name)
-        axis.set_title(f"range {range_name}", fontsize=9)
-        axis.set_xlabel("code", fontsize=8)
-        axis.set_ylabel("slope (mV/us)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(linewidth=0.3)
-        axis.legend(fontsize=7)
-    figure.suptitle("Model records, slope against code", fontsize=9)
+            axes[0, column].plot(codes, [-selected[code].slope * 1e-3 for code in codes],
+                                 marker="o", markersize=3, linewidth=1, label=corner.name)
+            if all(selected[code].error is not None for code in codes):
+                axes[1, column].plot(codes, [selected[code].error for code in codes], marker="o",
+                                     markersize=3, linewidth=1, label=corner.name)
+        axes[0, column].set_title(f"range {range_name}", fontsize=9)
+        axes[0, column].set_ylabel("slope (mV/us)", fontsize=8)
+        axes[1, column].set_ylabel("code error (%)", fontsize=8)
+        axes[1, column].set_xlabel("code", fontsize=8)
+        for axis in axes[:, column]:
+            axis.tick_params(labelsize=7)
+            axis.grid(linewidth=0.3)
+            axis.legend(fontsize=7)
+    figure.suptitle("Verilog-A model in make records, slope and code error against code",
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
@@ -407,12 +460,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the long code sweeps on the Verilog-A "
                                      "model and write doc/records.rst.")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), help="sign-off corners")
-    parser.add_argument("--rows", type=int, default=ROWS, help=f"rows a code (default {ROWS})")
+    parser.add_argument("--noise-rows", type=int, default=NOISE_ROWS,
+                        help=f"noisy rows of code 15 in each range (default {NOISE_ROWS})")
     parser.add_argument("--out", default=OUT, help=f"run folder (default {OUT})")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="cores for signoff")
     arguments = parser.parse_args(argv)
-    if arguments.rows < 1:
-        parser.error("--rows must be 1 or more")
+    if arguments.noise_rows < 2:
+        parser.error("--noise-rows must be 2 or more")
     if not OSDI.is_file():
         raise SystemExit(f"{OSDI} does not exist, so run make model first")
     command = "python3 -m zebline.records " + " ".join(argv if argv is not None else sys.argv[1:])
@@ -421,8 +475,8 @@ def main(argv=None):
     # take the parameters at each corner
     corners = [bench_parameters(name, out, arguments.cores) for name in arguments.corners]
 
-    # run every code in both ranges on the model
-    rows = []
+    # run every code in both ranges on the model, then the noisy rows
+    rows, noises = [], []
     for corner in corners:
         if corner.reason:
             progress(f"{corner.name}: no records, {corner.reason}")
@@ -431,25 +485,29 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
         for range_name in RANGES:
             for code in range(CODES):
-                results = run_code(folder, corner.name, corner.parameters, corner.vdd,
-                                   range_name, code, arguments.rows, OSDI)
-                rows += results
-                failed = sum(result.failed for result in results)
-                slopes = [-result.slope * 1e-3 for result in results if result.slope is not None]
-                words = f"{np.mean(slopes):.4f} mV/us" if slopes else "no slope"
-                progress(f"{corner.name}: range {range_name} code {code:2d}, {words}, "
-                         f"{failed} of {arguments.rows} rows failed")
+                row = run_code(folder, corner.name, corner.parameters, corner.vdd, range_name,
+                               code, OSDI)
+                rows.append(row)
+                words = f"{-row.slope * 1e-3:.4f} mV/us" if row.slope else f"failed: {row.reason}"
+                progress(f"{corner.name}: range {range_name} code {code:2d}, {words}")
+            noise = run_noise(folder, corner.name, corner.parameters, corner.vdd, range_name,
+                              arguments.noise_rows, OSDI)
+            noises.append(noise)
+            words = (f"slope spread {spread(noise.slopes):.4f} %" if not noise.reason
+                     else f"failed: {noise.reason}")
+            progress(f"{corner.name}: range {range_name}, {arguments.noise_rows} noisy rows, "
+                     f"{words}")
     add_code_errors(rows)
 
     # write the page, the table and the plot
-    (ROOT / PAGE).write_text(page(corners, rows, command.strip(), arguments.rows))
-    write_table(ROOT / TABLE, corners, rows, command.strip())
+    (ROOT / PAGE).write_text(page(corners, rows, noises, command.strip(), arguments.noise_rows))
+    write_table(ROOT / TABLE, corners, rows, noises, command.strip())
     plot(ROOT / PLOT, corners, rows)
     progress(f"wrote {PAGE}, {TABLE} and {PLOT}")
-    failures = (sum(row.failed or row.error is None for row in rows)
-                + sum(corner.reason is not None for corner in corners))
-    if failures:
-        raise SystemExit(f"{failures} corners or rows failed, as the records list")
+    listed = failures(corners, rows, noises)
+    if listed:
+        raise SystemExit(f"records failed at {len(listed)} places, as {PAGE} lists:\n"
+                         + "\n".join(listed))
 
 
 if __name__ == "__main__":
