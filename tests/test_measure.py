@@ -554,13 +554,24 @@ def test_read_wrdata_merges_a_run_of_repeats(tmp_path, header):
 
 @pytest.mark.parametrize("shift, accepted", [(0.9e-5, True), (1.1e-5, False)])
 def test_read_wrdata_repeat_tolerance_is_reltol_of_full_scale(tmp_path, shift, accepted):
-    # out spans up to 1.2 V, so a repeat may differ by 12 uV
-    rows = [(1e-6, 1.8, 1.2), (2e-6, 1.8, 1.1), (2e-6, 1.8, 1.1 + 1.2 * shift), (3e-6, 0.0, 1.0)]
+    # out sits at 1.1 V on both sides of the repeat, so the repeat may differ by 11 uV
+    rows = [(1e-6, 1.8, 1.1), (2e-6, 1.8, 1.1), (2e-6, 1.8, 1.1 + 1.1 * shift), (3e-6, 0.0, 1.1)]
     write_repeats(tmp_path / "run.txt", rows)
     if accepted:
         assert measure.read_wrdata(tmp_path / "run.txt", "v(out)")["time"].size == 3
     else:
         with pytest.raises(ValueError, match="v\\(out\\)"):
+            measure.read_wrdata(tmp_path / "run.txt", "v(out)")
+
+
+@pytest.mark.parametrize("value, accepted", [(1.15, True), (1.25, False), (0.95, False)])
+def test_read_wrdata_repeat_must_lie_between_its_neighbours(tmp_path, value, accepted):
+    rows = [(1e-6, 1.8, 1.2), (2e-6, 1.8, 1.1), (2e-6, 1.8, value), (3e-6, 0.0, 1.0)]
+    write_repeats(tmp_path / "run.txt", rows)
+    if accepted:
+        assert list(measure.read_wrdata(tmp_path / "run.txt", "v(out)")["v(out)"]) == [1.2, 1.1, 1.0]
+    else:
+        with pytest.raises(ValueError, match="line 4 repeats time"):
             measure.read_wrdata(tmp_path / "run.txt", "v(out)")
 
 
@@ -673,3 +684,18 @@ def test_band_rms_refuses_a_garbled_record():
         measure.band_rms(t, v, 200e3, 1e9, 10e-9, 100e-6)
     with pytest.raises(ValueError):
         measure.band_rms(t, v[:-1], 200e3, 1e9, 10e-9, 100e-6)
+
+
+def test_read_wrdata_keeps_a_repeat_on_a_steep_edge():
+    # rows of a model record on the rising edge of rst, where rst moves 62 uV between two
+    # points that print as one time, between the values of the rows around them
+    data = measure.read_wrdata(CASES / "wrdata_repeat_edge.txt", ["v(rst)", "v(out)"])
+    assert data["time"].size == 7
+    assert data["v(rst)"][3] == pytest.approx(0.658032358, abs=1e-12)
+
+
+def test_read_wrdata_refuses_a_repeat_beyond_the_edge_slope(tmp_path):
+    text = (CASES / "wrdata_repeat_edge.txt").read_text().replace("6.58094928e-01", "6.59094928e-01")
+    (tmp_path / "edge.txt").write_text(text)
+    with pytest.raises(ValueError, match="line 6 repeats time"):
+        measure.read_wrdata(tmp_path / "edge.txt", ["v(rst)", "v(out)"])

@@ -318,10 +318,12 @@ def _header_columns(tokens):
 
 
 def _merge_repeats(path, data, column, numbers, titles):
-    """Rows of data with the scale rising, one row kept of each printed repeat.
+    """Rows of data with the scale rising, one row kept of each run of a printed value.
 
-    A scale that goes back, or a repeat whose values differ by more than the solver's
-    tolerance, is a broken record and raises.
+    Solver points closer than the last printed digit of the scale print as one value, so
+    their values must lie between those of the rows just before and just after the run,
+    within the solver's tolerance. A scale that goes back, or a repeat outside those bounds,
+    is a broken record and raises.
     """
     scale = data[:, column]
     steps = np.diff(scale)
@@ -330,22 +332,29 @@ def _merge_repeats(path, data, column, numbers, titles):
         raise ValueError(f"{path} line {numbers[row]}: {titles[column]} goes back from "
                          f"{scale[row - 1]:.12g} to {scale[row]:.12g}")
 
-    # compare each repeat with the row that is kept
-    allowed = REPEAT_TOLERANCE * np.max(np.abs(data), axis=0)
+    # bound each run by its neighbours
+    tolerance = REPEAT_TOLERANCE * np.max(np.abs(data), axis=0)
     keep = np.ones(len(data), dtype=bool)
-    kept = 0
-    for row in range(1, len(data)):
-        if steps[row - 1] > 0:
-            kept = row
-            continue
-        difference = np.abs(data[row] - data[kept])
-        if np.any(difference > allowed):
-            bad = int(np.flatnonzero(difference > allowed)[0])
-            raise ValueError(
-                f"{path} line {numbers[row]} repeats {titles[column]} {scale[row]:.12g} with "
-                f"{titles[bad]} {data[row, bad]:.12g} against {data[kept, bad]:.12g}, beyond "
-                f"the solver's tolerance")
-        keep[row] = False
+    first = 0
+    while first < len(data):
+        last = first
+        while last + 1 < len(data) and scale[last + 1] == scale[first]:
+            last += 1
+        if last > first:
+            bounds = [data[first]] + [data[row] for row in (first - 1, last + 1)
+                                      if 0 <= row < len(data)]
+            low = np.min(bounds, axis=0) - tolerance
+            high = np.max(bounds, axis=0) + tolerance
+            for row in range(first + 1, last + 1):
+                outside = (data[row] < low) | (data[row] > high)
+                if np.any(outside):
+                    bad = int(np.flatnonzero(outside)[0])
+                    raise ValueError(
+                        f"{path} line {numbers[row]} repeats {titles[column]} "
+                        f"{scale[row]:.12g} with {titles[bad]} {data[row, bad]:.12g}, outside "
+                        f"the rows around it beyond the solver's tolerance")
+            keep[first + 1:last + 1] = False
+        first = last + 1
     return data[keep]
 
 
