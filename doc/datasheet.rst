@@ -109,7 +109,7 @@ Ports
      - output
      - one-clock pulse when a ramp of 200 cycles ends
 
-The sequencer has no synchroniser of its own. rst_n clears every flop at once when it falls, but its rising edge must meet the recovery and removal times of the flops on clk, so you must release it from a reset synchroniser on clk (two flops, asserted asynchronously and released on clk). enable, code_in, range_in and frame_start are sampled on the rising edge of clk and must meet its setup and hold times.
+The sequencer has no synchroniser of its own. rst_n clears every flop at once when it falls, but its rising edge must meet the recovery and removal times of the flops on clk, so you must release it from a reset synchroniser on clk (two flops, asserted asynchronously and released on clk). enable, code_in, range_in and frame_start are sampled on the rising edge of clk and must meet its setup and hold times. The flow times them with input delays of 0.5 ns to 4 ns after that edge, so they must change inside that window.
 
 Bring frame_start and range_in from another clock domain as follows. Pass frame_start through a two-flop synchroniser on clk followed by an edge detector, so that the sequencer sees a one-clock pulse, and set range_in before the frame start and hold it until at least three clk cycles after it, so that it is steady when the pulse samples it. Never drive frame_start straight from another clock. It reaches the range flop and the hold counter's flops through paths of different delay, so an edge that arrives between their sampling instants applies the new range with the old count and skips the range hold.
 
@@ -139,17 +139,17 @@ Performance
 
 Each row below is held at the three sign-off corners: tt (1.8 V, 27 C), ss_1v62_m40c (1.62 V, -40 C, res and cap high) and ff_1v98_85c (1.98 V, 85 C, res and cap low). The figures come from these runs:
 
-- extracted: `signoff run signoff/zebline.toml` (SIGNOFF PASS), with the core drawn by layout/core.py and extracted for capacitance, the other blocks as schematics with estimated wire loads; the range-change settling and the ratio also from `signoff sim signoff/zebline.toml gain_switching`, run after that bench began to print its settling time;
-- schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every bench, in three commands (the ramp bench after the sequencer's hold changed, and the gain switching bench after it began to print its settling);
-- model: the Verilog-A model (model/zebline.va) in the code-sweep records of `make records`, with the parameters that the model bench measured at each corner (doc/records.rst).
+- extracted core: `signoff run signoff/zebline.toml` (SIGNOFF PASS), with the core drawn by layout/core.py and extracted for capacitance, and the drive, the integrator and the buffer as schematics with estimated wire loads. signoff's record calls these runs "schematic", because three of the four blocks are schematics, and this datasheet calls them "extracted core".
+- schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every whole-circuit bench at the three corners (`make schematic`), with the core as its schematic too.
+- model: the model bench in the same sign-off run, which compares the Verilog-A model (model/zebline.va) with the transistors on the code-15 INL and on the noise of a held mid-ramp.
 
 The table is written by `make datasheet` from those runs.
 
 .. include:: datasheet_rows.rst
 
-The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Every other row, and every stretch goal but that one, is met at every corner.
+The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Part of that figure is an extraction artefact: Magic gives the balance capacitors on vint, whose source and drain are both on vint, the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn. With only those terminals corrected, the figure reads 148.9 uV. The row counts as met only when the stock extraction meets it. Every other row, and every stretch goal but that one, is met at every corner.
 
-The first three plots are drawn by `make plots` from the records of the extracted sign-off run above. The slope against code comes from the model, in `make records`.
+The first three plots are drawn by `make plots` from the records of the sign-off run above (extracted core). The slope against code comes from the model, in `make records`.
 
 .. image:: ramp_corners.png
    :alt: Code-15 row after power-up at the three corners
@@ -166,7 +166,7 @@ The first three plots are drawn by `make plots` from the records of the extracte
 Power
 -----
 
-The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.128 mW at tt, 50 MHz, from OpenSTA's report of the routed design with 0.1 transitions a cycle on every input (flow bench, in the same sign-off run), which is an estimate and not a figure from a waveform. The sum, 0.511 mW, stays under the 0.75 mW that the specification allows.
+The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.080 mW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A. That figure comes from OpenSTA's power report of the routed sequencer, with the activity of every pin read from a gate-level VCD of the routed netlist in Icarus (flow bench in the same sign-off run, 79.8 uW). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 0.159 mW. The sum, 0.463 mW, stays under the 0.75 mW that the specification allows, and so does the sum with the estimate, 0.542 mW.
 
 Bench current
 -------------
@@ -230,7 +230,64 @@ The supply bench is `signoff sim benches/datasheet.toml supply`, and the slope r
 Model
 -----
 
-model/zebline.va is a Verilog-A model of the macro for system simulation, compiled with OpenVAF (`make model`). It has the macro's ports. While rst is high, vint is pulled to vdd through r_reset. While rst is low, vint falls at (k + 1) Iunit / C, with Iunit set by rng, and out follows as gain · vint + offset. The capacitance on vint has a small code- and level-dependent part, so the model also shows the INL that comes from vint. Reset, code and range are level inputs, and the model uses continuous-time equations only. The model bench (`signoff sim signoff/zebline.toml model`) measures every parameter from block runs at the corner and compares a code-7 row of the model with the transistors. The parameters below are those that it printed in the runs of `make records`, with the extracted core, and the sign-off run printed the same values.
+model/zebline.va is a Verilog-A model of the macro for system and column simulation, compiled with OpenVAF (`make model`). It has the macro's ports and uses continuous-time equations only, with reset, code and range as level inputs. Every parameter is measured by the model bench (`signoff sim signoff/zebline.toml model`) from the transistors at the same corner, and the bench writes the model card with them. The model contains:
+
+- the five group currents, measured one by one in each range, so a missing or swapped group shows at its codes, with their output conductance and the leakage into vint;
+- the bench current on iref, which the unit current follows, and the mirror gate line and the sink bias line as internal nodes with their measured time constants, so a range change or a power-up takes effect over microseconds as on the transistors;
+- the capacitance on vint as a cubic in vint with a code-dependent part, and slow branches on vint that carry the rest of the ramp's bend;
+- the reset switch, the charge left on vint when it opens, and the coupling from vdd onto vint;
+- the follower's cubic transfer curve, its output resistance and its gate and output capacitances, and its supply gain;
+- the supply current of the sink and of the dumped groups.
+
+Verilog-A noise acts only in .noise, and a column bench is a transient, so the model's SPICE wrapper (the subcircuit that the model bench writes around the model card) adds one seeded trrandom source, shaped from the dark frame bench's spectrum and injected as currents into vint and out.
+
+The model bench compares the model with the transistors at every corner, and each comparison is a row of this macro's own configuration. The figures below come from the sign-off run (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - Code-7 slope, model against transistors (%)
+     - 2
+     - 0.006
+     - 0.004
+     - 0.006
+   * - Code-15 INL, transistors and model (uV)
+     - within 10 uV
+     - 105.9 and 109.2
+     - 88.5 and 92.3
+     - 161.5 and 162.9
+   * - Output 0.4 us into a code-15 row, model less transistors (mV)
+     - within 0.5 mV
+     - -0.090
+     - -0.047
+     - -0.136
+   * - Start level, model less transistors (mV)
+     - within 0.2 mV
+     - 0.000
+     - 0.000
+     - 0.001
+   * - Output 1 us after a 10 mV supply step, transistors and model (mV)
+     - within 15 %
+     - 0.157 and 0.155
+     - 0.144 and 0.136
+     - 0.167 and 0.169
+   * - Noise of a held mid-ramp, .noise estimate and model transient rms (uVrms)
+     - within 15 %
+     - 13.76 and 13.26
+     - 11.85 and 11.53
+     - 16.07 and 15.27
+   * - Supply current mid-row, model against transistors (%)
+     - printed
+     - -0.12
+     - -0.16
+     - -0.33
+
+The main parameters at each corner, from the same run, are these.
 
 .. list-table::
    :header-rows: 1
@@ -239,34 +296,48 @@ model/zebline.va is a Verilog-A model of the macro for system simulation, compil
      - tt
      - ss_1v62_m40c
      - ff_1v98_85c
-   * - iunit_a (nA)
-     - 390.3
-     - 390.2
-     - 390.4
-   * - iunit_b (nA)
-     - 97.64
-     - 97.61
-     - 97.67
-   * - c_int (pF)
+   * - Unit current, range A and range B (nA)
+     - 390.06 and 97.58
+     - 390.05 and 97.56
+     - 390.10 and 97.62
+   * - Capacitance on vint at code 7 (pF)
      - 51.26
-     - 57.33
-     - 45.47
-   * - gain
-     - 0.9941
-     - 0.9942
-     - 0.9938
-   * - offset (mV)
-     - -570.9
-     - -636.4
-     - -513.5
-   * - r_reset (Ohm)
+     - 57.36
+     - 45.46
+   * - Follower gain and offset (mV)
+     - 0.9941 and -570.9
+     - 0.9942 and -636.4
+     - 0.9938 and -513.5
+   * - Follower output resistance (Ohm)
+     - 246.8
+     - 200.5
+     - 296.0
+   * - Coupling from vdd onto vint (fF)
+     - 621
+     - 569
+     - 625
+   * - Gate line time constant, into range A and into range B (us)
+     - 2.83 and 1.88
+     - 2.83 and 2.38
+     - 2.83 and 1.80
+   * - Sink bias line time constant (us)
+     - 2.84
+     - 2.90
+     - 2.67
+   * - Supply current (uA)
+     - 204.7
+     - 214.3
+     - 197.0
+   * - Reset switch (Ohm)
      - 695
      - 888
      - 606
 
-The model leaves out the leakage into vint and the follower's curvature. At ff_1v98_85c that leakage leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15.
+The model's INL is compared only at code 15 in range A, and its settling after a range change or a power-up is taken from the measured time constants but not compared with a transistor run. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
 
 Limits of this release
 ----------------------
 
 The core (reference mirror, array and steering switches) is drawn and extracted, but the drive, the integrator and the buffer are schematics, and the routes between the blocks are estimated capacitances. The follower's p-well and deep n-well junctions are estimated capacitances too, because the kit's diode models lose current in ngspice. Noise is a .noise estimate at a held mid-ramp point, not a periodic noise analysis. The sequencer has no reset synchroniser of its own, so its reset must be released by one on clk.
+
+The core's layout is clean in Magic's full rules and the kit's KLayout deck, and the kit's density deck finds no rule missed on it when it is judged as a finished tile (`signoff run signoff/core.toml`). The sign-off DRC leaves antenna rules out, so the core configuration runs Magic's antenna check in a bench of its own, which finds no violation. The flow's GDS of the sequencer passes the kit's KLayout deck, without the density deck, which belongs to the chip's top level.

@@ -167,7 +167,7 @@ A model with one capacitance on vint matched the code-7 slope of the transistors
 Sequencer constraints
 ---------------------
 
-The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power, 131 uW at tt in a `make flow` run before the testbench's RTL fixes and 128 uW in `signoff run signoff/zebline.toml` after them (routed layout), assumes 0.1 transitions a cycle on every input and is an estimate from OpenSTA, not a figure from the testbench's waveforms.
+The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power was first an estimate from OpenSTA with 0.1 transitions a cycle on every input, 131 uW at tt in a `make flow` run before the testbench's RTL fixes and 128 uW in `signoff run signoff/zebline.toml` after them (routed layout). The flow bench now reads it from a gate-level VCD, as a note below records.
 
 Planted drive fault gave no figure
 ----------------------------------
@@ -178,3 +178,63 @@ Bench current sweep refused
 ---------------------------
 
 The first bench current runs gave the error as a parameter of the harness and swept it with `--at` on the absolute gain bench, and the sign-off command stopped because that deck never uses the parameter itself. The sweep now has its own deck, benches/bench_current.spice, which sets the harness's bench current from iref_error, and it runs from benches/datasheet.toml so that CI never runs it.
+
+Review repairs and the model's missing terms
+============================================
+
+The notes below were met while the review of the built macro was answered and the model was completed. Each names its run.
+
+Extraction doubles the junction on vint
+---------------------------------------
+
+Each balance capacitor is a pfet with its source and drain on vint. Magic records the junction of each device terminal, but for such a device it records one side only, and ext2spice then gives the other side the whole node's junction, so the extracted core carries 121.8 um2 and 854.5 um of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals set to their own area in a copy of the extracted netlist, the code-15 INL reads 148.9 uV at ff_1v98_85c and 97.3 uV at tt, against 161.9 uV and 106.1 uV with the stock netlist (`signoff sim` of row_conversion at both corners, with the copy named as the core's extracted netlist in a scratch configuration). A test cell with source and drain joined in diffusion around the end of the gate (W = 3.75 um, L = 1 um) gave both terminals the whole region's area of 2.97 um2, so that drawing is no better and was not kept. The core stays drawn as it was. The code-15 stretch row counts as met only when the stock extraction meets it, and the vint junction bench prints both areas in every run of the core configuration.
+
+Model bench sweeps ran slowly
+-----------------------------
+
+A DC sweep of 111 points took 25 s inside the sign-off command and 1.5 s in a plain ngspice run, because the command's start-up file sets ngbehavior=hsa, under which every DC point steps gmin, and the follower's operating point moved by about 7 mV as well. The model bench now reads its levels from op points inside its AC deck. Every model figure comes from runs under the sign-off command, and the bench takes about 31 s at each corner.
+
+Noise source in the model wrapper
+---------------------------------
+
+A current source with trrandom kept its first value in ngspice 45, which gave a drift of 10 nA on vint. The noise now comes from a transconductance driven by a trrandom voltage, injected as currents into vint and out, because a voltage source in series between two capacitors stopped the run with "timestep too small". The steps of the random source start 3.7 ns off the row's edges, because a step that lands on a source's edge stopped the run too.
+
+Supply coupling in the model
+----------------------------
+
+A capacitor from vdd to vint in the model made the supply's branch current ring under the trapezoidal rule at the fast edge of vint when the reset closes, and 16 of 40 decks with the model's parameters moved by a few percent stopped on the time step. The model now moves vint with vdd through the measured coupling but draws no current from vdd for it, and 160 such decks ran. A plain series branch with a negative capacitance stopped the run in the same way, so each slow branch on vint is a low-pass copy of vint with a positive time constant.
+
+Model lag and level inputs
+--------------------------
+
+With the range's time constant multiplying ddt() of the gate line, OpenVAF added an implicit equation, and with the time constant dividing it the run took 687,000 points. The lag keeps a fixed coefficient on its derivative, and its internal nodes hold each line's departure from its final value in hundredths, so the solver's voltage tolerance stays under the supply current's. The level inputs first used a tanh, whose tail let 1.2e-4 of the reset switch conduct during the ramp and put the slope 0.7 % low. They are now a quintic that is exactly 0 or 1 outside 0.25 V on either side of half the supply.
+
+Model slope and level from the bench current
+--------------------------------------------
+
+The bench source's 1 GOhm adds about 1 nA to the 1.56 uA, which put the model's slope 0.07 % high and its start level 31 uV low. The group currents are normalised to exactly 1.56 uA, and the bench current at which the follower was measured is recorded with it. At ss_1v62_m40c the capacitance on vint bends sharply near the end of a code-15 row, which left the model's INL 13 uV off, so the capacitance fit covers only the levels that a code-15 row reaches. The first range-settling fit took the sample at a range change, which already holds part of the edge, and the schematic run refused it, so each response now ends 0.1 us before the next change.
+
+Sequencer reset in the ramp bench
+---------------------------------
+
+The power-on reset of the ramp bench was low from 0 s, and d_cosim hands its first values to Icarus without an event, so the sequencer's asynchronous reset never acted and its outputs were unknown, read as 0, until the clock's first edge at 1 us. The power-on reset now starts high and falls at 10 ns, and rst is high 3.2 ns later (tt deck run to 12 us with the bridge outputs saved). The ramp figures did not change (swing 476.7 mV, power-up hold 40.018 us at tt, extracted core).
+
+Short holds cut the ramp
+------------------------
+
+With holds of 2 us and 2.4 us the sequencer's counter was 7 bits wide, so every ramp ended after 72 cycles and the logic bench reported 257,085 failures. The counter is now sized from the longest of the holds and the ramp. The same short holds then gave 471 failures from a fault that the long holds hide: when enable fell mid-ramp on the edge that also brought a new range, the rest of the ramp count became the floor of the range hold. The range hold is now loaded afresh there, and each hold must be longer than the 50-cycle reset. The reset test also missed state, because removing the reset of the pending range or of the counter left every output known, so it now checks both in every instance.
+
+Sequencer power from its waveforms
+----------------------------------
+
+With 0.1 transitions a cycle on every input, OpenSTA's estimate rose from 128 to 159 uW with the counter fix, while the power read from a gate-level VCD of ten steady rows moved only from 78.6 to 79.8 uW (flow bench, before and after the fix). The VCD figure is the one that the datasheet adds to the macro's power. The flow's GDS carries its pins on datatype 16 only, and the kit's KLayout deck reads only drawing shapes, so the flow bench copies them to datatype 20 before the deck runs. It finds no error.
+
+Post scripts printed before they had read every record
+------------------------------------------------------
+
+The known-answer tests of the post scripts found that the supply, ramp and row conversion posts printed their first figures before they had read or measured every record, so a broken later record left a figure printed while the post failed. Each now prints only after every record is read. The dark frame post crashed on a missing contributions file and passed a garbled one, and it now refuses both.
+
+One sample printed two points as one time
+-----------------------------------------
+
+Code consistency at tt with seed 291 gave no figure, because its record held two rows at 20.002 us, the end of rst's rising edge. Printed with 15 digits, the two solver points are 0.31 fs apart, and the record's 11 digits print them as one time. The reader now keeps one row of a run of rows at one printed time when each value lies between those of the rows just before and just after the run, within the benches' reltol, and refuses any other repeat or a time that goes back. Sample 291 then gives 0.328 % (signoff's deck for that sample, rerun with seed 291 in ngspice, extracted core). The model's records print 9 digits and showed runs of up to five such rows on the edges of rst.

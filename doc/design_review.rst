@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut.
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20, 21 and 40 stay open for the drawn macro and its datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,118 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - Blocks rows at a crossing
      - The on-switches keep the first cut's widths, and case 12 is met by the balance capacitors instead.
      - The core testbench and row conversion at that crossing, in the crossing record.
+   * - 19
+     - The balance pfets have source and drain on vint, and Magic gives one of their terminals the whole node's junction area, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn.
+     - Stretch row
+     - A drawing with source and drain joined in diffusion around the gate's end was tried, and Magic gave both terminals the whole region's area, so it was not kept. The stretch row stays pending with a reason that names the tool and both figures (148.9 uV at ff_1v98_85c with only those areas corrected, 161.9 uV stock). The row counts as met only when the stock extraction meets it.
+     - The vint junction bench of the core configuration prints the drawn area on vint from the GDS, the extracted area and their ratio, and holds the drawn area to the schematic's within 1 %. Row conversion at ff_1v98_85c in every sign-off run.
+   * - 20
+     - The mirror gate line, iref and the filter resistors are bare, so about 3 fF from a reset-synchronous route onto the gate line spends the stretch goal.
+     - Blocks a row once routes pass
+     - Open. A vss-tied shield and a tap row belong to the drawn macro.
+     - Open, for the drawn macro.
+   * - 21
+     - The core cannot be placed: its ports are labels inside the cell, with no pins, LEF or guard ring.
+     - User-facing
+     - Open. Ports at the edge with pins and a LEF belong to the drawn macro.
+     - Open, for the drawn macro.
+   * - 22
+     - With bits b2 and b3 swapped in the drive, `make records` logged the model bench's failure yet wrote that no row failed and exited 0, and every code of the model was exactly k + 1 units.
+     - False pass
+     - The model draws the sum of five group currents, each measured alone at the corner. The records take no corner whose model bench misses a row, list the missed rows and exit non-zero.
+     - A test applies the drive fault to a copy of the project and runs the records at tt, which fail on model_agreement. The planted fault drive_swap still fails model_agreement in every sign-off run.
+   * - 23
+     - The model's code-15 INL came only from a straight-line C(V): 132.2 uV against 161.5 uV at ff and 106.5 against 88.5 at ss.
+     - User-facing
+     - The model carries the follower's measured cubic curve, a cubic, code-dependent capacitance on vint and four slow branches on vint, each measured by the model bench at the corner.
+     - Model bench row model_inl (within 10 uV of the transistors) at every corner.
+   * - 24
+     - The follower's output resistance was typed in at 10 Ohm, so at 0.4 us the model's out sat 9.56 mV below the transistors' at ff.
+     - User-facing
+     - r_out and its slope against vint are measured at a code-15 row's load current (about 200 to 300 Ohm), with the follower's gate and output capacitances.
+     - Model bench row model_early (output at 0.4 us within 0.5 mV) at every corner.
+   * - 25
+     - A 10 mV supply step moved the transistors' out by +0.167 mV and the model's by -0.009 mV at ff.
+     - User-facing
+     - The coupling from vdd onto vint (about 0.6 pF) and the follower's supply gain are measured and placed in the model, which moves vint with vdd through that coupling.
+     - Model bench row model_supply_step (within 15 %) at every corner.
+   * - 26
+     - The model had no noise, no slow bias lines, no dependence on the bench current and no supply current.
+     - User-facing
+     - A seeded trrandom source in the model's SPICE wrapper sized from the dark frame spectrum, the gate and sink lines as internal nodes with measured time constants, the unit current following the bench current on iref, and the sink and the dumped groups drawn from vdd.
+     - Model bench row model_noise (transient rms within 15 % of the .noise estimate) at every corner, and its printed supply current against the transistors'.
+   * - 27
+     - frame_start reaches the range flop and the hold counter's flops at different times, so an edge from another clock domain between them applies the range with the old count.
+     - User-facing
+     - The datasheet states that enable, code_in, range_in and frame_start are sampled on clk and must meet its setup and hold, and how to bring frame_start and range_in across domains.
+     - Datasheet (sequencer ports). The logic bench drives every input on clk.
+   * - 28
+     - The ramp bench's power-on reset never fell, so the sequencer's asynchronous reset was never applied and its outputs read 0 until the first clock edge.
+     - Costs coverage
+     - por now starts high and falls at 10 ns, so the sequencer is reset before the clock starts.
+     - Ramp bench at every corner, and two co-simulation tests, one of which shows that the old por leaves rst low before the first clock edge.
+   * - 29
+     - The hold counter was sized from the holds alone, so holds under the ramp's 200 cycles truncate every ramp.
+     - Latent
+     - The counter is sized from the longest of the holds and the ramp, and a cut-ramp fault that short holds exposed (enable falling mid-ramp with a new range) is fixed. Each hold must also be longer than the plain reset.
+     - A test runs the logic bench and the reset test with 2 us and 2.4 us holds (0 failures, full rows in both ranges), and the old sizing, applied as a patch to a copy, fails it.
+   * - 30
+     - The reset test missed internal state: removing the reset of range_next or of the counter left unknown_outputs at 0.
+     - Costs coverage
+     - The reset test also checks range_next and the hold count of every instance (unknown_state, its own row) and stops unless every instance began a ramp.
+     - Tests apply each of the two mutations as a patch to a copy: unknown_state 6281 and 12036.
+   * - 31
+     - The flow's GDS was never checked by a DRC deck.
+     - Costs coverage
+     - The flow bench copies the pins to the drawing datatype and runs the kit's KLayout deck on the GDS, on one thread. A missing or unreadable report fails.
+     - Flow bench, row flow_gds_drc (0 errors).
+   * - 32
+     - The sequencer's power was an estimate at 0.1 transitions a cycle.
+     - Costs margin
+     - The flow bench simulates the routed netlist over ten steady rows in Icarus and reads the VCD back into OpenSTA. The estimate is printed beside it.
+     - Flow bench: 79.8 uW from the VCD, 159 uW estimated.
+   * - 33
+     - The post scripts' tests could not fail on a scale error: power doubled, noise doubled, INL scaled by 1e3, settling from the wrong edge and range B replaced by A each left every test passing.
+     - False pass
+     - Every post script has a test on a synthetic record with an answer worked out by hand, with unequal values in both orders wherever it picks a worst.
+     - `make check`. Each of the five mutations, applied alone, failed between two and eight tests. The tests also found three post scripts that printed a figure before they had read every record, and a noise post that crashed on a missing file, each fixed.
+   * - 34
+     - `make ramp` failed in a fresh clone, because it needs the core's GDS and the sequencer that only `make layout` and `make rtl` write.
+     - Blocks a new user
+     - Every make target names the files that it reads, and the Python packages are installed once by a stamp.
+     - `make ramp` as the first command in a fresh clone with an empty HOME (swing 476.7 mV at tt), and `make check` the same way. CI runs from a fresh clone with an empty HOME.
+   * - 35
+     - The drawn core's DRC ran without antenna and density rules.
+     - User-facing
+     - The core configuration runs the kit's density deck on the core as a finished tile, and Magic's antenna check in its own bench, since the sign-off DRC leaves antennas out. The README and the datasheet say which rules run.
+     - Core configuration: density 0 rules missed, core_antenna row 0 violations.
+   * - 36
+     - Figures were labelled extracted where only the core is, and signoff's record calls that netlist schematic.
+     - User-facing
+     - The README and the datasheet say extracted core, and state that signoff's record names that netlist schematic.
+     - README and datasheet.
+   * - 37
+     - The datasheet said both that rst_n is released by a synchroniser and that the sequencer has none.
+     - User-facing
+     - The datasheet states that the sequencer has no synchroniser and that rst_n must be released from one on clk.
+     - Datasheet.
+   * - 38
+     - Test inputs carried machine paths, and the gm/ID script fell back to a fixed kit path.
+     - Hygiene
+     - Test inputs use placeholders, and the gm/ID script stops with a message when PDK_ROOT is unset.
+     - Tests of the gm/ID script without PDK_ROOT and with a kit that has no models.
+   * - 39
+     - The model and records tests skipped without openvaf or ngspice.
+     - False pass
+     - They fail with a message when a tool is missing.
+     - `make check` with the tool off the path.
+   * - 40
+     - The integrator's interface figures are missing from the datasheet (iref compliance, peak supply current, power at ss and ff, power-up order, load range, input capacitances, code-to-rst setup).
+     - User-facing
+     - Open, for the drawn macro and its datasheet.
+     - Open.
+   * - 46
+     - One code consistency sample in 300 (seed 291 at tt) gave no figure, because its record held two rows at one printed time.
+     - Latent CI failure
+     - The two solver points were 0.31 fs apart and the 11-digit output printed them as one time. The reader now keeps one of two rows at one printed time when every value agrees within the benches' reltol, and refuses a repeat with another value or a time that goes back.
+     - Tests of the reader on rows of the seed 291 record, on a repeat with another value and on a time that goes back. Seed 291 rerun from signoff's deck gives 0.328 % (extracted core).

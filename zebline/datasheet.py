@@ -42,9 +42,12 @@ SIGNED_ROWS = ("model_inl", "model_early", "model_start", "model_supply_step", "
 DIGITAL_ROWS = [
     ("Sequencer testbench, failed checks", "logic_bench", "0", "{:.0f}"),
     ("Sequencer reset test, unknown outputs", "logic_reset", "0", "{:.0f}"),
+    ("Sequencer reset test, unknown pending range or hold count", "logic_reset_state", "0",
+     "{:.0f}"),
     ("Sequencer flow, violations", "flow_violations", "0", "{:.0f}"),
     ("Sequencer flow, worst setup slack (ns)", "flow_setup_slack", "0 or more", "{:.3f}"),
     ("Sequencer flow, worst hold slack (ns)", "flow_hold_slack", "0 or more", "{:.3f}"),
+    ("Sequencer flow, KLayout DRC errors in the final GDS", "flow_gds_drc", "0", "{:.0f}"),
 ]
 
 # bench figures that no row holds, from the bench logs
@@ -126,7 +129,7 @@ def render(extracted, schematic, model):
         lines.extend(f"     - {figure}" for figure in figures)
 
     for title, row, limit, form in ROWS:
-        for view, values in (("extracted", extracted), ("schematic", schematic)):
+        for view, values in (("extracted core", extracted), ("schematic", schematic)):
             figures = [cell(worst(values[(row, corner)], row), form)
                        if (row, corner) in values else "" for corner in CORNERS]
             if any(figures):
@@ -136,7 +139,7 @@ def render(extracted, schematic, model):
             add(title, limit, "model", [cell(model.get((row, corner)), form) for corner in CORNERS])
     for title, bench, name, form in PRINTED:
         limit = "none"
-        for view, folders in (("extracted", extracted["folders"]),
+        for view, folders in (("extracted core", extracted["folders"]),
                               ("schematic", schematic["folders"])):
             figures = [cell(read_printed(folders, bench, name, corner), form)
                        for corner in CORNERS]

@@ -28,38 +28,50 @@ The drawn core is one row of 41 unit columns, each a mirror stack with its casco
 
 ## Results
 
-The datasheet (doc/datasheet.rst) is the user guide: operation, both holds, ports, operating conditions, every row at each corner from the schematic, the extracted core and the model, the bench current's required accuracy, the supply sensitivity and the power with the sequencer.
+The datasheet (doc/datasheet.rst) is the user guide: operation, both holds, ports, operating conditions, every row at each corner from the schematic, the extracted core and the model, the bench current's required accuracy, the supply sensitivity, the model and the power with the sequencer.
 
-The core (reference mirror, array and steering switches) is drawn by layout/core.py and is clean in Magic DRC and the kit's KLayout deck, and matches its schematic in netgen LVS (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too. In the ramp bench the sequencer, rtl/zebline_seq.sv in Icarus through d_cosim, drives the macro from its own reset release through the power-up hold to a code-15 row.
+The core (reference mirror, array and steering switches) is drawn by layout/core.py. It is clean in Magic's full rules, the kit's KLayout deck and the kit's density deck, and it matches its schematic in netgen LVS. The sign-off DRC leaves antenna rules out, so Magic's antenna check runs on the core in a bench of its own and finds no violation (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too. In the ramp bench the sequencer, rtl/zebline_seq.sv in Icarus through d_cosim, drives the macro from its own reset through the power-up hold to a code-15 row.
 
 Each figure below comes from one of two runs of this revision at the sign-off corners (tt at 1.8 V and 27 C, ss_1v62_m40c at 1.62 V and -40 C with res and cap high, ff_1v98_85c at 1.98 V and 85 C with res and cap low):
 
-- extracted: `signoff run signoff/zebline.toml`, with the extracted core (SIGNOFF PASS);
-- schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every bench, with the core as its schematic.
+- extracted core: `signoff run signoff/zebline.toml` (SIGNOFF PASS), with the core extracted and the other three blocks as schematics. signoff's record calls these runs "schematic", because three of the four blocks are schematics.
+- schematic: `make schematic`, every whole-circuit bench with the core as its schematic too.
 
 | Row | Limit | View | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|---|
-| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted | 476.7 | 427.2 | 535.6 | met |
+| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.7 | 427.2 | 535.6 | met |
 | | | schematic | 478.5 | 428.7 | 537.8 | met |
-| INL, code 0 (uV) | 500 (stretch 150) | extracted | 1.2 | 0.7 | 1.3 | met, stretch met |
+| INL, code 0 (uV) | 500 (stretch 150) | extracted core | 1.2 | 0.7 | 1.3 | met, stretch met |
 | | | schematic | 1.2 | 0.7 | 1.6 | met, stretch met |
-| INL, code 15 (uV) | 500 (stretch 150) | extracted | 106.1 | 88.7 | 161.9 | met, stretch missed at ff |
+| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 106.1 | 88.7 | 161.9 | met, stretch missed at ff |
 | | | schematic | 118.4 | 98.8 | 178.9 | met, stretch missed at ff |
-| Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted | 13.8 | 11.9 | 16.1 | met, stretch met |
+| Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted core | 13.8 | 11.9 | 16.1 | met, stretch met |
 | | | schematic | 13.9 | 12.0 | 16.3 | met, stretch met |
-| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted | 1.13 | | | met |
+| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.13 | | | met |
 | | | schematic | 1.28 | | | met |
-| Slope, code 15, range A (mV/us) | 100 to 150 | extracted | 121.0 | 108.1 | 136.4 | met |
+| Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 121.0 | 108.1 | 136.4 | met |
 | | | schematic | 121.4 | 108.4 | 137.0 | met |
-| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted | 0.2499 | 0.2499 | 0.2499 | met |
+| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted core | 0.2499 | 0.2499 | 0.2499 | met |
 | | | schematic | 0.2499 | 0.2499 | 0.2499 | met |
-| Settling after a full row (us) | 1.0 | extracted | 0.32 | 0.38 | 0.31 | met |
+| Settling after a full row (us) | 1.0 | extracted core | 0.32 | 0.38 | 0.31 | met |
 | | | schematic | 0.32 | 0.38 | 0.31 | met |
-| Power, code 15, range A (mW) | 0.75 | extracted | 0.383 | | | met |
+| Power, code 15, range A (mW) | 0.75 | extracted core | 0.383 | | | met |
 | | | schematic | 0.383 | | | met |
-| Model against transistors, code-7 slope (%) | 2 | extracted | 0.028 | 0.013 | 0.040 | met |
-| Start-up from the supply ramp (us) | none | extracted | 12.8 | 19.4 | 17.1 | printed |
+| Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.004 | 0.006 | met |
+| Start-up from the supply ramp (us) | none | extracted core | 12.8 | 19.4 | 17.1 | printed |
 | | | schematic | 13.2 | 19.0 | 16.9 | printed |
+
+The code-15 INL at ff_1v98_85c is partly an extraction artefact. The balance capacitors on vint have source and drain on vint, and Magic gives such a device the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals corrected, the figure reads 148.9 uV. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
+
+The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (same run, extracted core).
+
+| Row | Limit | tt | ss_1v62_m40c | ff_1v98_85c | Status |
+|---|---|---|---|---|---|
+| Code-15 INL, model less transistors (uV) | -10 to 10 | +3.2 | +3.9 | +1.4 | met |
+| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.090 | -0.047 | -0.136 | met |
+| Start level, model less transistors (mV) | -0.2 to 0.2 | 0.000 | 0.000 | 0.001 | met |
+| Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | -1.2 | -5.5 | +1.1 | met |
+| Held mid-ramp noise, model's transient rms against .noise (%) | -15 to 15 | -3.6 | -2.7 | -5.0 | met |
 
 The sequencer rows come from the same sign-off run and do not depend on a corner.
 
@@ -67,43 +79,54 @@ The sequencer rows come from the same sign-off run and do not depend on a corner
 |---|---|---|---|
 | Sequencer testbench, failed checks (RTL in Icarus) | 0 | 0 | met |
 | Sequencer reset test, unknown outputs (RTL in Icarus) | 0 | 0 | met |
+| Sequencer reset test, unknown pending range or hold count (RTL in Icarus) | 0 | 0 | met |
 | Flow violations (routed layout) | 0 | 0 | met |
-| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.35 | met |
-| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.245 | met |
+| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.51 | met |
+| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.247 | met |
+| KLayout DRC errors in the flow's GDS | 0 | 0 | met |
 
-The sequencer takes 0.128 mW at tt and 50 MHz by OpenSTA's estimate on the routed design (flow bench in the same `signoff run`, 0.1 transitions a cycle on every input), so the macro and the sequencer together take 0.511 mW against the 0.75 mW limit. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement (33.3 %), and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
+The sequencer takes 0.080 mW at tt and 50 MHz over ten steady rows, from OpenSTA's report of the routed design with every pin's activity read from a gate-level VCD (flow bench in the same run), so the macro and the sequencer together take 0.463 mW against the 0.75 mW limit. OpenSTA's estimate with 0.1 transitions a cycle on every input is 0.159 mW. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement, and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
 
-The core's own row, the array current of every code in both ranges against (k+1)/16 of code 15 with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %, `signoff run signoff/core.toml`).
+The core's own rows come from `signoff run signoff/core.toml`. The array current of every code in both ranges against (k+1)/16 of code 15, with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %). The diffusion that the drawing joins to vint matches the schematic's to 0.003 % (limit 1 %), and Magic's antenna check finds no violation.
 
-Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV extracted). The model's code sweeps, every code in both ranges over 16 rows at each corner, are in doc/records.rst (`make records`), and none of their 1536 rows failed. The only open row is the code-15 INL stretch goal at ff_1v98_85c, which stands in signoff/pending with its best figure.
+Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV, extracted core). The model's code sweeps, every code in both ranges once and 8 noisy code-15 rows in each range at each corner, are in doc/records.rst (`make records`), and none of them failed. The only open row is the code-15 INL stretch goal, which stands in signoff/pending with its reason.
 
 ![Code-15 row at the three corners](doc/ramp_corners.png)
 
 ![Drawn core](doc/core_layout.png)
 
-## Using it
+## Getting started
 
-You need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11 with the packages in requirements.txt, OpenVAF, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which the project needs to judge its rows. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
+Two commands work as the first ones in a fresh clone:
+
+```
+make ramp     # the whole circuit at typical from power-up, with the sequencer; prints its figures and writes doc/ramp.png
+make check    # the tests of the measurement code, the benches' scripts, the model and the sequencer
+```
+
+Each installs the Python packages in requirements.txt first, and `make ramp` draws the core and compiles the sequencer. They need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11, Magic, KLayout, OpenVAF, Icarus Verilog 13, and the sign-off command `signoff`, which the project needs to judge its rows. A test fails, rather than skips, when a tool that it needs is missing. The whole sign-off (`make signoff`, and CI) also needs Netgen, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`.
+
+`signoff` is the sign-off. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make ramp` | runs the whole circuit at typical from power-up, prints its figures and writes doc/ramp.png |
-| `make check` | runs the tests of the measurement code |
-| `make gmid` | rebuilds the gm/ID and mismatch tables in zebline/tables |
+| `make check` | runs the tests |
 | `make signoff` | runs every bench at every corner and holds each figure to the specification |
+| `make gmid` | rebuilds the gm/ID and mismatch tables in zebline/tables |
 | `make layout` | draws the core into build/gds/zebline_core.gds, which the sign-off runs extract |
 | `make layout-plot` | draws the core and writes doc/core_layout.png |
-| `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst (about 10 minutes on 5 cores) |
+| `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst |
 | `make crossings` | runs every bench at the six crossings on the schematic and writes doc/crossings.rst |
 | `make model` | compiles model/zebline.va with OpenVAF into build/model/zebline.osdi |
 | `make rtl` | compiles the sequencer for Icarus into build/rtl/zebline_seq.vvp, which the ramp bench runs through d_cosim |
 | `make holds` | writes rtl/zebline_holds.svh from benches/holds.spice |
-| `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures and unknown_outputs |
-| `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/) and prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, and its power (about 1.5 minutes on 2 cores) |
-| `make records` | runs the model bench at each corner, then every code in both ranges for 16 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png |
+| `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures, unknown_outputs and unknown_state |
+| `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/), prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, the KLayout DRC count of its GDS, and its power from a gate-level VCD and from OpenSTA's estimate (about 1.5 minutes on 2 cores) |
+| `make records` | runs the model bench at each corner, then every code in both ranges and 8 noisy code-15 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png; it fails when the model bench misses a row |
 | `make schematic` | runs every whole-circuit bench at the three corners with the core as its schematic |
 | `make plots` | draws doc/ramp_corners.png, doc/inl.png and doc/noise.png from the last `make signoff` |
-| `make datasheet` | writes the datasheet's table of rows, doc/datasheet_rows.rst, from `make signoff`, `make schematic` and doc/records.csv |
+| `make datasheet` | writes the datasheet's table of rows, doc/datasheet_rows.rst, from `make signoff` and `make schematic` |
 
 CI runs `.ci/run`, which checks for the tools, installs the Python packages, runs `make check`, builds the model and the sequencer and draws the core (`make model rtl layout`), runs `signoff run` on each configuration in signoff/ (the whole ramp with the model, sequencer and flow benches, and the drawn core) and prints signoff/pending with its wall time. The model, logic and flow benches build what they judge from the sources on every run.
 
