@@ -500,17 +500,23 @@ def level_names():
             for key in LEVEL_KEYS]
 
 
-def level_values(printed, vdd):
-    """vint and the printed currents and out at every level, as arrays in level order."""
-    missing = [name for name in level_names() if name not in printed]
+def level_arrays(printed, vdd, prefix, keys):
+    """vint and the printed values PREFIX_INDEX_KEY at every level, as arrays in level order."""
+    names = [f"{prefix}_{index}_{key}" for index in range(len(CAPACITANCE_DROPS)) for key in keys]
+    missing = [name for name in names if name not in printed]
     if missing:
-        raise ValueError(f"level records missing: {', '.join(missing[:4])}")
+        raise ValueError(f"{prefix} records missing: {', '.join(missing[:4])}")
     vdd = measure._number(vdd, "vdd")
     result = {"vint": np.array([vdd - drop for drop in CAPACITANCE_DROPS])}
-    for key in LEVEL_KEYS:
-        result[key] = np.array([measure._number(printed[f"level_{index}_{key}"], key)
+    for key in keys:
+        result[key] = np.array([measure._number(printed[f"{prefix}_{index}_{key}"], key)
                                 for index in range(len(CAPACITANCE_DROPS))])
     return result
+
+
+def level_values(printed, vdd):
+    """vint and the printed currents and out at every level, as arrays in level order."""
+    return level_arrays(printed, vdd, "level", LEVEL_KEYS)
 
 
 OUTPUT_FILES = {"supply": "output_supply.dat", "probe": "output_probe.dat"}
@@ -553,15 +559,7 @@ def follower_names():
 
 def follower_values(printed, vdd):
     """vint and out at rest and loaded at every level, as arrays in level order."""
-    missing = [name for name in follower_names() if name not in printed]
-    if missing:
-        raise ValueError(f"follower records missing: {', '.join(missing[:4])}")
-    vdd = measure._number(vdd, "vdd")
-    result = {"vint": np.array([vdd - drop for drop in CAPACITANCE_DROPS])}
-    for state in ("rest", "loaded"):
-        result[state] = np.array([measure._number(printed[f"follower_{index}_{state}"], state)
-                                  for index in range(len(CAPACITANCE_DROPS))])
-    return result
+    return level_arrays(printed, vdd, "follower", ("rest", "loaded"))
 
 
 def resistance_terms(vint, rest, loaded, current, center):
