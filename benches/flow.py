@@ -377,6 +377,7 @@ def run_session(task, library, results, name, **settings):
 
 
 def run_logged(command, log_path, what, cwd=WORK):
+    Path(cwd).mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     Path(log_path).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
