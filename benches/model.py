@@ -230,14 +230,12 @@ def main():
 
     # report
     transistor, modelled = figures["transistors"], figures["model"]
-    bench.report("code7_error_pct",
-                 100 * abs(slope_model - slope_transistors) / abs(slope_transistors))
-    bench.report("inl_code15_error_uv", (modelled["inl"] - transistor["inl"]) * 1e6)
-    bench.report("early_error_mv", (modelled["early"] - transistor["early"]) * 1e3)
-    bench.report("start_error_mv", (modelled["start"] - transistor["start"]) * 1e3)
-    bench.report("supply_step_error_pct",
-                 100 * (steps["model"] - steps["transistors"]) / steps["transistors"])
-    bench.report("noise_error_pct", 100 * (noise_model / noise_transistors - 1))
+    compared = model.comparisons({"slope": slope_transistors, "step": steps["transistors"],
+                                  "noise": noise_transistors, **transistor},
+                                 {"slope": slope_model, "step": steps["model"],
+                                  "noise": noise_model, **modelled})
+    for name, value in compared.items():
+        bench.report(name, value)
     bench.report("slope_transistors_mv_per_us", -slope_transistors * 1e-3)
     bench.report("slope_model_mv_per_us", -slope_model * 1e-3)
     bench.report("inl_code15_transistors_uv", transistor["inl"] * 1e6)

@@ -97,21 +97,26 @@ def drawn_area(gds, net=NET):
     return shapes.area() * scale * scale, shapes.perimeter() * scale
 
 
+def figures(extracted_text, gds, schematic_text):
+    """The bench's figures from an extracted netlist, a drawing and a schematic."""
+    extracted, extracted_perimeter = netlist_area(extracted_text)
+    drawn, drawn_perimeter = drawn_area(gds)
+    schematic, _ = netlist_area(schematic_text)
+    print(f"{NET}: extracted {extracted:.4g} um2 and {extracted_perimeter:.4g} um, drawn "
+          f"{drawn:.4g} um2 and {drawn_perimeter:.4g} um, schematic {schematic:.4g} um2", flush=True)
+    return {"drawn_um2": drawn, "extracted_um2": extracted,
+            "extracted_ratio": extracted / drawn,
+            "schematic_error_pct": 100 * (drawn / schematic - 1)}
+
+
 def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist or not Path(netlist).is_file():
         raise ValueError(f"SIGNOFF_NETLIST names {netlist!r}, which is not a file")
 
     # compare the extracted netlist with the drawing and the schematic
-    extracted, extracted_perimeter = netlist_area(Path(netlist).read_text())
-    drawn, drawn_perimeter = drawn_area(GDS)
-    schematic, _ = netlist_area(SCHEMATIC.read_text())
-    print(f"{NET}: extracted {extracted:.4g} um2 and {extracted_perimeter:.4g} um, drawn "
-          f"{drawn:.4g} um2 and {drawn_perimeter:.4g} um, schematic {schematic:.4g} um2", flush=True)
-    bench.report("drawn_um2", drawn)
-    bench.report("extracted_um2", extracted)
-    bench.report("extracted_ratio", extracted / drawn)
-    bench.report("schematic_error_pct", 100 * (drawn / schematic - 1))
+    for name, value in figures(Path(netlist).read_text(), GDS, SCHEMATIC.read_text()).items():
+        bench.report(name, value)
 
 
 if __name__ == "__main__":

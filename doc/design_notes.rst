@@ -237,4 +237,9 @@ The known-answer tests of the post scripts found that the supply, ramp and row c
 One sample printed two points as one time
 -----------------------------------------
 
-Code consistency at tt with seed 291 gave no figure, because its record held two rows at 20.002 us, the end of rst's rising edge. Printed with 15 digits, the two solver points are 0.31 fs apart, and the record's 11 digits print them as one time. The reader now keeps one row of a run of rows at one printed time when each value lies between those of the rows just before and just after the run, within the benches' reltol, and refuses any other repeat or a time that goes back. Sample 291 then gives 0.328 % (signoff's deck for that sample, rerun with seed 291 in ngspice, extracted core). The model's records print 9 digits and showed runs of up to five such rows on the edges of rst.
+Code consistency at tt with seed 291 gave no figure, because its record held two rows at 20.002 us, the end of rst's rising edge. Printed with 15 digits, the two solver points are 0.31 fs apart, and the record's 11 digits print them as one time. The reader now keeps one row of a run of rows at one printed time when each value lies between those of the rows just before and just after the run, within the benches' reltol, and refuses any other repeat or a time that goes back. Sample 291 then gives 0.328 % (signoff's deck for that sample, rerun with seed 291 in ngspice, extracted core). The first form of the rule kept a repeat only when it agreed with the kept row within reltol of the column's full scale, and the model's records then failed: they print 9 digits, and on the edges of rst they hold runs of up to five rows at one printed time, where rst moves by up to 0.1 mV along the run (model and records tests in `make check`). Bounding each run by the rows around it accepts those runs and still refuses a row that leaves them.
+
+Flow tests in a fresh clone
+---------------------------
+
+`make check` as the first command in a fresh clone with an empty HOME failed four flow tests, because the KLayout and Icarus steps of the flow bench ran in build/flow, which only a flow run had made. The bench now makes that folder before it runs a tool there, and `make check` passes as the first command.

@@ -22,6 +22,47 @@ def case(name):
     return (CASES / name).read_text()
 
 
+# synthetic KLayout report and activity record, written here because the project commits no
+# report or waveform files
+
+RULES = (("li.3", "min. li spacing : 0.17um"), ("m3.1", "min. m3 width : 0.3um"),
+         ("m3.6", "min. m3 area : 0.24um2"))
+
+
+def drc_report(markers):
+    """A KLayout report database of zebline_seq with (rule, multiplicity, value) markers."""
+    categories = "".join(
+        f"  <category>\n   <name>{name}</name>\n   <description>{name} : {text}</description>\n"
+        f"   <categories>\n   </categories>\n  </category>\n" for name, text in RULES)
+    items = "".join(
+        f"  <item>\n   <tags/>\n   <category>'{rule}'</category>\n   <cell>zebline_seq</cell>\n"
+        f"   <visited>false</visited>\n   <multiplicity>{count}</multiplicity>\n   <comment/>\n"
+        f"   <image/>\n   <values>\n    <value>{value}</value>\n   </values>\n  </item>\n"
+        for rule, count, value in markers)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>SKY130 DRC runset</description>\n <original-file/>\n"
+            " <generator>drc: script='sky130A_mr.drc'</generator>\n"
+            " <top-cell>zebline_seq</top-cell>\n <tags>\n </tags>\n"
+            f" <categories>\n{categories} </categories>\n"
+            " <cells>\n  <cell>\n   <name>zebline_seq</name>\n   <variant/>\n   <layout-name/>\n"
+            "   <references>\n   </references>\n  </cell>\n </cells>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
+FOUR_MARKERS = [("m3.1", 1, "edge-pair: (20,20;20,20.1)|(20.1,20.1;20.1,20)"),
+                ("m3.6", 1, "polygon: (20,20;20,20.1;20.1,20.1;20.1,20)"),
+                ("li.3", 2, "edge-pair: (3.1,1.2;3.1,1.5)|(3.2,1.5;3.2,1.2)")]
+
+
+def activity_record():
+    """A VCD of clk and rst from 40.031 us to 90.031 us, in picoseconds."""
+    return ("$date\n\t<date>\n$end\n$version\n\tIcarus Verilog\n$end\n$timescale\n\t1ps\n$end\n"
+            "$scope module zebline_seq_activity_tb $end\n$scope module dut $end\n"
+            "$var wire 1 ! clk $end\n$var wire 1 ' rst $end\n$upscope $end\n$upscope $end\n"
+            "$enddefinitions $end\n#40031000\n$dumpvars\n0!\n0'\n$end\n#40040000\n1!\n"
+            "#40050000\n0!\n#65040000\n1'\n#90030000\n0!\n#90031000\n")
+
+
 def session(name, drc="flow_drc_clean.rpt"):
     values = flow.read_session(case(name), case(drc))
     print(f"{name}: {values}")
@@ -187,16 +228,19 @@ def test_missing_file_fails(tmp_path):
 
 def test_gds_report_counts_each_marker_by_its_multiplicity():
     # m3.1 once, m3.6 once, li.3 twice
-    assert flow.gds_drc_count(case("flow_gds_drc_four.lyrdb"), "zebline_seq") == 4
+    assert flow.gds_drc_count(drc_report(FOUR_MARKERS), "zebline_seq") == 4
 
 
 def test_clean_gds_report():
-    assert flow.gds_drc_count(case("flow_gds_drc_clean.lyrdb"), "zebline_seq") == 0
+    assert flow.gds_drc_count(drc_report([]), "zebline_seq") == 0
 
 
 def test_garbled_gds_report_fails():
+    # cut the four-marker report inside its last item
+    text = drc_report(FOUR_MARKERS)
+    garbled = text[:text.rindex("<category>'li.3'")]
     with pytest.raises(flow.FlowError, match="cannot be read"):
-        flow.gds_drc_count(case("flow_gds_drc_garbled.lyrdb"), "zebline_seq")
+        flow.gds_drc_count(garbled, "zebline_seq")
 
 
 def test_missing_gds_report_fails(tmp_path):
@@ -212,14 +256,14 @@ def test_missing_gds_report_fails(tmp_path):
     ("report-database>", "report>", "not a report database"),
 ])
 def test_wrong_gds_report_fails(old, new, message):
-    text = case("flow_gds_drc_four.lyrdb").replace(old, new)
+    text = drc_report(FOUR_MARKERS).replace(old, new)
     with pytest.raises(flow.FlowError, match=message):
         flow.gds_drc_count(text, "zebline_seq")
 
 
 def test_gds_report_without_rules_fails():
     text = re.sub(r"<categories>.*</categories>\n <cells>", "<categories>\n </categories>\n <cells>",
-                  case("flow_gds_drc_clean.lyrdb"), flags=re.DOTALL)
+                  drc_report([]), flags=re.DOTALL)
     with pytest.raises(flow.FlowError, match="no rules"):
         flow.gds_drc_count(text, "zebline_seq")
 
@@ -316,8 +360,8 @@ def test_broken_activity_counts_fail(old, new):
 
 
 def test_vcd_span():
-    assert flow.vcd_span(case("flow_activity_small.vcd")) == pytest.approx(50e-6, rel=1e-12)
-    scaled = case("flow_activity_small.vcd").replace("\t1ps", "\t10ps")
+    assert flow.vcd_span(activity_record()) == pytest.approx(50e-6, rel=1e-12)
+    scaled = activity_record().replace("\t1ps", "\t10ps")
     assert flow.vcd_span(scaled) == pytest.approx(500e-6, rel=1e-12)
 
 
@@ -325,7 +369,7 @@ def test_vcd_span():
                                       ("#", "@")])
 def test_broken_vcd_fails(old, new):
     with pytest.raises(flow.FlowError):
-        flow.vcd_span(case("flow_activity_small.vcd").replace(old, new))
+        flow.vcd_span(activity_record().replace(old, new))
 
 
 def test_activity_session():

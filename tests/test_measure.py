@@ -516,9 +516,40 @@ def test_read_wrdata_feeds_slope():
     assert measure.slope(t, v, 0.0) == pytest.approx(SLOPE, rel=1e-9)
 
 
-def test_read_wrdata_keeps_one_row_of_a_printed_repeat():
+# Rows at a printed repeat, typed in from the records that showed one: the rising edge of rst
+# at 20.002 us in a code consistency record, and an edge of rst in a model record
+REPEAT = (
+    " time              v(rst)            v(out)\n"
+    " 2.0001966317e-05  1.7149696662e+00  1.0998476209e+00\n"
+    " 2.0001980680e-05  1.7409085013e+00  1.0998470118e+00\n"
+    " 2.0002000000e-05  1.7759013124e+00  1.0998462224e+00\n"
+    " 2.0002000000e-05  1.7759018667e+00  1.0998462224e+00\n"
+    " 2.0002000001e-05  1.7759029805e+00  1.0998462224e+00\n"
+    " 2.0002000002e-05  1.7759052158e+00  1.0998462223e+00\n"
+    " 2.0002000004e-05  1.7759097190e+00  1.0998462222e+00\n"
+)
+REPEAT_EDGE = (
+    " time            v(rst)          v(out)          i(vdd)\n"
+    " 1.20003646e-05  6.56280383e-01  1.04604430e+00 -1.93303949e-04\n"
+    " 1.20003649e-05  6.56780947e-01  1.04604429e+00 -1.93306525e-04\n"
+    " 1.20003654e-05  6.57782076e-01  1.04604428e+00 -1.93309230e-04\n"
+    " 1.20003656e-05  6.58032358e-01  1.04604427e+00 -1.93308946e-04\n"
+    " 1.20003656e-05  6.58094928e-01  1.04604427e+00 -1.93310796e-04\n"
+    " 1.20003657e-05  6.58220069e-01  1.04604427e+00 -1.93311282e-04\n"
+    " 1.20003658e-05  6.58470351e-01  1.04604426e+00 -1.93312300e-04\n"
+    " 1.20003661e-05  6.58970915e-01  1.04604425e+00 -1.93314396e-04\n"
+)
+
+
+def write_record(folder, text, name="record.txt"):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+def test_read_wrdata_keeps_one_row_of_a_printed_repeat(tmp_path):
     # two solver points 0.3 fs apart print the same time; rst moved 0.55 uV between them
-    data = measure.read_wrdata(CASES / "wrdata_repeat.txt", ["v(rst)", "v(out)"])
+    data = measure.read_wrdata(write_record(tmp_path, REPEAT), ["v(rst)", "v(out)"])
     print(f"read {data['time'].size} rows of 7")
     assert data["time"].size == 6
     assert np.all(np.diff(data["time"]) > 0)
@@ -527,14 +558,20 @@ def test_read_wrdata_keeps_one_row_of_a_printed_repeat():
     assert data["v(rst)"][3] == 1.7759029805
 
 
-def test_read_wrdata_refuses_a_repeat_with_another_value():
+def test_read_wrdata_refuses_a_repeat_with_another_value(tmp_path):
+    # out 1 mV off at the repeated time
+    text = REPEAT.replace("1.7759018667e+00  1.0998462224e+00", "1.7759018667e+00  1.0988462224e+00")
+    assert text != REPEAT
     with pytest.raises(ValueError, match="line 5 repeats time .* beyond the solver's tolerance"):
-        measure.read_wrdata(CASES / "wrdata_repeat_differs.txt", ["v(rst)", "v(out)"])
+        measure.read_wrdata(write_record(tmp_path, text), ["v(rst)", "v(out)"])
 
 
-def test_read_wrdata_refuses_a_time_that_goes_back():
+def test_read_wrdata_refuses_a_time_that_goes_back(tmp_path):
+    # the second row at 20.002 us printed 10 fs early
+    text = REPEAT.replace(" 2.0002000000e-05  1.7759018667e+00", " 2.0001999990e-05  1.7759018667e+00")
+    assert text != REPEAT
     with pytest.raises(ValueError, match="line 5: time goes back"):
-        measure.read_wrdata(CASES / "wrdata_back.txt", ["v(rst)", "v(out)"])
+        measure.read_wrdata(write_record(tmp_path, text), ["v(rst)", "v(out)"])
 
 
 def write_repeats(path, rows, header=True):
@@ -686,16 +723,16 @@ def test_band_rms_refuses_a_garbled_record():
         measure.band_rms(t, v[:-1], 200e3, 1e9, 10e-9, 100e-6)
 
 
-def test_read_wrdata_keeps_a_repeat_on_a_steep_edge():
-    # rows of a model record on the rising edge of rst, where rst moves 62 uV between two
-    # points that print as one time, between the values of the rows around them
-    data = measure.read_wrdata(CASES / "wrdata_repeat_edge.txt", ["v(rst)", "v(out)"])
+def test_read_wrdata_keeps_a_repeat_on_a_steep_edge(tmp_path):
+    # rst moves 62 uV between two points that print as one time, between the values of the
+    # rows around them
+    data = measure.read_wrdata(write_record(tmp_path, REPEAT_EDGE), ["v(rst)", "v(out)"])
     assert data["time"].size == 7
     assert data["v(rst)"][3] == pytest.approx(0.658032358, abs=1e-12)
 
 
 def test_read_wrdata_refuses_a_repeat_beyond_the_edge_slope(tmp_path):
-    text = (CASES / "wrdata_repeat_edge.txt").read_text().replace("6.58094928e-01", "6.59094928e-01")
-    (tmp_path / "edge.txt").write_text(text)
+    text = REPEAT_EDGE.replace("6.58094928e-01", "6.59094928e-01")
+    assert text != REPEAT_EDGE
     with pytest.raises(ValueError, match="line 6 repeats time"):
-        measure.read_wrdata(tmp_path / "edge.txt", ["v(rst)", "v(out)"])
+        measure.read_wrdata(write_record(tmp_path, text), ["v(rst)", "v(out)"])

@@ -1031,3 +1031,40 @@ def test_bench_refuses_a_header_of_another_supply(tmp_path):
     assert result.returncode != 0
     assert "1.62" in result.stderr
     assert [line for line in result.stdout.splitlines() if " = " in line] == []
+
+
+# model against transistors
+
+TRANSISTORS = {"slope": -60.0e3, "inl": 100e-6, "early": 1.1770, "start": 1.2180,
+               "step": 0.16e-3, "noise": 14e-6}
+
+
+def test_comparisons_take_model_less_transistors():
+    modelled = {"slope": -60.6e3, "inl": 110e-6, "early": 1.1768, "start": 1.21805,
+                "step": 0.12e-3, "noise": 16.8e-6}
+    figures = model.comparisons(TRANSISTORS, modelled)
+    assert figures["code7_error_pct"] == approx(1.0, rel=1e-9)
+    assert figures["inl_code15_error_uv"] == approx(10.0, rel=1e-9)
+    assert figures["early_error_mv"] == approx(-0.2, rel=1e-6)
+    assert figures["start_error_mv"] == approx(0.05, rel=1e-6)
+    assert figures["supply_step_error_pct"] == approx(-25.0, rel=1e-9)
+    assert figures["noise_error_pct"] == approx(20.0, rel=1e-9)
+
+
+def test_comparisons_keep_their_signs_both_ways():
+    modelled = {"slope": -59.4e3, "inl": 90e-6, "early": 1.1772, "start": 1.21795,
+                "step": 0.20e-3, "noise": 11.2e-6}
+    figures = model.comparisons(TRANSISTORS, modelled)
+    assert figures["code7_error_pct"] == approx(1.0, rel=1e-9)
+    assert figures["inl_code15_error_uv"] == approx(-10.0, rel=1e-9)
+    assert figures["early_error_mv"] == approx(0.2, rel=1e-6)
+    assert figures["start_error_mv"] == approx(-0.05, rel=1e-6)
+    assert figures["supply_step_error_pct"] == approx(25.0, rel=1e-9)
+    assert figures["noise_error_pct"] == approx(-20.0, rel=1e-9)
+
+
+def test_comparisons_refuse_a_missing_figure_or_a_dead_step():
+    with pytest.raises(ValueError, match="lack noise"):
+        model.comparisons(TRANSISTORS, {key: 1.0 for key in TRANSISTORS if key != "noise"})
+    with pytest.raises(ValueError, match="step is zero"):
+        model.comparisons(dict(TRANSISTORS, step=0.0), TRANSISTORS)

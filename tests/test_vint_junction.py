@@ -84,3 +84,23 @@ def test_bench_prints_no_figure_without_a_netlist(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert [line for line in result.stdout.splitlines() if " = " in line] == []
+
+
+def test_figures_compare_extracted_drawn_and_schematic(tmp_path):
+    # the drawing joins 1.0 um2 to vint; the extracted netlist carries 323 um2 there
+    draw(tmp_path / "core.gds")
+    schematic = (".subckt zebline_core vdd vss vint a b g\n"
+                 "X1 a g vint vdd sky130_fd_pr__pfet_01v8 ad=9 as=0.5 pd=1 ps=1 w=1 l=1\n"
+                 "X2 vint g b vdd sky130_fd_pr__pfet_01v8 ad=0.3 as=9 pd=1 ps=1 w=1 l=1\n"
+                 "X3 vint g vint vdd sky130_fd_pr__pfet_01v8 ad=0.1 as=0.1 pd=1 ps=1 w=1 l=1\n"
+                 ".ends\n")
+    values = vint_junction.figures(NETLIST, tmp_path / "core.gds", schematic)
+    assert values["drawn_um2"] == pytest.approx(1.0, rel=1e-6)
+    assert values["extracted_um2"] == pytest.approx(323)
+    assert values["extracted_ratio"] == pytest.approx(323, rel=1e-6)
+
+    # the schematic's 0.5 + 0.3 + 0.2 um2 is 1.0 um2, so the drawing matches it; then 1.25 um2
+    assert values["schematic_error_pct"] == pytest.approx(0, abs=1e-6)
+    high = schematic.replace("as=0.5", "as=0.75")
+    assert vint_junction.figures(NETLIST, tmp_path / "core.gds", high)[
+        "schematic_error_pct"] == pytest.approx(-20, rel=1e-6)

@@ -1279,3 +1279,28 @@ def step_response(path_flat, path_step):
         falls, _ = bench.reset_edges(data, count=1)
         values.append(bench.value_at(data["time"], data["v(out)"], falls[0] + STEP_READ))
     return values[1] - values[0]
+
+
+def comparisons(transistors, modelled):
+    """Model against transistors, each given as slope, inl, early, start, step and noise.
+
+    The slope is the code-7 one, and the rest are those of a code-15 row in range A, its
+    response to the supply step and the noise of a held mid-ramp.
+    """
+    keys = ("slope", "inl", "early", "start", "step", "noise")
+    for view, values in (("transistors", transistors), ("model", modelled)):
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise ValueError(f"the {view} figures lack {', '.join(missing)}")
+    for key in ("slope", "step", "noise"):
+        if transistors[key] == 0:
+            raise ValueError(f"the transistors' {key} is zero")
+    return {
+        "code7_error_pct": 100 * abs(modelled["slope"] - transistors["slope"])
+                           / abs(transistors["slope"]),
+        "inl_code15_error_uv": (modelled["inl"] - transistors["inl"]) * 1e6,
+        "early_error_mv": (modelled["early"] - transistors["early"]) * 1e3,
+        "start_error_mv": (modelled["start"] - transistors["start"]) * 1e3,
+        "supply_step_error_pct": 100 * (modelled["step"] - transistors["step"]) / transistors["step"],
+        "noise_error_pct": 100 * (modelled["noise"] / transistors["noise"] - 1),
+    }
