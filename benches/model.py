@@ -1,5 +1,6 @@
 # Model agreement bench
 
+import json
 import os
 import time
 from pathlib import Path
@@ -190,6 +191,10 @@ def main():
         "k_supply": k_supply, "i_supply": units["i_supply"],
         "bench_measured": units["bench_measured"], "q_inject_0": charges[0],
         "q_inject_15": charges[15], "c_gs": c_gs, "c_out": c_out, **sources})
+
+    # keep the card for the generated model cards
+    (folder / "parameters.json").write_text(json.dumps(
+        {"corner": corner, "vdd": vdd, "parameters": parameters}, indent=1, sort_keys=True))
 
     # rows of code 7, code 15 and code 15 with a supply step, on both views
     quiet = model.harness_with(model.model_subckt(parameters, noise=False), harness)

@@ -156,11 +156,13 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
         target = bench * (1 - range_b * (1 - ratio));
         tau = tau_gate_a + range_b * (tau_gate_b - tau_gate_a);
 
-        // The internal nodes hold each line's departure from 1 in hundredths, so that the
-        // simulator's voltage tolerance stays far under the supply current's. The lag's charge
-        // keeps a fixed coefficient and its conductance carries the range's time constant,
-        // because OpenVAF turns a variable times ddt() into an extra implicit equation.
-        I(gate, vss) <+ (V(gate, vss) - 100 * (target - 1)) * tau_gate_a / tau
+        // The internal nodes hold each line's departure from 1 in hundredths, and their branches
+        // run to ground, not to vss. A branch to vss puts the node's unit conductance in the row
+        // of the vss source, whose current then fails its tolerance on every voltage error of the
+        // node, so a fine time step stops at the reset edge. The lag's charge keeps a fixed
+        // coefficient and its conductance carries the range's time constant, because OpenVAF
+        // turns a variable times ddt() into an extra implicit equation.
+        I(gate) <+ (V(gate, vss) - 100 * (target - 1)) * tau_gate_a / tau
                         + tau_gate_a * ddt(V(gate, vss));
         line = 1 + 0.01 * V(gate, vss);
         scale = (line - ratio) / (1 - ratio);
@@ -169,7 +171,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
         // lagging gate line, so a range change kicks the sink current before it settles. The
         // kick is scaled to the measured one of each range, because the reference gate that the
         // leg sits on moves faster than the array's.
-        I(sink, vss) <+ V(sink, vss) - 100 * (bench - 1 + (kick_a + range_b * (kick_b - kick_a))
+        I(sink) <+ V(sink, vss) - 100 * (bench - 1 + (kick_a + range_b * (kick_b - kick_a))
                                               * (line * (1 + range_b * (1 / ratio - 1)) - bench))
                        + tau_sink * ddt(V(sink, vss));
         bias = 1 + 0.01 * V(sink, vss);
@@ -214,16 +216,16 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
         // branch may be negative, because it stands for bias lines that the ramp drags through
         // their own filters. Each node holds vint through the branch's lag, with a positive time
         // constant whatever the sign of the branch, and the branch current follows from it.
-        I(slow1, vss) <+ V(slow1, vint) + tau_slow1 * ddt(V(slow1, vss));
-        I(slow2, vss) <+ V(slow2, vint) + tau_slow2 * ddt(V(slow2, vss));
-        I(slow3, vss) <+ V(slow3, vint) + tau_slow3 * ddt(V(slow3, vss));
-        I(slow4, vss) <+ V(slow4, vint) + tau_slow4 * ddt(V(slow4, vss));
+        I(slow1) <+ V(slow1, vint) + tau_slow1 * ddt(V(slow1, vss));
+        I(slow2) <+ V(slow2, vint) + tau_slow2 * ddt(V(slow2, vss));
+        I(slow3) <+ V(slow3, vint) + tau_slow3 * ddt(V(slow3, vss));
+        I(slow4) <+ V(slow4, vint) + tau_slow4 * ddt(V(slow4, vss));
         I(vint, vss) <+ c_slow1 / tau_slow1 * V(vint, slow1) + c_slow2 / tau_slow2 * V(vint, slow2)
                       + c_slow3 / tau_slow3 * V(vint, slow3) + c_slow4 / tau_slow4 * V(vint, slow4);
 
         // reset switch, and the charge that opening it leaves on vint through a 10 ns lag
         I(vdd, vint) <+ reset * V(vdd, vint) / r_reset;
-        I(opening, vss) <+ V(opening, vss) - reset + tau_inject * ddt(V(opening, vss));
+        I(opening) <+ V(opening, vss) - reset + tau_inject * ddt(V(opening, vss));
         I(vint, vss) <+ ddt((q_inject_0 + (q_inject_15 - q_inject_0) * (unit_count - 1) / 15)
                             * V(opening, vss));
 
