@@ -10,6 +10,16 @@ import numpy as np
 from zebline import bench, measure, model
 
 
+# the code-15 row keeps its reset this long after the row, for the settling
+RESET_TAIL = 2e-6
+
+# kicked rows end this long after the kick
+KICK_TAIL = 0.3e-6
+
+# held mid-ramps compared on the model, as range and code
+NOISE_HOLDS = (("a", 15), ("a", 0), ("b", 15))
+
+
 def environment(name, file=False):
     value = os.environ.get(name)
     if not value:
@@ -107,6 +117,18 @@ def main():
     c_out = c_node - model.LOAD - c_gs
     if c_out < 0:
         raise ValueError(f"out holds {c_node * 1e12:.4g} pF, less than its load and gate")
+
+    # large-signal drive of the follower and the reset switch
+    rest = outputs["rest"][model.CAPACITANCE_DROPS.index(model.CENTER_DROP)]
+    model.run_ngspice(folder, "drive.spice", model.drive_deck(*deck_args, rest))
+    forced, taken = model.read_sweep(folder / model.DRIVE_FILES["follower"], "i(vforce)")
+    drive = model.follower_drive(forced, taken)
+    swept, passed = model.read_sweep(folder / model.DRIVE_FILES["reset"], "i(vhold)")
+    knee, knee_error = model.reset_knee(swept, passed, vdd, units["r_reset"])
+    progress(started, f"follower rest {drive['follower_q'] * 1e6:.1f} uA, onset "
+                      f"{drive['follower_on'] * 1e3:+.1f} mV, knee {drive['follower_knee'] * 1e3:.1f} "
+                      f"mV (fit within {drive['drive_fit_error'] * 100:.1f} %), reset switch knee "
+                      f"{knee:.3f} V (fit within {knee_error * 100:.1f} %)")
     progress(started, f"follower gain {follower['gain']:.5f}, r_out {r_out:.2f} Ohm at "
                       f"{load_current * 1e6:.2f} uA "
                       f"({resistance['r_out_slope'] * 1e6:+.0f} ppm/V), supply gain "
@@ -156,16 +178,37 @@ def main():
                       f"sink kick {peaks['b'] * 100:+.1f} % into B and "
                       f"{peaks['a'] * 100:+.1f} % into A")
 
-    # dark-frame noise of the transistors
-    model.run_ngspice(folder, "dark_frame.spice", model.dark_frame_deck(
-        transistors, includes, model.DARK_FRAME.read_text()))
-    hold_current, level_error, frequency, density = model.read_noise(folder)
-    model.check_hold(hold_current, level_error, 16 * units["iunit_a"])
-    noise_transistors = measure.integrate_noise(frequency, density, *model.NOISE_BAND)
-    shape = model.noise_shape(frequency, density)
-    sources = model.noise_sources(shape, full_a - sum(branches["a"]), follower["gain"])
-    progress(started, f"dark frame {noise_transistors * 1e6:.3f} uVrms, pole "
-                      f"{shape['pole'] * 1e-6:.3f} MHz")
+    # noise of the blocks at every anchor code of both ranges, then the dark frame of the
+    # transistors at the compared holds
+    shapes, noise_transistors, capacitance_codes = {}, {}, {}
+    for name in model.RANGES:
+        for code in model.NOISE_CODES:
+            model.run_ngspice(folder, f"noise_{name}{code}.spice", model.anchor_noise_deck(
+                *deck_args, code=code, range_b=name == "b"))
+            hold_current, level_error, frequency, density = model.read_noise(folder)
+            model.check_hold(hold_current, level_error, (code + 1) * units[f"iunit_{name}"])
+            shapes[(name, code)] = model.noise_shape(frequency, density)
+            progress(started, f"blocks at code {code} of range {name.upper()}: "
+                              f"{measure.integrate_noise(frequency, density, *model.NOISE_BAND) * 1e6:.3f}"
+                              f" uVrms, pole {shapes[(name, code)]['pole'] * 1e-6:.3f} MHz")
+    for name, code in NOISE_HOLDS:
+        deck = model.dark_frame_deck(transistors, includes, model.DARK_FRAME.read_text(),
+                                     code=code, range_b=name == "b")
+        model.run_ngspice(folder, f"dark_frame_{name}{code}.spice", deck)
+        hold_current, level_error, frequency, density = model.read_noise(folder)
+        model.check_hold(hold_current, level_error, (code + 1) * units[f"iunit_{name}"])
+        noise_transistors[(name, code)] = measure.integrate_noise(frequency, density,
+                                                                  *model.NOISE_BAND)
+        progress(started, f"dark frame at code {code} of range {name.upper()} "
+                          f"{noise_transistors[(name, code)] * 1e6:.3f} uVrms")
+    for code in model.NOISE_CODES:
+        share = (code + 1) ** 2 / 256
+        capacitance_codes[code] = (float(np.interp(code, model.CAPACITANCE_CODES,
+                                                   [capacitances["c_means"][known]
+                                                    for known in model.CAPACITANCE_CODES]))
+                                   - share * sum(branches["a"]))
+    sources = model.noise_parameters(shapes, capacitance_codes, follower["gain"])
+    shape = shapes[("a", 15)]
 
     # model card
     parameters = {key: units[key] for key in model.GROUP_PARAMETERS}
@@ -187,7 +230,10 @@ def main():
         "c_volt3": capacitances["c_volt3"], "c_volt_code": capacitances["c_volt_code"],
         "c_volt2_code": capacitances["c_volt2_code"], "c_volt3_code": capacitances["c_volt3_code"],
         "c_supply": c_supply,
-        "r_reset": units["r_reset"], **follower, **resistance, "v_supply": vdd,
+        "r_reset": units["r_reset"], "reset_knee": knee, **follower, **resistance,
+        "follower_q": drive["follower_q"], "follower_on": drive["follower_on"],
+        "follower_knee": drive["follower_knee"],
+        "follower_scale": model.follower_scale(drive, r_out, load_current), "v_supply": vdd,
         "k_supply": k_supply, "i_supply": units["i_supply"],
         "bench_measured": units["bench_measured"], "q_inject_0": charges[0],
         "q_inject_15": charges[15], "c_gs": c_gs, "c_out": c_out, **sources})
@@ -196,30 +242,50 @@ def main():
     (folder / "parameters.json").write_text(json.dumps(
         {"corner": corner, "vdd": vdd, "parameters": parameters}, indent=1, sort_keys=True))
 
-    # rows of code 7, code 15 and code 15 with a supply step, on both views
+    # rows of code 7, code 15 with its reset after it, and code 15 with a supply step
     quiet = model.harness_with(model.model_subckt(parameters, noise=False), harness)
+    views = (("transistors", transistors, includes, model.ROW_STEP),
+             ("model", quiet, [f".param vdd={vdd:.6g}"], model.MODEL_STEP))
     rows = {}
-    for view, dut, extra in (("transistors", transistors, includes),
-                             ("model", quiet, [f".param vdd={vdd:.6g}"])):
-        for name, code, step in (("code7", 7, 0.0), ("code15", 15, 0.0),
-                                 ("step", 15, model.STEP_SIZE)):
+    for view, dut, extra, step in views:
+        for name, code, supply_step, tail in (("code7", 7, 0.0, 0.5e-6),
+                                              ("code15", 15, 0.0, RESET_TAIL),
+                                              ("step", 15, model.STEP_SIZE, 0.5e-6)):
             file = f"row_{name}_{view}.dat"
             deck = model.row_deck(f"Zebline model bench, {view} row", dut, extra, code=code,
-                                  supply_step=step, osdi=osdi if view == "model" else None,
-                                  file=file)
+                                  supply_step=supply_step, osdi=osdi if view == "model" else None,
+                                  file=file, step=step, tail=tail)
             model.run_ngspice(folder, f"row_{name}_{view}.spice", deck)
             rows[(view, name)] = folder / file
         progress(started, f"{view} rows done")
 
-    # held mid-ramp on the model with its noise
-    deck = model.hold_deck("Zebline model bench, held mid-ramp with noise",
-                           model.harness_with(model.model_subckt(parameters), harness),
-                           [f".param vdd={vdd:.6g}"], osdi)
-    model.run_ngspice(folder, "noise_hold.spice", deck)
-    data = model.read_record(folder / model.HOLD_FILE, ["v(out)"])
-    noise_model = measure.band_rms(data["time"], data["v(out)"], *model.NOISE_BAND,
-                                   model.NOISE_STEP, model.NOISE_SEGMENT)
-    progress(started, f"model noise {noise_model * 1e6:.3f} uVrms")
+    # kicks into out mid-row, both views on the fine step
+    stop = model.kick_start() + model.KICK_LENGTH + model.KICK_EDGE + KICK_TAIL
+    for view, dut, extra, _ in views:
+        for charge in (0.0, *model.KICK_CHARGES):
+            name = model.kick_name(charge) if charge else "kick_none"
+            file = f"{name}_{view}.dat"
+            deck = model.row_deck(f"Zebline model bench, {view} kick", dut, extra, code=15,
+                                  osdi=osdi if view == "model" else None, file=file,
+                                  step=model.MODEL_STEP, kick=charge, stop=stop)
+            model.run_ngspice(folder, f"{name}_{view}.spice", deck)
+            rows[(view, name)] = folder / file
+        progress(started, f"{view} kicks done")
+
+    # held mid-ramps on the model with its noise
+    noisy = model.harness_with(model.model_subckt(parameters), harness)
+    noise_model = {}
+    for name, code in NOISE_HOLDS:
+        deck = model.hold_deck(f"Zebline model bench, held mid-ramp at code {code} of range "
+                               f"{name.upper()} with noise", noisy, [f".param vdd={vdd:.6g}"],
+                               osdi, code=code, range_b=name == "b")
+        model.run_ngspice(folder, f"noise_hold_{name}{code}.spice", deck)
+        data = model.read_record(folder / model.HOLD_FILE, ["v(out)"])
+        noise_model[(name, code)] = measure.band_rms(data["time"], data["v(out)"],
+                                                     *model.NOISE_BAND, model.NOISE_STEP,
+                                                     model.NOISE_SEGMENT)
+        progress(started, f"model noise at code {code} of range {name.upper()} "
+                          f"{noise_model[(name, code)] * 1e6:.3f} uVrms")
 
     # compare
     slope_transistors = model.row_slope(rows[("transistors", "code7")], 7, bounded=False)
@@ -232,13 +298,24 @@ def main():
              for view in ("transistors", "model")}
     if steps["transistors"] == 0:
         raise ValueError("the transistors' out does not move with the supply step")
+    resets = {view: model.reset_figures(rows[(view, "code15")])
+              for view in ("transistors", "model")}
+    kicks = {(view, charge): model.kick_errors(rows[(view, "kick_none")],
+                                               rows[(view, model.kick_name(charge))])
+             for view in ("transistors", "model") for charge in model.KICK_CHARGES}
 
     # report
     transistor, modelled = figures["transistors"], figures["model"]
     compared = model.comparisons({"slope": slope_transistors, "step": steps["transistors"],
-                                  "noise": noise_transistors, **transistor},
+                                  "noise": noise_transistors[("a", 15)], **transistor},
                                  {"slope": slope_model, "step": steps["model"],
-                                  "noise": noise_model, **modelled})
+                                  "noise": noise_model[("a", 15)], **modelled})
+    compared.update(model.reset_comparisons(resets["transistors"], resets["model"]))
+    compared.update(model.kick_comparisons(kicks))
+    for name, code in NOISE_HOLDS:
+        if (name, code) != ("a", 15):
+            compared[f"noise_{name}{code}_error_pct"] = 100 * (
+                noise_model[(name, code)] / noise_transistors[(name, code)] - 1)
     for name, value in compared.items():
         bench.report(name, value)
     bench.report("slope_transistors_mv_per_us", -slope_transistors * 1e-3)
@@ -252,9 +329,24 @@ def main():
     bench.report("supply_step_model_mv", steps["model"] * 1e3)
     bench.report("supply_current_error_pct",
                  100 * (modelled["supply"] / transistor["supply"] - 1))
-    bench.report("noise_transistors_uvrms", noise_transistors * 1e6)
-    bench.report("noise_model_uvrms", noise_model * 1e6)
+    for view in ("transistors", "model"):
+        bench.report(f"settle_{view}_us", resets[view]["settle"] * 1e6)
+        bench.report(f"peak_supply_{view}_ma", resets[view]["peak"] * 1e3)
+        for charge in model.KICK_CHARGES:
+            for read, value in zip(model.KICK_READS, kicks[(view, charge)]):
+                bench.report(f"{model.kick_name(charge)}_{read * 1e9:.0f}ns_{view}_mv",
+                             value * 1e3)
+    for (name, code), value in noise_transistors.items():
+        bench.report(f"noise_{name}{code}_transistors_uvrms", value * 1e6)
+    for (name, code), value in shapes.items():
+        bench.report(f"noise_{name}{code}_pole_mhz", value["pole"] * 1e-6)
+    for (name, code), value in noise_model.items():
+        bench.report(f"noise_{name}{code}_model_uvrms", value * 1e6)
+    bench.report("noise_transistors_uvrms", noise_transistors[("a", 15)] * 1e6)
+    bench.report("noise_model_uvrms", noise_model[("a", 15)] * 1e6)
     bench.report("noise_pole_mhz", shape["pole"] * 1e-6)
+    bench.report("follower_drive_fit_pct", drive["drive_fit_error"] * 100)
+    bench.report("reset_knee_fit_pct", knee_error * 100)
     for figure, name, scale in model.FIGURES:
         bench.report(figure, parameters[name] * scale)
     for name in model.RANGES:

@@ -2,9 +2,9 @@
 
 `include "disciplines.vams"
 
-module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
-    inout vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint;
-    electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint;
+module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
+    inout vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise;
+    electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise;
     electrical gate, sink, opening, slow1, slow2, slow3, slow4;
 
     // group currents drawn from vint at v_center, range A and range B
@@ -80,6 +80,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
     parameter real q_inject_15 = 0;
     parameter real tau_inject = 10e-9 from (0:inf);
     parameter real r_reset = 500 from (0:inf);
+    parameter real reset_knee = 1 from (0:inf);
 
     // follower and sink
     parameter real gain = 1 from (0:inf);
@@ -88,12 +89,31 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
     parameter real follower_cube = 0;
     parameter real r_out = 250 from (0:inf);
     parameter real r_out_slope = 0;
+    parameter real follower_q = 200e-6 from (0:inf);
+    parameter real follower_on = 0.1;
+    parameter real follower_knee = 0.08 from (0:inf);
+    parameter real follower_scale = 1 from (0:inf);
     parameter real c_gs = 0 from [0:inf);
     parameter real c_out = 0 from [0:inf);
     parameter real v_supply = 1.8 from (0:inf);
     parameter real k_supply = 0;
     parameter real i_supply = 0 from [0:inf);
     parameter real bench_measured = 1 from (0:inf);
+
+    // noise densities at codes 0, 7 and 15 of both ranges, current into vint and voltage at out
+    parameter real noise_current_a0 = 0 from [0:inf);
+    parameter real noise_current_a7 = 0 from [0:inf);
+    parameter real noise_current_a15 = 0 from [0:inf);
+    parameter real noise_current_b0 = 0 from [0:inf);
+    parameter real noise_current_b7 = 0 from [0:inf);
+    parameter real noise_current_b15 = 0 from [0:inf);
+    parameter real noise_voltage_a0 = 0 from [0:inf);
+    parameter real noise_voltage_a7 = 0 from [0:inf);
+    parameter real noise_voltage_a15 = 0 from [0:inf);
+    parameter real noise_voltage_b0 = 0 from [0:inf);
+    parameter real noise_voltage_b7 = 0 from [0:inf);
+    parameter real noise_voltage_b15 = 0 from [0:inf);
+    parameter real noise_step = 10e-9 from (0:inf);
 
     parameter real v_smooth = 0.25 from (0:inf);
 
@@ -124,11 +144,38 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
         end
     endfunction
 
+    // A power measured at 1, 8 and 16 units, taken between them along the parabola through the
+    // three, and never below zero.
+    analog function real anchored;
+        input p1, p8, p16, count;
+        real p1, p8, p16, count;
+        begin
+            anchored = p1 * (count - 8) * (count - 16) / 105 - p8 * (count - 1) * (count - 16) / 56
+                     + p16 * (count - 1) * (count - 8) / 120;
+            if (anchored < 0)
+                anchored = 0;
+        end
+    endfunction
+
+    // x above zero once well past knee, knee ln 2 at zero and exponentially small below
+    analog function real soft;
+        input x, knee;
+        real x, knee;
+        begin
+            if (x > 0)
+                soft = x + knee * ln(1 + exp(-x / knee));
+            else
+                soft = knee * ln(1 + exp(x / knee));
+        end
+    endfunction
+
     real threshold, reset, range_b, bit0, bit1, bit2, bit3, unit_count;
     real ratio, bench, target, tau, scale, selected_a, selected_b, all_a, all_b;
     real selected, all, lambda, level, depth, slope, square, cube, c_fixed, scale_slow;
     real c_slow1, c_slow2, c_slow3, c_slow4;
     real drive, resistance, code_share, drag, line, bias;
+    real overdrive, rest, conductance, opened, power_current, power_voltage;
+    real current_a, current_b, voltage_a, voltage_b;
 
     analog begin
         // read the level inputs against half the supply
@@ -224,7 +271,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
                       + c_slow3 / tau_slow3 * V(vint, slow3) + c_slow4 / tau_slow4 * V(vint, slow4);
 
         // reset switch, and the charge that opening it leaves on vint through a 10 ns lag
-        I(vdd, vint) <+ reset * V(vdd, vint) / r_reset;
+        I(vdd, vint) <+ reset * V(vdd, vint) / (r_reset * (1 + abs(V(vdd, vint)) / reset_knee));
         I(opening) <+ V(opening, vss) - reset + tau_inject * ddt(V(opening, vss));
         I(vint, vss) <+ ddt((q_inject_0 + (q_inject_15 - q_inject_0) * (unit_count - 1) / 15)
                             * V(opening, vss));
@@ -246,9 +293,35 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint);
         drive = offset + gain * V(vint, vss) + follower_square * level * level
               + follower_cube * level * level * level + k_supply * (V(vdd, vss) - v_supply)
               - resistance * i_supply * (bias / bench_measured - 1) + drag;
-        I(vdd, out) <+ (drive - V(out, vss)) / resistance;
+
+        // The follower's current above its rest value follows a measured curve of its overdrive,
+        // square law above the knee and cut off below. The overdrive is scaled to the curve's
+        // slope at rest and the output resistance, and follower_scale moves it to the secant of
+        // the row's load current, so a kick that lifts out recovers at the sink's slew rate and
+        // the reset step draws milliamperes.
+        rest = soft(follower_on, follower_knee);
+        conductance = 2 * follower_q / rest / (1 + exp(-follower_on / follower_knee));
+        overdrive = (drive - V(out, vss)) * follower_scale / (resistance * conductance);
+        opened = soft(overdrive + follower_on, follower_knee) / rest;
+        I(vdd, out) <+ follower_q * (opened * opened - 1);
         I(vdd, vss) <+ i_supply * bias / bench_measured;
         I(vint, out) <+ c_gs * ddt(V(vint, out));
         I(out, vss) <+ c_out * ddt(V(out, vss));
+
+        // The noise input carries a unit value held for noise_step, so each density is scaled
+        // by the square root of twice the step. The powers are taken between the codes and then
+        // between the ranges, and a tiny floor keeps the root's derivative finite.
+        current_a = anchored(noise_current_a0 * noise_current_a0, noise_current_a7 * noise_current_a7,
+                             noise_current_a15 * noise_current_a15, unit_count);
+        current_b = anchored(noise_current_b0 * noise_current_b0, noise_current_b7 * noise_current_b7,
+                             noise_current_b15 * noise_current_b15, unit_count);
+        voltage_a = anchored(noise_voltage_a0 * noise_voltage_a0, noise_voltage_a7 * noise_voltage_a7,
+                             noise_voltage_a15 * noise_voltage_a15, unit_count);
+        voltage_b = anchored(noise_voltage_b0 * noise_voltage_b0, noise_voltage_b7 * noise_voltage_b7,
+                             noise_voltage_b15 * noise_voltage_b15, unit_count);
+        power_current = current_a + range_b * (current_b - current_a) + 1e-60;
+        power_voltage = voltage_a + range_b * (voltage_b - voltage_a) + 1e-60;
+        I(vint, vss) <+ V(noise, vss) * sqrt(power_current / (2 * noise_step));
+        I(out, vss) <+ V(noise, vss) * sqrt(power_voltage / (2 * noise_step)) / resistance;
     end
 endmodule

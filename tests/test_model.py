@@ -31,11 +31,20 @@ def neutral():
         "bench_exponent": 1.0, "tau_gate_a": 2.8e-6, "tau_gate_b": 1.9e-6, "tau_sink": 2.8e-6,
         "kick_a": 1.0, "kick_b": 1.0, "v_center": 1.55, "c_int": 51.3e-12, "r_reset": 700.0,
         "gain": 0.994, "offset": -0.571, "r_out": 250.0, "v_supply": 1.8, "i_supply": 200e-6,
-        "bench_measured": 1.0,
-        "noise_current": 0.0, "noise_voltage": 0.0})
+        "bench_measured": 1.0, "reset_knee": 1e3, "follower_q": 200e-6, "follower_on": 0.1,
+        "follower_knee": 0.08})
+    parameters["follower_scale"] = model.follower_scale(parameters, 250.0, 25e-6)
+    parameters.update(noisy(0.0, 0.0))
     for index, tau in enumerate(model.SLOW_TIMES, 1):
         parameters[f"tau_slow{index}"] = tau
     return parameters
+
+
+def noisy(current, voltage, base=None):
+    """Noise densities equal at every anchor, over base when given."""
+    densities = {name: current if "current" in name else voltage
+                 for name in model.NOISE_PARAMETERS}
+    return dict(base, **densities) if base else densities
 
 
 PARAMETERS = neutral()
@@ -550,12 +559,28 @@ def test_noise_shape_refuses_a_dead_or_short_density():
 
 
 def test_noise_sources_of_a_known_shape():
-    sources = model.noise_sources({"a": 2.8e-5, "b": 1.15e-17, "pole": 3.2e6}, 51.3e-12, 0.994)
-    assert sources["noise_current"] == approx(
-        2 * math.pi * 51.3e-12 * math.sqrt(2.8e-5) / 0.994, rel=1e-12)
-    assert sources["noise_voltage"] == approx(math.sqrt(1.15e-17), rel=1e-12)
+    current, voltage = model.noise_sources({"a": 2.8e-5, "b": 1.15e-17, "pole": 3.2e6},
+                                           51.3e-12, 0.994)
+    assert current == approx(2 * math.pi * 51.3e-12 * math.sqrt(2.8e-5) / 0.994, rel=1e-12)
+    assert voltage == approx(math.sqrt(1.15e-17), rel=1e-12)
     with pytest.raises(ValueError):
         model.noise_sources({"a": 1e-5, "b": 1e-17}, -51e-12, 0.994)
+
+
+def test_noise_parameters_keep_each_anchor_apart():
+    shapes = {(name, code): {"a": (code + 1) * (4 if name == "b" else 1) * 1e-6,
+                             "b": (code + 2) * 1e-18, "pole": 3e6}
+              for name in model.RANGES for code in model.NOISE_CODES}
+    capacitances = {code: 50e-12 + code * 1e-14 for code in model.NOISE_CODES}
+    result = model.noise_parameters(shapes, capacitances, 1.0)
+    assert set(result) == set(model.NOISE_PARAMETERS)
+    assert result["noise_current_b7"] == approx(
+        2 * math.pi * capacitances[7] * math.sqrt(32e-6), rel=1e-12)
+    assert result["noise_voltage_a15"] == approx(math.sqrt(17e-18), rel=1e-12)
+    assert result["noise_voltage_b0"] == approx(math.sqrt(2e-18), rel=1e-12)
+    del shapes[("b", 7)]
+    with pytest.raises(ValueError):
+        model.noise_parameters(shapes, capacitances, 1.0)
 
 
 def test_check_hold_refuses_a_dead_or_misplaced_hold():
@@ -625,15 +650,17 @@ def test_model_subckt_refuses_a_missing_or_garbled_parameter():
     with pytest.raises(ValueError):
         model.model_subckt(dict(PARAMETERS, c_int=float("nan")))
     with pytest.raises(ValueError):
-        model.model_subckt(dict(PARAMETERS, noise_voltage=-1e-9))
+        model.model_subckt(dict(PARAMETERS, noise_voltage_a7=-1e-9))
 
 
 def test_model_subckt_adds_its_seeded_noise_only_when_asked():
-    noisy = model.model_subckt(dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9))
-    assert f"trrandom(2 {model.NOISE_STEP:g} {model.NOISE_DELAY:g} 1 0)" in noisy
-    current = 1.7e-12 / math.sqrt(2 * model.NOISE_STEP)
-    assert f"Gnoise_vint vint vss noise vss {current:.6g}" in noisy
-    assert "trrandom" not in model.model_subckt(PARAMETERS, noise=False)
+    text = model.model_subckt(noisy(1.7e-12, 3.4e-9, PARAMETERS))
+    assert f"trrandom(2 {model.NOISE_STEP:g} {model.NOISE_DELAY:g} 1 0)" in text
+    assert "out vint noise zebline_card" in text
+    assert "noise_current_b7=1.7e-12" in text and "noise_voltage_a0=3.4e-09" in text
+    quiet = model.model_subckt(PARAMETERS, noise=False, name="zebline_quiet")
+    assert "trrandom" not in quiet and "out vint vss zebline_quiet_card" in quiet
+    assert quiet.splitlines()[0].split()[1] == "zebline_quiet"
     plain = {key: value for key, value in PARAMETERS.items()
              if key not in model.NOISE_PARAMETERS}
     model.model_subckt(plain, noise=False)
@@ -974,9 +1001,9 @@ def test_model_starts_its_bias_lines_from_the_supply_ramp(tmp_path):
 
 def test_model_noise_matches_its_densities(tmp_path):
     require_tools()
-    noisy = dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9)
     osdi = model.compile_model(tmp_path / "zebline.osdi")
-    harness = model.harness_with(model.model_subckt(noisy), model.HARNESS.read_text())
+    harness = model.harness_with(model.model_subckt(noisy(1.7e-12, 3.4e-9, PARAMETERS)),
+                                 model.HARNESS.read_text())
     model.run_ngspice(tmp_path, "hold.spice", model.hold_deck("Zebline model test hold", harness,
                                                               [".param vdd=1.8"], osdi))
     data = model.read_record(tmp_path / model.HOLD_FILE, ["v(out)"])
@@ -993,9 +1020,9 @@ def test_model_noise_matches_its_densities(tmp_path):
 
 
 def test_model_noise_repeats_with_its_seed(tmp_path):
-    noisy = dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9)
-    first = run_model(tmp_path, noisy, 15, noise=True, file="first.dat")
-    second = run_model(tmp_path, noisy, 15, noise=True, file="second.dat")
+    noisier = noisy(1.7e-12, 3.4e-9, PARAMETERS)
+    first = run_model(tmp_path, noisier, 15, noise=True, file="first.dat")
+    second = run_model(tmp_path, noisier, 15, noise=True, file="second.dat")
     plain = run_model(tmp_path, PARAMETERS, 15, file="plain.dat")
     time = 3e-6
     values = [bench.value_at(data["time"], data["v(out)"], time) for data in (first, second, plain)]
@@ -1068,3 +1095,173 @@ def test_comparisons_refuse_a_missing_figure_or_a_dead_step():
         model.comparisons(TRANSISTORS, {key: 1.0 for key in TRANSISTORS if key != "noise"})
     with pytest.raises(ValueError, match="step is zero"):
         model.comparisons(dict(TRANSISTORS, step=0.0), TRANSISTORS)
+
+
+# large-signal drive, reset switch, reset recovery and kicks
+
+def test_follower_drive_recovers_a_known_curve():
+    out = np.arange(0.8, 1.4001, 0.01)
+    rest = 1.2037
+    current = model.follower_current(rest - out, 190e-6, -0.01, 0.075)
+    terms = model.follower_drive(out, current)
+    assert terms["follower_q"] == approx(190e-6, rel=0.02)
+    assert terms["follower_on"] == approx(-0.01, abs=1e-3)
+    assert terms["follower_knee"] == approx(0.075, rel=0.02)
+    assert terms["drive_rest"] == approx(rest, abs=5e-4)
+    assert terms["drive_fit_error"] < 1e-2
+
+
+def test_follower_drive_refuses_a_reversed_or_one_sided_curve():
+    out = np.arange(0.8, 1.4001, 0.01)
+    current = model.follower_current(1.2 - out, 190e-6, -0.01, 0.075)
+    with pytest.raises(ValueError):
+        model.follower_drive(out, -current)
+    with pytest.raises(ValueError):
+        model.follower_drive(out, current + 1e-3)
+    with pytest.raises(ValueError):
+        model.follower_drive(out[:3], current[:3])
+
+
+def test_follower_scale_of_a_square_law_curve():
+    terms = {"follower_q": 200e-6, "follower_on": 0.1, "follower_knee": 1e-4}
+    expected = 2 * 200e-6 * (1 - math.sqrt(1 - 36e-6 / 200e-6)) / 36e-6
+    assert model.follower_scale(terms, 250.0, 36e-6) == approx(expected, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.follower_scale(terms, 250.0, 250e-6)
+    with pytest.raises(ValueError):
+        model.follower_scale(terms, -250.0, 36e-6)
+
+
+def test_reset_knee_recovers_a_known_switch():
+    vint = np.arange(1.0, 1.795, 0.01)
+    drop = 1.8 - vint
+    knee, error = model.reset_knee(vint, drop / (600 * (1 + drop / 1.3)), 1.8, 600)
+    assert knee == approx(1.3, rel=1e-4)
+    assert error < 1e-6
+    with pytest.raises(ValueError):
+        model.reset_knee(vint, -drop / 600, 1.8, 600)
+
+
+def write_reset_row(path, tau=50e-9, peak=2.2e-3, swing=0.5, rise=True):
+    t = np.arange(0, 7e-6 + 0.5e-9, 1e-9)
+    end = 5e-6 if rise else 8e-6
+    rst = np.where((t >= 1e-6) & (t < end), 0.0, 1.8)
+    ramp = np.clip(t - 1e-6, 0, 4e-6) / 4e-6
+    out = 1.2 - swing * ramp
+    after = t >= 5e-6
+    out[after] = 1.2 - swing * np.exp(-(t[after] - 5e-6) / tau)
+    supply = np.full_like(t, 200e-6)
+    supply[np.argmin(np.abs(t - 5.05e-6))] = peak
+    rows = [f" {a:.12e} {b:.9e} {c:.12e} {-d:.9e}" for a, b, c, d in zip(t, rst, out, supply)]
+    path.write_text(" time v(rst) v(out) i(vdd)\n" + "\n".join(rows) + "\n")
+
+
+def test_reset_figures_of_a_known_recovery(tmp_path):
+    write_reset_row(tmp_path / "row.dat")
+    figures = model.reset_figures(tmp_path / "row.dat")
+    assert figures["settle"] == approx(50e-9 * math.log(0.5 / 1e-3), rel=0.01)
+    assert figures["peak"] == approx(2.2e-3, rel=1e-9)
+    write_reset_row(tmp_path / "slow.dat", tau=100e-9)
+    assert model.reset_figures(tmp_path / "slow.dat")["settle"] == approx(
+        2 * figures["settle"], rel=0.01)
+
+
+@pytest.mark.parametrize("change", [{"rise": False}, {"swing": 0.2}])
+def test_reset_figures_refuse_a_row_without_its_reset_or_swing(tmp_path, change):
+    write_reset_row(tmp_path / "row.dat", **change)
+    with pytest.raises(ValueError):
+        model.reset_figures(tmp_path / "row.dat")
+
+
+def write_kicked(path, amplitude, tau=60e-9, stop=3.4e-6):
+    t = np.arange(0, stop + 0.5e-9, 1e-9)
+    rst = np.where(t >= 1e-6, 0.0, 1.8)
+    out = 1.2 - 0.125e6 * np.clip(t - 1e-6, 0, None)
+    end = model.kick_start() + model.KICK_LENGTH + model.KICK_EDGE
+    after = t >= end
+    out[after] += amplitude * np.exp(-(t[after] - end) / tau)
+    supply = np.full_like(t, 200e-6)
+    rows = [f" {a:.12e} {b:.9e} {c:.12e} {-d:.9e}" for a, b, c, d in zip(t, rst, out, supply)]
+    path.write_text(" time v(rst) v(out) i(vdd)\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("amplitude", [5e-3, -5e-3])
+def test_kick_errors_read_each_delay_with_its_sign(tmp_path, amplitude):
+    write_kicked(tmp_path / "plain.dat", 0.0)
+    write_kicked(tmp_path / "kicked.dat", amplitude)
+    errors = model.kick_errors(tmp_path / "plain.dat", tmp_path / "kicked.dat")
+    expected = [amplitude * math.exp(-read / 60e-9) for read in model.KICK_READS]
+    assert errors == [approx(value, rel=1e-3) for value in expected]
+
+
+def test_kick_errors_refuse_a_short_record(tmp_path):
+    write_kicked(tmp_path / "plain.dat", 0.0)
+    write_kicked(tmp_path / "short.dat", 5e-3, stop=model.kick_start() + 50e-9)
+    with pytest.raises(ValueError):
+        model.kick_errors(tmp_path / "plain.dat", tmp_path / "short.dat")
+
+
+def test_kick_names_and_comparisons():
+    assert model.kick_name(1e-12) == "kick_p1pc"
+    assert model.kick_name(-10e-12) == "kick_m10pc"
+    with pytest.raises(ValueError):
+        model.kick_name(1.5e-12)
+    kicks = {(view, charge): [0.0, 0.0, 0.0] for view in ("transistors", "model")
+             for charge in model.KICK_CHARGES}
+    kicks[("model", -1e-12)] = [0.0, -0.2e-3, 0.0]
+    kicks[("model", 1e-12)] = [0.1e-3, 0.0, 0.0]
+    kicks[("transistors", 10e-12)] = [0.0, 0.0, 0.4e-3]
+    result = model.kick_comparisons(kicks)
+    assert result["kick_1pc_error_mv"] == approx(-0.2, rel=1e-9)
+    assert result["kick_10pc_error_mv"] == approx(-0.4, rel=1e-9)
+    del kicks[("model", -10e-12)]
+    with pytest.raises(ValueError):
+        model.kick_comparisons(kicks)
+
+
+def test_reset_comparisons_of_known_figures():
+    result = model.reset_comparisons({"settle": 0.312e-6, "peak": 2.27e-3},
+                                     {"settle": 0.334e-6, "peak": 2.12e-3})
+    assert result["settle_error_us"] == approx(0.022, rel=1e-6)
+    assert result["peak_supply_error_pct"] == approx(100 * (2.12 / 2.27 - 1), rel=1e-9)
+    with pytest.raises(ValueError):
+        model.reset_comparisons({"settle": 0.3e-6, "peak": 0.0}, {"settle": 0.3e-6, "peak": 1e-3})
+    with pytest.raises(ValueError):
+        model.reset_comparisons({"settle": 0.3e-6}, {"settle": 0.3e-6, "peak": 1e-3})
+
+
+def test_drive_and_noise_decks():
+    ports = model.blocks_subckt(model.TOP.read_text())[1]
+    deck = model.drive_deck("header.spice", "cells.spice", "blocks.spice", ports, 1.8, 1.21)
+    assert "Vforce out 0 dc 1.210000" in deck
+    assert re.search(r"(?m)^dc Vforce 0\.810000 1\.410000 0\.01$", deck)
+    assert re.search(r"(?m)^dc Vhold 1\.000000 1\.790000 0\.01$", deck)
+    noise = model.anchor_noise_deck("header.spice", "cells.spice", "blocks.spice", ports, 1.8,
+                                    code=8, range_b=True)
+    assert not re.search(r"(?m)^Vhold ", noise)
+    assert "alter Vion_n_3 dc = 0.000000" in noise and "alter Vion_n_2 dc = 1.800000" in noise
+    assert "alter Vrng_q dc = 1.800000" in noise
+    assert "noise v(out) ihold dec 50 100k 2G 1" in noise
+
+
+def test_dark_frame_deck_sets_its_code_and_range():
+    deck = model.dark_frame_deck("* harness\n", [], model.DARK_FRAME.read_text(), code=4,
+                                 range_b=True)
+    assert re.search(r"(?m)^Vb2 b2_source 0 \{vdd\}$", deck)
+    assert re.search(r"(?m)^Vb3 b3_source 0 \{0\}$", deck)
+    assert "* reset open at code 4, range B" in deck
+    assert re.search(r"(?m)^Vrng rng_source 0 \{vdd\}$", deck)
+    with pytest.raises(ValueError):
+        model.dark_frame_deck("* harness\n", [], model.DARK_FRAME.read_text().replace(
+            "Vb1 b1_source 0 {vdd}\n", ""))
+
+
+def test_row_deck_drives_its_kick_and_step():
+    deck = model.row_deck("Title", "* harness\n", [], code=15, kick=-10e-12, step=1e-9,
+                          stop=3.4e-6)
+    points = re.search(r"(?m)^Ikick 0 out PWL\((.*)\)$", deck)[1].split()
+    currents = [float(value) for value in points[1::2]]
+    assert max(currents, key=abs) == approx(-1e-3, rel=1e-9)
+    assert float(points[4]) == approx(model.kick_start() + model.KICK_EDGE, rel=1e-9)
+    assert re.search(r"(?m)^tran 1n 3\.4e-06 0 1n$", deck)
+    assert "Ikick" not in model.row_deck("Title", "* harness\n", [])

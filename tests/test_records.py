@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from zebline import model, records  # noqa: E402
-from test_model import PARAMETERS, approx, require_tools  # noqa: E402
+from test_model import PARAMETERS, approx, noisy, require_tools  # noqa: E402
 
 
 def rows_of(slopes, corner="tt", range_name="A"):
@@ -29,8 +29,8 @@ def test_parameters_from_printed_figures():
     assert parameters["offset"] == approx(-0.570908, rel=1e-12)
     assert parameters["kick_b"] == approx(0.290019, rel=1e-12)
     assert sorted(parameters) == sorted(model.PARAMETERS + model.NOISE_PARAMETERS)
-    assert figures["code7_error_pct"] == approx(0.00563739)
-    assert figures["noise_error_pct"] == approx(-3.61322)
+    assert figures["code7_error_pct"] == approx(0.006039)
+    assert figures["noise_error_pct"] == approx(-4.2547)
 
 
 def test_parameters_refuse_a_missing_figure():
@@ -164,8 +164,8 @@ def test_run_code_fails_its_row_without_the_model(tmp_path):
 def test_run_noise_gives_rows_that_differ(tmp_path):
     require_tools()
     osdi = model.compile_model(tmp_path / "zebline.osdi")
-    noisy = dict(PARAMETERS, noise_current=1.7e-12, noise_voltage=3.4e-9)
-    noise = records.run_noise(tmp_path, "tt", noisy, 1.8, "A", 3, osdi)
+    noise = records.run_noise(tmp_path, "tt", noisy(1.7e-12, 3.4e-9, PARAMETERS), 1.8, "A", 3,
+                              osdi)
     assert noise.reason is None
     assert len(noise.slopes) == 3 and len(set(noise.slopes)) == 3
     assert 0 < records.spread(noise.slopes) < 1

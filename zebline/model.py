@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-from scipy import stats
+from scipy import optimize, stats
 
 from zebline import bench, measure
 
@@ -94,10 +94,15 @@ PARAMETERS = GROUP_PARAMETERS + (
     "tau_gate_a", "tau_gate_b", "tau_sink", "kick_a", "kick_b",
     "v_center", "c_int", "c_code", "c_volt", "c_volt2", "c_volt3", "c_volt_code",
     "c_volt2_code", "c_volt3_code", *SLOW_PARAMETERS, *DRAG_PARAMETERS, "c_supply", "r_reset",
-    "gain", "offset", "follower_square", "follower_cube", "r_out", "r_out_slope", "v_supply",
-    "k_supply",
+    "reset_knee", "gain", "offset", "follower_square", "follower_cube", "r_out", "r_out_slope",
+    "follower_q", "follower_on", "follower_knee", "follower_scale", "v_supply", "k_supply",
     "i_supply", "bench_measured", "q_inject_0", "q_inject_15", "c_gs", "c_out")
-NOISE_PARAMETERS = ("noise_current", "noise_voltage")
+
+# Noise densities are measured at these codes of both ranges, and the model takes the power
+# between them along a parabola in the number of units.
+NOISE_CODES = (0, 7, 15)
+NOISE_PARAMETERS = tuple(f"noise_{kind}_{name}{code}" for kind in ("current", "voltage")
+                         for name in RANGES for code in NOISE_CODES)
 
 # printed figure of each parameter, with its scale from SI
 FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
@@ -129,12 +134,17 @@ FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
     *((f"{name}_ns", name, 1e9) for name in DRAG_PARAMETERS),
     ("c_supply_ff", "c_supply", 1e15),
     ("r_reset_ohm", "r_reset", 1),
+    ("reset_knee_mv", "reset_knee", 1e3),
     ("gain", "gain", 1),
     ("offset_mv", "offset", 1e3),
     ("follower_square_per_v", "follower_square", 1),
     ("follower_cube_per_v2", "follower_cube", 1),
     ("r_out_ohm", "r_out", 1),
     ("r_out_slope_ppm_per_v", "r_out_slope", 1e6),
+    ("follower_q_ua", "follower_q", 1e6),
+    ("follower_on_mv", "follower_on", 1e3),
+    ("follower_knee_mv", "follower_knee", 1e3),
+    ("follower_scale", "follower_scale", 1),
     ("v_supply_mv", "v_supply", 1e3),
     ("k_supply_mv_per_v", "k_supply", 1e3),
     ("i_supply_ua", "i_supply", 1e6),
@@ -143,8 +153,8 @@ FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
     ("q_inject_15_fc", "q_inject_15", 1e15),
     ("c_gs_pf", "c_gs", 1e12),
     ("c_out_pf", "c_out", 1e12),
-    ("noise_current_fa", "noise_current", 1e15),
-    ("noise_voltage_nv", "noise_voltage", 1e9),
+    *((f"{name}_fa", name, 1e15) for name in NOISE_PARAMETERS if "current" in name),
+    *((f"{name}_nv", name, 1e9) for name in NOISE_PARAMETERS if "voltage" in name),
 )
 
 SIMULATOR_ERROR = re.compile(
@@ -552,6 +562,152 @@ def output_deck(header, netlist, blocks, ports, vdd, load_current):
     return "\n".join(lines) + "\n"
 
 
+DRIVE_FILES = {"follower": "drive_follower.dat", "reset": "drive_reset.dat"}
+
+# out is forced from DRIVE_BELOW under its rest level to DRIVE_ABOVE over it, which covers the
+# reset step and a 10 pC kick either way, and the reset switch sees up to RESET_SPAN across it.
+DRIVE_BELOW = 0.4
+DRIVE_ABOVE = 0.2
+DRIVE_STEP = 10e-3
+RESET_SPAN = 0.8
+
+
+def drive_deck(header, netlist, blocks, ports, vdd, rest):
+    """Deck of the follower's large-signal drive, out forced about its rest level rest with vint
+    held at the center and every group on, then of the reset switch's current against vint with
+    every group dumped."""
+    center = vdd - CENTER_DROP
+    rest = measure._number(rest, "rest level")
+    lines = deck_head("Zebline model follower drive and reset switch", header, netlist, blocks)
+    lines += blocks_bench(ports, vdd, center) + [f"Vforce out 0 dc {rest:.6f}", ""]
+    lines += control_head(["vforce#branch", "vhold#branch"])
+    lines += ["set wr_singlescale", "set wr_vecnames", *ramp_state(False, GROUPS, vdd),
+              f"dc Vforce {rest - DRIVE_BELOW:.6f} {rest + DRIVE_ABOVE:.6f} {DRIVE_STEP:g}",
+              f"wrdata {DRIVE_FILES['follower']} i(vforce)", "",
+              "* reset switch with out at rest"]
+    lines += set_drive({"rst_n": 0, "rng_q": 0, "rng_qn": 1, **steer_groups([])}, vdd)
+    lines += [f"dc Vhold {vdd - RESET_SPAN:.6f} {vdd - DRIVE_STEP:.6f} {DRIVE_STEP:g}",
+              f"wrdata {DRIVE_FILES['reset']} i(vhold)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, name):
+    """Swept value and one current from a DC wrdata file."""
+    data = measure.read_wrdata(path, [name], scale="v-sweep")
+    sweep, current = measure._trace(np.real(data["v-sweep"]), np.real(data[name]),
+                                    "sweep", name)
+    if sweep.size < 10:
+        raise ValueError(f"{path} holds {sweep.size} points, fewer than 10")
+    return sweep, current
+
+
+def soft(x, knee):
+    """knee ln(1 + exp(x / knee)), as the model's soft()."""
+    return knee * np.logaddexp(0, np.asarray(x, dtype=float) / knee)
+
+
+def follower_current(delta, q, on, knee):
+    """The follower's current above rest at an overdrive delta, as in the model before its
+    scaling to r_out."""
+    return q * ((soft(delta + on, knee) / soft(on, knee)) ** 2 - 1)
+
+
+def follower_drive(out, current):
+    """Rest current, onset and knee of the follower's drive from out forced about its rest level
+    and the current that the forcing source takes from out.
+
+    The overdrive is the rest level, where the current crosses zero, less out. The fit weighs
+    each point by its current plus the rest current, so the cut-off and the square-law sides
+    count alike. Returns the terms and the worst error of the fit over that weight.
+    """
+    out, current = measure._trace(out, current, "out", "current")
+    order = np.argsort(out)
+    out, current = out[order], current[order]
+    if not (current[0] > 0 > current[-1]):
+        raise ValueError("the forced current does not change sign across the sweep")
+    if np.any(np.diff(current) >= 0):
+        raise ValueError("the follower's current does not fall as out rises")
+    rest = float(np.interp(0.0, current[::-1], out[::-1]))
+    delta = rest - out
+    floor = -float(current[-1])
+
+    def error(terms):
+        return (follower_current(delta, *terms) - current) / (np.abs(current) + terms[0])
+
+    fit = optimize.least_squares(error, [floor, 2 * floor * 250, 0.08],
+                                 bounds=([0.5 * floor, -0.5, 0.005], [2 * floor, 1.0, 0.5]))
+    if not fit.success:
+        raise ValueError(f"the follower drive fit failed: {fit.message}")
+    q, on, knee = (float(value) for value in fit.x)
+    return {"follower_q": q, "follower_on": on, "follower_knee": knee,
+            "drive_fit_error": float(np.max(np.abs(error(fit.x)))), "drive_rest": rest}
+
+
+def follower_scale(terms, resistance, load_current):
+    """Scale of the overdrive that puts load_current, drawn from the follower, on the fitted
+    curve at resistance times that current, the measured secant of the output resistance.
+
+    The model divides the overdrive by resistance and by the curve's slope at rest, so the
+    scale is 1 where that slope alone would give the secant.
+    """
+    resistance = measure._number(resistance, "resistance")
+    load_current = measure._number(load_current, "load current")
+    q, on, knee = (measure._number(terms[key], key)
+                   for key in ("follower_q", "follower_on", "follower_knee"))
+    if not 0 < load_current < q:
+        raise ValueError(f"the load current {load_current:.4g} A must lie between 0 and the "
+                         f"rest current {q:.4g} A")
+    if resistance <= 0:
+        raise ValueError(f"the resistance must be positive, got {resistance}")
+    low = -on - 60 * knee
+    overdrive = optimize.brentq(lambda x: follower_current(x, q, on, knee) + load_current,
+                                low, 0.0)
+    slope = 2 * q / soft(on, knee) / (1 + math.exp(-on / knee))
+    return overdrive * slope / -load_current
+
+
+def reset_knee(vint, current, vdd, resistance):
+    """Knee voltage of the reset switch, whose current is vds / (resistance (1 + vds / knee)),
+    fitted by relative error to its current against vint."""
+    vint, current = measure._trace(vint, current, "vint", "current")
+    vdd = measure._number(vdd, "vdd")
+    resistance = measure._number(resistance, "resistance")
+    drop = vdd - vint
+    if np.any(drop <= 0) or np.any(current <= 0):
+        raise ValueError("the reset switch must pass current into vint below vdd")
+
+    def error(terms):
+        return drop / (resistance * (1 + drop / terms[0])) / current - 1
+
+    fit = optimize.least_squares(error, [1.0], bounds=([0.01], [100.0]))
+    if not fit.success:
+        raise ValueError(f"the reset switch fit failed: {fit.message}")
+    return float(fit.x[0]), float(np.max(np.abs(error(fit.x))))
+
+
+def anchor_noise_deck(header, netlist, blocks, ports, vdd, code, range_b):
+    """Deck of the dark-frame noise at one code and range with the drive removed, vint held at
+    the center through 10 GOhm and a bench current equal to the array current, as the dark-frame
+    bench holds it."""
+    center = vdd - CENTER_DROP
+    lines = deck_head(f"Zebline model noise at code {code} of range {'B' if range_b else 'A'}",
+                      header, netlist, blocks)
+    held = [line for line in blocks_bench(ports, vdd, center) if not line.startswith("Vhold ")]
+    lines += held + [f"Vmid middle 0 dc {center:.6f}", "Rhold vint middle 1",
+                     "Ihold vdd vint dc 0 ac 1", "", ".control", "set num_threads=1",
+                     "set wr_singlescale", "set wr_vecnames",
+                     *ramp_state(range_b, steering_groups(code), vdd),
+                     "op", "let array_current = -i(vmid)",
+                     'set array_current = "$&array_current"', "alter rhold 10G",
+                     "alter ihold dc = $array_current", "option itl1=2000 gminsteps=200", "op",
+                     "let hold_current = $array_current",
+                     "let level_error = v(vint) - v(middle)",
+                     "wrdata dark_frame_op.dat hold_current level_error",
+                     "noise v(out) ihold dec 50 100k 2G 1", "setplot previous",
+                     "wrdata dark_frame_noise.dat onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def follower_names():
     return [f"follower_{index}_{state}" for index in range(len(CAPACITANCE_DROPS))
             for state in ("rest", "loaded")]
@@ -675,8 +831,9 @@ def harness_with(dut_text, harness_text):
     return "\n".join(lines[:hits[0]] + [dut_text.rstrip("\n")] + lines[hits[0] + 1:]) + "\n"
 
 
-def dark_frame_deck(harness, includes, deck_text):
-    """The dark-frame deck with its harness include replaced by harness and includes added."""
+def dark_frame_deck(harness, includes, deck_text, code=15, range_b=False):
+    """The dark-frame deck with its harness include replaced by harness, includes added, and its
+    code and range set."""
     lines = deck_text.splitlines()
     hits = [index for index, line in enumerate(lines)
             if re.match(r"(?i)^\s*\.include\s+harness\.spice\s*$", line)]
@@ -688,23 +845,57 @@ def dark_frame_deck(harness, includes, deck_text):
     if len(control) != 1:
         raise ValueError("the dark-frame deck has no single .control block")
     body.insert(control[0] + 1, "set num_threads=1")
+    levels = {f"Vb{bit}": f"{{{'vdd' if on else 0}}}" for bit, on in enumerate(code_bits(code))}
+    levels["Vrng"] = "{vdd}" if range_b else "0"
+    for source, level in levels.items():
+        pattern = re.compile(rf"(?i)^({source}\s+\S+\s+0\s+)\S+\s*$")
+        found = [index for index, line in enumerate(body) if pattern.match(line)]
+        if len(found) != 1:
+            raise ValueError(f"the dark-frame deck sets {source} {len(found)} times, not once")
+        body[found[0]] = pattern.sub(lambda match: match[1] + level, body[found[0]])
+    title = f"* reset open at code {code}, range {'B' if range_b else 'A'}"
+    body = [title if re.match(r"^\* reset open at code \d+, range [AB]$", line) else line
+            for line in body]
     return "\n".join(head + body) + "\n"
 
 
 ROW_FILE = "row.dat"
 
+# A charge kicked into out lands over KICK_LENGTH at KICK_AT after the fall of rst, and out is
+# read at each of KICK_READS after the kick ends.
+KICK_AT = 2e-6
+KICK_LENGTH = 10e-9
+KICK_EDGE = 1e-9
+KICK_READS = (10e-9, 50e-9, 200e-9)
+KICK_CHARGES = (1e-12, -1e-12, 10e-12, -10e-12)
+
+# Steps of the model's rows and of the kicked rows. The transistors' plain rows keep the 10 ns
+# step of the sign-off benches.
+MODEL_STEP = 1e-9
+ROW_STEP = 10e-9
+
 
 def row_deck(title, harness, includes, code=MODEL_CODE, range_b=False, rows=1, osdi=None,
-             file=ROW_FILE, supply_step=0.0, seed=None):
+             file=ROW_FILE, supply_step=0.0, seed=None, step=ROW_STEP, tail=0.5e-6, kick=0.0,
+             stop=None):
     """Deck of rows at one code, each a 1 us reset and a 4 us ramp, in the testbench harness.
 
-    A supply step of supply_step volts lands STEP_AT after the first fall of rst.
+    The record ends tail after the last rise of rst, or at stop. A supply step of supply_step
+    volts lands STEP_AT after the first fall of rst, and a charge kick is driven into out over
+    KICK_LENGTH from KICK_AT after it.
     """
     if rows < 1:
         raise ValueError(f"a record needs at least one row, not {rows}")
     supply_step = measure._number(supply_step, "supply step")
+    kick = measure._number(kick, "kick")
+    step = measure._number(step, "step")
+    tail = measure._number(tail, "tail")
+    if step <= 0 or tail <= 0:
+        raise ValueError("step and tail must be positive")
     bits = code_bits(code)
-    stop = 1e-6 + 5e-6 * rows - 0.5e-6
+    last_rise = 5e-6 * rows
+    stop = last_rise + tail if stop is None else measure._number(stop, "stop")
+    period = "5u" if rows > 1 or stop <= 6e-6 else f"{(stop + 1e-6) * 1e6:g}u"
     if supply_step:
         at = 1e-6 + STEP_AT
         supply = f"PWL(0 {{vdd}} {at:g} {{vdd}} {at + 1e-9:g} {{vdd+{supply_step:g}}})"
@@ -713,16 +904,24 @@ def row_deck(title, harness, includes, code=MODEL_CODE, range_b=False, rows=1, o
     lines = [title, *includes, harness.rstrip("\n"), "",
              "* supplies", f"Vdd vdd 0 {supply}", "Vref vref 0 {vdd}", "",
              f"* code {code} rows in range {'B' if range_b else 'A'}",
-             "Vrst rst_source 0 PULSE({vdd} 0 1u 1n 1n 4u 5u)"]
+             f"Vrst rst_source 0 PULSE({{vdd}} 0 1u 1n 1n 4u {period})"]
     lines += [f"Vb{bit} b{bit}_source 0 {{{'vdd' if bits[bit] else 0}}}" for bit in range(4)]
     lines += [f"Vrng rng_source 0 {{{'vdd' if range_b else 0}}}"]
+    if kick:
+        start = 1e-6 + 1e-9 + KICK_AT
+        current = kick / KICK_LENGTH
+        points = [(0, 0), (start, 0), (start + KICK_EDGE, current),
+                  (start + KICK_LENGTH, current), (start + KICK_LENGTH + KICK_EDGE, 0)]
+        lines += ["", f"* kick of {kick * 1e12:g} pC into out",
+                  "Ikick 0 out PWL(" + " ".join(f"{t:.9g} {i:.6g}" for t, i in points) + ")"]
     if seed is not None:
         lines += [f".options seed={int(seed)}"]
     lines += ["", ".control"]
     if osdi:
         lines.append(f"pre_osdi {osdi}")
     lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(rst) v(out) i(vdd)", f"tran 2n {stop:.4g} 0 10n",
+              "save v(rst) v(out) i(vdd)",
+              f"tran {min(step, 2e-9) * 1e9:g}n {stop:.6g} 0 {step * 1e9:g}n",
               f"wrdata {file} v(rst) v(out) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -730,18 +929,21 @@ def row_deck(title, harness, includes, code=MODEL_CODE, range_b=False, rows=1, o
 HOLD_FILE = "noise_hold.dat"
 
 
-def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SEED):
-    """Deck of a held mid-ramp at code 15 in range A, reset open, as in the dark-frame bench.
+def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SEED, code=15,
+              range_b=False):
+    """Deck of a held mid-ramp at one code and range, reset open, as in the dark-frame bench.
 
     vint is held at vdd - CENTER_DROP by 10 GOhm and a bench current equal to the array current
     that a first operating point finds through 1 Ohm.
     """
     duration = measure._number(duration, "duration")
+    bits = code_bits(code)
     lines = [title, *includes, harness.rstrip("\n"), "",
              "* supplies", "Vdd vdd 0 {vdd}", "Vref vref 0 {vdd}", "",
-             "* reset open at code 15, range A", "Vrst rst_source 0 0"]
-    lines += [f"Vb{bit} b{bit}_source 0 {{vdd}}" for bit in range(4)]
-    lines += ["Vrng rng_source 0 0", "",
+             f"* reset open at code {code}, range {'B' if range_b else 'A'}",
+             "Vrst rst_source 0 0"]
+    lines += [f"Vb{bit} b{bit}_source 0 {{{'vdd' if bits[bit] else 0}}}" for bit in range(4)]
+    lines += [f"Vrng rng_source 0 {{{'vdd' if range_b else 0}}}", "",
               "* mid-ramp hold of vint", f"Vmid middle 0 {{vdd-{CENTER_DROP:g}}}",
               "Rhold vint middle 1", "Ihold vdd vint dc 0", f".options seed={int(seed)}", "",
               ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
@@ -753,45 +955,36 @@ def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SE
     return "\n".join(lines) + "\n"
 
 
-def model_subckt(parameters, noise=True):
-    """A top subcircuit zebline that holds the Verilog-A model with its parameters.
+def model_subckt(parameters, noise=True, name="zebline"):
+    """A subcircuit NAME with the macro's ports that holds the Verilog-A model and its card.
 
-    With noise, one seeded trrandom source, a Gaussian value held for NOISE_STEP, drives two
-    transconductances: a current into vint and a current into out that stands for a voltage in
-    series with r_out. The two parts lie in quadrature, because one is integrated on vint, so
-    their densities add as if they were independent. A trrandom current source keeps its first
-    value in ngspice, and a voltage source between the follower and the load steps the charge
-    of two capacitors at once, which stops the transient with a time step too small.
+    With noise, one seeded trrandom source, a Gaussian value of unit variance held for
+    NOISE_STEP, drives the model's noise input, and the model scales it into a current into vint
+    and a current into out that stands for a voltage in series with r_out, each with the density
+    measured at the present code and range. The two parts lie in quadrature, because one is
+    integrated on vint, so their densities add as if they were independent. Without noise, the
+    noise input sits on vss.
     """
     names = PARAMETERS + (NOISE_PARAMETERS if noise else ())
-    missing = [name for name in names if name not in parameters]
+    missing = [key for key in names if key not in parameters]
     if missing:
         raise ValueError(f"model parameters missing: {', '.join(missing)}")
-    values = {name: measure._number(parameters[name], name) for name in names}
-    card = " ".join(f"{name}={values[name]:.9g}" for name in PARAMETERS)
-    if not noise:
-        return "\n".join([
-            ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
-            "Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint " + MODEL_NAME,
-            f".model {MODEL_NAME} zebline {card}",
-            ".ends zebline",
-        ]) + "\n"
-
-    # a value held for a step has a one-sided density of 2 sigma^2 step at low frequency
-    for name in NOISE_PARAMETERS:
-        if values[name] < 0:
-            raise ValueError(f"{name} must not be negative, got {values[name]}")
-    current = values["noise_current"] / math.sqrt(2 * NOISE_STEP)
-    voltage = values["noise_voltage"] / math.sqrt(2 * NOISE_STEP)
-    return "\n".join([
-        ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
-        "Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint " + MODEL_NAME,
-        f"Vnoise noise vss dc 0 trrandom(2 {NOISE_STEP:g} {NOISE_DELAY:g} 1 0)",
-        f"Gnoise_vint vint vss noise vss {current:.6g}",
-        f"Gnoise_out out vss noise vss {voltage / values['r_out']:.6g}",
-        f".model {MODEL_NAME} zebline {card}",
-        ".ends zebline",
-    ]) + "\n"
+    names = PARAMETERS + tuple(key for key in NOISE_PARAMETERS if key in parameters)
+    values = {key: measure._number(parameters[key], key) for key in names}
+    for key in NOISE_PARAMETERS:
+        if values.get(key, 0) < 0:
+            raise ValueError(f"{key} must not be negative, got {values[key]}")
+    card = " ".join(f"{key}={values[key]:.9g}" for key in names)
+    card += f" noise_step={NOISE_STEP:g}"
+    model_name = f"{name}_card"
+    lines = [f".subckt {name} vdd vss iref rst b0 b1 b2 b3 rng out vint"]
+    if noise:
+        lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint noise {model_name}",
+                  f"Vnoise noise vss dc 0 trrandom(2 {NOISE_STEP:g} {NOISE_DELAY:g} 1 0)"]
+    else:
+        lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint vss {model_name}"]
+    lines += [f".model {model_name} zebline {card}", f".ends {name}"]
+    return "\n".join(lines) + "\n"
 
 
 def read_printed(text, names):
@@ -1192,7 +1385,23 @@ def noise_sources(shape, capacitance_value, gain):
     if capacitance_value <= 0 or gain <= 0:
         raise ValueError("capacitance and gain must be positive")
     current = 2 * math.pi * capacitance_value * math.sqrt(shape["a"]) / gain
-    return {"noise_current": current, "noise_voltage": math.sqrt(shape["b"])}
+    return current, math.sqrt(shape["b"])
+
+
+def noise_parameters(shapes, capacitances, gain):
+    """The model's noise densities from the fitted shape of every code of NOISE_CODES in both
+    ranges, {(range, code): shape}, each integrated on the capacitance of its code."""
+    result = {}
+    for name in RANGES:
+        for code in NOISE_CODES:
+            if (name, code) not in shapes:
+                raise ValueError(f"no noise shape at code {code} of range {name.upper()}")
+            if code not in capacitances:
+                raise ValueError(f"no capacitance at code {code}")
+            current, voltage = noise_sources(shapes[(name, code)], capacitances[code], gain)
+            result[f"noise_current_{name}{code}"] = current
+            result[f"noise_voltage_{name}{code}"] = voltage
+    return result
 
 
 def read_noise(folder):
@@ -1270,6 +1479,59 @@ def row_figures(path, code, bounded=True):
             "supply": -bench.value_at(t, data["i(vdd)"], fall + 0.5 * measure.RAMP_DURATION)}
 
 
+# The peak supply current is read over this long after the rise of rst.
+PEAK_WINDOW = 200e-9
+
+
+def reset_figures(path):
+    """Settling to 1 mV after the rise of rst at the end of a code-15 row, and the peak supply
+    current over PEAK_WINDOW from that rise, of a one-row record that swung.
+
+    Settling is measured as the back-to-back bench does, against out just before the row.
+    """
+    data = read_record(path, ["v(rst)", "v(out)", "i(vdd)"])
+    falls, rises = bench.reset_edges(data, count=1)
+    if len(rises) != 1 or rises[0] <= falls[0]:
+        raise ValueError("expected one rising edge of rst after the row")
+    t, out, supply = data["time"], data["v(out)"], -data["i(vdd)"]
+    measure.check_swing(t, out, falls[0], bench.nominal_swing(15))
+    level = bench.value_at(t, out, falls[0] - 10e-9)
+    settle = measure.settle_time(t, out, rises[0], level)
+    inside = (t >= rises[0]) & (t <= rises[0] + PEAK_WINDOW)
+    if np.count_nonzero(inside) < measure.MIN_SAMPLES:
+        raise ValueError("too few samples after the rise of rst")
+    return {"settle": settle, "peak": float(np.max(supply[inside]))}
+
+
+def kick_start():
+    """Time at which the kick of row_deck starts."""
+    return 1e-6 + 1e-9 + KICK_AT
+
+
+def kick_errors(path_plain, path_kicked):
+    """Change of out at each of KICK_READS after the kick ends, between a kicked row and the
+    same row without the kick."""
+    values = []
+    for path in (path_plain, path_kicked):
+        data = read_record(path, ["v(rst)", "v(out)"])
+        bench.reset_edges(data, count=1)
+        end = kick_start() + KICK_LENGTH + KICK_EDGE
+        if data["time"][-1] < end + KICK_READS[-1]:
+            raise ValueError(f"{path} ends before the last read after the kick")
+        values.append([bench.value_at(data["time"], data["v(out)"], end + read)
+                       for read in KICK_READS])
+    return [kicked - plain for plain, kicked in zip(*values)]
+
+
+def kick_name(charge):
+    """Figure name of a kick of charge coulombs, as kick_p1pc or kick_m10pc."""
+    charge = measure._number(charge, "charge")
+    picocoulombs = round(abs(charge) * 1e12)
+    if picocoulombs == 0 or abs(abs(charge) * 1e12 - picocoulombs) > 1e-9:
+        raise ValueError(f"a kick must be a whole number of picocoulombs, got {charge}")
+    return f"kick_{'p' if charge > 0 else 'm'}{picocoulombs}pc"
+
+
 def step_response(path_flat, path_step):
     """Change of out STEP_READ after the fall of rst between a row with a supply step and the
     same row without it."""
@@ -1304,3 +1566,36 @@ def comparisons(transistors, modelled):
         "supply_step_error_pct": 100 * (modelled["step"] - transistors["step"]) / transistors["step"],
         "noise_error_pct": 100 * (modelled["noise"] / transistors["noise"] - 1),
     }
+
+
+def reset_comparisons(transistors, modelled):
+    """Model against transistors on settling after a full row (us) and on the peak supply
+    current at the rise of rst (%)."""
+    for view, values in (("transistors", transistors), ("model", modelled)):
+        missing = [key for key in ("settle", "peak") if key not in values]
+        if missing:
+            raise ValueError(f"the {view} reset figures lack {', '.join(missing)}")
+    if transistors["peak"] <= 0:
+        raise ValueError("the transistors draw no supply current at the rise of rst")
+    return {"settle_error_us": (modelled["settle"] - transistors["settle"]) * 1e6,
+            "peak_supply_error_pct": 100 * (modelled["peak"] / transistors["peak"] - 1)}
+
+
+def kick_comparisons(kicks):
+    """Worst model less transistors change of out, in mV, over every read after the kicks of
+    each size, from {(view, charge): [change at each of KICK_READS]}, with the sign of that
+    worst one."""
+    result = {}
+    for size in sorted({abs(charge) for charge in KICK_CHARGES}):
+        worst = None
+        for charge in (size, -size):
+            pair = [kicks.get((view, charge)) for view in ("transistors", "model")]
+            if any(values is None or len(values) != len(KICK_READS) for values in pair):
+                raise ValueError(f"the kick of {charge * 1e12:g} pC lacks a view or a read")
+            for transistor, modelled in zip(*pair):
+                error = modelled - transistor
+                if worst is None or abs(error) > abs(worst):
+                    worst = error
+        result[f"kick_{round(size * 1e12)}pc_error_mv"] = worst * 1e3
+    return result
+

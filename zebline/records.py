@@ -37,6 +37,16 @@ AGREEMENT = (
     ("start_error_mv", "Start level, model less transistors (mV)", "{:+.3f}"),
     ("supply_step_error_pct", "Supply step response, model against transistors (%)", "{:+.1f}"),
     ("noise_error_pct", "Held mid-ramp noise, model against the .noise figure (%)", "{:+.1f}"),
+    ("noise_a0_error_pct", "Held noise at code 0, model against the .noise figure (%)", "{:+.1f}"),
+    ("noise_b15_error_pct", "Held noise at code 15 of range B, model against .noise (%)",
+     "{:+.1f}"),
+    ("settle_error_us", "Settling after a full row, model less transistors (us)", "{:+.3f}"),
+    ("peak_supply_error_pct", "Peak supply current at the reset, model against transistors (%)",
+     "{:+.1f}"),
+    ("kick_1pc_error_mv", "Worst error after a 1 pC kick, model less transistors (mV)",
+     "{:+.3f}"),
+    ("kick_10pc_error_mv", "Worst error after a 10 pC kick, model less transistors (mV)",
+     "{:+.2f}"),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 ROW_LINE = re.compile(r"^row \w+, (missed|not measured)\b")
@@ -55,8 +65,10 @@ SHOWN = (
     ("tau_sink_us", "Sink line (us)", "{:.2f}"),
     ("c_supply_ff", "Supply onto vint (fF)", "{:.0f}"),
     ("i_supply_ua", "Supply current (uA)", "{:.1f}"),
-    ("noise_current_fa", "Noise current into vint (fA/sqrt(Hz))", "{:.0f}"),
-    ("noise_voltage_nv", "Noise voltage at out (nV/sqrt(Hz))", "{:.2f}"),
+    ("follower_q_ua", "Follower rest current of its drive curve (uA)", "{:.1f}"),
+    ("reset_knee_mv", "Reset switch knee (mV)", "{:.0f}"),
+    ("noise_current_a15_fa", "Noise current into vint, code 15 (fA/sqrt(Hz))", "{:.0f}"),
+    ("noise_voltage_a15_nv", "Noise voltage at out, code 15 (nV/sqrt(Hz))", "{:.2f}"),
 )
 
 
