@@ -9,7 +9,7 @@ OSDI = build/model/zebline.osdi
 PACKAGES = build/python.stamp
 
 .PHONY: check ramp packages gmid signoff mismatch crossings layout layout-plot model rtl holds \
-	records logic flow schematic plots datasheet
+	records cards logic flow schematic plots datasheet
 
 check: $(PACKAGES)
 	$(PYTHON) -m pytest -v tests
@@ -71,6 +71,9 @@ flow: $(PACKAGES)
 
 records: $(PACKAGES) $(OSDI) $(GDS)
 	$(PYTHON) -m zebline.records
+
+cards: $(PACKAGES) $(GDS)
+	$(PYTHON) -m zebline.cards -j 2
 
 schematic: $(PACKAGES) $(GDS) $(VVP)
 	signoff sim signoff/zebline.toml ramp row_conversion dark_frame code_consistency absolute_gain gain_switching back_to_back budget --schematic --out build/schematic -j 4
