@@ -335,6 +335,56 @@ The main parameters at each corner, from the same run, are these.
 
 The model's INL is compared only at code 15 in range A, and its settling after a range change or a power-up is taken from the measured time constants but not compared with a transistor run. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
 
+Using the model
+~~~~~~~~~~~~~~~
+
+Each corner has its own card in model/cards: zebline_tt.spice, zebline_ss_1v62_m40c.spice and zebline_ff_1v98_85c.spice. A card contains the measured model card zebline_model and two subcircuits with the macro's ports, zebline_noisy with the seeded noise source and zebline_quiet without it. The cards are generated files, and their first lines name the model bench run that measured them (extracted core). `make cards` runs the model bench at the three corners, two at a time, and rewrites all three cards in about 2 minutes. It writes none when a corner fails. Run it after every change to model/zebline.va. Every card uses the same names, so you include exactly one card in a deck and change the corner by changing that include.
+
+To run the model in your own testbench:
+
+1. Compile the model with `make model`, which writes build/model/zebline.osdi, and load it with ``pre_osdi`` in the deck's ``.control`` section. A card names no path, and ngspice takes a relative path from the folder in which it runs.
+2. Include the card and set vdd to the card's supply (1.8, 1.62 or 1.98 V, on its first line), because the follower's supply gain is measured around it.
+3. Instantiate zebline_noisy, or zebline_quiet for fast runs, with the port order of the Ports section. Drive 1.56 uA into iref and load out with your comparator inputs, because the card contains no load.
+4. Set the seed of the noise source with ``.options seed=N``. Without a seed, two runs of zebline_noisy differ.
+5. Use a maximum time step of 1 ns. The example below gives crossings within 0.7 ns of its 1 ns ones at 0.5, 2 and 10 ns, with either wrapper, at every corner. Longer steps were not run, and the noise source holds each value for 10 ns.
+
+Start the transient from the operating point with rst high, as the example does, or hold rst for the power-up hold first, because the model's bias lines settle over microseconds as the transistors' do. A range change needs the range hold on the model too.
+
+Note that ngspice ignores an unknown model parameter with only a warning ("unrecognized parameter") and runs with the model's default value. Check your log for that warning after a model change.
+
+The example column bench, model/example/column.spice, is a testbench that you can copy. It includes the tt card, instantiates zebline_noisy with seed 1, drives 1.56 uA into iref and rst, the code and rng through 1 kOhm, loads out with 200 pF, and runs two code-15 rows in range A at a 1 ns maximum step. Four columns each have a behavioural comparator (a B-source) that trips when out falls below the column's level, 0.7, 0.8, 0.9 and 1.0 V under vdd. For each row and column the deck prints the crossing time after the fall of rst and the count of the 50 MHz pixel clock that it implies. Run it from its own folder after `make model`::
+
+    cd model/example
+    ngspice -b column.spice
+
+It takes about 0.25 s in ngspice 45 on one thread. Its first row reads as follows (model, with the tt card measured on the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Level (V)
+     - Crossing after the fall of rst (us)
+     - Count
+   * - 1
+     - 1.1
+     - 1.040
+     - 51
+   * - 2
+     - 1.0
+     - 1.867
+     - 93
+   * - 3
+     - 0.9
+     - 2.694
+     - 134
+   * - 4
+     - 0.8
+     - 3.520
+     - 176
+
+The second row crosses within 0.5 ns of the first at every corner. To run another corner, change the include and vdd to that card's. `make check` runs the example on every card from a temporary folder and holds the slope between neighbouring columns to 16 i_u_a / c_int times the card's follower gain within 1 %. It reads 120.9, 108.0 and 136.3 mV/us against 121.0, 108.2 and 136.4 mV/us from the cards at tt, ss_1v62_m40c and ff_1v98_85c. The test fails when the card is missing, truncated or garbled, or when ngspice warns of an unknown parameter.
+
 Limits of this release
 ----------------------
 

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zebline import measure, mismatch, model
+from zebline import measure, mismatch, model, records
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zebline.toml"
@@ -167,7 +167,7 @@ def run_corner(corner, out):
     progress(f"{corner}: signoff exited {process.returncode} after "
              f"{time.monotonic() - started:.0f} s")
     if process.returncode != 0:
-        failed = [line for line in lines if line.startswith("row ") and " met " not in line]
+        failed = records.failed_rows(lines)
         words = "; ".join(failed) if failed else (lines[-1] if lines else "no output")
         raise ValueError(f"{corner}: the model bench failed under signoff "
                          f"(exit {process.returncode}): {words}")
@@ -214,7 +214,7 @@ def main(argv=None):
     for corner, text in texts.items():
         path = card_path(folder, corner)
         path.write_text(text)
-        progress(f"wrote {path}")
+        progress(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
     return 0
 
 

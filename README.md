@@ -28,7 +28,7 @@ The drawn core is one row of 41 unit columns, each a mirror stack with its casco
 
 ## Results
 
-The datasheet (doc/datasheet.rst) is the user guide: operation, both holds, ports, operating conditions, every row at each corner from the schematic, the extracted core and the model, the bench current's required accuracy, the supply sensitivity, the model and the power with the sequencer.
+The datasheet (doc/datasheet.rst) is the user guide: operation, both holds, ports, operating conditions, every row at each corner from the schematic, the extracted core and the model, the bench current's required accuracy, the supply sensitivity, the model and how to run its committed cards, and the power with the sequencer.
 
 The core (reference mirror, array and steering switches) is drawn by layout/core.py. It is clean in Magic's full rules, the kit's KLayout deck and the kit's density deck, and it matches its schematic in netgen LVS. The sign-off DRC leaves antenna rules out, so Magic's antenna check runs on the core in a bench of its own and finds no violation (`signoff run signoff/core.toml`, SIGNOFF PASS). Its extracted netlist, capacitance only, stands in the whole ramp. The drive logic, the integrator and the buffer are schematics with estimated wire loads, and the routes between blocks, which no layout draws yet, are estimated too. In the ramp bench the sequencer, rtl/zebline_seq.sv in Icarus through d_cosim, drives the macro from its own reset through the power-up hold to a code-15 row.
 
@@ -124,6 +124,7 @@ Each installs the Python packages in requirements.txt first, and `make ramp` dra
 | `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures, unknown_outputs and unknown_state |
 | `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/), prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, the KLayout DRC count of its GDS, and its power from a gate-level VCD and from OpenSTA's estimate (about 1.5 minutes on 2 cores) |
 | `make records` | runs the model bench at each corner, then every code in both ranges and 8 noisy code-15 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png; it fails when the model bench misses a row |
+| `make cards` | runs the model bench at the three corners, two at a time, and writes each corner's model card with its noisy and quiet wrappers into model/cards (about 2 minutes); it writes none when a corner fails |
 | `make schematic` | runs every whole-circuit bench at the three corners with the core as its schematic |
 | `make plots` | draws doc/ramp_corners.png, doc/inl.png and doc/noise.png from the last `make signoff` |
 | `make datasheet` | writes the datasheet's table of rows, doc/datasheet_rows.rst, from `make signoff` and `make schematic` |
@@ -149,7 +150,7 @@ After a range change the reset must be held for 30 us, and after power-up for 40
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit a block, and the top zebline.spice with the wire loads |
-| model | the Verilog-A model of the macro |
+| model | the Verilog-A model of the macro, the generated model card of each corner in model/cards, and an example column bench in model/example |
 | rtl | the row sequencer and its generated hold include |
 | flow | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | layout | the gdstk script of the drawn core and its plot |
