@@ -163,8 +163,8 @@ def test_writer_keeps_the_wrappers_of_the_model(tmp_path):
 def test_writer_refuses_a_missing_parameter(tmp_path):
     with pytest.raises(ValueError, match="c_int"):
         written(tmp_path, drop=("c_int",))
-    with pytest.raises(ValueError, match="noise_current"):
-        written(tmp_path, drop=("noise_current",))
+    with pytest.raises(ValueError, match="noise_current_a15"):
+        written(tmp_path, drop=("noise_current_a15",))
 
 
 def test_wrapper_refuses_other_ports_or_shapes():

@@ -976,7 +976,7 @@ def model_subckt(parameters, noise=True, name="zebline"):
             raise ValueError(f"{key} must not be negative, got {values[key]}")
     card = " ".join(f"{key}={values[key]:.9g}" for key in names)
     card += f" noise_step={NOISE_STEP:g}"
-    model_name = f"{name}_card"
+    model_name = MODEL_NAME
     lines = [f".subckt {name} vdd vss iref rst b0 b1 b2 b3 rng out vint"]
     if noise:
         lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint noise {model_name}",
