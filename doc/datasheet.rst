@@ -230,18 +230,21 @@ The supply bench is `signoff sim benches/datasheet.toml supply`, and the slope r
 Model
 -----
 
-model/zebline.va is a Verilog-A model of the macro for system and column simulation, compiled with OpenVAF (`make model`). It has the macro's ports and uses continuous-time equations only, with reset, code and range as level inputs. Every parameter is measured by the model bench (`signoff sim signoff/zebline.toml model`) from the transistors at the same corner, and the bench writes the model card with them. The model contains:
+model/zebline.va is a Verilog-A model of the macro for system and column simulation, compiled with OpenVAF (`make model`). It has the macro's ports and an input for its noise, uses continuous-time equations only, and takes reset, code and range as level inputs. Every parameter is measured by the model bench (`signoff sim signoff/zebline.toml model`) from the transistors at the same corner, and the bench writes the model card with them. The model contains:
 
 - the five group currents, measured one by one in each range, so a missing or swapped group shows at its codes, with their output conductance and the leakage into vint;
-- the bench current on iref, which the unit current follows, and the mirror gate line and the sink bias line as internal nodes with their measured time constants, so a range change or a power-up takes effect over microseconds as on the transistors;
+- the bench current on iref, which the unit current follows, and the mirror gate line and the sink bias line as internal nodes with their measured time constants;
 - the capacitance on vint as a cubic in vint with a code-dependent part, and slow branches on vint that carry the rest of the ramp's bend;
-- the reset switch, the charge left on vint when it opens, and the coupling from vdd onto vint;
-- the follower's cubic transfer curve, its output resistance and its gate and output capacitances, and its supply gain;
-- the supply current of the sink and of the dumped groups.
+- the reset switch with its measured current against the voltage across it, the charge left on vint when it opens, and the coupling from vdd onto vint;
+- the follower's cubic transfer curve, its gate and output capacitances and its supply gain, and its large-signal drive: the current that it sources or stops sourcing against its overdrive, measured with out forced from 0.4 V below its rest level to 0.2 V above it, so that the reset step, a kick in either direction and the cut-off on a kick that lifts out all follow the transistors;
+- the supply current of the sink and of the dumped groups;
+- noise densities at codes 0, 7 and 15 of both ranges, each measured on the blocks with vint held as in the dark frame bench, and taken between the codes along a parabola in the number of units.
 
-Verilog-A noise acts only in .noise, and a column bench is a transient, so the model's SPICE wrapper (the subcircuit that the model bench writes around the model card) adds one seeded trrandom source, shaped from the dark frame bench's spectrum and injected as currents into vint and out.
+Verilog-A noise acts only in .noise, and a column bench is a transient, so the model's SPICE wrapper adds one seeded trrandom source, a unit value held for 10 ns, which the model scales into a current into vint and a voltage at out with the densities of the present code and range.
 
-The model bench compares the model with the transistors at every corner, and each comparison is a row of this macro's own configuration. The figures below come from the sign-off run (extracted core).
+The model holds for rows that follow the full holds of the Operation section. Its bias lines are single lags from their measured time constants, while on the transistors they slew at first, so a shortened hold is not modelled. With a 5 us power-up hold at ff_1v98_85c, the transistors' first row is 4.29 % steep with 2220 uV of INL and starts 30.2 mV high, against -0.24 %, 379 uV and 4.5 mV on the model, and after a range change with a 5 us hold it is 2.36 % steep against 0.50 %. With the 40 us and 30 us holds both agree within 0.01 %. These runs were made in the design review of the repairs and the model, with the model bench's harness and the extracted core, and they are not part of the model bench.
+
+The model bench compares the model with the transistors at every corner, and each comparison is a row of this macro's own configuration. The model's rows run at a 1 ns maximum step, and the kicked rows on both views at 1 ns too. The figures below come from the sign-off run (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -254,18 +257,18 @@ The model bench compares the model with the transistors at every corner, and eac
    * - Code-7 slope, model against transistors (%)
      - 2
      - 0.006
-     - 0.004
-     - 0.006
+     - 0.005
+     - 0.007
    * - Code-15 INL, transistors and model (uV)
      - within 10 uV
-     - 105.9 and 109.2
-     - 88.5 and 92.3
-     - 161.5 and 162.9
+     - 105.9 and 110.2
+     - 88.5 and 92.6
+     - 161.5 and 167.9
    * - Output 0.4 us into a code-15 row, model less transistors (mV)
      - within 0.5 mV
-     - -0.090
-     - -0.047
-     - -0.136
+     - -0.091
+     - -0.046
+     - -0.145
    * - Start level, model less transistors (mV)
      - within 0.2 mV
      - 0.000
@@ -276,16 +279,48 @@ The model bench compares the model with the transistors at every corner, and eac
      - 0.157 and 0.155
      - 0.144 and 0.136
      - 0.167 and 0.169
-   * - Noise of a held mid-ramp, .noise estimate and model transient rms (uVrms)
+   * - Noise of a held mid-ramp at code 15, .noise estimate and model transient rms (uVrms)
      - within 15 %
-     - 13.76 and 13.26
-     - 11.85 and 11.53
-     - 16.07 and 15.27
+     - 13.76 and 13.17
+     - 11.85 and 11.45
+     - 16.07 and 15.19
+   * - The same at code 0 (uVrms)
+     - within 15 %
+     - 10.52 and 10.52
+     - 9.05 and 9.24
+     - 12.19 and 12.03
+   * - The same at code 15 in range B (uVrms)
+     - within 15 %
+     - 12.17 and 11.84
+     - 10.38 and 10.31
+     - 14.25 and 13.67
+   * - Settling to 1 mV after a full code-15 row, transistors and model (us)
+     - within 0.05 us
+     - 0.316 and 0.324
+     - 0.384 and 0.404
+     - 0.312 and 0.317
+   * - Peak supply current within 200 ns of the rise of rst, transistors and model (mA)
+     - within 15 %
+     - 1.74 and 1.66
+     - 1.19 and 1.10
+     - 2.27 and 2.19
+   * - Worst change of out 10, 50 and 200 ns after a kick of 1 pC either way, model less transistors (mV)
+     - within 0.12 mV
+     - -0.026
+     - -0.031
+     - -0.024
+   * - The same after a kick of 10 pC either way (mV)
+     - within 1 mV
+     - -0.35
+     - -0.44
+     - -0.29
    * - Supply current mid-row, model against transistors (%)
      - printed
      - -0.12
      - -0.16
      - -0.33
+
+Each kick is a charge driven into out over 10 ns, 2 us into a code-15 row in range A. At ff_1v98_85c a 10 pC kick leaves 3.88 mV on the transistors and 3.91 mV on the model 200 ns after a kick that lifts out, and -1.86 mV against -1.91 mV after one that lowers it, because the follower cuts off in the first case and the sink alone pulls out back.
 
 The main parameters at each corner, from the same run, are these.
 
@@ -312,6 +347,10 @@ The main parameters at each corner, from the same run, are these.
      - 246.8
      - 200.5
      - 296.0
+   * - Follower rest current and knee of its drive curve (uA, mV)
+     - 194.5 and 62.6
+     - 206.5 and 54.7
+     - 185.2 and 72.4
    * - Coupling from vdd onto vint (fF)
      - 621
      - 569
@@ -328,12 +367,12 @@ The main parameters at each corner, from the same run, are these.
      - 204.7
      - 214.3
      - 197.0
-   * - Reset switch (Ohm)
-     - 695
-     - 888
-     - 606
+   * - Reset switch at 10 mV, and the knee of its curve (Ohm, V)
+     - 695 and 0.99
+     - 888 and 0.49
+     - 606 and 1.51
 
-The model's INL is compared only at code 15 in range A, and its settling after a range change or a power-up is taken from the measured time constants but not compared with a transistor run. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
+The drive curve fits the forced sweep within 2.7, 2.3 and 3.2 % of its current plus the rest current, and the reset switch's curve fits within 9.5, 12.7 and 5.1 % (tt, ss_1v62_m40c, ff_1v98_85c). The model's INL is compared only at code 15 in range A. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
 
 Using the model
 ~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20, 21 and 40 stay open for the drawn macro and its datasheet.
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20 and 21 stay open for the drawn macro. Cases 52 to 61 come from a review of the repairs and the model, in which the model and the transistors were run side by side on what a column bench does.
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +210,60 @@ The plan of the ramp generator was reviewed before design work began, by readers
    * - 40
      - The integrator's interface figures are missing from the datasheet (iref compliance, peak supply current, power at ss and ff, power-up order, load range, input capacitances, code-to-rst setup).
      - User-facing
-     - Open, for the drawn macro and its datasheet.
-     - Open.
+     - An interface table and a pin timing section in the datasheet, each figure naming its run.
+     - Datasheet, Interface and Pin timing sections.
    * - 46
      - One code consistency sample in 300 (seed 291 at tt) gave no figure, because its record held two rows at one printed time.
      - Latent CI failure
      - The two solver points were 0.31 fs apart and the 11-digit output printed them as one time. The reader now keeps one of two rows at one printed time when every value agrees within the benches' reltol, and refuses a repeat with another value or a time that goes back.
      - Tests of the reader on rows of the seed 291 record, on a repeat with another value and on a time that goes back. Seed 291 rerun from signoff's deck gives 0.328 % (extracted core).
+   * - 52
+     - The model stopped with a time step too small 1.4 ns after rst rose at a 2 ns maximum step, because its internal branches ran to vss and put their unit conductance in the row of the vss source.
+     - User-facing
+     - The internal branches run to ground, and the model's rows run at a 1 ns step in the model bench.
+     - `make check` runs every committed card at 0.5, 1 and 2 ns, codes 0 and 15, two rows each, with its noise. The model bench's rows at 1 ns at every corner.
+   * - 53
+     - The noise sources were fitted on the code-15 spectrum that the noise row compares with, so the row could not fail on the noise's dependence (+25 % at code 0 at ff).
+     - Misleads a column bench
+     - Noise densities measured at codes 0, 7 and 15 of both ranges on the blocks, taken between them along a parabola in the units.
+     - Rows model_noise_code0 and model_noise_range_b at every corner, against .noise of the same holds.
+   * - 54
+     - Reset recovery and the peak supply current were wrong in the model, because the follower and the reset switch were linear resistances.
+     - Misleads a platform's supply and settling budget
+     - The follower's large-signal drive, measured with out forced about its rest level, and the reset switch's current against its voltage.
+     - Rows model_settle and model_peak_supply at every corner.
+   * - 55
+     - The datasheet said that a power-up takes effect as on the transistors, which holds only after the full holds.
+     - User-facing
+     - The datasheet and the model's source state that the model holds for rows after the full holds, with the review's 5 us runs.
+     - Datasheet, Model section.
+   * - 56
+     - The model's output was a symmetric linear resistance, so a kick that lifts out recovered as fast as one that lowers it.
+     - Misleads the column-load work
+     - The follower's measured drive in both directions, with its cut-off.
+     - Rows model_kick_1pc and model_kick_10pc at every corner.
+   * - 57
+     - An integrator could not run the model, because the measured cards lived only in build decks with absolute paths.
+     - User-facing
+     - Each corner's card is committed as a generated file (`make cards`), with a noisy and a quiet wrapper, and an example column bench.
+     - `make check` runs the example bench on every card and refuses a missing or garbled card.
+   * - 58
+     - The interface figures and the pin timing were missing from the datasheet.
+     - User-facing
+     - An interface table and a pin timing section, each figure naming its run, and the sequencer changes code and range only inside a reset.
+     - Datasheet, Interface and Pin timing sections, and the logic bench's rule checks.
+   * - 59
+     - The power-up hold was measured to 1 mV on the gate lines while the datasheet stated 0.25 % of the unit current.
+     - Wrong figure
+     - The ramp bench measures the gate lines at the stated band.
+     - Ramp bench at every corner.
+   * - 60
+     - `make ramp` printed nothing for about 2 minutes, and Getting started explained neither of signoff's closing lines nor gave the run times, and case 7 kept a stale model figure.
+     - User-facing
+     - Progress lines, both lines explained, the times stated, the figure corrected.
+     - `make ramp` and `make check` as the first commands in a fresh clone.
+   * - 61
+     - The design notes held sections that are not failures, one figure stood in five files, and most device comments of the core repeated themselves.
+     - Style
+     - Failures only in the notes, each figure once, one sizing reason for each group of devices.
+     - None, a matter of style.

@@ -196,7 +196,9 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
 
         // The gate line holds the unit current as a fraction of range A's. It follows a range
         // change or the bench current through one lag, so a new range takes effect over
-        // microseconds.
+        // microseconds. The lags hold for rows after the full power-up and range holds only,
+        // because the transistors' bias lines slew at first: after a hold of 5 us the
+        // transistors' first row is a few percent steep and this model's is not.
         all_a = i_u_a + i_b0_a + i_b1_a + i_b2_a + i_b3_a;
         all_b = i_u_b + i_b0_b + i_b1_b + i_b2_b + i_b3_b;
         ratio = all_b / all_a;

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -405,3 +406,44 @@ def test_example_fails_on_a_garbled_card(how, osdi, tmp_path):
 def test_example_fails_on_a_missing_card(osdi, tmp_path):
     with pytest.raises(ValueError):
         run_example(tmp_path, tmp_path / "zebline_none.spice", osdi, 1.8)
+
+
+# the committed cards at a column bench's fine steps
+
+FINE_STEPS = (0.5e-9, 1e-9, 2e-9)
+FINE_CODES = (0, 15)
+
+
+def fine_row(folder, card, osdi, vdd, code, step):
+    """Two rows of one code on the noisy wrapper of card at a maximum step, each reset edge
+    inside the record, refused on any simulator error or a short record."""
+    name = f"fine_{code}_{step * 1e10:.0f}"
+    dut = "\n".join([f".include {card}", ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
+                     f"Xmacro vdd vss iref rst b0 b1 b2 b3 rng out vint {cards.NOISY_NAME}",
+                     ".ends zebline"])
+    harness = model.harness_with(dut, model.HARNESS.read_text())
+    deck = model.row_deck(f"Zebline card at a {step * 1e9:g} ns step", harness,
+                          [f".param vdd={vdd:g}"], code=code, rows=2, osdi=osdi,
+                          file=f"{name}.dat", step=step, seed=model.NOISE_SEED)
+    model.run_ngspice(folder, f"{name}.spice", deck)
+    data = model.read_record(folder / f"{name}.dat", ["v(rst)", "v(out)"])
+    if data["time"][-1] < 10.4e-6:
+        raise ValueError(f"{name} ends at {data['time'][-1] * 1e6:.3f} us")
+    return data
+
+
+@pytest.mark.parametrize("corner", cards.CORNERS)
+def test_card_runs_at_fine_steps(corner, osdi, tmp_path):
+    card = cards.card_path(cards.FOLDER, corner)
+    vdd = card_values(card.read_text())["v_supply"]
+    runs = [(code, step) for code in FINE_CODES for step in FINE_STEPS]
+    print(f"running {len(runs)} two-row records of {card.name} at 0.5, 1 and 2 ns")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        results = list(pool.map(lambda run: fine_row(tmp_path, card, osdi, vdd, *run), runs))
+    for (code, step), data in zip(runs, results):
+        falls, rises = model.bench.reset_edges(data)
+        assert len(falls) == 2 and len(rises) == 2, f"code {code} at {step * 1e9:g} ns"
+        for fall in falls:
+            swing = model.measure.swing(data["time"], data["v(out)"], fall)
+            nominal = model.bench.nominal_swing(code)
+            assert 0.5 * nominal < swing < 1.5 * nominal, f"code {code} at {step * 1e9:g} ns"
