@@ -7,21 +7,28 @@ GDS = build/gds/zebline_core.gds
 VVP = build/rtl/zebline_seq.vvp
 OSDI = build/model/zebline.osdi
 PACKAGES = build/python.stamp
+RAMP_RUN = build/signoff/zebline.sim.ramp
 
 .PHONY: check ramp packages gmid signoff mismatch crossings layout layout-plot model rtl holds \
 	records logic flow schematic plots datasheet
 
 check: $(PACKAGES)
+	@echo "check: running the tests, about N minutes on one core"
 	$(PYTHON) -m pytest -v tests
 
 ramp: $(PACKAGES) $(GDS) $(VVP)
-	signoff sim signoff/zebline.toml ramp --corner $(CORNER)
-	$(PYTHON) -m zebline.plot_ramp build/signoff/zebline.sim.ramp doc/ramp.png
+	@echo "ramp: extracting the drawn core and running the whole circuit at $(CORNER) from the supply ramp through a code-15 row, about 3 minutes on one core"
+	signoff sim signoff/zebline.toml ramp --corner $(CORNER) -j 1 --out $(RAMP_RUN)
+	@echo "ramp: bias settling and figures of the run at $(CORNER)"
+	@cat $(RAMP_RUN)/spec/ramp/$(CORNER)/post.log
+	@echo "ramp: drawing the row into doc/ramp.png"
+	$(PYTHON) -m zebline.plot_ramp $(RAMP_RUN) doc/ramp.png
 
 # install the Python packages once for each change of the list
 packages: $(PACKAGES)
 
 $(PACKAGES): requirements.txt
+	@echo "packages: installing requirements.txt with pip, a few seconds when they are already there"
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	mkdir -p $(dir $@)
 	touch $@
@@ -34,6 +41,7 @@ layout: $(PACKAGES)
 	$(PYTHON) layout/core.py $(GDS)
 
 $(GDS): layout/core.py $(PACKAGES)
+	@echo "layout: drawing the core into $@, a few seconds"
 	$(PYTHON) layout/core.py $@
 
 layout-plot: $(GDS)
@@ -60,6 +68,7 @@ $(OSDI): model/zebline.va
 rtl: $(VVP)
 
 $(VVP): rtl/zebline_seq.sv rtl/zebline_holds.svh
+	@echo "rtl: compiling the sequencer for Icarus into $@, under a second"
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Irtl -o $@ rtl/zebline_seq.sv
 

@@ -2,18 +2,10 @@
 
 from zebline import bench, measure
 
-# Bands on the bias lines after a range change: 0.25 % of the unit current on the mirror gate
-# line, because it sets the slope, and 1 % of the sink current, which only shifts the output
-BIAS_LINES = {
-    "v(iref)": ("mirror gate line", 0.25e-3),
-    "v(xdut.xcore.gate)": ("array gate line", 0.25e-3),
-    "v(xdut.xbuf.nbias)": ("sink bias line", 1e-3),
-}
-
 
 def check_settled(data, start):
     """Raise unless every bias line has settled by the end of the hold before start."""
-    for vector, (name, band) in BIAS_LINES.items():
+    for vector, (name, band) in bench.BIAS_LINES.items():
         bench.check_still(data["time"], data[vector], start, band, name)
 
 
@@ -29,7 +21,7 @@ def range_changes(data):
 
 
 def main():
-    data = bench.load("gain_switching.dat", ["v(rst)", "v(rng)", "v(out)", *BIAS_LINES])
+    data = bench.load("gain_switching.dat", ["v(rst)", "v(rng)", "v(out)", *bench.BIAS_LINES])
     falls, _ = bench.reset_edges(data, count=3)
     t, out = data["time"], data["v(out)"]
     changes = range_changes(data)
@@ -43,7 +35,7 @@ def main():
     # time the slowest bias line after each change
     settle = 0.0
     for change, start in zip(changes, falls[1:]):
-        for vector, (name, band) in BIAS_LINES.items():
+        for vector, (name, band) in bench.BIAS_LINES.items():
             settle = max(settle, bench.settled_at(t, data[vector], change, start, band, name))
 
     # slopes of the A, B and A rows

@@ -35,41 +35,10 @@ Noise analysis lost its operating point
 
 The dark frame bench holds vint with a current source and 10 GOhm. In its run at tt (`signoff sim`) the first operating point converged, but the one that .noise computes for itself ran out of iterations ("Too many iterations without convergence"). Raising itl1 to 2000 and the gmin steps to 200 before the noise analysis fixed it. The bench still checks the array current and vint of the held point before it prints a figure.
 
-Solver tolerance
-----------------
-
-Every transient runs at reltol 1e-5 with a 10 ns maximum step. To show that this leaves the solver term of the INL budget small, row conversion and back-to-back rows were rerun by hand at tt with reltol 1e-6 and a 5 ns maximum step, from the decks that the ramp generator's sign-off command wrote for its tt runs. The table gives both results (schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - reltol 1e-5, 10 ns
-     - reltol 1e-6, 5 ns
-     - Difference
-   * - INL, code 0 (uV)
-     - 1.074
-     - 1.077
-     - 0.004 uV
-   * - INL, code 15 (uV)
-     - 145.650
-     - 145.634
-     - 0.016 uV
-   * - Slope, code 0 (mV/us)
-     - -7.664383
-     - -7.664381
-     - 0.00002 %
-   * - Settling after a code-15 row (us)
-     - 0.3282
-     - 0.3291
-     - 1.0 ns
-
-Each difference is far below 10 % of its limit.
-
 Range change disturbs the sink bias line
 ----------------------------------------
 
-The ibias leg shares the mirror gate line, so while that line slews by about 100 mV after a range change (1.5 us at tt), the leg briefly carries up to four times its current. The sink bias line then jumps by 11 mV and settles through its filter with a time constant near 5 us. These figures come from the gain switching bench run alone at tt, ss_1v62_m40c and ff_1v98_85c (`signoff sim`). Its first guard refused any bias line that moved by more than 0.1 mV in the last 5 us of the range hold, and it refused the sink line at every corner (0.17 to 0.19 mV). At that point the sink line is within about 0.1 mV of its final value, which is 0.1 % of the sink current and shifts out by well under 0.1 mV. The guard now holds the mirror gate line to a 0.25 mV band (0.25 % of the slope) and the sink line to a 1 mV band (1 % of its current), and a line must move by less than half its band in the last 5 us of the hold. The gain switching and ramp benches print no figure otherwise. The range hold of 20 us met both bands at every corner with the first cut.
+The ibias leg shares the mirror gate line, so while that line slews by about 100 mV after a range change (1.5 us at tt), the leg briefly carries up to four times its current. The sink bias line then jumps by 11 mV and settles through its filter with a time constant near 5 us. These figures come from the gain switching bench run alone at tt, ss_1v62_m40c and ff_1v98_85c (`signoff sim`). Its first guard refused any bias line that moved by more than 0.1 mV in the last 5 us of the range hold, and it refused the sink line at every corner (0.17 to 0.19 mV). At that point the sink line is within about 0.1 mV of its final value, which is 0.1 % of the sink current and shifts out by well under 0.1 mV. The guard now holds each line to the band that the datasheet gives under Operation, and a line must move by less than half its band in the last 5 us of the hold. The gain switching and ramp benches print no figure otherwise. The range hold of 20 us met both bands at every corner with the first cut.
 
 Bench and measurement faults
 ----------------------------
@@ -81,8 +50,8 @@ Three faults stopped benches before any figure came out, and one was in the meas
 - The first synthetic rows in the post-processing tests returned to the reset level exactly 4 us after rst fell, so the swing check read half the swing. A real row is still at its bottom at that instant, and the synthetic rows now are too.
 - read_wrdata raised TypeError instead of ValueError when it was given no file name, which the measurement tests caught. It now checks for a missing name first.
 
-Second cut: corners, mismatch and the drawn core
-=================================================
+Second cut: corners and mismatch
+================================
 
 The notes below were met while the first cut was made to hold with margin over mismatch and at the crossings. Unless a note says otherwise, each figure comes from the schematic in a single-bench run, `signoff sim signoff/zebline.toml BENCH --corner CORNER` (with `--samples 0` where it says no mismatch), or from the core testbench benches/blocks/core.sp run by hand with ngspice at the corner named.
 
@@ -103,12 +72,7 @@ The mirror unit is now two L = 20 um halves in one diffusion, 72 um2 of gate, wh
 Array gate filter
 -----------------
 
-A filter of 112 kOhm on the array's gate line gave its pole at 211 kHz, not near 100 kHz, because the stacked array units present 6.7 pF of gate (an AC run of the core alone at tt). The filter is two res_high_po segments of 112 kOhm, which put the pole at 105 kHz. The filter resistors make noise of their own (5.3 uV each over 100 kHz to 2 GHz in the dark frame bench's contributions at ff_1v98_85c), so the output noise at ff fell only from 16.47 to 16.29 uVrms between 112 and 224 kOhm. Most of the drop from the first cut's 23.7 uVrms came with the stacked unit, which alone gave 16.96 uVrms at ff, before the filter and the longer follower. Both gate lines are guarded: the gain switching bench refuses a figure unless the array gate line has settled inside the range hold, and the ramp bench times start-up to the later of the two lines.
-
-Follower length
----------------
-
-Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-15 INL at ff_1v98_85c from 134 to 88 uV, in a run with the narrow switches. A follower at L = 2 um (W = 1600 um) made it worse, 246 uV at ff, because its larger gate adds more nonlinear capacitance on vint, so L = 1 um is kept. A drain that follows the source was tried in a copy of the buffer: an nfet_01v8_lvt (W = 800 um, L = 0.5 um) with its gate on vint feeds the follower's drain, so the follower's Vds stays nearly constant. At ff_1v98_85c (schematic) it cut the follower's share of the code-15 INL from 72 to 38 uV, but its own gate added nonlinear load on vint (107 to 124 uV there), so the output fell only from 179 to 162 uV, and it is not kept. In the buffer testbench the follower's Vgs is 0.65 V at ss and -40 C and its gm is 3.6 mS at ff and 85 C.
+A filter of 112 kOhm on the array's gate line gave its pole at 211 kHz, not near 100 kHz, because the stacked array units present 6.7 pF of gate (an AC run of the core alone at tt). The filter is now two res_high_po segments of 112 kOhm, which put the pole at 105 kHz.
 
 Planted reset fault
 -------------------
@@ -119,19 +83,6 @@ Code-0 INL read as a unit slip
 ------------------------------
 
 At ss_1v62_m40c the code-0 INL is 0.48 uV, and the sign-off command refused it as a figure that seems to lack its unit's prefix. The value is right, so the row conversion bench lists inl_code0_uv as printed as it is.
-
-Code-15 INL at the slow, cold, cap-low crossing
------------------------------------------------
-
-At ss, -40 C, 1.62 V with res and cap low, the code-15 INL is 228 uV on the schematic and 209 uV with the extracted core (crossing record). Of the schematic figure, 207 uV is already at vint, in a copy of the bench that also saved vint. Near the end of that row vint approaches 1.05 V and the wide on-switches leave strong inversion, so their channel charge, about 0.4 pF at code 15, falls away in the last part of the row and the slope changes. The row's 500 uV limit holds with margin there, and the 150 uV stretch goal is missed at that crossing and at ff_1v98_85c, where the best figure is 162 uV on the extracted core.
-
-
-Drawn core
-----------
-
-layout/core.py draws the core as one row of 41 unit columns at a 3.8 um pitch (171.7 um by 78.6 um), with the cascodes in a matched row on the same diffusions as their mirror stacks and two dummy units at each end of the row. The units of the odd-sized legs (the three switched ibias units and the plain unit of the ncas leg) cannot all sit about the centre, so they are placed near the row's ends. No dummy rows run above or below the array, because every unit has the same neighbours in that direction (its cascode above, the tap row below). In `signoff run signoff/core.toml` the core is clean in Magic's full rules and the kit's KLayout deck, 146 devices and 17 ports match in LVS, and extraction gives 994 fF of wiring (80 fF on vint, 188 fF on the array gate line).
-
-With the core extracted, the top cell keeps estimated loads only for the routes between blocks, which no layout draws yet. The vint route from the core's edge across the capacitor to the follower gate is taken as 300 um (110 fF), where the first cut's 400 um also counted the run across the array.
 
 Third cut: model, sequencer and the whole ramp
 ===============================================
@@ -164,11 +115,6 @@ Model capacitance
 
 A model with one capacitance on vint matched the code-7 slope of the transistors to 0.03 % at tt (`signoff sim signoff/zebline.toml model --corner tt`, extracted core, and a copy of the model row that also printed INL), but its INL was under 0.1 uV, against 106 uV on the transistors. The capacitance on vint falls by 0.2 to 0.6 pF over the swing, because the steering channels and the junctions on vint lose capacitance as vint falls, at a rate that depends on the code. The model now adds a charge between vdd and vint that gives c_volt + c_volt_code (k - 7) per volt below the reference level, both read from an AC run of vint at 0.05 to 0.45 V below vdd at codes 0, 7 and 15. Its code-15 INL is then 97, 107 and 132 uV at tt, ss_1v62_m40c and ff_1v98_85c (model, `make records`), against 106, 89 and 162 uV on the transistors (extracted core, `signoff run signoff/zebline.toml`), and the code-7 slope still agrees to 0.04 % (model bench in the same run). The admittance is read at 10 kHz, because at 100 kHz the follower already lags and code 15 read 0.02 % low. The model leaves out the leakage into vint, which at ff_1v98_85c leaves the code-0 current of range B 0.48 % short of a sixteenth of code 15, and the follower's curvature.
 
-Sequencer constraints
----------------------
-
-The sequencer is constrained on a 20 ns clock with input and output delays of 4 ns (0.5 ns and 0 ns at minimum), a 20 fF load on each output and a 5 % derate on every cell and net. The reset input rst_n keeps the same input delays, so its release is timed by recovery and removal checks, and it must be released by a synchroniser on clk. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC. The sequencer's power was first an estimate from OpenSTA with 0.1 transitions a cycle on every input, 131 uW at tt in a `make flow` run before the testbench's RTL fixes and 128 uW in `signoff run signoff/zebline.toml` after them (routed layout). The flow bench now reads it from a gate-level VCD, as a note below records.
-
 Planted drive fault gave no figure
 ----------------------------------
 
@@ -187,7 +133,7 @@ The notes below were met while the review of the built macro was answered and th
 Extraction doubles the junction on vint
 ---------------------------------------
 
-Each balance capacitor is a pfet with its source and drain on vint. Magic records the junction of each device terminal, but for such a device it records one side only, and ext2spice then gives the other side the whole node's junction, so the extracted core carries 121.8 um2 and 854.5 um of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals set to their own area in a copy of the extracted netlist, the code-15 INL reads 148.9 uV at ff_1v98_85c and 97.3 uV at tt, against 161.9 uV and 106.1 uV with the stock netlist (`signoff sim` of row_conversion at both corners, with the copy named as the core's extracted netlist in a scratch configuration). A test cell with source and drain joined in diffusion around the end of the gate (W = 3.75 um, L = 1 um) gave both terminals the whole region's area of 2.97 um2, so that drawing is no better and was not kept. The core stays drawn as it was. The code-15 stretch row counts as met only when the stock extraction meets it, and the vint junction bench prints both areas in every run of the core configuration.
+Each balance capacitor is a pfet with its source and drain on vint, and Magic gives such a device the whole node's junction area on one terminal, so the extracted core carries far more junction on vint than is drawn and misses the code-15 INL stretch goal at ff_1v98_85c. A test cell with source and drain joined in diffusion around the end of the gate gave both terminals the whole region's area, so that drawing is no better and was not kept. The core stays drawn as it was, and the vint junction bench of the core configuration prints the drawn and extracted areas in every run. The datasheet (Zebline ramp generator, section Performance) gives the areas and the INL with and without the correction.
 
 Model bench sweeps ran slowly
 -----------------------------
@@ -224,10 +170,10 @@ Short holds cut the ramp
 
 With holds of 2 us and 2.4 us the sequencer's counter was 7 bits wide, so every ramp ended after 72 cycles and the logic bench reported 257,085 failures. The counter is now sized from the longest of the holds and the ramp. The same short holds then gave 471 failures from a fault that the long holds hide: when enable fell mid-ramp on the edge that also brought a new range, the rest of the ramp count became the floor of the range hold. The range hold is now loaded afresh there, and each hold must be longer than the 50-cycle reset. The reset test also missed state, because removing the reset of the pending range or of the counter left every output known, so it now checks both in every instance.
 
-Sequencer power from its waveforms
-----------------------------------
+Flow GDS pins hidden from the DRC deck
+--------------------------------------
 
-With 0.1 transitions a cycle on every input, OpenSTA's estimate rose from 128 to 159 uW with the counter fix, while the power read from a gate-level VCD of ten steady rows moved only from 78.6 to 79.8 uW (flow bench, before and after the fix). The VCD figure is the one that the datasheet adds to the macro's power. The flow's GDS carries its pins on datatype 16 only, and the kit's KLayout deck reads only drawing shapes, so the flow bench copies them to datatype 20 before the deck runs. It finds no error.
+The flow's GDS carries its pins on datatype 16 only, and the kit's KLayout deck reads only drawing shapes, so the deck did not see the pins. The flow bench copies them to datatype 20 before the deck runs, which then finds no error.
 
 Post scripts printed before they had read every record
 ------------------------------------------------------
@@ -243,3 +189,8 @@ Flow tests in a fresh clone
 ---------------------------
 
 `make check` as the first command in a fresh clone with an empty HOME failed four flow tests, because the KLayout and Icarus steps of the flow bench ran in build/flow, which only a flow run had made. The bench now makes that folder before it runs a tool there, and `make check` passes as the first command.
+
+Power-up band wider than stated
+-------------------------------
+
+The datasheet gave the power-up hold's band as 0.25 % of the unit current on the gate lines, but the ramp bench timed them to 1 mV, about 1 %, so start-up read 12.8, 19.4 and 17.1 us at tt, ss_1v62_m40c and ff_1v98_85c (extracted core). The ramp and gain switching benches now take their bands from one table in the bench helpers, 0.25 mV on the gate lines and 1 mV on the sink bias line. The array gate line is still the later one and settles well inside the 40 us hold at every corner, as the datasheet gives under Operation.

@@ -1,7 +1,6 @@
 # Core antenna check tests
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from benches import core_antenna  # noqa: E402
+from helpers import refuses  # noqa: E402
 
 
 def test_clean_log_has_no_violation():
@@ -70,11 +70,7 @@ def test_missing_layout_fails(tmp_path):
 def test_bench_prints_no_figure_without_pdk(tmp_path):
     environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
     environment["SIGNOFF_DIR"] = str(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "benches.core_antenna"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=120)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert [line for line in result.stdout.splitlines() if " = " in line] == []
+    refuses("benches.core_antenna", environment)
 
 
 def test_netlist_must_hold_the_core(tmp_path):

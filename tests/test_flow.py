@@ -4,7 +4,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from benches import flow  # noqa: E402
+from helpers import refuses  # noqa: E402
 
 
 def case(name):
@@ -405,29 +405,18 @@ def test_activity_record_with_other_rows_fails(tmp_path, monkeypatch):
 
 # whole bench
 
-def run_bench(environment):
-    result = subprocess.run([sys.executable, "-m", "benches.flow"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=60)
-    figures = [line for line in result.stdout.splitlines() if " = " in line]
-    print(f"exit {result.returncode}, figures {figures}, {result.stderr.strip()}")
-    return result, figures
-
-
 def test_bench_without_openroad_prints_no_figure(tmp_path):
     for tool in ["yosys", "make"]:
         found = shutil.which(tool)
         if found:
             (tmp_path / tool).symlink_to(found)
-    result, figures = run_bench(dict(os.environ, PATH=str(tmp_path)))
-    assert result.returncode != 0
-    assert figures == []
+    result = refuses("benches.flow", dict(os.environ, PATH=str(tmp_path)), timeout=60)
     assert "openroad" in result.stderr
 
 
 def test_bench_without_flow_home_prints_no_figure(tmp_path):
-    result, figures = run_bench(dict(os.environ, FLOW_HOME=str(tmp_path / "missing")))
-    assert result.returncode != 0
-    assert figures == []
+    result = refuses("benches.flow", dict(os.environ, FLOW_HOME=str(tmp_path / "missing")),
+                     timeout=60)
     assert "FLOW_HOME" in result.stderr
 
 

@@ -18,6 +18,7 @@ from benches.logic import RTL, TESTBENCHES, parse_count, run_testbench  # noqa: 
 from zebline import holds  # noqa: E402
 from zebline.bench import crossings  # noqa: E402
 from zebline.measure import read_wrdata  # noqa: E402
+from helpers import refuses, run_bench  # noqa: E402
 
 # The macro model's bias lines settle in 25 us after a range change and 20 us after power-up.
 # A run with short holds must settle them sooner, or every row after a change fails on slope.
@@ -34,12 +35,13 @@ unknown_outputs = 0
 """
 
 
-def run_bench(folder, path, **settings):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PATH=path, **settings)
-    result = subprocess.run([sys.executable, "-m", "benches.logic"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    figures = [line for line in result.stdout.splitlines() if " = " in line]
-    print(f"exit {result.returncode}, figures {figures}, {result.stderr.strip()}")
+def logic_environment(folder, path, **settings):
+    return dict(os.environ, SIGNOFF_DIR=str(folder), PATH=path, **settings)
+
+
+def run_logic(folder, path, **settings):
+    result, figures = run_bench("benches.logic", logic_environment(folder, path, **settings),
+                                timeout=None)
     return result.returncode, figures
 
 
@@ -89,7 +91,7 @@ def test_two_lines_fail():
 # Runner with stand-in tools
 
 def test_good_runs_print_every_figure(tmp_path):
-    code, figures = run_bench(tmp_path, fake_path())
+    code, figures = run_logic(tmp_path, fake_path())
     assert code == 0
     assert figures == ["failures = 2", "unknown_outputs = 0", "unknown_state = 3"]
 
@@ -97,32 +99,27 @@ def test_good_runs_print_every_figure(tmp_path):
 def test_missing_tools_print_no_figure(tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()
-    code, figures = run_bench(tmp_path, str(empty))
-    assert code != 0
-    assert figures == []
+    refuses("benches.logic", logic_environment(tmp_path, str(empty)), timeout=None)
 
 
 def test_compile_error_prints_no_figure(tmp_path):
-    code, figures = run_bench(tmp_path, fake_path(), FAKE_IVERILOG="fail")
-    assert code != 0
-    assert figures == []
+    environment = logic_environment(tmp_path, fake_path(), FAKE_IVERILOG="fail")
+    refuses("benches.logic", environment, timeout=None)
 
 
 @pytest.mark.parametrize("mode", ["crash", "silent", "garbled", "short"])
 def test_failed_run_prints_no_figure(tmp_path, mode):
-    code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP=mode)
-    assert code != 0
-    assert figures == []
+    refuses("benches.logic", logic_environment(tmp_path, fake_path(), FAKE_VVP=mode), timeout=None)
 
 
 def test_one_failed_run_keeps_the_other_figure(tmp_path):
-    code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP="crash:zebline_seq_reset_tb")
+    code, figures = run_logic(tmp_path, fake_path(), FAKE_VVP="crash:zebline_seq_reset_tb")
     assert code != 0
     assert figures == ["failures = 2"]
 
 
 def test_one_garbled_count_drops_both_reset_figures(tmp_path):
-    code, figures = run_bench(tmp_path, fake_path(), FAKE_VVP="garbled:zebline_seq_reset_tb")
+    code, figures = run_logic(tmp_path, fake_path(), FAKE_VVP="garbled:zebline_seq_reset_tb")
     assert code != 0
     assert figures == ["failures = 2"]
 
@@ -141,7 +138,7 @@ def test_known_slopes():
 
 
 def test_sequencer_passes_both_testbenches(tmp_path):
-    code, figures = run_bench(tmp_path, os.environ["PATH"])
+    code, figures = run_logic(tmp_path, os.environ["PATH"])
     assert code == 0
     assert figures == ["failures = 0", "unknown_outputs = 0", "unknown_state = 0"]
 

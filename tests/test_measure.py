@@ -1,6 +1,7 @@
 # Ramp measurement tests
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -736,3 +737,23 @@ def test_read_wrdata_refuses_a_repeat_beyond_the_edge_slope(tmp_path):
     assert text != REPEAT_EDGE
     with pytest.raises(ValueError, match="line 6 repeats time"):
         measure.read_wrdata(write_record(tmp_path, text), ["v(rst)", "v(out)"])
+
+
+# printed lines
+
+PRINTED_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def test_printed_reads_every_line_in_order():
+    text = "Doing analysis at TEMP = 27\n  slope_mv = -121.0  \nnote: none\ngain = 0.994\n"
+    assert measure.printed(text, PRINTED_LINE) == [("slope_mv", "-121.0"), ("gain", "0.994")]
+    assert measure.printed(text, PRINTED_LINE, names=["gain"]) == [("gain", "0.994")]
+
+
+def test_printed_refuses_a_repeat_unless_told():
+    text = "gain = 0.994\nslope_mv = -121.0\ngain = 0.995\n"
+    with pytest.raises(ValueError, match="gain is printed twice"):
+        measure.printed(text, PRINTED_LINE)
+    assert measure.printed(text, PRINTED_LINE, names=["slope_mv"]) == [("slope_mv", "-121.0")]
+    assert measure.printed(text, PRINTED_LINE, once=False) == [
+        ("gain", "0.994"), ("slope_mv", "-121.0"), ("gain", "0.995")]

@@ -73,6 +73,12 @@ def test_unequal_values_pick_the_worst_in_either_order(swap):
     assert sample.overall == 3.0
 
 
+def test_repeated_range_is_refused():
+    text = post_text(flat(), flat()) + errors_line("A", flat(value=0.2)) + "\n"
+    with pytest.raises(ValueError, match="A is printed twice"):
+        mismatch.parse_post(text)
+
+
 @pytest.mark.parametrize("case", ["garbled", "short", "refused", "missing", "simulator"])
 def test_bad_sample_is_failed_not_zero(case, tmp_path):
     posts = {

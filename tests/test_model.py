@@ -16,6 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from zebline import bench, measure, model  # noqa: E402
+from helpers import refuses  # noqa: E402
 
 GROUPS_A = {"u": 390e-9, "0": 390e-9, "1": 780e-9, "2": 1560e-9, "3": 3120e-9}
 
@@ -1013,10 +1014,7 @@ def test_bench_prints_no_figure_without_its_run_folder(tmp_path):
     environment["SIGNOFF_NETLIST"] = str(tmp_path / "cells.spice")
     environment["SIGNOFF_CORNER"] = "tt"
     environment["SIGNOFF_VDD"] = "1.8"
-    result = subprocess.run([sys.executable, "-m", "benches.model"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert [line for line in result.stdout.splitlines() if " = " in line] == []
+    refuses("benches.model", environment, timeout=None)
 
 
 def test_bench_refuses_a_header_of_another_supply(tmp_path):
@@ -1026,11 +1024,8 @@ def test_bench_refuses_a_header_of_another_supply(tmp_path):
                        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_CORNER="tt",
                        SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, "-m", "benches.model"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
+    result = refuses("benches.model", environment, timeout=None)
     assert "1.62" in result.stderr
-    assert [line for line in result.stdout.splitlines() if " = " in line] == []
 
 
 # model against transistors

@@ -1,7 +1,6 @@
 # Bench post-processing tests
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from zebline import bench  # noqa: E402
+from helpers import refuses, run_bench  # noqa: E402
 
 POSTS = {
     "ramp": "ramp.dat",
@@ -29,12 +29,13 @@ POSTS = {
 
 
 def run_post(bench, folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", f"benches.{bench}"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=60)
-    figures = [line for line in result.stdout.splitlines() if " = " in line]
-    print(f"{bench}: exit {result.returncode}, figures {figures}, {result.stderr.strip()}")
+    result, figures = run_bench(f"benches.{bench}", dict(os.environ, SIGNOFF_DIR=str(folder)),
+                                timeout=60)
     return result.returncode, figures
+
+
+def post_refuses(bench, folder):
+    return refuses(f"benches.{bench}", dict(os.environ, SIGNOFF_DIR=str(folder)), timeout=60)
 
 
 def values_of(lines):
@@ -77,18 +78,14 @@ def write_rows(path, codes, swings, high=1.8, level=1.2, bows=None):
 
 @pytest.mark.parametrize("bench", sorted(POSTS))
 def test_missing_waveform_prints_no_figure(bench, tmp_path):
-    code, figures = run_post(bench, tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses(bench, tmp_path)
 
 
 @pytest.mark.parametrize("bench", sorted(POSTS))
 def test_garbled_waveform_prints_no_figure(bench, tmp_path):
     garbled = (CASES / "wrdata_token.txt").read_text()
     (tmp_path / POSTS[bench]).write_text(garbled)
-    code, figures = run_post(bench, tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses(bench, tmp_path)
 
 
 def test_row_conversion_prints_inl_of_good_rows(tmp_path):
@@ -115,16 +112,12 @@ def test_row_conversion_prints_the_bow_of_each_row(tmp_path, bow_0, bow_15):
 def test_row_conversion_refuses_a_half_swing_row(tmp_path):
     half = 0.5 * bench.nominal_swing(15)
     write_rows(tmp_path / "row_conversion.dat", [0, 15], [31.25e-3, half])
-    code, figures = run_post("row_conversion", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("row_conversion", tmp_path)
 
 
 def test_row_conversion_refuses_a_flat_row(tmp_path):
     write_rows(tmp_path / "row_conversion.dat", [0, 15], [0.0, 500e-3])
-    code, figures = run_post("row_conversion", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("row_conversion", tmp_path)
 
 
 def test_absolute_gain_reports_slope_magnitude(tmp_path):
@@ -212,22 +205,20 @@ def test_core_array_takes_the_worse_range(tmp_path, low, high, expected):
 
 def test_core_array_refuses_a_missing_code(tmp_path):
     write_currents(tmp_path / "run.log", drop=(1, 15))
-    code, figures = run_post("core_array", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("core_array", tmp_path)
 
 
 def test_core_array_refuses_a_dead_group(tmp_path):
     write_currents(tmp_path / "run.log", scale=((0, 8), 0.4))
-    code, figures = run_post("core_array", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("core_array", tmp_path)
 
 
-def write_power_up(path, release=10e-6, fall=50e-6, swing=0.5, taus=(1e-6, 1e-6, 1e-6)):
+def write_power_up(path, release=10e-6, fall=50e-6, swing=0.5, taus=(1e-6, 1e-6, 1e-6),
+                   drifts=(0.0, 0.0, 0.0)):
     """Write a ramp bench record: supply ramp, sequencer release, hold, one row.
 
-    The mirror gate, array gate and sink bias lines rise as 1 - exp(-t/tau) with taus.
+    The mirror gate, array gate and sink bias lines rise as 1 - exp(-t/tau) with taus, and each
+    also moves at its drift in V/s from the start.
     """
     t = np.arange(0, 54.8e-6, 10e-9)
     vdd = 1.8 * np.minimum(t / 10e-6, 1.0)
@@ -237,7 +228,9 @@ def write_power_up(path, release=10e-6, fall=50e-6, swing=0.5, taus=(1e-6, 1e-6,
                           [1, 1, 0, 0, 1])
     out = 1.2 - swing * np.clip((t - fall) / 4e-6, 0, 1)
     iref, gate, sink = (1 - np.exp(-t / tau) for tau in taus)
-    columns = [t, vdd, por, rst, out, 0.7 * iref, 0.7 * gate, 0.6 * sink]
+    lines = [level * rise + drift * t
+             for level, rise, drift in zip((0.7, 0.7, 0.6), (iref, gate, sink), drifts)]
+    columns = [t, vdd, por, rst, out, *lines]
     names = "time v(vdd) v(por) v(rst) v(out) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)"
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
     path.write_text(f" {names}\n{rows}\n")
@@ -255,9 +248,7 @@ def test_ramp_prints_hold_and_swing(tmp_path):
 
 def test_ramp_refuses_a_row_before_the_release(tmp_path):
     write_power_up(tmp_path / "ramp.dat", release=51e-6, fall=50e-6)
-    code, figures = run_post("ramp", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("ramp", tmp_path)
 
 
 def write_range_rows(path, swings=(0.5, 0.125, 0.5), taus=(2e-6, 2e-6), step=50e-3):
@@ -295,14 +286,12 @@ def test_gain_switching_prints_ratio_and_settling(tmp_path):
 
 def test_gain_switching_refuses_an_unsettled_line(tmp_path):
     write_range_rows(tmp_path / "gain_switching.dat", taus=(12e-6, 12e-6), step=50e-3)
-    code, figures = run_post("gain_switching", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("gain_switching", tmp_path)
 
 
 def test_ramp_times_the_slower_gate_line_in_either_order(tmp_path):
-    # a line 0.7 V (1 - exp(-t/tau)) leaves the 1 mV band of its end value at tau ln 700
-    expected = 2e-6 * np.log(700) * 1e6
+    # a line 0.7 V (1 - exp(-t/tau)) leaves the 0.25 mV band of its end value at tau ln 2800
+    expected = 2e-6 * np.log(2800) * 1e6
     for iref_tau, gate_tau in ((1e-6, 2e-6), (2e-6, 1e-6)):
         write_power_up(tmp_path / "ramp.dat", release=20e-6, fall=50e-6, swing=0.25,
                        taus=(iref_tau, gate_tau, 4e-6))
@@ -312,6 +301,26 @@ def test_ramp_times_the_slower_gate_line_in_either_order(tmp_path):
         assert values["startup_us"] == pytest.approx(expected, abs=0.011)
         assert values["power_hold_us"] == pytest.approx(30, abs=1e-3)
         assert values["swing_mv"] == pytest.approx(250, rel=1e-6)
+
+
+@pytest.mark.parametrize("line", [0, 1])
+def test_ramp_refuses_a_gate_line_that_drifts_a_fifth_of_a_millivolt(tmp_path, line):
+    # 0.2 mV in the last 5 us of the hold is more than half the 0.25 mV band
+    drifts = [0.0, 0.0, 0.0]
+    drifts[line] = 0.2e-3 / 5e-6
+    write_power_up(tmp_path / "ramp.dat", release=20e-6, fall=50e-6, drifts=drifts)
+    post_refuses("ramp", tmp_path)
+
+
+def test_ramp_keeps_the_sink_line_to_its_own_band(tmp_path):
+    # the sink line moves 0.3 mV in the last 5 us, under half its 1 mV band, and leaves that
+    # band 50 us - 1 mV / 60 V/s = 33.3 us after the start; start-up counts the gate lines only
+    write_power_up(tmp_path / "ramp.dat", release=20e-6, fall=50e-6,
+                   drifts=(0.0, 0.0, 0.3e-3 / 5e-6))
+    result, figures = run_bench("benches.ramp", dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0
+    assert "sink bias line inside 1 mV of its final level 33.3 us" in result.stdout
+    assert values_of(figures)["startup_us"] == pytest.approx(np.log(2800), abs=0.011)
 
 
 @pytest.mark.parametrize("swings, expected", [
@@ -357,10 +366,9 @@ def printed_errors(stdout):
 
 
 def run_code_consistency(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "benches.code_consistency"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
+    result, _ = run_bench("benches.code_consistency", dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          timeout=60)
+    print(result.stdout)
     return result
 
 
@@ -457,9 +465,7 @@ def test_back_to_back_times_settling_from_the_rise_of_rst(tmp_path, tau):
 
 def test_back_to_back_refuses_an_output_that_never_settles(tmp_path):
     write_settling(tmp_path / "back_to_back.dat", 1e-6)
-    code, figures = run_post("back_to_back", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("back_to_back", tmp_path)
 
 
 def write_supply_current(path, ramp_current, reset_current, outside=5e-3, stop=6.1e-6):
@@ -493,9 +499,7 @@ def test_budget_averages_one_row(tmp_path, ramp_current, reset_current, expected
 
 def test_budget_refuses_a_record_that_ends_inside_the_row(tmp_path):
     write_supply_current(tmp_path / "budget.dat", 200e-6, 400e-6, stop=5.9e-6)
-    code, figures = run_post("budget", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("budget", tmp_path)
 
 
 def noise_frequencies(start, stop, per_decade):
@@ -534,17 +538,13 @@ def test_dark_frame_integrates_the_band_only(tmp_path, inside):
                                             (6.2e-6, -25e-3)])
 def test_dark_frame_refuses_a_misbiased_hold(tmp_path, current, error):
     write_dark_frame(tmp_path, current=current, error=error)
-    code, figures = run_post("dark_frame", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("dark_frame", tmp_path)
 
 
 def test_dark_frame_refuses_missing_contributions(tmp_path):
     write_dark_frame(tmp_path)
     (tmp_path / "dark_frame_contributions.dat").unlink()
-    code, figures = run_post("dark_frame", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("dark_frame", tmp_path)
 
 
 def write_supply(folder, start=1.2184, gain_1k=0.95, noise=2e-9):
@@ -579,9 +579,7 @@ def test_supply_refuses_an_ac_record_short_of_1_khz(tmp_path):
     path = tmp_path / "supply_ac.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:1] + lines[12:]) + "\n")
-    code, figures = run_post("supply", tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses("supply", tmp_path)
 
 
 def write_good_records(bench_name, folder):
@@ -608,6 +606,4 @@ def test_garbled_later_record_prints_no_figure(tmp_path, bench_name, name):
 
     # the same records with one later file garbled
     (tmp_path / name).write_text((CASES / "wrdata_token.txt").read_text())
-    code, figures = run_post(bench_name, tmp_path)
-    assert code != 0
-    assert figures == []
+    post_refuses(bench_name, tmp_path)

@@ -1,7 +1,6 @@
 # Junction area on vint tests
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from benches import vint_junction  # noqa: E402
+from helpers import refuses  # noqa: E402
 
 NETLIST = (CASES / "vint_junction.spice").read_text()
 
@@ -79,11 +79,7 @@ def test_missing_layout_fails(tmp_path):
 def test_bench_prints_no_figure_without_a_netlist(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path),
                        SIGNOFF_NETLIST=str(tmp_path / "none.spice"))
-    result = subprocess.run([sys.executable, "-m", "benches.vint_junction"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=60)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert [line for line in result.stdout.splitlines() if " = " in line] == []
+    refuses("benches.vint_junction", environment, timeout=60)
 
 
 def test_figures_compare_extracted_drawn_and_schematic(tmp_path):

@@ -10,6 +10,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from zebline import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 RECORD = ROOT / "doc" / "crossings.csv"
@@ -49,12 +51,14 @@ def figures(text):
             found.append(("failure", "", f"measure {failed[1] or failed[2]} failed"))
         elif line.startswith("no figure:"):
             found.append(("failure", "", line.strip()))
-        elif figure := FIGURE.match(line):
-            name, value = figure[1].lower(), figure[2].rstrip(",")
-            if NUMBER.fullmatch(value) and math.isfinite(float(value)):
-                found.append(("figure", name, value))
-            else:
-                found.append(("failure", name, f"{name} = {value} is not a number"))
+
+    # Keep a figure printed twice, because the block testbenches print some measures again.
+    for name, value in measure.printed(text, FIGURE, once=False):
+        name, value = name.lower(), value.rstrip(",")
+        if NUMBER.fullmatch(value) and math.isfinite(float(value)):
+            found.append(("figure", name, value))
+        else:
+            found.append(("failure", name, f"{name} = {value} is not a number"))
     return found
 
 

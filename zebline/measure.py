@@ -289,6 +289,25 @@ def code_errors(values):
     return list((array / full * 16 / codes - 1) * 100)
 
 
+def printed(text, pattern, names=None, once=True):
+    """Name and value text of every line that pattern matches, in the order printed.
+
+    Each line is stripped before it is matched. The pattern's first group is the name and its
+    second the value. Given names, only those are kept. With once, a name printed on a second
+    line is refused.
+    """
+    found, seen = [], set()
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if not match or (names is not None and match[1] not in names):
+            continue
+        if once and match[1] in seen:
+            raise ValueError(f"{match[1]} is printed twice, again in {line.strip()[:60]!r}")
+        seen.add(match[1])
+        found.append((match[1], match[2]))
+    return found
+
+
 def _parse_row(line, number):
     try:
         return [float(token) for token in line.split()]

@@ -12,6 +12,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from zebline import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zebline.toml"
 BENCH = "code_consistency"
@@ -56,17 +58,11 @@ class Sample:
 def parse_post(text):
     """Errors of every code in each range from a post.log, or ValueError with the reason."""
     errors = {}
-    for line in text.splitlines():
-        match = ERROR_LINE.match(line.strip())
-        if not match:
-            continue
-        name = match[1]
-        if name in errors:
-            raise ValueError(f"range {name} errors are printed twice")
+    for name, words in measure.printed(text, ERROR_LINE):
         try:
-            values = [float(word) for word in match[2].split()]
+            values = [float(word) for word in words.split()]
         except ValueError:
-            raise ValueError(f"range {name} errors are not numbers: {match[2].strip()[:60]!r}") from None
+            raise ValueError(f"range {name} errors are not numbers: {words.strip()[:60]!r}") from None
         if len(values) != CODES:
             raise ValueError(f"range {name} holds {len(values)} errors, not {CODES}")
         if not all(math.isfinite(value) for value in values):

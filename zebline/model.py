@@ -796,13 +796,8 @@ def model_subckt(parameters, noise=True):
 
 def read_printed(text, names):
     """Values of ngspice print lines (name = value), each exactly once."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match and match[1] in names:
-            if match[1] in found:
-                raise ValueError(f"{match[1]} is printed twice")
-            found[match[1]] = measure._number(match[2], match[1])
+    found = {name: measure._number(value, name)
+             for name, value in measure.printed(text, PRINTED, names)}
     missing = [name for name in names if name not in found]
     if missing:
         raise ValueError(f"the log prints no {', '.join(missing)}")

@@ -102,16 +102,8 @@ def progress(text):
 
 def read_figures(text):
     """Figures that the model bench printed (name = value), each exactly once."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name = match[1]
-        if name in figures:
-            raise ValueError(f"figure {name} is printed twice")
-        figures[name] = measure._number(match[2], name)
-    return figures
+    return {name: measure._number(value, name)
+            for name, value in measure.printed(text, FIGURE_LINE)}
 
 
 def parameters_from(figures):
