@@ -46,9 +46,37 @@ The range bit changes the reference from 4 to 16 units, which moves the mirror g
      - 17.5 us at tt, the last bias line inside its band after either change (`signoff sim signoff/zebline.toml gain_switching`, extracted core)
    * - Power-up hold, after the sequencer's reset is released
      - 40 us (2000 cycles)
-     - array gate line 19.4 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (ramp bench in `signoff run signoff/zebline.toml`, extracted core)
+     - array gate line 22.8 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (`signoff sim signoff/zebline.toml ramp --corner ss_1v62_m40c --out build/ramp_ss_1v62_m40c -j 1`, extracted core)
 
-The bands are 0.25 % of the unit current on the mirror and array gate lines and 1 % of the sink current on the sink bias line. The gain switching and ramp benches print no figure unless every line has settled inside its hold. In the whole-circuit ramp the sequencer's hold reads 40.018 us from the release of its reset to the fall of rst at the macro, at every corner.
+A bias line has settled when it stays inside its band around its final level. The band is 0.25 mV on the mirror and array gate lines and 1 mV on the sink bias line. The gate lines move by 121 to 159 mV for each neper of bench current over the three corners (v_slope in the model records, `make records`), so 0.25 mV is at most 0.21 % of the unit current, inside the 0.25 % that the slope allows. 1 mV on the sink bias line stands for 1 % of the sink current, which only shifts the output. The gain switching and ramp benches print no figure unless every line has settled inside its hold.
+
+The power-up settling at each corner is given below, in microseconds after the start of the 10 us supply ramp, from `signoff sim signoff/zebline.toml ramp --corner CORNER --out build/ramp_CORNER -j 1` (extracted core). The start-up figure of the performance table is the later of the two gate lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias line
+     - Band
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - Mirror gate line
+     - 0.25 mV
+     - 13.7
+     - 19.9
+     - 18.4
+   * - Array gate line
+     - 0.25 mV
+     - 16.2
+     - 22.8
+     - 20.5
+   * - Sink bias line
+     - 1 mV
+     - 31.1
+     - 33.5
+     - 28.6
+
+In the whole-circuit ramp the sequencer's hold reads 40.018 us from the release of its reset to the fall of rst at the macro, at every corner.
 
 Ports
 -----
@@ -147,7 +175,9 @@ The table is written by `make datasheet` from those runs.
 
 .. include:: datasheet_rows.rst
 
-The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Part of that figure is an extraction artefact: Magic gives the balance capacitors on vint, whose source and drain are both on vint, the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn. With only those terminals corrected, the figure reads 148.9 uV. The row counts as met only when the stock extraction meets it. Every other row, and every stretch goal but that one, is met at every corner.
+The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Part of that figure is an extraction artefact. Magic gives the balance capacitors, whose source and drain are both on vint, the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 and 854.5 um of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals set to their own area in a copy of the extracted netlist, the code-15 INL reads 148.9 uV at ff_1v98_85c and 97.3 uV at tt, against 161.9 uV and 106.1 uV with the stock netlist (`signoff sim` of row_conversion at both corners, with the copy named as the core's extracted netlist in a scratch configuration). A test cell with source and drain joined in diffusion around the end of the gate (W = 3.75 um, L = 1 um) gave both terminals the whole region's area of 2.97 um2, so no drawing that Magic extracts correctly was found. The row counts as met only when the stock extraction meets it, and the vint junction bench prints both areas in every run of the core configuration. Every other row, and every stretch goal but that one, is met at every corner.
+
+The stretch goal is also missed at the slow, cold, cap-low crossing (ss, -40 C, 1.62 V with res and cap low), where the code-15 INL is 228.2 uV on the schematic and 208.6 uV on the extracted core (crossing record, `make crossings`). Of the schematic figure, 207 uV is already at vint, in a copy of the bench that also saved vint. Near the end of that row vint approaches 1.05 V and the wide on-switches leave strong inversion, so their channel charge, about 0.4 pF at code 15, falls away in the last part of the row and the slope changes. The row's 500 uV limit holds with margin there.
 
 The first three plots are drawn by `make plots` from the records of the sign-off run above (extracted core). The slope against code comes from the model, in `make records`.
 
@@ -341,3 +371,61 @@ Limits of this release
 The core (reference mirror, array and steering switches) is drawn and extracted, but the drive, the integrator and the buffer are schematics, and the routes between the blocks are estimated capacitances. The follower's p-well and deep n-well junctions are estimated capacitances too, because the kit's diode models lose current in ngspice. Noise is a .noise estimate at a held mid-ramp point, not a periodic noise analysis. The sequencer has no reset synchroniser of its own, so its reset must be released by one on clk.
 
 The core's layout is clean in Magic's full rules and the kit's KLayout deck, and the kit's density deck finds no rule missed on it when it is judged as a finished tile (`signoff run signoff/core.toml`). The sign-off DRC leaves antenna rules out, so the core configuration runs Magic's antenna check in a bench of its own, which finds no violation. The flow's GDS of the sequencer passes the kit's KLayout deck, without the density deck, which belongs to the chip's top level.
+
+Design notes
+------------
+
+These notes give the reasons for some of the sizes and settings above. Each names the run that it comes from.
+
+Solver tolerance
+~~~~~~~~~~~~~~~~
+
+Every transient runs at reltol 1e-5 with a 10 ns maximum step. To show that this keeps the solver's share of the INL budget small, row conversion and back-to-back rows of the first cut were rerun by hand at tt with reltol 1e-6 and a 5 ns maximum step, from the decks that the sign-off command wrote for its tt runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-5, 10 ns
+     - reltol 1e-6, 5 ns
+     - Difference
+   * - INL, code 0 (uV)
+     - 1.074
+     - 1.077
+     - 0.004 uV
+   * - INL, code 15 (uV)
+     - 145.650
+     - 145.634
+     - 0.016 uV
+   * - Slope, code 0 (mV/us)
+     - -7.664383
+     - -7.664381
+     - 0.00002 %
+   * - Settling after a code-15 row (us)
+     - 0.3282
+     - 0.3291
+     - 1.0 ns
+
+Each difference is far below 10 % of its limit.
+
+Array gate filter
+~~~~~~~~~~~~~~~~~
+
+The filter resistors make noise of their own, 5.3 uV each over 100 kHz to 2 GHz in the dark frame bench's contributions at ff_1v98_85c, so the output noise at ff fell only from 16.47 to 16.29 uVrms when the filter went from 112 to 224 kOhm. Most of the drop from the first cut's 23.7 uVrms came with the stacked unit, which alone gave 16.96 uVrms at ff, before the filter and the longer follower (dark frame bench, `signoff sim`, schematic of each cut).
+
+Follower length
+~~~~~~~~~~~~~~~
+
+Lengthening the follower from L = 0.5 um to 1 um at the same W/L took the code-15 INL at ff_1v98_85c from 134 to 88 uV, in a run with narrow steering switches. A follower at L = 2 um (W = 1600 um) made it worse, 246 uV at ff, because its larger gate adds more nonlinear capacitance on vint, so L = 1 um is kept. A drain that follows the source was tried in a copy of the buffer, with an nfet_01v8_lvt (W = 800 um, L = 0.5 um) whose gate is on vint feeding the follower's drain, so that the follower's Vds stays nearly constant. At ff_1v98_85c it cut the follower's share of the code-15 INL from 72 to 38 uV, but its own gate added nonlinear load on vint (107 to 124 uV there), so the output fell only from 179 to 162 uV, and it is not kept. In the buffer testbench the follower's Vgs is 0.65 V at ss and -40 C and its gm is 3.6 mS at ff and 85 C. Each figure comes from the schematic, in row conversion runs (`signoff sim`) or the buffer testbench (benches/blocks/buffer.sp).
+
+Drawn core
+~~~~~~~~~~
+
+layout/core.py draws the core as one row of 41 unit columns at a 3.8 um pitch (171.7 um by 78.6 um), with the cascodes in a matched row on the same diffusions as their mirror stacks and two dummy units at each end of the row. The units of the odd-sized legs (the three switched ibias units and the plain unit of the ncas leg) cannot all sit about the centre, so they are placed near the row's ends. No dummy rows run above or below the array, because every unit has the same neighbours in that direction (its cascode above, the tap row below). In `signoff run signoff/core.toml`, 146 devices and 17 ports match in LVS, and extraction gives 994 fF of wiring (80 fF on vint, 188 fF on the array gate line).
+
+With the core extracted, the top cell keeps estimated loads only for the routes between blocks. The vint route from the core's edge across the capacitor to the follower gate is taken as 300 um (110 fF), where the first cut's 400 um also counted the run across the array.
+
+Sequencer constraints
+~~~~~~~~~~~~~~~~~~~~~
+
+The flow constrains the sequencer on a 20 ns clock with output delays of 4 ns (0 ns at minimum), a 20 fF load on each output, the input delays given under Ports, and a 5 % derate on every cell and net. rst_n has the same input delays as the other inputs, so its release is timed by the recovery and removal checks. Both corners are timed with the flow's one nominal parasitic extraction, not with corner RC.

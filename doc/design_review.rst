@@ -31,7 +31,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The simulator's default relative tolerance allows about 1 mV of error on a 1 V node, the size of the settling band and twice the INL limit.
      - Costs margin
      - Every transient runs at reltol 1e-5 with a 10 ns maximum step.
-     - A rerun of row conversion at reltol 1e-6 and half the step, recorded in the design notes.
+     - A rerun of row conversion at reltol 1e-6 and half the step, recorded under Design notes in the datasheet.
    * - 5
      - The follower is slowest at the fast, hot corner, where its gm/ID is highest, and the ramp-start tail then eats into the INL budget.
      - Costs margin
@@ -46,7 +46,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The model's capacitance from the integrator alone misses 0.3 to 0.8 % of the real load on vint.
      - Costs margin
      - The model bench measures the whole capacitance on vint with the core, integrator and loaded buffer attached, at codes 0, 7 and 15 and over the swing (51.26 pF at tt against 50 pF drawn).
-     - Model agreement row at every corner: 0.028, 0.013 and 0.040 % at tt, ss_1v62_m40c and ff_1v98_85c (signoff run, extracted core).
+     - Model agreement row at every corner: 0.006, 0.004 and 0.006 % at tt, ss_1v62_m40c and ff_1v98_85c (`signoff run signoff/zebline.toml`, extracted core, model bench).
    * - 8
      - Flicker noise of a short follower and sink was missing from the noise budget and alone approaches the stretch goal.
      - Costs margin
@@ -103,9 +103,9 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The on-switches keep the first cut's widths, and case 12 is met by the balance capacitors instead.
      - The core testbench and row conversion at that crossing, in the crossing record.
    * - 19
-     - The balance pfets have source and drain on vint, and Magic gives one of their terminals the whole node's junction area, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn.
+     - The balance pfets have source and drain on vint, and Magic gives one of their terminals the whole node's junction area, so the extracted core carries far more junction on vint than is drawn (datasheet, Performance).
      - Stretch row
-     - A drawing with source and drain joined in diffusion around the gate's end was tried, and Magic gave both terminals the whole region's area, so it was not kept. The stretch row stays pending with a reason that names the tool and both figures (148.9 uV at ff_1v98_85c with only those areas corrected, 161.9 uV stock). The row counts as met only when the stock extraction meets it.
+     - A drawing with source and drain joined in diffusion around the gate's end was tried, and Magic gave both terminals the whole region's area, so it was not kept. The stretch row stays pending with a reason that names the tool and the INL with and without the correction. The row counts as met only when the stock extraction meets it.
      - The vint junction bench of the core configuration prints the drawn area on vint from the GDS, the extracted area and their ratio, and holds the drawn area to the schematic's within 1 %. Row conversion at ff_1v98_85c in every sign-off run.
    * - 20
      - The mirror gate line, iref and the filter resistors are bare, so about 3 fF from a reset-synchronous route onto the gate line spends the stretch goal.

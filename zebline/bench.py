@@ -12,9 +12,9 @@ UNIT_CURRENT = 390e-9
 CAPACITANCE = 50e-12
 RAMP_DURATION = 4e-6
 
-# Bias lines with their settling bands. The mirror units run at gm/ID under 10 /V, so 0.25 mV on
-# a gate line stays under 0.25 % of the unit current, which sets the slope. The sink current only
-# shifts the output, so its line is held to 1 % of that current, 1 mV.
+# Bias lines with their settling bands. 0.25 mV on a gate line stays under 0.25 % of the unit
+# current at every corner, as the datasheet derives under Operation. The sink current only shifts
+# the output, so its line is held to 1 mV, 1 % of that current.
 GATE_LINES = {
     "v(iref)": ("mirror gate line", 0.25e-3),
     "v(xdut.xcore.gate)": ("array gate line", 0.25e-3),

@@ -58,10 +58,12 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | Power, code 15, range A (mW) | 0.75 | extracted core | 0.383 | | | met |
 | | | schematic | 0.383 | | | met |
 | Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.004 | 0.006 | met |
-| Start-up from the supply ramp (us) | none | extracted core | 12.8 | 19.4 | 17.1 | printed |
-| | | schematic | 13.2 | 19.0 | 16.9 | printed |
+| Start-up from the supply ramp (us) | none | extracted core | 16.2 | 22.8 | 20.5 | printed |
+| | | schematic | 16.6 | 22.4 | 20.3 | printed |
 
-The code-15 INL at ff_1v98_85c is partly an extraction artefact. The balance capacitors on vint have source and drain on vint, and Magic gives such a device the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals corrected, the figure reads 148.9 uV. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
+Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels, from `signoff sim signoff/zebline.toml ramp --corner CORNER --out build/ramp_CORNER -j 1` at each corner (extracted core) and the same runs with `--schematic` (schematic), not from the two runs above.
+
+The code-15 INL at ff_1v98_85c is partly an extraction artefact on vint, which the datasheet explains with its figures under Performance. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
 
 The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (same run, extracted core).
 
