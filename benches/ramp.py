@@ -24,7 +24,6 @@ def main():
     settled = {}
     for vector, (name, band) in bench.BIAS_LINES.items():
         settled[vector] = bench.settled_at(t, data[vector], supply_start, start, band, name)
-    for vector, (name, band) in bench.BIAS_LINES.items():
         print(f"{name} inside {band * 1e3:.3g} mV of its final level {settled[vector] * 1e6:.3g} us "
               f"after the supply started", flush=True)
 

@@ -48,7 +48,7 @@ The range bit changes the reference from 4 to 16 units, which moves the mirror g
      - 40 us (2000 cycles)
      - array gate line 22.8 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (`signoff sim signoff/zebline.toml ramp --corner ss_1v62_m40c --out build/ramp_ss_1v62_m40c -j 1`, extracted core)
 
-A bias line has settled when it stays inside its band around its final level. The band is 0.25 mV on the mirror and array gate lines and 1 mV on the sink bias line. The gate lines move by 121 to 159 mV for each neper of bench current over the three corners (v_slope in the model records, `make records`), so 0.25 mV is at most 0.21 % of the unit current, inside the 0.25 % that the slope allows. 1 mV on the sink bias line stands for 1 % of the sink current, which only shifts the output. The gain switching and ramp benches print no figure unless every line has settled inside its hold.
+A bias line has settled when it stays inside its band around its final level. On the mirror and array gate lines the band is 0.25 % of the unit current, which the benches take as 0.25 mV. The gate lines move by 121 to 159 mV for each neper of bench current over the three corners (model bench, v_slope_mv in the table of the code-sweep records, `make records`), so 0.25 mV is at most 0.21 % of the unit current. On the sink bias line the band is 1 % of the sink current, taken as 1 mV, because that current only shifts the output. The gain switching and ramp benches print no figure unless every line has settled inside its hold.
 
 The power-up settling at each corner is given below, in microseconds after the start of the 10 us supply ramp, from `signoff sim signoff/zebline.toml ramp --corner CORNER --out build/ramp_CORNER -j 1` (extracted core). The start-up figure of the performance table is the later of the two gate lines.
 

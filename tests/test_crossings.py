@@ -26,6 +26,13 @@ def test_printed_lines_parse():
     assert found == [("figure", "tau_ns", "4.0334600e+01"), ("figure", "unit_final", "3.902841e-07")]
 
 
+def test_figure_printed_again_is_kept():
+    # the block testbenches print some measures a second time
+    found = crossings.figures("startup_1pct_s = 3.970229e-06\nstartup_1pct_s = 3.9702290e-06\n")
+    assert found == [("figure", "startup_1pct_s", "3.970229e-06"),
+                     ("figure", "startup_1pct_s", "3.9702290e-06")]
+
+
 def test_garbled_lines_fail():
     found = crossings.figures("settle_us = 0.33x\nsettle_us = nan\nmeas tran t_1mv when error=1m fall=1 failed!\n")
     print(f"parsed: {found}")

@@ -12,7 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from zebline import bench  # noqa: E402
-from helpers import refuses, run_bench  # noqa: E402
+from helpers import refuses, run_bench, write_rows  # noqa: E402
 
 POSTS = {
     "ramp": "ramp.dat",
@@ -46,34 +46,6 @@ def write_table(path, names, columns):
     """Write a wrdata file with a header line, one column for each name."""
     rows = "\n".join(" ".join(f"{value:.10e}" for value in row) for row in zip(*columns))
     path.write_text(" " + " ".join(names) + "\n" + rows + "\n")
-
-
-def write_rows(path, codes, swings, high=1.8, level=1.2, bows=None):
-    """Write a wrdata file of rst and out for rows at the given codes and swings.
-
-    Each row may carry a parabolic bow that is zero at 0.4 and 3.6 us into the row and
-    peaks at 2 us, so its INL is the size of the bow.
-    """
-    t = np.arange(0, 1e-6 + 5e-6 * len(codes) + 0.5e-9, 2e-9)
-    out = np.full(t.size, level)
-    bows = bows or [0.0] * len(codes)
-
-    # rst edges of 2 ns that cross half its level exactly at the row's start and end
-    times, levels = [0.0], [high]
-    for row in range(len(codes)):
-        start = 1e-6 + 5e-6 * row
-        times += [start - 1e-9, start + 1e-9, start + 4e-6 - 1e-9, start + 4e-6 + 1e-9]
-        levels += [high, 0.0, 0.0, high]
-    rst = np.interp(t, times, levels)
-
-    for row, (swing, bow) in enumerate(zip(swings, bows)):
-        start = 1e-6 + 5e-6 * row
-        ramp = (t >= start) & (t <= start + 4e-6 + 5e-9)
-        elapsed = t[ramp] - start
-        out[ramp] = (level - swing * np.minimum(elapsed, 4e-6) / 4e-6
-                     + bow * (1 - ((elapsed - 2e-6) / 1.6e-6) ** 2))
-    rows = "\n".join(f" {a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, rst, out))
-    path.write_text(" time v(rst) v(out)\n" + rows + "\n")
 
 
 @pytest.mark.parametrize("bench", sorted(POSTS))

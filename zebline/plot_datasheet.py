@@ -26,56 +26,58 @@ def row_start(data):
     return falls
 
 
-def plot_ramps(folder, target, view):
-    """Code-15 row at each corner, aligned at the fall of rst."""
+def plot_corners(target, trace, labels, log=False, marker=None):
+    """Draw the curve that trace gives for each corner, an (x, y) pair, and save the figure."""
     figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
     for corner in CORNERS:
-        data = measure.read_wrdata(record(folder, "ramp", corner, "ramp.dat"), ["v(rst)", "v(out)"])
-        start = row_start(data)[0]
-        t = data["time"] - start
-        shown = (t >= -0.5e-6) & (t <= 4.8e-6)
-        axis.plot(t[shown] * 1e6, data["v(out)"][shown], label=corner)
-    axis.set_xlabel("time after rst falls (us)")
-    axis.set_ylabel("out (V)")
-    axis.set_title(f"Code-15 row after power-up, range A, {view}")
-    axis.grid(True, linewidth=0.3)
+        x, y = trace(corner)
+        (axis.loglog if log else axis.plot)(x, y, label=corner)
+    if marker is not None:
+        axis.axvline(marker, color="grey", linewidth=0.8, linestyle="--")
+    x_label, y_label, title = labels
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
+    axis.set_title(title)
+    axis.grid(True, which="both", linewidth=0.3)
     axis.legend()
     save(figure, target)
+
+
+def plot_ramps(folder, target, view):
+    """Code-15 row at each corner, aligned at the fall of rst."""
+    def trace(corner):
+        data = measure.read_wrdata(record(folder, "ramp", corner, "ramp.dat"), ["v(rst)", "v(out)"])
+        t = data["time"] - row_start(data)[0]
+        shown = (t >= -0.5e-6) & (t <= 4.8e-6)
+        return t[shown] * 1e6, data["v(out)"][shown]
+
+    plot_corners(target, trace, ("time after rst falls (us)", "out (V)",
+                                 f"Code-15 row after power-up, range A, {view}"))
 
 
 def plot_inl(folder, target, view):
     """Distance of the code-15 row from its endpoint line at each corner."""
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for corner in CORNERS:
+    def trace(corner):
         data = measure.read_wrdata(record(folder, "row_conversion", corner, "row_conversion.dat"),
                                    ["v(rst)", "v(out)"])
         start = row_start(data)[1]
         t, residual = measure.inl_trace(data["time"], data["v(out)"], start)
-        axis.plot((t - start) * 1e6, residual * 1e6, label=corner)
-    axis.set_xlabel("time after rst falls (us)")
-    axis.set_ylabel("out less endpoint line (uV)")
-    axis.set_title(f"INL of the code-15 row, range A, {view}")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
-    save(figure, target)
+        return (t - start) * 1e6, residual * 1e6
+
+    plot_corners(target, trace, ("time after rst falls (us)", "out less endpoint line (uV)",
+                                 f"INL of the code-15 row, range A, {view}"))
 
 
 def plot_noise(folder, target, view):
-    """Output noise density mid-ramp at each corner."""
-    figure, axis = plt.subplots(figsize=(6, 3.5), dpi=100)
-    for corner in CORNERS:
+    """Output noise density mid-ramp at each corner, with the band's lower edge marked."""
+    def trace(corner):
         data = measure.read_wrdata(record(folder, "dark_frame", corner, "dark_frame_noise.dat"),
                                    ["onoise_spectrum"])
-        frequency = data["frequency"]
-        density = np.abs(data["onoise_spectrum"])
-        axis.loglog(frequency, density * 1e9, label=corner)
-    axis.axvline(200e3, color="grey", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel(".noise estimate at out (nV/sqrt(Hz))")
-    axis.set_title(f"Output noise at code 15 mid-ramp, {view}")
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend()
-    save(figure, target)
+        return data["frequency"], np.abs(data["onoise_spectrum"]) * 1e9
+
+    plot_corners(target, trace, ("frequency (Hz)", ".noise estimate at out (nV/sqrt(Hz))",
+                                 f"Output noise at code 15 mid-ramp, {view}"),
+                 log=True, marker=200e3)
 
 
 def save(figure, target):
