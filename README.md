@@ -58,10 +58,12 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | Power, code 15, range A (mW) | 0.75 | extracted core | 0.383 | | | met |
 | | | schematic | 0.383 | | | met |
 | Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.004 | 0.006 | met |
-| Start-up from the supply ramp (us) | none | extracted core | 12.8 | 19.4 | 17.1 | printed |
-| | | schematic | 13.2 | 19.0 | 16.9 | printed |
+| Start-up from the supply ramp (us) | none | extracted core | 16.2 | 22.8 | 20.5 | printed |
+| | | schematic | 16.6 | 22.4 | 20.3 | printed |
 
-The code-15 INL at ff_1v98_85c is partly an extraction artefact. The balance capacitors on vint have source and drain on vint, and Magic gives such a device the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals corrected, the figure reads 148.9 uV. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
+Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels, from `signoff sim signoff/zebline.toml ramp --corner CORNER --out build/ramp_CORNER -j 1` at each corner (extracted core) and the same runs with `--schematic` (schematic), not from the two runs above.
+
+The code-15 INL at ff_1v98_85c is partly an extraction artefact on vint, which the datasheet explains with its figures under Performance. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
 
 The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (same run, extracted core).
 
@@ -106,7 +108,16 @@ make check    # the tests of the measurement code, the benches' scripts, the mod
 
 Each installs the Python packages in requirements.txt first, and `make ramp` draws the core and compiles the sequencer. They need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11, Magic, KLayout, OpenVAF, Icarus Verilog 13, and the sign-off command `signoff`, which the project needs to judge its rows. A test fails, rather than skips, when a tool that it needs is missing. The whole sign-off (`make signoff`, and CI) also needs Netgen, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`.
 
-`signoff` is the sign-off. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
+As the first command in a fresh clone with an empty HOME, `make ramp` took 3.4 minutes (205 s) and `make check` 3.5 minutes (210 s, 595 tests) on this machine, each run alone. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
+
+```
+ramp tt: startup_us=16.216, power_hold_us=40.018, swing_mv=476.71
+row main_typical, met on the schematic: 476.713 mV (at least 400, at most 600) at tt
+row main, met on the schematic: 476.713 mV (at least 400, at most 600) at tt
+Not a sign-off. Schematic of zebline_drive, zebline_integrator, zebline_buffer; runs in build/signoff/zebline.sim.ramp/spec
+```
+
+signoff says "on the schematic" because three of the four blocks (the drive, the integrator and the buffer) are schematics, which its last line lists, although the core in this run is extracted from its layout. That line says "Not a sign-off" because `signoff sim` runs one bench at one corner. `signoff` is the sign-off, and only SIGNOFF PASS, the last line of a whole `signoff run`, is signed off. SIGNOFF OPEN means that every failing item is still on the pending list.
 
 | Command | What it does |
 |---|---|
