@@ -194,3 +194,18 @@ Power-up band wider than stated
 -------------------------------
 
 The datasheet gave the power-up hold's band as 0.25 % of the unit current on the gate lines, but the ramp bench timed them to 1 mV, about 1 %, so start-up read 12.8, 19.4 and 17.1 us at tt, ss_1v62_m40c and ff_1v98_85c (extracted core). The ramp and gain switching benches now take their bands from one table in the bench helpers, 0.25 mV on the gate lines and 1 mV on the sink bias line. The array gate line is still the later one and settles well inside the 40 us hold at every corner, as the datasheet gives under Operation.
+
+A column bench's step stopped the model
+---------------------------------------
+
+A code-15 row of the model at ff_1v98_85c with a 0.5 ns maximum step stopped with "Timestep too small" at vss#branch 1.4 ns after rst rose (a copy of the model bench's row deck). The model's internal nodes (the bias lines, the slow branches and the reset opening) each had a branch to vss of unit conductance. At the reset edge the Newton steps move those nodes by microvolts, which at 1 S is microamperes in the row of the vss source, far over its current tolerance, so the step shrank until it stopped. The internal branches now run to ground, which has no row of its own, and every committed card runs two rows at 0.5, 1 and 2 ns at every corner in `make check`. With the branches back on vss, 9 of those 18 runs stop.
+
+Follower drive fitted at its rest point
+---------------------------------------
+
+The first large-signal follower scaled its measured drive curve so that its slope at the rest point matched the output resistance. The output resistance is a secant from rest to the load current of a code-15 row, and in the square-law region the slope at rest is lower, so out sat high along the row: the code-15 INL read 16.2 uV and out 0.4 us into the row 0.455 mV off the transistors at ff_1v98_85c, against 1.4 uV and -0.136 mV before (`signoff sim signoff/zebline.toml model --corner ff_1v98_85c`, extracted core). The curve is now scaled so that the row's load current lies on it at the measured secant, and the two figures read 6.4 uV and -0.145 mV.
+
+Noise anchors refused the planted drive fault
+---------------------------------------------
+
+The first noise anchors ran the dark frame deck at codes 0, 7 and 15 through the drive. With bits b2 and b3 swapped, code 7 held 12 units instead of 8, its hold check refused it, and the model bench printed no figure, which the fault check counts as an error (`make check`, the records test of the drive fault at tt). The anchors are now measured on the blocks with the drive removed, as every other term of the model is, and the dark frame through the drive runs only at the three compared holds, whose codes the fault does not change. The fault again reads as a missed model agreement.

@@ -57,7 +57,7 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | | | schematic | 0.32 | 0.38 | 0.31 | met |
 | Power, code 15, range A (mW) | 0.75 | extracted core | 0.383 | | | met |
 | | | schematic | 0.383 | | | met |
-| Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.004 | 0.006 | met |
+| Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.005 | 0.007 | met |
 | Start-up from the supply ramp (us) | none | extracted core | 16.2 | 22.8 | 20.5 | printed |
 | | | schematic | 16.6 | 22.4 | 20.3 | printed |
 
@@ -69,11 +69,19 @@ The model bench compares the Verilog-A model with the transistors at every corne
 
 | Row | Limit | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|
-| Code-15 INL, model less transistors (uV) | -10 to 10 | +3.2 | +3.9 | +1.4 | met |
-| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.090 | -0.047 | -0.136 | met |
+| Code-15 INL, model less transistors (uV) | -10 to 10 | +4.3 | +4.1 | +6.4 | met |
+| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.091 | -0.046 | -0.145 | met |
 | Start level, model less transistors (mV) | -0.2 to 0.2 | 0.000 | 0.000 | 0.001 | met |
 | Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | -1.2 | -5.5 | +1.1 | met |
-| Held mid-ramp noise, model's transient rms against .noise (%) | -15 to 15 | -3.6 | -2.7 | -5.0 | met |
+| Held mid-ramp noise at code 15, model's transient rms against .noise (%) | -15 to 15 | -4.3 | -3.4 | -5.5 | met |
+| Held mid-ramp noise at code 0 (%) | -15 to 15 | -0.0 | +2.1 | -1.3 | met |
+| Held mid-ramp noise at code 15 in range B (%) | -15 to 15 | -2.7 | -0.7 | -4.1 | met |
+| Settling after a full row, model less transistors (us) | -0.05 to 0.05 | +0.008 | +0.020 | +0.006 | met |
+| Peak supply current at the rise of rst, model against transistors (%) | -15 to 15 | -4.7 | -7.8 | -3.7 | met |
+| Worst error after a 1 pC kick into out, model less transistors (mV) | -0.12 to 0.12 | -0.026 | -0.031 | -0.024 | met |
+| Worst error after a 10 pC kick into out, model less transistors (mV) | -1 to 1 | -0.35 | -0.44 | -0.29 | met |
+
+The model's rows run at a 1 ns maximum step, and `make check` runs each committed card at 0.5, 1 and 2 ns. The model holds for rows after the full power-up and range holds, as the datasheet's Model section states.
 
 The sequencer rows come from the same sign-off run and do not depend on a corner.
 
