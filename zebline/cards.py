@@ -2,10 +2,8 @@
 
 import argparse
 import json
-import shutil
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -151,28 +149,14 @@ def revision():
 
 def run_corner(corner, out):
     """Run the model bench at one corner, one core, and return its command and last line."""
-    folder = out / corner
-    relative = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", str(relative),
-               "-j", "1"]
-
-    # clear the last run, so that a failed run leaves no old parameters behind
-    if folder.is_dir():
-        shutil.rmtree(folder)
-    progress(f"{corner}: running {' '.join(command)}")
-    started = time.monotonic()
-    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    lines = [line.strip() for line in (process.stdout + process.stderr).splitlines()
-             if line.strip()]
-    progress(f"{corner}: signoff exited {process.returncode} after "
-             f"{time.monotonic() - started:.0f} s")
-    if process.returncode != 0:
+    command, code, lines = records.run_model_bench(corner, out, 1)
+    if code != 0:
         failed = records.failed_rows(lines)
         words = "; ".join(failed) if failed else (lines[-1] if lines else "no output")
         raise ValueError(f"{corner}: the model bench failed under signoff "
-                         f"(exit {process.returncode}): {words}")
+                         f"(exit {code}): {words}")
     last = next((line for line in reversed(lines) if mismatch.LAST_LINE.match(line)), "")
-    return " ".join(command), last, folder / "spec" / BENCH / corner / "parameters.json"
+    return command, last, out / corner / "spec" / BENCH / corner / "parameters.json"
 
 
 def main(argv=None):

@@ -132,6 +132,28 @@ def failed_rows(lines):
     return [line for line in lines if ROW_LINE.match(line)]
 
 
+def run_model_bench(corner, out, cores):
+    """Run the model bench at one corner under signoff from an empty run folder.
+
+    Returns its command, exit code and output lines. The last run is cleared first, so that a
+    failed run leaves no old figures or parameters behind.
+    """
+    folder = out / corner
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out",
+               str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
+               "-j", str(cores)]
+    if folder.is_dir():
+        shutil.rmtree(folder)
+    progress(f"{corner}: running {' '.join(command)}")
+    started = time.monotonic()
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line.strip() for line in (process.stdout + process.stderr).splitlines()
+             if line.strip()]
+    progress(f"{corner}: signoff exited {process.returncode} after "
+             f"{time.monotonic() - started:.0f} s")
+    return " ".join(command), process.returncode, lines
+
+
 def bench_parameters(corner, out, cores):
     """Run the model bench at one corner under signoff and read its parameters.
 
@@ -139,30 +161,14 @@ def bench_parameters(corner, out, cores):
     model runs no records.
     """
     result = Corner(corner)
-    folder = out / corner
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out",
-               str(folder.relative_to(ROOT)) if folder.is_relative_to(ROOT) else str(folder),
-               "-j", str(cores)]
-    result.command = " ".join(command)
-
-    # clear the last run, so a failed run can leave no old figures behind
-    if folder.is_dir():
-        shutil.rmtree(folder)
-    progress(f"{corner}: running {result.command}")
-    started = time.monotonic()
-    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    lines = [line.strip() for line in (process.stdout + process.stderr).splitlines()
-             if line.strip()]
+    result.command, code, lines = run_model_bench(corner, out, cores)
     result.last_line = next((line for line in reversed(lines)
                              if mismatch.LAST_LINE.match(line)), "")
-    progress(f"{corner}: signoff exited {process.returncode} after "
-             f"{time.monotonic() - started:.0f} s")
-
-    read_run(result, folder / "spec" / BENCH / corner)
-    if process.returncode != 0:
+    read_run(result, out / corner / "spec" / BENCH / corner)
+    if code != 0:
         rows = failed_rows(lines)
         words = "; ".join(rows) if rows else (lines[-1] if lines else "no output")
-        result.reason = f"the model bench failed under signoff (exit {process.returncode}): {words}"
+        result.reason = f"the model bench failed under signoff (exit {code}): {words}"
     return result
 
 
