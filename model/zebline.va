@@ -7,6 +7,9 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
     electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise;
     electrical gate, sink, opening, slow1, slow2, slow3, slow4;
 
+    // The defaults are nominal design values. The measured values of each corner are in the
+    // generated cards of model/cards, and a run without a card is not a model of the macro.
+
     // group currents drawn from vint at v_center, range A and range B
     parameter real i_u_a = 390e-9 from (0:inf);
     parameter real i_b0_a = 390e-9 from (0:inf);
