@@ -22,7 +22,8 @@ Rb3 b3_source b3 1k
 Rrng rng_source rng 1k
 
 * comparator inputs
-Cload out vss 200p
+.param load=200p
+Cload out vss {load}
 
 * solver accuracy
 .options reltol=1e-5

@@ -70,10 +70,10 @@ Ports
      - high holds vint at vdd and dumps every group, low runs the ramp
    * - b3, b2, b1, b0
      - input
-     - code k, change only while rst is high
+     - code k, change only while rst is high (see Pin timing)
    * - rng
      - input
-     - low for range A, high for range B, change only inside the range hold
+     - low for range A, high for range B, change only inside a reset held for the range hold (see Pin timing)
    * - out
      - output
      - ramp into the comparator inputs, 200 pF
@@ -101,7 +101,7 @@ Ports
      - code of the next row
    * - range_in, frame_start
      - input
-     - a one-clock frame_start latches range_in in any state; a new range takes effect at the next reset, or at once inside a reset, and starts the range hold
+     - a one-clock frame_start latches range_in in any state; a new range takes effect on the first clock edge after rst rises, or at once inside a reset, and starts the range hold
    * - rst, code[3:0], rng
      - output
      - to the macro's rst, b3 to b0 and rng
@@ -112,6 +112,286 @@ Ports
 The sequencer has no synchroniser of its own. rst_n clears every flop at once when it falls, but its rising edge must meet the recovery and removal times of the flops on clk, so you must release it from a reset synchroniser on clk (two flops, asserted asynchronously and released on clk). enable, code_in, range_in and frame_start are sampled on the rising edge of clk and must meet its setup and hold times. The flow times them with input delays of 0.5 ns to 4 ns after that edge, so they must change inside that window.
 
 Bring frame_start and range_in from another clock domain as follows. Pass frame_start through a two-flop synchroniser on clk followed by an edge detector, so that the sequencer sees a one-clock pulse, and set range_in before the frame start and hold it until at least three clk cycles after it, so that it is steady when the pulse samples it. Never drive frame_start straight from another clock. It reaches the range flop and the hold counter's flops through paths of different delay, so an edge that arrives between their sampling instants applies the new range with the old count and skips the range hold.
+
+Interface
+---------
+
+Around the macro you provide one supply, the bench current on iref and the sequencer's outputs on rst, b3 to b0 and rng. The figures below are what the circuit around it must allow for. Each comes from the extracted core with the drive, the integrator and the buffer as schematics, as in Performance, and names its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+     - Run
+   * - iref pin voltage, range A (mV)
+     - 821.0
+     - 848.7
+     - 795.4
+     - pins
+   * - iref pin voltage, range B (mV)
+     - 674.0
+     - 723.1
+     - 631.8
+     - pins
+   * - Peak supply current after rst rises at the end of a code-15 row, range A (mA)
+     - 1.74
+     - 1.19
+     - 2.27
+     - peak_current
+   * - Time from the rise of rst to that peak (ns)
+     - 27
+     - 38
+     - 24
+     - peak_current
+   * - Power over one code-15 row in range A, with the bench current (mW)
+     - 0.383
+     - 0.360
+     - 0.407
+     - peak_current
+   * - Input capacitance of rst, with rst high and low (fF)
+     - 11.5 and 16.3
+     - 11.5 and 16.2
+     - 12.3 and 16.4
+     - pins
+   * - Input capacitance of each of b3 to b0 (fF)
+     - 3.93
+     - 3.91
+     - 3.97
+     - pins
+   * - Input capacitance of rng (fF)
+     - 1.51
+     - 1.50
+     - 1.53
+     - pins
+
+The runs are `signoff sim benches/datasheet.toml pins` and `signoff sim benches/datasheet.toml peak_current`, each at the three corners.
+
+The bench current flows into iref, whose voltage the reference mirror sets and the range moves. Its source must hold 1.56 uA, within the accuracy given under Bench current, with the pin anywhere from 632 to 849 mV, which leaves it 0.77 V of headroom below the lowest supply. The testbenches give the source 1 GOhm of output resistance, so the step of iref between the ranges (126 to 164 mV) moves the current by about 0.01 %.
+
+The supply current peaks as rst rises, while the reset switch recharges vint and the follower pulls the 200 pF load up behind it, and it is back within 5 % of its rise above the reset's 0.20 to 0.22 mA after 150 to 250 ns. As rst falls it spikes to 0.61 to 0.92 mA within a nanosecond, and in the middle of the ramp it is 0.17 to 0.19 mA. The power is averaged over one 5 us row and includes the bench current, as in the budget row, and the figure at tt equals that row's 0.383 mW. The peak_current bench steps at 1 ns at most. Its ff_1v98_85c deck, rerun by hand in ngspice at 0.25 ns, gave the same peak and power to four digits.
+
+Each input pin drives only gates of the drive. The input capacitance is the pin's admittance at 1 MHz in an AC run from its 1 kOhm source, at the operating point with the pin high and with it low, and the table gives the larger of the two. Only the figure of rst differs between rst high and rst low by more than 0.02 fF. The route from the macro's edge to the drive is not drawn and is not included.
+
+Power-up order
+~~~~~~~~~~~~~~
+
+Every testbench powers up vdd and the bench current together: the bench current's source ramps with vdd over 10 us (benches/ramp.spice), and the sequencer's reset is released 5 ns after the ramp ends. The power-up hold of 40 us counts from that release, not from the supply, while the bias lines settle from the moment that the bench current flows. If the bench current starts later than the supply, release the sequencer's reset only once the bench current has reached its value, so that the hold starts after it.
+
+The late_current bench shows the difference. It ramps the bench current's source 20 us after vdd, lets the sequencer run three code-15 rows in range A, and compares the first row with the third, whose bias lines have long settled (`signoff sim benches/datasheet.toml late_current --at tlate=0,20u` and `signoff sim benches/datasheet.toml late_current --at tlate=20u --at trelease=20u`, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power-up
+     - Figure
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - Together (tlate=0)
+     - Start level, first row less third (mV)
+     - -0.02
+     - -0.00
+     - -0.04
+   * -
+     - Slope, first row against third (%)
+     - -0.015
+     - -0.012
+     - -0.017
+   * -
+     - Code-15 INL, first and third row (uV)
+     - 105.7 and 97.9
+     - 88.2 and 82.1
+     - 161.4 and 151.2
+   * - Bench current 20 us late, reset released with the supply (tlate=20u)
+     - Start level, first row less third (mV)
+     - +0.56
+     - +0.94
+     - +0.29
+   * -
+     - Slope, first row against third (%)
+     - +0.074
+     - +0.140
+     - +0.030
+   * -
+     - Code-15 INL, first and third row (uV)
+     - 68.2 and 95.0
+     - 34.4 and 77.0
+     - 137.8 and 149.7
+   * - Bench current 20 us late, reset released 20 us late (tlate=20u, trelease=20u)
+     - Start level, first row less third (mV)
+     - -0.02
+     - -0.00
+     - -0.04
+   * -
+     - Slope, first row against third (%)
+     - -0.015
+     - -0.012
+     - -0.017
+   * -
+     - Code-15 INL, first and third row (uV)
+     - 105.7 and 97.9
+     - 88.2 and 82.1
+     - 161.4 and 151.2
+
+With the bench current 20 us late and the reset released with the supply, the first row starts up to 0.94 mV high and its INL differs by up to 43 uV, because the bias lines are still moving. With the release moved behind the bench current, the first row is as good as with both powered together. In every case the third row follows a full row after a 1 us reset and has 6 to 10 uV less code-15 INL than a first row.
+
+Load range
+~~~~~~~~~~
+
+The follower is sized for 200 pF of comparator inputs. The INL and back-to-back rows were run again with 100 pF and 300 pF in place of the 200 pF (`signoff sim signoff/zebline.toml row_conversion back_to_back --corner CORNER --at load=100p,300p` at each corner, extracted core). The 200 pF figures come from the same benches without --at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Load
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - INL, code 15 (uV)
+     - 100 pF
+     - 102.6
+     - 88.8
+     - 144.3
+   * -
+     - 200 pF
+     - 106.1
+     - 88.7
+     - 161.9
+   * -
+     - 300 pF
+     - 173.7
+     - 101.1
+     - 404.7
+   * - Settling after a full row (us)
+     - 100 pF
+     - 0.26
+     - 0.35
+     - 0.22
+   * -
+     - 200 pF
+     - 0.32
+     - 0.38
+     - 0.31
+   * -
+     - 300 pF
+     - 0.39
+     - 0.43
+     - 0.42
+
+Both rows hold from 100 to 300 pF at every corner, against 500 uV and 1.0 us. Above 200 pF the code-15 INL at ff_1v98_85c grows fast, to 758.3 uV at 350 pF and 1283 uV at 400 pF (the same benches at ff_1v98_85c with --at load=350p,400p), so keep the load at 300 pF or less. At 300 pF the row meets its limit by 95 uV only, and the 150 uV stretch goal is missed at tt as well as at ff_1v98_85c. The minimum reset width under Pin timing holds for 200 pF.
+
+Pin timing
+----------
+
+The drive gates b3 to b0 with rst straight into the steering switches. While rst is high, every group is dumped and a code change has no effect until rst falls. While rst is low, a code change steers the array at once and moves the slope in the middle of the row. rng drives the range switches directly at any time, and the bias lines then need the range hold to settle. Drive the macro's pins by these rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Rule
+   * - b3 to b0
+     - change only while rst is high, at least 20 ns after rst rises and at least 20 ns before it falls
+   * - rng
+     - change only while rst is high and at least 20 ns after it rises, then hold rst high for the range hold (30 us)
+   * - rst
+     - high for at least 400 ns between rows, and for the range hold and the power-up hold
+
+The 20 ns are one period of the pixel clock. The runs below show that they are margin rather than a measured limit. The code_timing bench runs two rows in range A, from 1 to 5 us and from 6 to 10 us, at code 7, and raises b3 at tcode so that the code becomes 15 (`signoff sim benches/datasheet.toml code_timing --at tcode=3u,5u,5.02u,5.1u,5.98u,6u`, extracted core). With the change inside the reset, the second row's slope and swing agree to within one unit of the last printed digit wherever the change falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - b3 rises
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - 900 ns before rst falls (tcode=5.1u)
+     - 120.968 and 476.686
+     - 108.060 and 427.215
+     - 136.375 and 535.564
+   * - 20 ns before rst falls (tcode=5.98u)
+     - 120.968 and 476.686
+     - 108.060 and 427.215
+     - 136.375 and 535.564
+   * - 20 ns after rst rises (tcode=5.02u)
+     - 120.968 and 476.686
+     - 108.060 and 427.215
+     - 136.375 and 535.564
+   * - as rst rises (tcode=5u)
+     - 120.968 and 476.686
+     - 108.060 and 427.215
+     - 136.375 and 535.564
+   * - as rst falls (tcode=6u)
+     - 120.968 and 476.685
+     - 108.060 and 427.215
+     - 136.374 and 535.564
+
+Each entry is the second row's slope (mV/us) and its swing over 4 us (mV). A change as rst rises also reaches the end of the first row, whose swing on vint grew by 2 uV at tt and 15 uV at ff_1v98_85c against the other runs. A change as rst falls moved the second row's code-15 INL by 6 nV at ff_1v98_85c.
+
+With b3 rising 2 us into the first row (tcode=3u), the slope doubles at once, and vint lies within 1 mV of its new line about 3 ns after the edge. The change also steps vint up by a few millivolts, from the charge of the switched group's steering devices and of its drain node, which sat at vdd while the group was dumped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - Slope before and after the change (mV/us)
+     - 60.48 and 120.95
+     - 54.03 and 108.06
+     - 68.16 and 136.32
+   * - Step of vint at the change (mV)
+     - +3.27
+     - +2.12
+     - +4.61
+   * - Time until vint stays within 1 mV of its new line (ns)
+     - 3.1
+     - 3.3
+     - 3.0
+
+The reset between rows must last until vint and the follower have returned to the start level. The reset_width bench runs a code-15 row in range A, a reset of treset and a second such row, and compares the second row's start level (out as rst falls) with the first row's (`signoff sim benches/datasheet.toml reset_width --at treset=150n,200n,250n,300n,350n,400n,500n,1u`, and at ss_1v62_m40c also --at treset=360n,370n,380n,390n, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset width
+     - tt
+     - ss_1v62_m40c
+     - ff_1v98_85c
+   * - 300 ns
+     - -1.44
+     - -5.07
+     - -1.26
+   * - 350 ns
+     - -0.45
+     - -1.95
+     - -0.47
+   * - 380 ns
+     -
+     - -1.07
+     -
+   * - 390 ns
+     -
+     - -0.87
+     -
+   * - 400 ns
+     - -0.13
+     - -0.71
+     - -0.17
+   * - 500 ns
+     - +0.00
+     - -0.08
+     - -0.01
+
+The entries are the second row's start level less the first row's (mV). The error is largest as the row starts and shrinks along it, and it comes mostly from the follower, because vint is within 0.19 mV at 390 ns at ss_1v62_m40c. The shortest reset that keeps the next row's start within 1 mV is 390 ns at ss_1v62_m40c, the worst corner here, so rst must stay high for at least 400 ns (20 clock cycles). The sequencer's reset of 50 cycles leaves 600 ns of margin.
+
+The sequencer keeps to these rules. On the edge that ends or cuts a ramp it raises rst alone, and it changes the code and the range only on a later edge, which finds rst already high. The code is therefore loaded on every edge of a reset from 20 ns after rst rises to one clock before rst falls, and a new range pending at the end of a ramp is applied one edge after rst rises and starts the range hold there, so that reset lasts 1501 cycles. The one exception is the asynchronous reset: rst_n low raises rst and clears the code and the range at once, which cuts a running row. The logic bench checks the rules on every clock edge, both on the sequencer's outputs and at the pins of its macro model. A code or rng change while rst is low or within 20 ns after it rises, or a fall of rst within 20 ns of a code change, counts as a failure there (`signoff sim signoff/zebline.toml logic`: failures 0, unknown outputs 0, unknown state 0).
 
 Operating conditions
 --------------------
@@ -128,7 +408,7 @@ Operating conditions
    * - Bench current
      - 1.56 uA, within -7 % and +9 % (see below)
    * - Load on out
-     - 200 pF of comparator inputs
+     - 200 pF of comparator inputs, 100 to 300 pF allowed (see Load range)
    * - Pixel clock
      - 50 MHz
    * - Input edges at the macro

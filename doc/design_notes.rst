@@ -243,3 +243,8 @@ Flow tests in a fresh clone
 ---------------------------
 
 `make check` as the first command in a fresh clone with an empty HOME failed four flow tests, because the KLayout and Icarus steps of the flow bench ran in build/flow, which only a flow run had made. The bench now makes that folder before it runs a tool there, and `make check` passes as the first command.
+
+Sequencer changed the code as rst rose
+--------------------------------------
+
+The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.

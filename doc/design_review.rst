@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20, 21 and 40 stay open for the drawn macro and its datasheet.
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20 and 21 stay open for the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ The plan of the ramp generator was reviewed before design work began, by readers
    * - 40
      - The integrator's interface figures are missing from the datasheet (iref compliance, peak supply current, power at ss and ff, power-up order, load range, input capacitances, code-to-rst setup).
      - User-facing
-     - Open, for the drawn macro and its datasheet.
-     - Open.
+     - The datasheet gains an interface table and a pin timing rule, each figure from a named run of the extracted core. The sequencer no longer changes the code or the range on the edge that raises rst.
+     - Datasheet sections Interface and Pin timing, from the datasheet configuration's pins, peak_current, late_current, code_timing and reset_width benches and the INL and back-to-back rows at 100 and 300 pF. The logic bench fails a code or range change on an edge that raises rst or while rst is low.
    * - 46
      - One code consistency sample in 300 (seed 291 at tt) gave no figure, because its record held two rows at one printed time.
      - Latent CI failure

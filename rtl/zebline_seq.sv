@@ -54,50 +54,38 @@ module zebline_seq (
       if (frame_start)
         range_next <= range_in;
 
-      if (!enable) begin
-        // Hold reset, keeping any hold that runs. The floor is a whole reset, not one less,
-        // because the count starts again only on the edge that sees enable high.
-        rst <= 1'b1;
-        row_done <= !rst && remaining == 0;
-        code <= code_in;
-        if (range_now != rng) begin
-          // Start the range hold afresh when this edge cuts a ramp, because the count then
-          // holds the rest of the ramp and not a hold.
-          rng <= range_now;
-          if (!rst)
-            remaining <= count_t'(RangeHoldCycles - 1);
-          else
-            remaining <= at_least(remaining - count_t'(remaining != 0), RangeHoldCycles - 1);
-        end else if (!rst)
+      if (!rst) begin
+        // Raise rst alone at the end or cut of a ramp. The drive steers the array by the code
+        // at once while rst is low, so the code and a new range wait for the next edge.
+        if (!enable) begin
+          // Load a whole reset, not one less, because the count starts again only on the edge
+          // that sees enable high.
+          rst <= 1'b1;
+          row_done <= remaining == 0;
           remaining <= count_t'(ResetCycles);
-        else
-          remaining <= at_least(remaining - count_t'(remaining != 0), ResetCycles);
-      end else if (rst) begin
+        end else if (remaining == 0) begin
+          rst <= 1'b1;
+          row_done <= 1'b1;
+          remaining <= count_t'(ResetCycles - 1);
+        end else
+          remaining <= remaining - 1'b1;
+      end else if (range_now != rng) begin
         // Restart the range hold when the range changes. This edge is counted first, so a
         // longer hold that runs keeps its own end.
-        if (range_now != rng) begin
-          rng <= range_now;
-          code <= code_in;
-          remaining <= at_least(remaining - count_t'(remaining != 0), RangeHoldCycles - 1);
-        end else if (remaining == 0) begin
-          rst <= 1'b0;
-          remaining <= count_t'(RampCycles - 1);
-        end else begin
-          code <= code_in;
-          remaining <= remaining - 1'b1;
-        end
-      end else if (remaining == 0) begin
-        // end of the ramp, the pending range starts its hold
-        rst <= 1'b1;
-        row_done <= 1'b1;
+        rng <= range_now;
         code <= code_in;
-        if (range_now != rng) begin
-          rng <= range_now;
-          remaining <= count_t'(RangeHoldCycles - 1);
-        end else
-          remaining <= count_t'(ResetCycles - 1);
-      end else
+        remaining <= at_least(remaining - count_t'(remaining != 0), RangeHoldCycles - 1);
+      end else if (!enable) begin
+        // hold reset, keeping any hold that runs
+        code <= code_in;
+        remaining <= at_least(remaining - count_t'(remaining != 0), ResetCycles);
+      end else if (remaining == 0) begin
+        rst <= 1'b0;
+        remaining <= count_t'(RampCycles - 1);
+      end else begin
+        code <= code_in;
         remaining <= remaining - 1'b1;
+      end
     end
   end
 

@@ -208,7 +208,7 @@ def test_reset_test_passes_with_short_holds(tmp_path):
 
 
 def patched_rtl(folder, patch):
-    """A copy of rtl with one of the deliberate test bugs applied."""
+    """A copy of rtl with a deliberate test bug applied, named in tests/cases or given by path."""
     shutil.copytree(ROOT / "rtl", folder / "rtl")
     subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / patch)], cwd=folder, check=True)
     assert (folder / "rtl" / "zebline_seq.sv").read_text() != (ROOT / RTL[0]).read_text()
@@ -312,3 +312,46 @@ def test_power_on_reset_low_from_the_start_leaves_the_outputs_unset(tmp_path):
     t = data["time"]
     before_clock = (t > 20e-9) & (t < 0.9e-6)
     assert data["v(rst)"][before_clock].max() < 0.01
+
+
+# Pin timing at the macro
+
+def test_macro_model_flags_each_pin_timing_error(tmp_path):
+    sources = ["benches/logic/zebline_macro_model.sv", str(CASES / "macro_timing_tb.sv")]
+    counts = run_testbench(["timing_errors"], "macro_timing_tb", sources, tmp_path, rtl=[])
+    failed = failed_checks(tmp_path, "macro_timing_tb")
+    assert counts == {"timing_errors": 7}
+    assert [line.split("pin timing: ")[1] for line in failed] == [
+        "code changed while rst was low",
+        "code changed 0.0 ns after rst rose",
+        "code changed 10.0 ns after rst rose",
+        "rst fell 10.0 ns after the code changed",
+        "rng changed while rst was low",
+        "rng changed 0.0 ns after rst rose",
+        "code changed while rst was low",
+    ]
+
+
+@pytest.mark.parametrize("patch, pin", [("seq_code_at_rise.patch", "code"),
+                                        ("seq_range_at_rise.patch", "rng")])
+def test_change_on_the_edge_that_raises_rst_fails(tmp_path, patch, pin):
+    rtl = patched_rtl(tmp_path, patch)
+    names, top, sources = TESTBENCHES[0]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
+                           rtl=[rtl / "zebline_seq.sv"])
+    failed = failed_checks(tmp_path, top)
+    assert counts["failures"] > 0
+
+    # both the rule monitor and the macro model see it
+    assert any(f"pin timing: {pin} changed on an edge that raises rst" in line for line in failed)
+    assert any(f"pin timing: {pin} changed 0.0 ns after rst rose" in line for line in failed)
+
+
+def test_planted_reset_fault_fails_the_testbench(tmp_path):
+    rtl = patched_rtl(tmp_path, ROOT / "tests" / "faults" / "seq_reset_short.patch")
+    names, top, sources = TESTBENCHES[0]
+    counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
+                           rtl=[rtl / "zebline_seq.sv"])
+    failed = failed_checks(tmp_path, top)
+    assert counts["failures"] > 0
+    assert any("row timing: reset of 49 cycles" in line for line in failed)

@@ -10,14 +10,19 @@ module zebline_macro_model #(
     parameter real ResetTau = 50e-9,
     parameter real RangeSettle = 25e-6,
     parameter real PowerSettle = 20e-6,
-    parameter real TickNs = 10.0
+    parameter real TickNs = 10.0,
+    parameter real ChangeAfterRise = 20e-9,
+    parameter real CodeSetup = 20e-9,
+    parameter int ShownErrors = 20
 ) (
     input  logic       powered,
+    input  logic       check_timing,
     input  logic       rst,
     input  logic [3:0] code,
     input  logic       rng,
     output real        vint,
-    output real        out
+    output real        out,
+    output int         timing_errors
 );
 
   real updated_at;
@@ -131,5 +136,56 @@ module zebline_macro_model #(
 
   // keep the outputs current between events
   always #(TickNs) advance();
+
+  // Pin timing
+
+  localparam real Slack = 1e-12;
+
+  real rose_at;
+  real code_at;
+
+  initial begin
+    timing_errors = 0;
+    rose_at = 0.0;
+    code_at = -1.0;
+  end
+
+  task automatic timing_error(string message);
+    timing_errors++;
+    if (timing_errors <= ShownErrors)
+      $display("FAIL at %t, pin timing: %s", $realtime, message);
+  endtask
+
+  // Check a change of code or rng a picosecond after it, so that an edge of rst at the same
+  // instant has been seen in either order of the two events. The checks are off while
+  // check_timing is low, because the sequencer's asynchronous reset raises rst and clears the
+  // code and range at once.
+  task automatic check_change(string pin, real changed_at);
+    #0.001;
+    if (check_timing !== 1'b1)
+      return;
+    if (rst !== 1'b1)
+      timing_error({pin, " changed while rst was low"});
+    else if (changed_at - rose_at < ChangeAfterRise - Slack)
+      timing_error($sformatf("%s changed %.1f ns after rst rose", pin,
+                             (changed_at - rose_at) * 1e9));
+  endtask
+
+  always @(posedge rst)
+    rose_at = now_s();
+
+  always @(code) begin
+    code_at = now_s();
+    check_change("code", code_at);
+  end
+
+  always @(rng)
+    check_change("rng", now_s());
+
+  // A code change at the same instant as the fall is reported as a change while rst was low.
+  always @(negedge rst)
+    if (check_timing === 1'b1 && now_s() - code_at < CodeSetup - Slack && code_at < now_s())
+      timing_error($sformatf("rst fell %.1f ns after the code changed",
+                             (now_s() - code_at) * 1e9));
 
 endmodule

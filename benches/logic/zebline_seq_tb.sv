@@ -74,6 +74,7 @@ module zebline_seq_tb #(
   logic row_done;
   real vint;
   real out;
+  int timing_errors;
 
   zebline_seq dut (
       .clk, .rst_n, .enable, .code_in, .range_in, .frame_start,
@@ -84,7 +85,7 @@ module zebline_seq_tb #(
       .Supply(Supply), .Capacitance(Capacitance), .UnitCurrentA(UnitCurrentA),
       .BufferGain(BufferGain), .RangeSettle(RangeSettle), .PowerSettle(PowerSettle)
   ) macro (
-      .powered, .rst, .code, .rng, .vint, .out
+      .powered, .check_timing(rst_n), .rst, .code, .rng, .vint, .out, .timing_errors
   );
 
   always #(ClockNs / 2) clk = ~clk;
@@ -216,17 +217,18 @@ module zebline_seq_tb #(
       hold_kind = PlainReset;
     end
 
-    if (ref_rst) begin
-      // apply a new range at once
-      if (ref_pending != ref_rng) begin
-        ref_rng = ref_pending;
-        if (hold_kind == PowerHold && was_high)
-          covered[edge_count + RangeHoldCycles > fall_at ? PowerHoldExtended : PowerHoldKept]++;
-        if (hold_kind == RangeHold && was_high)
-          covered[RangeHoldRestarted]++;
-        extend_hold(edge_count + RangeHoldCycles, RangeHold);
-      end
+    // Apply a new range only on an edge that finds rst already high, and never on the edge
+    // that raises it.
+    if (was_high && ref_pending != ref_rng) begin
+      ref_rng = ref_pending;
+      if (hold_kind == PowerHold)
+        covered[edge_count + RangeHoldCycles > fall_at ? PowerHoldExtended : PowerHoldKept]++;
+      if (hold_kind == RangeHold)
+        covered[RangeHoldRestarted]++;
+      extend_hold(edge_count + RangeHoldCycles, RangeHold);
+    end
 
+    if (ref_rst) begin
       // follow enable
       if (!enable)
         ref_disabled = 1'b1;
@@ -236,11 +238,11 @@ module zebline_seq_tb #(
         extend_hold(edge_count + ResetCycles, PlainReset);
       end
 
-      // end the reset, or load the code
+      // end the reset, or load the code on an edge that finds rst already high
       if (was_high && enable && edge_count >= fall_at) begin
         ref_rst = 1'b0;
         ramp_end = edge_count + RampCycles;
-      end else
+      end else if (was_high)
         ref_code = code_in;
     end
 
@@ -292,6 +294,14 @@ module zebline_seq_tb #(
     ramp_seen = 1'b0;
   endtask
 
+  function automatic string edge_name(logic rst_now);
+    if (last_rst === 1'b0 && rst_now === 1'b1)
+      return "raises rst";
+    if (last_rst === 1'b1 && rst_now === 1'b0)
+      return "lowers rst";
+    return "leaves rst low";
+  endfunction
+
   task automatic check_reset_values(string when);
     if (rst !== 1'b1 || code !== 4'd0 || rng !== 1'b0 || row_done !== 1'b0)
       fail("reset", $sformatf("%s, rst %b code %b rng %b row_done %b", when, rst, code, rng,
@@ -309,14 +319,16 @@ module zebline_seq_tb #(
     if (!enable && rst !== 1'b1)
       fail("enable", "rst is not high after an edge that sees enable low");
 
-    // code follows code_in through the reset
-    if (rst === 1'b1 && code !== code_in)
+    // code follows code_in on every edge that finds rst high and leaves it high
+    if (last_rst === 1'b1 && rst === 1'b1 && code !== code_in)
       fail("code", $sformatf("code %0d in reset, code_in %0d on the same edge", code, code_in));
 
-    // rng moves only with rst high
+    // code and rng move only on an edge that finds rst high and leaves it high
+    if (code !== last_code && !(last_rst === 1'b1 && rst === 1'b1))
+      fail("pin timing", $sformatf("code changed on an edge that %s", edge_name(rst)));
     if (rng !== last_rng) begin
-      if (rst !== 1'b1)
-        fail("range", "rng changed on an edge that leaves rst low");
+      if (!(last_rst === 1'b1 && rst === 1'b1))
+        fail("pin timing", $sformatf("rng changed on an edge that %s", edge_name(rst)));
       range_changed_at = n;
     end
 
@@ -353,8 +365,6 @@ module zebline_seq_tb #(
     else if (last_rst === 1'b0 && rst === 1'b0) begin
       if (level_edges >= RampCycles)
         fail("row timing", $sformatf("ramp longer than %0d cycles", RampCycles));
-      if (code !== last_code)
-        fail("code", "code changed mid-ramp");
     end
 
     if (row_done === 1'b1 && !(last_rst === 1'b0 && rst === 1'b1))
@@ -562,6 +572,8 @@ module zebline_seq_tb #(
         if (covered[bin] == 0)
           fail("coverage", {"never exercised: ", bin_name(bin)});
       end
+    $display("%0d pin timing failures in the macro model", timing_errors);
+    failures += timing_errors;
     $display("%0d edges checked, %0d rows measured, %0d steps", checks, rows, steps);
     $display("failures = %0d", failures);
     $finish;
