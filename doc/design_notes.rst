@@ -209,3 +209,8 @@ Noise anchors refused the planted drive fault
 ---------------------------------------------
 
 The first noise anchors ran the dark frame deck at codes 0, 7 and 15 through the drive. With bits b2 and b3 swapped, code 7 held 12 units instead of 8, its hold check refused it, and the model bench printed no figure, which the fault check counts as an error (`make check`, the records test of the drive fault at tt). The anchors are now measured on the blocks with the drive removed, as every other term of the model is, and the dark frame through the drive runs only at the three compared holds, whose codes the fault does not change. The fault again reads as a missed model agreement.
+
+Sequencer changed the code as rst rose
+--------------------------------------
+
+The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.
