@@ -476,7 +476,7 @@ The first three plots are drawn by `make plots` from the records of the sign-off
 Power
 -----
 
-The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.080 mW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A. That figure comes from OpenSTA's power report of the routed sequencer, with the activity of every pin read from a gate-level VCD of the routed netlist in Icarus (flow bench in the same sign-off run, 79.8 uW). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 0.159 mW. The sum, 0.463 mW, stays under the 0.75 mW that the specification allows, and so does the sum with the estimate, 0.542 mW.
+The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.079 mW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A. That figure comes from OpenSTA's power report of the routed sequencer, with the activity of every pin read from a gate-level VCD of the routed netlist in Icarus (flow bench in the same sign-off run, 79.0 uW). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 0.150 mW. The sum, 0.462 mW, stays under the 0.75 mW that the specification allows, and so does the sum with the estimate, 0.533 mW.
 
 Bench current
 -------------

@@ -171,7 +171,7 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - The sequencer's power was an estimate at 0.1 transitions a cycle.
      - Costs margin
      - The flow bench simulates the routed netlist over ten steady rows in Icarus and reads the VCD back into OpenSTA. The estimate is printed beside it.
-     - Flow bench: 79.8 uW from the VCD, 159 uW estimated.
+     - Flow bench: 79.0 uW from the VCD, 150 uW estimated, with the sequencer that changes code and range only inside a reset.
    * - 33
      - The post scripts' tests could not fail on a scale error: power doubled, noise doubled, INL scaled by 1e3, settling from the wrong edge and range B replaced by A each left every test passing.
      - False pass

@@ -61,7 +61,7 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | Start-up from the supply ramp (us) | none | extracted core | 16.2 | 22.8 | 20.5 | printed |
 | | | schematic | 16.6 | 22.4 | 20.3 | printed |
 
-Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels, from `signoff sim signoff/zebline.toml ramp --corner CORNER --out build/ramp_CORNER -j 1` at each corner (extracted core) and the same runs with `--schematic` (schematic), not from the two runs above.
+Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
 
 The code-15 INL at ff_1v98_85c is partly an extraction artefact on vint, which the datasheet explains with its figures under Performance. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
 
@@ -91,11 +91,11 @@ The sequencer rows come from the same sign-off run and do not depend on a corner
 | Sequencer reset test, unknown outputs (RTL in Icarus) | 0 | 0 | met |
 | Sequencer reset test, unknown pending range or hold count (RTL in Icarus) | 0 | 0 | met |
 | Flow violations (routed layout) | 0 | 0 | met |
-| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.51 | met |
-| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.247 | met |
+| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.76 | met |
+| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.254 | met |
 | KLayout DRC errors in the flow's GDS | 0 | 0 | met |
 
-The sequencer takes 0.080 mW at tt and 50 MHz over ten steady rows, from OpenSTA's report of the routed design with every pin's activity read from a gate-level VCD (flow bench in the same run), so the macro and the sequencer together take 0.463 mW against the 0.75 mW limit. OpenSTA's estimate with 0.1 transitions a cycle on every input is 0.159 mW. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement, and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
+The sequencer takes 0.079 mW at tt and 50 MHz over ten steady rows, from OpenSTA's report of the routed design with every pin's activity read from a gate-level VCD (flow bench in the same run), so the macro and the sequencer together take 0.462 mW against the 0.75 mW limit. OpenSTA's estimate with 0.1 transitions a cycle on every input is 0.150 mW. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement, and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
 
 The core's own rows come from `signoff run signoff/core.toml`. The array current of every code in both ranges against (k+1)/16 of code 15, with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %). The diffusion that the drawing joins to vint matches the schematic's to 0.003 % (limit 1 %), and Magic's antenna check finds no violation.
 
