@@ -695,7 +695,7 @@ To run the model in your own testbench:
 2. Include the card and set vdd to the card's supply (1.8, 1.62 or 1.98 V, on its first line), because the follower's supply gain is measured around it.
 3. Instantiate zebline_noisy, or zebline_quiet for fast runs, with the port order of the Ports section. Drive 1.56 uA into iref and load out with your comparator inputs, because the card contains no load.
 4. Set the seed of the noise source with ``.options seed=N``. Without a seed, two runs of zebline_noisy differ.
-5. Use a maximum time step of 1 ns. The example below gives crossings within 0.7 ns of its 1 ns ones at 0.5, 2 and 10 ns, with either wrapper, at every corner. Longer steps were not run, and the noise source holds each value for 10 ns.
+5. Use a maximum time step of 1 ns. The example below, with its noisy wrapper, gives crossings within 0.1 ns of its 1 ns ones at 0.5, 2 and 10 ns at every corner (the example deck with its step changed, run from model/example). Longer steps were not run, and the noise source holds each value for 10 ns. `make check` runs two rows of codes 0 and 15 on every card's noisy wrapper at 0.5, 1 and 2 ns.
 
 Start the transient from the operating point with rst high, as the example does, or hold rst for the power-up hold first, because the model's bias lines settle over microseconds as the transistors' do. A range change needs the range hold on the model too.
 
