@@ -160,7 +160,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
         end
     endfunction
 
-    // x above zero once well past knee, knee ln 2 at zero and exponentially small below
+    // a smooth max(x, 0): knee ln 2 at zero, exponentially small below it, x well above it
     analog function real soft;
         input x, knee;
         real x, knee;
