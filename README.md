@@ -116,7 +116,7 @@ make check    # the tests of the measurement code, the benches' scripts, the mod
 
 Each installs the Python packages in requirements.txt first, and `make ramp` draws the core and compiles the sequencer. They need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11, Magic, KLayout, OpenVAF, Icarus Verilog 13, and the sign-off command `signoff`, which the project needs to judge its rows. A test fails, rather than skips, when a tool that it needs is missing. The whole sign-off (`make signoff`, and CI) also needs Netgen, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`.
 
-As the first command in a fresh clone with an empty HOME, `make ramp` took 3.4 minutes (205 s) and `make check` 3.5 minutes (210 s, 595 tests) on this machine, each run alone. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
+As the first command in a fresh clone with an empty HOME, `make ramp` took 2.9 minutes (172 s) and `make check` 6.3 minutes (375 s, 687 tests) on this machine, each run alone. The longest tests run the model bench under the planted drive fault and the model on every committed card. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
 
 ```
 ramp tt: startup_us=16.216, power_hold_us=40.018, swing_mv=476.71
