@@ -312,10 +312,7 @@ def main():
                                   "noise": noise_model[("a", 15)], **modelled})
     compared.update(model.reset_comparisons(resets["transistors"], resets["model"]))
     compared.update(model.kick_comparisons(kicks))
-    for name, code in NOISE_HOLDS:
-        if (name, code) != ("a", 15):
-            compared[f"noise_{name}{code}_error_pct"] = 100 * (
-                noise_model[(name, code)] / noise_transistors[(name, code)] - 1)
+    compared.update(model.noise_comparisons(noise_transistors, noise_model))
     for name, value in compared.items():
         bench.report(name, value)
     bench.report("slope_transistors_mv_per_us", -slope_transistors * 1e-3)

@@ -682,7 +682,7 @@ The main parameters at each corner, from the same run, are these.
      - 888 and 0.49
      - 606 and 1.51
 
-The drive curve fits the forced sweep within 2.7, 2.3 and 3.2 % of its current plus the rest current, and the reset switch's curve fits within 9.5, 12.7 and 5.1 % (tt, ss_1v62_m40c, ff_1v98_85c). The model's INL is compared only at code 15 in range A. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
+In the same run (extracted core), the drive curve fits the forced sweep within 2.7, 2.3 and 3.2 % of its current plus the rest current, and the reset switch's curve fits within 9.5, 12.7 and 5.1 % (tt, ss_1v62_m40c, ff_1v98_85c). The model's INL is compared only at code 15 in range A. `make records` runs every code in both ranges once on the model, and 8 noisy code-15 rows in each range, at each corner (doc/records.rst). It runs no corner whose model bench misses a row, and then fails.
 
 Using the model
 ~~~~~~~~~~~~~~~

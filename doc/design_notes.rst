@@ -198,7 +198,7 @@ The datasheet gave the power-up hold's band as 0.25 % of the unit current on the
 A column bench's step stopped the model
 ---------------------------------------
 
-A code-15 row of the model at ff_1v98_85c with a 0.5 ns maximum step stopped with "Timestep too small" at vss#branch 1.4 ns after rst rose (a copy of the model bench's row deck). The model's internal nodes (the bias lines, the slow branches and the reset opening) each had a branch to vss of unit conductance. At the reset edge the Newton steps move those nodes by microvolts, which at 1 S is microamperes in the row of the vss source, far over its current tolerance, so the step shrank until it stopped. The internal branches now run to ground, which has no row of its own, and every committed card runs two rows at 0.5, 1 and 2 ns at every corner in `make check`. With the branches back on vss, 10 of those 18 runs stop.
+A code-15 row of the model at ff_1v98_85c with a 0.5 ns maximum step stopped with "Timestep too small" at vss#branch 1.4 ns after rst rose (a copy of the model bench's row deck). The model's internal nodes (the bias lines, the slow branches and the reset opening) each had a branch to vss of unit conductance. At the reset edge the Newton steps move those nodes by microvolts, which at 1 S is microamperes in the row of the vss source, far over its current tolerance, so the step shrank until it stopped. The internal branches now run to ground, which has no row of its own, and every committed card runs two rows at 0.5, 1 and 2 ns at every corner in `make check`. With the branches back on vss, 10 of those 18 runs stop (the same records run outside CI on a copy of the model compiled with those branches).
 
 Follower drive fitted at its rest point
 ---------------------------------------

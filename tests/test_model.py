@@ -1260,3 +1260,16 @@ def test_row_deck_drives_its_kick_and_step():
     assert float(points[4]) == approx(model.kick_start() + model.KICK_EDGE, rel=1e-9)
     assert re.search(r"(?m)^tran 1n 3\.4e-06 0 1n$", deck)
     assert "Ikick" not in model.row_deck("Title", "* harness\n", [])
+
+
+def test_noise_comparisons_keep_each_hold_apart():
+    transistors = {("a", 15): 13.8e-6, ("a", 0): 10.0e-6, ("b", 15): 12.0e-6}
+    modelled = {("a", 15): 13.0e-6, ("a", 0): 11.0e-6, ("b", 15): 6.0e-6}
+    result = model.noise_comparisons(transistors, modelled)
+    assert set(result) == {"noise_a0_error_pct", "noise_b15_error_pct"}
+    assert result["noise_a0_error_pct"] == approx(10.0, rel=1e-9)
+    assert result["noise_b15_error_pct"] == approx(-50.0, rel=1e-9)
+    with pytest.raises(ValueError):
+        model.noise_comparisons(transistors, {("a", 15): 13.0e-6, ("a", 0): 11.0e-6})
+    with pytest.raises(ValueError):
+        model.noise_comparisons({**transistors, ("a", 0): 0.0}, modelled)

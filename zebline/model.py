@@ -1594,3 +1594,19 @@ def kick_comparisons(kicks):
         result[f"kick_{round(size * 1e12)}pc_error_mv"] = worst * 1e3
     return result
 
+
+def noise_comparisons(transistors, modelled):
+    """Model against transistors (%) of every held mid-ramp but the code-15 one of range A,
+    from {(range, code): rms} of each view, named noise_<range><code>_error_pct."""
+    result = {}
+    for key in sorted(transistors):
+        if key == ("a", 15):
+            continue
+        if key not in modelled:
+            raise ValueError(f"the model has no held noise at code {key[1]} of range "
+                             f"{key[0].upper()}")
+        if transistors[key] <= 0:
+            raise ValueError(f"the transistors' held noise at {key} is not positive")
+        result[f"noise_{key[0]}{key[1]}_error_pct"] = 100 * (modelled[key] / transistors[key] - 1)
+    return result
+
