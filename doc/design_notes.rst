@@ -214,3 +214,16 @@ Sequencer changed the code as rst rose
 --------------------------------------
 
 The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.
+
+Calibration mode and the code-15 INL stretch goal
+=================================================
+
+Code-15 INL above the stretch goal at ff_1v98_85c
+-------------------------------------------------
+
+The code-15 INL read 106.1, 88.7 and 161.9 uV at tt, ss_1v62_m40c and ff_1v98_85c (extracted core), against the 150 uV stretch goal, and 208.6 uV at the slow, cold, cap-low crossing. A copy of the row conversion bench that also saved vint split it into the bend at vint, scaled by the follower's gain, and the rest, which is the follower's own curvature and its start transient: 77.8 and 28.8 uV at tt, 74.4 and 14.9 uV at ss_1v62_m40c, 104.9 and 58.9 uV at ff_1v98_85c (`signoff sim` of that copy, extracted core; the gain along the window is 0.9937 to 0.9941). The bend at vint comes from the capacitance on vint, which falls by 0.23 to 0.49 pF per volt as vint falls (c_volt of the model cards), because the steering drains and balance capacitors on vint sit in the n-well at vdd. The attempts below were each run as the row conversion bench alone on the extracted core, and at the crossing with benches/crossings.toml.
+
+1. An n+ junction on vint, whose capacitance rises as vint falls, drawn first as a multi-finger nfet of 2000 um of width (100 fingers of 20 um, 2000 um2 of diffusion with 4242 um of edge) held off. It over-corrected: 49.3, 48.6 and 24.5 uV, with the bend now the other way, and its gate overlap added about 2.9 pF, so the code-15 slope at ss_1v62_m40c fell to 102.0 mV/us against the 100 mV/us floor of the absolute gain row. Fewer, wider diffusions (48 and 32 fingers) gave 26.6 and 17.0 uV at tt but 30.3 and 60.8 uV at ff_1v98_85c. Not kept.
+2. The same 2000 um2 of n+ as two square diffusions beside a 20 um gate, with 320 um of edge: 9.8, 9.4 and 41.6 uV, 11.5 uV at the slow, cold, cap-low crossing, and the slope falls by 3.1 % (117.2, 104.6 and 132.4 mV/us). At vint the bend now slightly over-corrects (34.5 uV at tt) and cancels most of the follower's curvature, which stays near 28 uV at tt and 57 uV at ff_1v98_85c. Kept, as XMjb in the integrator.
+
+The kit's n+ diode (diode_pw2nd_05v5) would be the usual device, but in a scratch deck at ff and 85 C with 2000 um2 of area it gave 16 to 32 pF and 0.4 uA of reverse current, or nothing at all, depending on how its area was written, so the junction is an nfet's diffusion, whose junction model the rest of the design already relies on.
