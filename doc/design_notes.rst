@@ -214,3 +214,43 @@ Sequencer changed the code as rst rose
 --------------------------------------
 
 The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.
+
+Calibration comparator
+======================
+
+The notes below were met while the calibration comparator (cells/zebline_calcomp.spice) was designed. Unless a note says otherwise, a figure comes from the schematic, either from `signoff sim signoff/zebline.toml BENCH --corner CORNER -j 1` or from a scratch copy of the span bench, run in ngspice with signoff's header for that corner, that adds a slow row through the second crossing so that the static span can be told from the delay. The scratch copies were not kept.
+
+Standard pfets leave no headroom at the slow corner
+---------------------------------------------------
+
+A sweep of single devices at the three corners (scratch deck) gave a standard pfet_01v8 of W/L = 4 a source-gate voltage of 1.17 V at 1 uA at ss_1v62_m40c, and an nfet diode 0.65 V, so a pfet input pair whose gates are auto-zeroed to an nfet load cannot fit under 1.62 V. The input pair is pfet_01v8_lvt (0.70 V there). With its source on its n-well, though, the lvt pair drops to 0.30 V at ff_1v98_85c, too little to stay saturated when its gates fall 0.33 V below its drains at the second crossing. With the n-well on vdd, the body effect raises it to 0.56 V with the source at 0.9 V, which keeps the pair saturated there. For the same reason the bias diode on ibc is lvt, which holds ibc at 0.83 to 0.90 V at ss_1v62_m40c for 0.25 to 0.65 uA (a standard diode would leave about 0.4 V).
+
+Delay differed between the two rows
+-----------------------------------
+
+The first cut had one mirror-loaded first stage, a gain stage and the inverters. Its span at 125 mV/us read 260.79 mV at tt, 0.65 % short, while the slow rows gave a static span of 262.30 mV. The trips lagged the static crossings by 101 ns in the first row and 89 ns in the second. Until a crossing, the mirror's output sits near the tail node, which follows the inputs down by 0.33 V between the rows, so the output had less to travel in the second row. The first stage now has diode loads, whose levels do not follow the input common mode, and the mirror-loaded stage comes second, fed from those loads. The span then read 262.48 mV at tt, the lag 55 ns in both rows, and the static span 262.50 mV.
+
+Short pfets leak at the fast, hot corner
+----------------------------------------
+
+With cal_en low the comparator drew 120 nA at ff_1v98_85c (an operating point of the block with cal_en low). The off pfets of 0.15 um length in the logic leaked about 45 nA/um there, against 6 pA for L = 0.25 um and 3 pA for L = 0.35 um (single devices, scratch deck). Every pfet in the logic and in the transmission gates is now at least 0.35 um long, and each lvt bias device sits behind a standard pfet switch of 0.5 um. The disabled current is 0.22 nA at ff_1v98_85c.
+
+The lvt pfet does not scale with nf
+-----------------------------------
+
+A tail of W = 16 um with nf = 8 carried 5.14 times the current of the W = 2 um diode instead of 8 times, and W = 4 um with nf = 2 carried 2.48 times (scratch deck at tt with the diode at 390 nA). Two repeated W = 2 um instances carried 2.06 times. Every lvt mirror now repeats the diode's own unit, and no device of the comparator uses nf.
+
+Auto-zero from 0 V is slow
+--------------------------
+
+While cal_en is low the input gates are held at 0 V. The first auto-zero after enable must then lift 0.9 pF on each side by about 0.7 V with the first stage's current, and a 0.5 us auto-zero left the gates 0.14 V under their level at tt, which ate into the headroom of the second crossing. The auto-zero is now 1 us. A 1 us auto-zero from 0 V still leaves a residue of 0.36 mV against a 3 us one (droop bench at tt). The residue is the same in both rows of a pair, so it cancels in the span, but it made the first droop bench report 0.36 mV of droop, so that bench now holds its first auto-zero for 3 us.
+
+Supply current rang in the transient
+------------------------------------
+
+With the default trapezoidal integration, the supply current of the disabled comparator alternated by about 370 nA from one time point to the next after cal_en fell, although its average was 2 nA. Both comparator benches now integrate with gear.
+
+The span post read an inverted output
+-------------------------------------
+
+A synthetic record whose cal_trip fell at each crossing and rose at each reset gave a span of 134.4 mV instead of no figure, because the post took the rises at the resets for trips. The post now also requires cal_trip to stay low from 50 ns after the row's select edge until the trip.

@@ -25,6 +25,8 @@ POSTS = {
     "supply": "supply_op.dat",
     "budget": "budget.dat",
     "core_array": "run.log",
+    "calcomp_span": "calcomp_span.dat",
+    "calcomp_droop": "calcomp_droop.dat",
 }
 
 
