@@ -25,6 +25,6 @@ Vb3 b3_source 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata gain_switching.dat v(rst) v(rng) v(out) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)
+wrdata gain_switching.dat v(rst) v(rng) v(out) v(xdut.iref_t) v(xdut.xcore.gate) v(xdut.xbuf.nbias)
 .endc
 .end

@@ -154,16 +154,18 @@ def main():
     first, second = model.RANGE_CHANGES
     windows = {"b": (first, second - model.RANGE_GUARD),
                "a": (second, model.RANGE_STOP - model.RANGE_GUARD)}
-    lags, sinks, peaks = {}, [], {}
+    lags, peaks = {}, {}
     for name, (change, end) in windows.items():
         lags[name] = model.settling_lag(t, array, change, end, model.GATE_BAND)
-        _, array_mean = model.response_times(t, array, change, end)
-        _, supply_mean = model.response_times(t, supply, change, end)
-        sinks.append(supply_mean - array_mean)
         peaks[name] = model.excursion(t, supply, change, end)
-    tau_sink = float(np.mean(sinks))
+
+    # sink line after the bench current step
+    # The sink's bias follows the iref pin directly, as the model's sink does, so its lag is the
+    # mean time of the supply current's response alone.
+    _, tau_sink = model.response_times(t, supply, model.RANGE_STOP,
+                                       model.SINK_STOP - model.RANGE_GUARD)
     if tau_sink <= 0:
-        raise ValueError(f"the supply current leads the array current by "
+        raise ValueError(f"the supply current leads the bench current step by "
                          f"{-tau_sink * 1e6:.3g} us")
 
     # scale the model's kick of the sink current to the measured one of each range
@@ -243,7 +245,7 @@ def main():
         {"corner": corner, "vdd": vdd, "parameters": parameters}, indent=1, sort_keys=True))
 
     # rows of code 7, code 15 with its reset after it, and code 15 with a supply step
-    quiet = model.harness_with(model.model_subckt(parameters, noise=False), harness)
+    quiet = model.harness_with(model.model_dut(parameters, noise=False), harness)
     views = (("transistors", transistors, includes, model.ROW_STEP),
              ("model", quiet, [f".param vdd={vdd:.6g}"], model.MODEL_STEP))
     rows = {}
@@ -273,7 +275,7 @@ def main():
         progress(started, f"{view} kicks done")
 
     # held mid-ramps on the model with its noise
-    noisy = model.harness_with(model.model_subckt(parameters), harness)
+    noisy = model.harness_with(model.model_dut(parameters), harness)
     noise_model = {}
     for name, code in NOISE_HOLDS:
         deck = model.hold_deck(f"Zebline model bench, held mid-ramp at code {code} of range "

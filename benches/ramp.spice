@@ -16,6 +16,6 @@ Vref vref 0 PWL(0 0 {tsupply} {vdd})
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ramp.dat v(vdd) v(por) v(rst) v(out) v(vint) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)
+wrdata ramp.dat v(vdd) v(por) v(rst) v(out) v(vint) v(xdut.iref_t) v(xdut.xcore.gate) v(xdut.xbuf.nbias)
 .endc
 .end

@@ -214,3 +214,33 @@ Sequencer changed the code as rst rose
 --------------------------------------
 
 The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.
+
+Reference trim
+==============
+
+The notes below were met while the reference trim (cells/zebline_trim.spice) was added between the iref pin and the core. Each figure comes from the schematic of the trim and the extracted core, in a single-bench run `signoff sim signoff/zebline.toml BENCH --corner tt -j 1`, with no mismatch unless a note says otherwise.
+
+Trim weights off by up to half a step
+-------------------------------------
+
+The first cut of the trim steps bench read g = 0.857 at code 102 and a largest step of 0.42 % of the current at code 102 with no mismatch, at the limit before any mismatch. Two causes showed in the steps. The eight shares of the split string grew from 3.61 to 3.89 nA within every group of eight codes, because each share sits in weak inversion and carries more when its drain is dumped at vdd than when it is steered onto sum, about 0.35 V lower. Bit 3, ten devices long, and the split string also came out a few percent weaker than bit 4 and the units, so the steps into codes 8, 16 and 32 read 4.59, 5.63 and 5.62 nA against about 3.7 nA. The split shares are now dumped into a small diode (XP3) near the level of sum, bit 3 is 0.864 um wide, the split string 0.87 um, and the output device 29.1 um against 24 um. The steps then lie between 0.290 and 0.316 % at tt, and g is 0.696, 0.996 and 1.448 at codes 0, 102 and 255.
+
+Model bench without the trim
+----------------------------
+
+The model bench lists the blocks that it simulates, and the trim was missing from that list, so its first deck stopped with "unknown subckt: xblocks.xtrim". The trim is now listed there as in [library].
+
+Model bench refuses the range change
+------------------------------------
+
+With the trim in place, the model bench at tt stopped at its range change: "the supply current leads the array current by 1.08 us". The bench took the sink line's lag from the supply current after a range change, because the buffer's bias used to come from the core's bias leg on the lagging gate line. The trim now feeds the buffer's bias from the iref pin before the range switches, so the sink no longer follows the range, and the supply current's small response (1.7 % into range B) comes from other legs and leads the array. The range deck now ends with a step of the bench current by a tenth, and the sink line's lag is the mean time of the supply current's response to that step, as the model's sink follows the pin directly.
+
+Uncascoded trim output followed the supply
+------------------------------------------
+
+The first trim drove the reference line from one long pfet (L = 8 um) with no cascode. Every row still held at tt, but the model bench's supply step row read +78.9 % (0.272 mV on the model against 0.152 mV on the transistors), because the pfet's current followed the supply and the model took that as a capacitance from the supply onto vint (1178 fF against 621 fF before). The same output conductance moved the range ratio from 0.2499 to 0.2514 and the code-15 INL from 106.1 to 116.7 uV (gain_switching and row_conversion at tt). The output now has a cascode (XP2C) biased by a 16 LSB string into a 48 um long pfet diode, which leaves XP2 0.25 V of headroom at ss_1v62_m40c and 0.33 V at tt (operating points of a copy of the trim steps deck at code 102).
+
+Start-up slowed by gate area on the pin
+---------------------------------------
+
+With the trim, the ramp bench at tt timed the start-up at 31.8, 30.5 and 29.2 us at codes 0, 102 and 255, against 16.2 us without it. The pin's own line now carries the gates of every trim string, about 3000 um2, which the bench current charges first, before the reference line can follow. The fixed part, which needs no matching, was a 1275 um2 string and is now one L = 20 um device of 48 um2.

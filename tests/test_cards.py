@@ -418,7 +418,7 @@ def fine_row(folder, card, osdi, vdd, code, step):
     """Two rows of one code on the noisy wrapper of card at a maximum step, each reset edge
     inside the record, refused on any simulator error or a short record."""
     name = f"fine_{code}_{step * 1e10:.0f}"
-    dut = "\n".join([f".include {card}", ".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out vint",
+    dut = "\n".join([f".include {card}", f".subckt zebline {' '.join(model.top_ports())}",
                      f"Xmacro vdd vss iref rst b0 b1 b2 b3 rng out vint {cards.NOISY_NAME}",
                      ".ends zebline"])
     harness = model.harness_with(dut, model.HARNESS.read_text())

@@ -781,7 +781,7 @@ def run_model(folder, parameters, code=15, range_b=False, edit=None, rows=1, noi
               file=model.ROW_FILE):
     require_tools()
     osdi = model.compile_model(folder / "zebline.osdi")
-    harness = model.harness_with(model.model_subckt(parameters, noise=noise),
+    harness = model.harness_with(model.model_dut(parameters, noise=noise),
                                  model.HARNESS.read_text())
     deck = model.row_deck("Zebline model test row", harness, [".param vdd=1.8"], code=code,
                           range_b=range_b, osdi=osdi, rows=rows, file=file,
@@ -1003,7 +1003,7 @@ def test_model_starts_its_bias_lines_from_the_supply_ramp(tmp_path):
 def test_model_noise_matches_its_densities(tmp_path):
     require_tools()
     osdi = model.compile_model(tmp_path / "zebline.osdi")
-    harness = model.harness_with(model.model_subckt(noisy(1.7e-12, 3.4e-9, PARAMETERS)),
+    harness = model.harness_with(model.model_dut(noisy(1.7e-12, 3.4e-9, PARAMETERS)),
                                  model.HARNESS.read_text())
     model.run_ngspice(tmp_path, "hold.spice", model.hold_deck("Zebline model test hold", harness,
                                                               [".param vdd=1.8"], osdi))

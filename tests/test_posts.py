@@ -203,7 +203,7 @@ def write_power_up(path, release=10e-6, fall=50e-6, swing=0.5, taus=(1e-6, 1e-6,
     lines = [level * rise + drift * t
              for level, rise, drift in zip((0.7, 0.7, 0.6), (iref, gate, sink), drifts)]
     columns = [t, vdd, por, rst, out, *lines]
-    names = "time v(vdd) v(por) v(rst) v(out) v(iref) v(xdut.xcore.gate) v(xdut.xbuf.nbias)"
+    names = "time v(vdd) v(por) v(rst) v(out) v(xdut.iref_t) v(xdut.xcore.gate) v(xdut.xbuf.nbias)"
     rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
     path.write_text(f" {names}\n{rows}\n")
 
@@ -241,7 +241,7 @@ def write_range_rows(path, swings=(0.5, 0.125, 0.5), taus=(2e-6, 2e-6), step=50e
     for change, sign, tau in zip(changes, (1, -1), taus):
         after = t >= change
         line[after] += sign * step * np.exp(-(t[after] - change) / tau)
-    write_table(path, ["time", "v(rst)", "v(rng)", "v(out)", "v(iref)", "v(xdut.xcore.gate)",
+    write_table(path, ["time", "v(rst)", "v(rng)", "v(out)", "v(xdut.iref_t)", "v(xdut.xcore.gate)",
                        "v(xdut.xbuf.nbias)"], [t, rst, rng, out, line, line, line - 0.1])
 
 

@@ -16,7 +16,7 @@ RAMP_DURATION = 4e-6
 # current at every corner, as the datasheet derives under Operation. The sink current only shifts
 # the output, so its line is held to 1 mV, 1 % of that current.
 GATE_LINES = {
-    "v(iref)": ("mirror gate line", 0.25e-3),
+    "v(xdut.iref_t)": ("mirror gate line", 0.25e-3),
     "v(xdut.xcore.gate)": ("array gate line", 0.25e-3),
 }
 SINK_LINE = {"v(xdut.xbuf.nbias)": ("sink bias line", 1e-3)}

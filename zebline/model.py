@@ -41,9 +41,13 @@ DRAG_TOP = 1e6
 # The follower's supply gain is read at the frequency of a 1 us decay, above the bias lines' poles.
 SUPPLY_FREQUENCY = 1 / (2 * math.pi * 1e-6)
 
-# Range change with vint held: A to B, then B to A, each followed by a 30 us hold.
+# Range change with vint held: A to B, then B to A, each followed by a 30 us hold. Then the
+# bench current steps up by a tenth for the sink line's lag, because the sink's bias comes from
+# the untrimmed bench current and no longer follows the range.
 RANGE_CHANGES = (1e-6, 31e-6)
 RANGE_STOP = 61e-6
+SINK_STEP = 0.1
+SINK_STOP = 91e-6
 
 # Each response ends this long before the next change, because the sample at a change already
 # holds part of its edge.
@@ -52,6 +56,12 @@ GATE_BAND = 0.0025
 
 MODEL_CODE = 7
 RANGES = ("a", "b")
+
+# The model holds at the nominal trim, so the blocks are measured there and its wrapper in the
+# harness leaves the trim pins open.
+MODEL_PORTS = ("vdd", "vss", "iref", "rst", "b0", "b1", "b2", "b3", "rng", "out", "vint")
+TRIM_CODE = 102
+TRIM_BITS = 8
 GROUPS = ("u", "0", "1", "2", "3")
 
 # Noise sources of the wrapper hold each value for NOISE_STEP, the ramp's largest time step.
@@ -228,6 +238,23 @@ def blocks_subckt(top_text):
     return text, block_ports
 
 
+def top_ports(top_text=None):
+    """Ports of the top subcircuit, which must include every port of the model."""
+    text = TOP.read_text() if top_text is None else top_text
+    ports = subckt_text(text, TOP_NAME).splitlines()[0].split()[2:]
+    missing = [port for port in MODEL_PORTS if port not in ports]
+    if missing:
+        raise ValueError(f"the top lacks the model's ports {' '.join(missing)}")
+    return ports
+
+
+def trim_levels(code=TRIM_CODE):
+    """Supply node of each trim pin, t0 first, for a trim code."""
+    if not 0 <= code < 2 ** TRIM_BITS:
+        raise ValueError(f"trim code {code} lies outside 0 to {2 ** TRIM_BITS - 1}")
+    return {f"t{bit}": "vdd" if (code >> bit) & 1 else "vss" for bit in range(TRIM_BITS)}
+
+
 def header_vdd(header_text):
     """The vdd parameter that a corner header sets."""
     values = PARAM_VDD.findall(header_text)
@@ -290,8 +317,9 @@ def blocks_bench(ports, vdd, hold):
     for net in drive:
         lines.append(f"V{net} {net}_source 0 0")
         lines.append(f"R{net} {net}_source {net} 1k")
-    nodes = [port if port in ("vdd", "vss", "iref", "out", "vint") or port in drive else "vss"
-             for port in ports]
+    trim = trim_levels()
+    nodes = [port if port in ("vdd", "vss", "iref", "out", "vint") or port in drive
+             else trim.get(port, "vss") for port in ports]
     lines += ["", "* blocks without the drive", f"Xblocks {' '.join(nodes)} {BLOCKS_NAME}", ""]
     return lines
 
@@ -801,22 +829,25 @@ RANGE_FILE = "range.dat"
 
 
 def range_deck(header, netlist, blocks, ports, vdd):
-    """Deck of a range change from A to B and back with every group on and vint held."""
+    """Deck of a range change from A to B and back with every group on and vint held, then a
+    step of the bench current."""
     center = vdd - CENTER_DROP
     first, second = RANGE_CHANGES
     lines = deck_head("Zebline model range change", header, netlist, blocks)
     bench_lines = [line for line in blocks_bench(ports, vdd, center)
-                   if not line.startswith(("Vrng_q ", "Vrng_qn "))]
+                   if not line.startswith(("Vrng_q ", "Vrng_qn ", "Vscale "))]
     edge = 1e-9
     high = f"{vdd:.6f}"
     rise = f"0 0 {first:g} 0 {first + edge:g} {high} {second:g} {high} {second + edge:g} 0"
     fall = f"0 {high} {first:g} {high} {first + edge:g} 0 {second:g} 0 {second + edge:g} {high}"
+    step = f"0 1 {RANGE_STOP:g} 1 {RANGE_STOP + edge:g} {1 + SINK_STEP:g}"
     lines += bench_lines + [f"Vrng_q rng_q_source 0 PWL({rise})",
-                            f"Vrng_qn rng_qn_source 0 PWL({fall})", ""]
+                            f"Vrng_qn rng_qn_source 0 PWL({fall})",
+                            f"Vscale scale 0 PWL({step})", ""]
     lines += control_head(["vhold#branch", "vdd#branch"])
     levels = {"rst_n": 1, **steer_groups(GROUPS)}
     lines += set_drive(levels, vdd)
-    lines += ["set wr_singlescale", "set wr_vecnames", f"tran 10n {RANGE_STOP:g} 0 20n",
+    lines += ["set wr_singlescale", "set wr_vecnames", f"tran 10n {SINK_STOP:g} 0 20n",
               f"wrdata {RANGE_FILE} i(vhold) i(vdd)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -955,8 +986,10 @@ def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SE
     return "\n".join(lines) + "\n"
 
 
-def model_subckt(parameters, noise=True, name="zebline"):
-    """A subcircuit NAME with the macro's ports that holds the Verilog-A model and its card.
+def model_subckt(parameters, noise=True, name="zebline", ports=MODEL_PORTS):
+    """A subcircuit NAME with the given ports that holds the Verilog-A model and its card.
+
+    Ports beyond the model's own are left open inside.
 
     With noise, one seeded trrandom source, a Gaussian value of unit variance held for
     NOISE_STEP, drives the model's noise input, and the model scales it into a current into vint
@@ -977,7 +1010,10 @@ def model_subckt(parameters, noise=True, name="zebline"):
     card = " ".join(f"{key}={values[key]:.9g}" for key in names)
     card += f" noise_step={NOISE_STEP:g}"
     model_name = MODEL_NAME
-    lines = [f".subckt {name} vdd vss iref rst b0 b1 b2 b3 rng out vint"]
+    missing = [port for port in MODEL_PORTS if port not in ports]
+    if missing:
+        raise ValueError(f"the wrapper lacks the model's ports {' '.join(missing)}")
+    lines = [f".subckt {name} {' '.join(ports)}"]
     if noise:
         lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint noise {model_name}",
                   f"Vnoise noise vss dc 0 trrandom(2 {NOISE_STEP:g} {NOISE_DELAY:g} 1 0)"]
@@ -985,6 +1021,11 @@ def model_subckt(parameters, noise=True, name="zebline"):
         lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint vss {model_name}"]
     lines += [f".model {model_name} zebline {card}", f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+def model_dut(parameters, noise=True):
+    """The model as the harness's device under test, with the top's ports."""
+    return model_subckt(parameters, noise=noise, ports=top_ports())
 
 
 def read_printed(text, names):

@@ -1,0 +1,255 @@
+* Zebline reference trim
+
+.subckt zebline_trim vdd vss iref iref_t ibias t0 t1 t2 t3 t4 t5 t6 t7
+
+* input diode
+* Four units of the core's reference, so the pin sits where the bench source found it before and
+* the strings below run at the reference's own density (gm/ID near 8 /V).
+XI1A iref iref in_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
+XI1B in_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+XI2A iref iref in_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
+XI2B in_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+XI3A iref iref in_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
+XI3B in_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+XI4A iref iref in_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
+XI4B in_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+
+* buffer bias, a quarter of the untrimmed bench current
+XBA ibias iref bias_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42 $ one reference unit, 390 nA whatever the trim and the range
+XBB bias_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+
+* Every trim string is a series of L = 20 um devices on 0.85 um fingers, so a five-device string
+* weighs what its finger count says, and a step is 1/16 of one finger (4.6 nA). A plain binary array
+* cannot hold its major carry over mismatch at these currents, so the top three bits drive seven
+* equal units through a decoder. The largest carry is then one unit against the 31 LSB below it.
+
+* fixed part, 240 LSB, always on
+XF1 sum iref vss vss sky130_fd_pr__nfet_01v8 W=2.38 L=20 nf=3 ad=0.6902 as=0.6902 pd=6.5 ps=6.5 $ one device of three fingers, 0.70 of the bench current at code 0 with the output ratio, with little gate on the pin
+
+* thermometer unit 1, 32 LSB
+XU11 unit_1 iref unit1_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84 $ 170 um2 a unit, sized for its carry against the 31 LSB below it
+XU12 unit1_1 iref unit1_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU13 unit1_2 iref unit1_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU14 unit1_3 iref unit1_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU15 unit1_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 2, 32 LSB
+XU21 unit_2 iref unit2_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU22 unit2_1 iref unit2_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU23 unit2_2 iref unit2_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU24 unit2_3 iref unit2_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU25 unit2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 3, 32 LSB
+XU31 unit_3 iref unit3_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU32 unit3_1 iref unit3_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU33 unit3_2 iref unit3_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU34 unit3_3 iref unit3_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU35 unit3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 4, 32 LSB
+XU41 unit_4 iref unit4_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU42 unit4_1 iref unit4_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU43 unit4_2 iref unit4_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU44 unit4_3 iref unit4_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU45 unit4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 5, 32 LSB
+XU51 unit_5 iref unit5_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU52 unit5_1 iref unit5_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU53 unit5_2 iref unit5_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU54 unit5_3 iref unit5_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU55 unit5_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 6, 32 LSB
+XU61 unit_6 iref unit6_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU62 unit6_1 iref unit6_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU63 unit6_2 iref unit6_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU64 unit6_3 iref unit6_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU65 unit6_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* thermometer unit 7, 32 LSB
+XU71 unit_7 iref unit7_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
+XU72 unit7_1 iref unit7_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU73 unit7_2 iref unit7_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU74 unit7_3 iref unit7_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
+XU75 unit7_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+
+* bit 4, 16 LSB
+XB41 bit_4 iref bit4_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ one finger
+XB42 bit4_1 iref bit4_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XB43 bit4_2 iref bit4_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XB44 bit4_3 iref bit4_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XB45 bit4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+
+* bit 3, 8 LSB
+XB31 bit_3 iref bit3_1 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.2506 as=0.1814 pd=2.308 ps=0.42 $ ten devices halve the string, and 0.864 um makes up what the longer string loses
+XB32 bit3_1 iref bit3_2 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB33 bit3_2 iref bit3_3 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB34 bit3_3 iref bit3_4 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB35 bit3_4 iref bit3_5 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB36 bit3_5 iref bit3_6 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB37 bit3_6 iref bit3_7 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB38 bit3_7 iref bit3_8 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB39 bit3_8 iref bit3_9 vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.1814 pd=0.42 ps=0.42
+XB310 bit3_9 iref vss vss sky130_fd_pr__nfet_01v8 W=0.864 L=20 nf=1 ad=0.1814 as=0.2506 pd=0.42 ps=2.308
+
+* bits 0 to 2
+* A 4.6 nA string would be 80 devices long, so one 8 LSB string feeds eight equal devices on the
+* same gate, which split its current by the MOS current-division principle. The eighth share is
+* always dumped. The shares move with their drain voltage in weak inversion, so they are dumped
+* into a diode (XP3) near the level of sum rather than into vdd.
+XS1 split iref split_1 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.2523 as=0.1827 pd=2.32 ps=0.42 $ 0.87 um sets the eight shares to the weight of bit 3
+XS2 split_1 iref split_2 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS3 split_2 iref split_3 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS4 split_3 iref split_4 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS5 split_4 iref split_5 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS6 split_5 iref split_6 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS7 split_6 iref split_7 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS8 split_7 iref split_8 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS9 split_8 iref split_9 vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.1827 pd=0.42 ps=0.42
+XS10 split_9 iref vss vss sky130_fd_pr__nfet_01v8 W=0.87 L=20 nf=1 ad=0.1827 as=0.2523 pd=0.42 ps=2.32
+XSP1 bit_2 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP2 bit_2 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP3 bit_2 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP4 bit_2 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP5 bit_1 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP6 bit_1 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP7 bit_0 iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XSP8 dump iref split vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+
+* steering
+* Each string always conducts and is steered to sum or to its dump, so its drain never collapses
+* and the gate line sees little charge when the code changes.
+XONunit1 unit_1 therm_1 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 0.5 um keeps an off switch's leakage low at ff 85 C
+XOFFunit1 unit_1 therm_1_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit2 unit_2 therm_2 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit2 unit_2 therm_2_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit3 unit_3 therm_3 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit3 unit_3 therm_3_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit4 unit_4 tb7 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit4 unit_4 tn7 vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit5 unit_5 therm_5 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit5 unit_5 therm_5_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit6 unit_6 therm_6 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit6 unit_6 therm_6_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONunit7 unit_7 therm_7 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFunit7 unit_7 therm_7_n vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONbit4 bit_4 tb4 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFbit4 bit_4 tn4 vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONbit3 bit_3 tb3 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFbit3 bit_3 tn3 vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONbit2 bit_2 tb2 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFbit2 bit_2 tn2 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONbit1 bit_1 tb1 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFbit1 bit_1 tn1 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XONbit0 bit_0 tb0 sum vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFbit0 bit_0 tn0 dump vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input buffers
+* Minimum logic, static, so the trim draws no supply current once its code is set.
+XPI0A tn0 t0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI0A tn0 t0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI0B tb0 tn0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI0B tb0 tn0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI1A tn1 t1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI1A tn1 t1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI1B tb1 tn1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI1B tb1 tn1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI2A tn2 t2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI2A tn2 t2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI2B tb2 tn2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI2B tb2 tn2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI3A tn3 t3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI3A tn3 t3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI3B tb3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI3B tb3 tn3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI4A tn4 t4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI4A tn4 t4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI4B tb4 tn4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI4B tb4 tn4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI5A tn5 t5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI5A tn5 t5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI5B tb5 tn5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI5B tb5 tn5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI6A tn6 t6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI6A tn6 t6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI6B tb6 tn6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI6B tb6 tn6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI7A tn7 t7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI7A tn7 t7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPI7B tb7 tn7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNI7B tb7 tn7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* thermometer decoder, unit k on when the top three bits count k or more
+* unit 1, any of the three
+XPT1A t1_a tb5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT1B t1_b tb6 t1_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT1C therm_1_n tb7 t1_b vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT1A therm_1_n tb5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT1B therm_1_n tb6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT1C therm_1_n tb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 2, bit 6 or 7
+XPT2A t2_a tb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT2B therm_2_n tb7 t2_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT2A therm_2_n tb6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT2B therm_2_n tb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 3, bit 7, or bits 6 and 5
+XPT3A t3_a tb7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT3B therm_3_n tb6 t3_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT3C therm_3_n tb5 t3_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT3A therm_3_n tb7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT3B therm_3_n tb6 t3_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT3C t3_b tb5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 5, bit 7 with bit 6 or 5
+XPT5A therm_5_n tb7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT5B t5_a tb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT5C therm_5_n tb5 t5_a vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT5A therm_5_n tb7 t5_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT5B t5_b tb6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT5C t5_b tb5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 6, bits 7 and 6
+XPT6A therm_6_n tb7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT6B therm_6_n tb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT6A therm_6_n tb7 t6_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT6B t6_a tb6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 7, all three
+XPT7A therm_7_n tb7 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT7B therm_7_n tb6 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPT7C therm_7_n tb5 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT7A therm_7_n tb7 t7_a vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT7B t7_a tb6 t7_b vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNT7C t7_b tb5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* true outputs, unit 4 takes bit 7 itself
+XPT1 therm_1 therm_1_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT1 therm_1 therm_1_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT2 therm_2 therm_2_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT2 therm_2 therm_2_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT3 therm_3 therm_3_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT3 therm_3 therm_3_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT5 therm_5 therm_5_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT5 therm_5 therm_5_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT6 therm_6 therm_6_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT6 therm_6 therm_6_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPT7 therm_7 therm_7_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNT7 therm_7 therm_7_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output mirror
+* The mirror has no loop of its own, so the bench current starts it as soon as the supply lets XP1
+* conduct, and the always-on fixed part keeps it from a zero-current state at every code.
+XP1 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=8 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ wide, so that sum stays high enough for the strings at ss -40 C
+XP2 out_mid sum vdd vdd sky130_fd_pr__pfet_01v8 W=29.56 L=8 nf=4 ad=8.572 as=8.572 pd=61.44 ps=61.44 $ sets g to 1.000 at code 102 (tt)
+XP2C iref_t pcas out_mid vdd sky130_fd_pr__pfet_01v8 W=29.56 L=1 nf=4 ad=8.572 as=8.572 pd=61.44 ps=61.44 $ holds the current as the range or the supply moves the reference line
+XP3 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ near XP1's density at 1 to 8 dumped shares
+
+* cascode bias, a 16 LSB string into a long diode
+XPB1 pcas pcas pb_1 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.0882 pd=1.42 ps=0.42 $ 48 um of strong inversion leaves XP2 over 0.2 V at ss -40 C
+XPB2 pb_1 pcas pb_2 vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.0882 as=0.0882 pd=0.42 ps=0.42
+XPB3 pb_2 pcas vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=16 nf=1 ad=0.0882 as=0.1218 pd=0.42 ps=1.42
+XCB1 pcas iref cas_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XCB2 cas_1 iref cas_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XCB3 cas_2 iref cas_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XCB4 cas_3 iref cas_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XCB5 cas_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+
+.ends zebline_trim
