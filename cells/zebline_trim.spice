@@ -27,53 +27,88 @@ XBB bias_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.52
 XF1 sum iref vss vss sky130_fd_pr__nfet_01v8 W=2.38 L=20 nf=3 ad=0.6902 as=0.6902 pd=6.5 ps=6.5 $ one device of three fingers, 0.70 of the bench current at code 0 with the output ratio, with little gate on the pin
 
 * thermometer unit 1, 32 LSB
-XU11 unit_1 iref unit1_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84 $ 170 um2 a unit, sized for its carry against the 31 LSB below it
-XU12 unit1_1 iref unit1_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU13 unit1_2 iref unit1_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU14 unit1_3 iref unit1_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU15 unit1_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU1A1 unit_1 iref unit1_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ two strings like bit 4, so a unit weighs two of its fingers at every corner
+XU1A2 unit1_1a iref unit1_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1A3 unit1_2a iref unit1_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1A4 unit1_3a iref unit1_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1A5 unit1_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU1B1 unit_1 iref unit1_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU1B2 unit1_1b iref unit1_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1B3 unit1_2b iref unit1_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1B4 unit1_3b iref unit1_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU1B5 unit1_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 2, 32 LSB
-XU21 unit_2 iref unit2_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU22 unit2_1 iref unit2_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU23 unit2_2 iref unit2_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU24 unit2_3 iref unit2_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU25 unit2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU2A1 unit_2 iref unit2_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU2A2 unit2_1a iref unit2_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2A3 unit2_2a iref unit2_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2A4 unit2_3a iref unit2_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2A5 unit2_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU2B1 unit_2 iref unit2_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU2B2 unit2_1b iref unit2_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2B3 unit2_2b iref unit2_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2B4 unit2_3b iref unit2_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU2B5 unit2_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 3, 32 LSB
-XU31 unit_3 iref unit3_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU32 unit3_1 iref unit3_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU33 unit3_2 iref unit3_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU34 unit3_3 iref unit3_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU35 unit3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU3A1 unit_3 iref unit3_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU3A2 unit3_1a iref unit3_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3A3 unit3_2a iref unit3_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3A4 unit3_3a iref unit3_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3A5 unit3_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU3B1 unit_3 iref unit3_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU3B2 unit3_1b iref unit3_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3B3 unit3_2b iref unit3_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3B4 unit3_3b iref unit3_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU3B5 unit3_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 4, 32 LSB
-XU41 unit_4 iref unit4_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU42 unit4_1 iref unit4_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU43 unit4_2 iref unit4_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU44 unit4_3 iref unit4_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU45 unit4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU4A1 unit_4 iref unit4_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU4A2 unit4_1a iref unit4_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4A3 unit4_2a iref unit4_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4A4 unit4_3a iref unit4_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4A5 unit4_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU4B1 unit_4 iref unit4_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU4B2 unit4_1b iref unit4_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4B3 unit4_2b iref unit4_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4B4 unit4_3b iref unit4_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU4B5 unit4_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 5, 32 LSB
-XU51 unit_5 iref unit5_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU52 unit5_1 iref unit5_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU53 unit5_2 iref unit5_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU54 unit5_3 iref unit5_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU55 unit5_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU5A1 unit_5 iref unit5_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU5A2 unit5_1a iref unit5_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5A3 unit5_2a iref unit5_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5A4 unit5_3a iref unit5_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5A5 unit5_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU5B1 unit_5 iref unit5_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU5B2 unit5_1b iref unit5_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5B3 unit5_2b iref unit5_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5B4 unit5_3b iref unit5_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU5B5 unit5_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 6, 32 LSB
-XU61 unit_6 iref unit6_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU62 unit6_1 iref unit6_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU63 unit6_2 iref unit6_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU64 unit6_3 iref unit6_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU65 unit6_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU6A1 unit_6 iref unit6_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU6A2 unit6_1a iref unit6_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6A3 unit6_2a iref unit6_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6A4 unit6_3a iref unit6_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6A5 unit6_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU6B1 unit_6 iref unit6_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU6B2 unit6_1b iref unit6_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6B3 unit6_2b iref unit6_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6B4 unit6_3b iref unit6_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU6B5 unit6_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 7, 32 LSB
-XU71 unit_7 iref unit7_1 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.493 as=0.357 pd=4.56 ps=0.84
-XU72 unit7_1 iref unit7_2 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU73 unit7_2 iref unit7_3 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU74 unit7_3 iref unit7_4 vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.357 pd=0.84 ps=0.84
-XU75 unit7_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.7 L=20 nf=2 ad=0.357 as=0.493 pd=0.84 ps=4.56
+XU7A1 unit_7 iref unit7_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU7A2 unit7_1a iref unit7_2a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7A3 unit7_2a iref unit7_3a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7A4 unit7_3a iref unit7_4a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7A5 unit7_4a iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XU7B1 unit_7 iref unit7_1b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XU7B2 unit7_1b iref unit7_2b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7B3 unit7_2b iref unit7_3b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7B4 unit7_3b iref unit7_4b vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XU7B5 unit7_4b iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * bit 4, 16 LSB
 XB41 bit_4 iref bit4_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ one finger

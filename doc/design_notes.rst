@@ -240,7 +240,12 @@ Uncascoded trim output followed the supply
 
 The first trim drove the reference line from one long pfet (L = 8 um) with no cascode. Every row still held at tt, but the model bench's supply step row read +78.9 % (0.272 mV on the model against 0.152 mV on the transistors), because the pfet's current followed the supply and the model took that as a capacitance from the supply onto vint (1178 fF against 621 fF before). The same output conductance moved the range ratio from 0.2499 to 0.2514 and the code-15 INL from 106.1 to 116.7 uV (gain_switching and row_conversion at tt). The output now has a cascode (XP2C) biased by a 16 LSB string into a 48 um long pfet diode, which leaves XP2 0.25 V of headroom at ss_1v62_m40c and 0.33 V at tt (operating points of a copy of the trim steps deck at code 102).
 
-Start-up slowed by gate area on the pin
----------------------------------------
+Start-up slower with the trim
+-----------------------------
 
-With the trim, the ramp bench at tt timed the start-up at 31.8, 30.5 and 29.2 us at codes 0, 102 and 255, against 16.2 us without it. The pin's own line now carries the gates of every trim string, about 3000 um2, which the bench current charges first, before the reference line can follow. The fixed part, which needs no matching, was a 1275 um2 string and is now one L = 20 um device of 48 um2.
+With the trim, the ramp bench at tt timed the start-up at 31.8, 30.5 and 29.2 us at codes 0, 102 and 255, against 16.2 us without it, because the reference line now waits for the pin's own line, which carries the gates of every trim string. Shrinking the fixed part, which needs no matching, from a 1275 um2 string to one 48 um2 device gained only about 1 us (30.7, 29.5 and 28.3 us), so most of the delay lies elsewhere and is not yet found. Start-up still ends inside the 40 us power-up hold at tt and ss_1v62_m40c (31.4 us at code 0), with less margin than before.
+
+Trim units drifted against the binary bits across corners
+---------------------------------------------------------
+
+With each thermometer unit drawn as one string of two-finger devices (W = 1.7 um, nf = 2) beside the single-finger strings of bit 4, the trim steps bench with no mismatch read every unit carry at 0.455 % at ss_1v62_m40c, over the 0.42 % limit, and at 0.200 % at ff_1v98_85c, against 0.31 % at tt. The two-finger device does not track two single-finger devices across corners. Each unit is now two single-finger strings, the same as bit 4, and the steps lie between 0.273 and 0.331 % at all three corners (`signoff sim signoff/zebline.toml trim_steps --corner CORNER --samples 0`).

@@ -161,8 +161,9 @@ CI runs `.ci/run`, which checks for the tools, installs the Python packages, run
 | rng | input | high selects range B, changed only inside a reset stretched to the range hold |
 | out | output | ramp into 200 pF |
 | vint | analog | integration node, a test pin for benches only |
+| t0 to t7 | input | trim code of the reference current, t7 the most significant bit, g = 0.70 + code x 0.75/255, 102 nominal |
 
-After a range change the reset must be held for 30 us, and after power-up for 40 us. Both holds are kept in benches/holds.spice.
+After a range change the reset must be held for 30 us, after power-up for 40 us, and after each trial trim code of the calibration for 25 us. The holds are kept in benches/holds.spice.
 
 ## Layout of the repository
 
