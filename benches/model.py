@@ -70,6 +70,27 @@ def main():
     progress(started, f"bench exponent {units['bench_exponent']:.4f}, supply "
                       f"{units['i_supply'] * 1e6:.2f} uA")
 
+    # reference current at the nominal trim and at its ends
+    log = model.run_ngspice(folder, "trim.spice", model.trim_deck(*deck_args))
+    trim = model.trim_parameters(model.read_printed(log, model.trim_names()))
+    progress(started, f"trim ends {trim['trim_low']:.4f} and {trim['trim_high']:.4f} of the "
+                      f"nominal code's current, supply gain of the reference "
+                      f"{trim['k_reference'] * 100:+.3f} %/V")
+
+    # comparator span, offset, delay, current and droop from its own benches
+    comparator_figures = {}
+    for name in model.CALCOMP_BENCHES:
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        deck = model.calcomp_deck((model.ROOT / "benches" / f"{name}.spice").read_text(), includes)
+        model.run_ngspice(run, f"{name}.spice", deck)
+        comparator_figures.update(model.run_post(f"benches.{name}", run))
+    comparator = model.calcomp_parameters(comparator_figures)
+    progress(started, f"comparator span gain {comparator['comparator_span_gain']:.5f}, offset "
+                      f"{comparator['comparator_offset'] * 1e3:+.3f} mV, delay "
+                      f"{comparator['comparator_delay'] * 1e9:.1f} ns, droop "
+                      f"{comparator['comparator_droop'] * 1e-3:+.3g} mV/us")
+
     # capacitance and currents of vint at every level, slow branch and supply coupling
     log = model.run_ngspice(folder, "capacitance.spice", model.capacitance_deck(*deck_args))
     levels = model.level_values(model.read_printed(log, model.level_names()), vdd)
@@ -136,7 +157,7 @@ def main():
                       f"out {c_out * 1e12:.3f} pF")
 
     # charge left on vint by the reset release, with the drive
-    harness = model.HARNESS.read_text()
+    harness = model.harness_text()
     transistors = model.harness_with(top, harness)
     charges = {}
     for code, file in model.INJECTION_FILES.items():
@@ -154,10 +175,8 @@ def main():
     first, second = model.RANGE_CHANGES
     windows = {"b": (first, second - model.RANGE_GUARD),
                "a": (second, model.RANGE_STOP - model.RANGE_GUARD)}
-    lags, peaks = {}, {}
-    for name, (change, end) in windows.items():
-        lags[name] = model.settling_lag(t, array, change, end, model.GATE_BAND)
-        peaks[name] = model.excursion(t, supply, change, end)
+    lags = {name: model.settling_lag(t, array, change, end, model.GATE_BAND)
+            for name, (change, end) in windows.items()}
 
     # sink line after the bench current step
     # The sink's bias follows the iref pin directly, as the model's sink does, so its lag is the
@@ -168,17 +187,8 @@ def main():
         raise ValueError(f"the supply current leads the bench current step by "
                          f"{-tau_sink * 1e6:.3g} us")
 
-    # scale the model's kick of the sink current to the measured one of each range
-    ratio = sum(units[model.group_parameter(group, "b")] for group in model.GROUPS) / sum(
-        units[model.group_parameter(group, "a")] for group in model.GROUPS)
-    kicks = {"b": peaks["b"] / model.lag_peak(1 / ratio - 1, lags["b"], tau_sink),
-             "a": peaks["a"] / model.lag_peak(ratio - 1, lags["a"], tau_sink)}
-    if min(kicks.values()) <= 0:
-        raise ValueError(f"the sink current kicks the wrong way: {kicks}")
     progress(started, f"gate line {lags['a'] * 1e6:.3f} us into A, "
-                      f"{lags['b'] * 1e6:.3f} us into B, sink line {tau_sink * 1e6:.3f} us, "
-                      f"sink kick {peaks['b'] * 100:+.1f} % into B and "
-                      f"{peaks['a'] * 100:+.1f} % into A")
+                      f"{lags['b'] * 1e6:.3f} us into B, sink line {tau_sink * 1e6:.3f} us")
 
     # noise of the blocks at every anchor code of both ranges, then the dark frame of the
     # transistors at the compared holds
@@ -226,7 +236,6 @@ def main():
         "i_bench": units["i_bench"], "v_gate_a": units["v_gate_a"], "v_gate_b": units["v_gate_b"],
         "v_slope": units["v_slope"], "bench_exponent": units["bench_exponent"],
         "tau_gate_a": lags["a"], "tau_gate_b": lags["b"], "tau_sink": tau_sink,
-        "kick_a": kicks["a"], "kick_b": kicks["b"],
         "v_center": center, "c_int": capacitances["c_int"], "c_code": capacitances["c_code"],
         "c_volt": capacitances["c_volt"], "c_volt2": capacitances["c_volt2"],
         "c_volt3": capacitances["c_volt3"], "c_volt_code": capacitances["c_volt_code"],
@@ -238,7 +247,8 @@ def main():
         "follower_scale": model.follower_scale(drive, r_out, load_current), "v_supply": vdd,
         "k_supply": k_supply, "i_supply": units["i_supply"],
         "bench_measured": units["bench_measured"], "q_inject_0": charges[0],
-        "q_inject_15": charges[15], "c_gs": c_gs, "c_out": c_out, **sources})
+        "q_inject_15": charges[15], "c_gs": c_gs, "c_out": c_out, **sources, **trim,
+        **comparator})
 
     # keep the card for the generated model cards
     (folder / "parameters.json").write_text(json.dumps(

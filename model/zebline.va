@@ -2,9 +2,11 @@
 
 `include "disciplines.vams"
 
-module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
-    inout vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise;
-    electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise;
+module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, t3, t4, t5, t6, t7,
+               noise);
+    inout vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, t3, t4, t5, t6, t7, noise;
+    electrical vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, t3, t4, t5, t6, t7,
+               noise;
     electrical gate, sink, opening, slow1, slow2, slow3, slow4;
 
     // The defaults are nominal design values. The measured values of each corner are in the
@@ -33,12 +35,16 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
     parameter real v_slope = 0.1 from (0:inf);
     parameter real bench_exponent = 1 from (0:inf);
 
+    // trim of the reference current, relative to the nominal code, at codes 0 and 255
+    parameter integer trim_nominal = 102 from [1:254];
+    parameter real trim_low = 0.70 from (0:1);
+    parameter real trim_high = 1.45 from (1:inf);
+    parameter real k_reference = 0;
+
     // slow bias lines
     parameter real tau_gate_a = 2e-6 from (0:inf);
     parameter real tau_gate_b = 2e-6 from (0:inf);
     parameter real tau_sink = 3e-6 from (0:inf);
-    parameter real kick_a = 1;
-    parameter real kick_b = 1;
 
     // capacitance on vint
     parameter real v_center = 1.55;
@@ -178,7 +184,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
     real c_slow1, c_slow2, c_slow3, c_slow4;
     real drive, resistance, code_share, drag, line, bias;
     real overdrive, rest, conductance, opened, power_current, power_voltage;
-    real current_a, current_b, voltage_a, voltage_b;
+    real current_a, current_b, voltage_a, voltage_b, trim_code, trim;
 
     analog begin
         // read the level inputs against half the supply
@@ -190,6 +196,23 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
         bit2 = logic_level(V(b2, vss), threshold, v_smooth);
         bit3 = logic_level(V(b3, vss), threshold, v_smooth);
         unit_count = 1 + bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3;
+
+        // The trim scales the current into the reference along straight lines through the
+        // nominal code and the measured ends. It leaves the sink's bias alone. The trim's pfet
+        // output gives the reference current a supply gain, which reaches the array through the
+        // gate line's lag.
+        trim_code = logic_level(V(t0, vss), threshold, v_smooth)
+                  + 2 * logic_level(V(t1, vss), threshold, v_smooth)
+                  + 4 * logic_level(V(t2, vss), threshold, v_smooth)
+                  + 8 * logic_level(V(t3, vss), threshold, v_smooth)
+                  + 16 * logic_level(V(t4, vss), threshold, v_smooth)
+                  + 32 * logic_level(V(t5, vss), threshold, v_smooth)
+                  + 64 * logic_level(V(t6, vss), threshold, v_smooth)
+                  + 128 * logic_level(V(t7, vss), threshold, v_smooth);
+        if (trim_code < trim_nominal)
+            trim = 1 - (1 - trim_low) * (trim_nominal - trim_code) / trim_nominal;
+        else
+            trim = 1 + (trim_high - 1) * (trim_code - trim_nominal) / (255 - trim_nominal);
 
         // bench current through the reference, read as a fraction of its nominal value
         I(iref, vss) <+ i_bench * limexp((V(iref, vss) - v_gate_a - range_b * (v_gate_b - v_gate_a))
@@ -205,7 +228,8 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
         all_a = i_u_a + i_b0_a + i_b1_a + i_b2_a + i_b3_a;
         all_b = i_u_b + i_b0_b + i_b1_b + i_b2_b + i_b3_b;
         ratio = all_b / all_a;
-        target = bench * (1 - range_b * (1 - ratio));
+        target = bench * trim * (1 + k_reference * (V(vdd, vss) - v_supply))
+               * (1 - range_b * (1 - ratio));
         tau = tau_gate_a + range_b * (tau_gate_b - tau_gate_a);
 
         // The internal nodes hold each line's departure from 1 in hundredths, and their branches
@@ -219,13 +243,9 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
         line = 1 + 0.01 * V(gate, vss);
         scale = (line - ratio) / (1 - ratio);
 
-        // The sink bias comes from the ibias leg, which has four times the units in range B on the
-        // lagging gate line, so a range change kicks the sink current before it settles. The
-        // kick is scaled to the measured one of each range, because the reference gate that the
-        // leg sits on moves faster than the array's.
-        I(sink) <+ V(sink, vss) - 100 * (bench - 1 + (kick_a + range_b * (kick_b - kick_a))
-                                              * (line * (1 + range_b * (1 / ratio - 1)) - bench))
-                       + tau_sink * ddt(V(sink, vss));
+        // The sink's bias comes from the bench current before the trim, so neither the trim nor
+        // the range reaches it.
+        I(sink) <+ V(sink, vss) - 100 * (bench - 1) + tau_sink * ddt(V(sink, vss));
         bias = 1 + 0.01 * V(sink, vss);
 
         // sum the selected groups, each interpolated between its two range currents
@@ -328,5 +348,61 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, noise);
         power_voltage = voltage_a + range_b * (voltage_b - voltage_a) + 1e-60;
         I(vint, vss) <+ V(noise, vss) * sqrt(power_current / (2 * noise_step));
         I(out, vss) <+ V(noise, vss) * sqrt(power_voltage / (2 * noise_step)) / resistance;
+    end
+endmodule
+
+module zebline_calcomp(vdd, vss, out, vcal_hi, vcal_lo, cal_en, cal_az, cal_sel0, cal_sel1, cal_trip);
+    inout vdd, vss, out, vcal_hi, vcal_lo, cal_en, cal_az, cal_sel0, cal_sel1, cal_trip;
+    electrical vdd, vss, out, vcal_hi, vcal_lo, cal_en, cal_az, cal_sel0, cal_sel1, cal_trip;
+    electrical hold, trip;
+
+    // span gain, threshold offset after an auto-zero, delay and droop of the held level
+    parameter real span_gain = 1 from (0:inf);
+    parameter real offset = 0;
+    parameter real delay = 20e-9 from (0:inf);
+    parameter real droop = 0;
+    parameter real i_on = 0 from [0:inf);
+    parameter real tau_track = 20e-9 from (0:inf);
+    parameter real v_sharp = 0.2e-3 from (0:inf);
+    parameter real v_smooth = 0.25 from (0:inf);
+
+    analog function real logic_level;
+        input value, center, width;
+        real value, center, width, x;
+        begin
+            x = (value - center) / (2 * width) + 0.5;
+            if (x <= 0)
+                logic_level = 0;
+            else if (x >= 1)
+                logic_level = 1;
+            else
+                logic_level = x * x * x * (10 + x * (6 * x - 15));
+        end
+    endfunction
+
+    real half, enabled, zeroing, quarter, others, threshold, decision;
+
+    analog begin
+        half = 0.5 * V(vdd, vss);
+        enabled = logic_level(V(cal_en, vss), half, v_smooth);
+        zeroing = logic_level(V(cal_az, vss), half, v_smooth);
+        quarter = logic_level(V(cal_sel0, vss), half, v_smooth);
+        others = logic_level(V(cal_sel1, vss), half, v_smooth);
+
+        // The held level tracks out while the auto-zero switches are closed and drifts at the
+        // droop rate once they open. Like the ramp model's internal nodes it runs to ground, and
+        // a leak of a 20 s time constant gives it an operating point with the switches open.
+        I(hold) <+ tau_track * ddt(V(hold)) + (zeroing + 1e-9) * (V(hold) - V(out))
+                 - (1 - zeroing) * droop * tau_track;
+
+        // switched quarters move the threshold below the held level
+        threshold = V(hold) + offset
+                  - span_gain * V(vcal_hi, vcal_lo) * (quarter + 3 * others) / 4;
+        decision = enabled * 0.5 * (1 + tanh((threshold - V(out)) / v_sharp));
+
+        // The output follows the decision through one lag whose half-way time is the delay.
+        I(trip) <+ V(trip) - decision + delay / ln(2) * ddt(V(trip));
+        V(cal_trip, vss) <+ V(vdd, vss) * V(trip);
+        I(vdd, vss) <+ enabled * i_on;
     end
 endmodule

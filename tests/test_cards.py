@@ -419,9 +419,9 @@ def fine_row(folder, card, osdi, vdd, code, step):
     inside the record, refused on any simulator error or a short record."""
     name = f"fine_{code}_{step * 1e10:.0f}"
     dut = "\n".join([f".include {card}", f".subckt zebline {' '.join(model.top_ports())}",
-                     f"Xmacro vdd vss iref rst b0 b1 b2 b3 rng out vint {cards.NOISY_NAME}",
+                     f"Xmacro {' '.join(model.MODEL_PORTS)} {cards.NOISY_NAME}",
                      ".ends zebline"])
-    harness = model.harness_with(dut, model.HARNESS.read_text())
+    harness = model.harness_with(dut, model.harness_text())
     deck = model.row_deck(f"Zebline card at a {step * 1e9:g} ns step", harness,
                           [f".param vdd={vdd:g}"], code=code, rows=2, osdi=osdi,
                           file=f"{name}.dat", step=step, seed=model.NOISE_SEED)

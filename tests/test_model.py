@@ -30,10 +30,11 @@ def neutral():
     parameters.update({
         "i_bench": 1.56e-6, "v_gate_a": 0.82, "v_gate_b": 0.67, "v_slope": 0.14,
         "bench_exponent": 1.0, "tau_gate_a": 2.8e-6, "tau_gate_b": 1.9e-6, "tau_sink": 2.8e-6,
-        "kick_a": 1.0, "kick_b": 1.0, "v_center": 1.55, "c_int": 51.3e-12, "r_reset": 700.0,
+        "v_center": 1.55, "c_int": 51.3e-12, "r_reset": 700.0,
         "gain": 0.994, "offset": -0.571, "r_out": 250.0, "v_supply": 1.8, "i_supply": 200e-6,
         "bench_measured": 1.0, "reset_knee": 1e3, "follower_q": 200e-6, "follower_on": 0.1,
-        "follower_knee": 0.08})
+        "follower_knee": 0.08, "trim_low": 0.7, "trim_high": 1.45,
+        "comparator_span_gain": 1.0, "comparator_delay": 45e-9})
     parameters["follower_scale"] = model.follower_scale(parameters, 250.0, 25e-6)
     parameters.update(noisy(0.0, 0.0))
     for index, tau in enumerate(model.SLOW_TIMES, 1):
@@ -489,25 +490,6 @@ def test_settling_lag_refuses_a_step_inside_its_band():
         model.settling_lag(t, y, 1e-6, 31e-6, 0.0025)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_excursion_keeps_its_sign(sign):
-    t = np.linspace(0, 30e-6, 3001)
-    y = 200e-6 * (1 + sign * 0.3 * t / 2e-6 * np.exp(1 - t / 2e-6))
-    assert model.excursion(t, y, 0.0, 30e-6) == approx(sign * 0.3, rel=1e-3)
-
-
-def test_lag_peak_of_a_decay_through_a_lag():
-    t = np.linspace(0, 40e-6, 400001)
-    first, second = 1.9e-6, 2.8e-6
-    response = 3 * first / (first - second) * (np.exp(-t / first) - np.exp(-t / second))
-    assert model.lag_peak(3, first, second) == approx(response.max(), rel=1e-6)
-    assert model.lag_peak(-0.75, 2.8e-6, 2.8e-6) == approx(-0.75 / math.e)
-    with pytest.raises(ValueError):
-        model.lag_peak(3, 0, 2.8e-6)
-
-
-# injected charge
-
 def write_injection(path, charge, steady=6.24e-6, delay=2e-9):
     t = np.arange(0.9e-6, 1.4e-6, 0.02e-9)
     fall = 1e-6
@@ -618,7 +600,7 @@ def test_subckt_text_refuses_a_missing_subckt():
 
 
 def test_harness_refuses_a_second_include():
-    harness = model.HARNESS.read_text() + ".include ../cells/zebline.spice\n"
+    harness = model.harness_text() + ".include ../cells/zebline.spice\n"
     with pytest.raises(ValueError):
         model.harness_with(".subckt zebline\n.ends zebline\n", harness)
 
@@ -782,7 +764,7 @@ def run_model(folder, parameters, code=15, range_b=False, edit=None, rows=1, noi
     require_tools()
     osdi = model.compile_model(folder / "zebline.osdi")
     harness = model.harness_with(model.model_dut(parameters, noise=noise),
-                                 model.HARNESS.read_text())
+                                 model.harness_text())
     deck = model.row_deck("Zebline model test row", harness, [".param vdd=1.8"], code=code,
                           range_b=range_b, osdi=osdi, rows=rows, file=file,
                           seed=model.NOISE_SEED if noise else None)
@@ -956,8 +938,7 @@ def range_change(deck):
 
 
 def test_model_takes_a_range_change_over_its_gate_line(tmp_path):
-    calm = dict(PARAMETERS, kick_a=0.0, kick_b=0.0)
-    data = run_model(tmp_path, calm, 15, edit=range_change)
+    data = run_model(tmp_path, PARAMETERS, 15, edit=range_change)
     slopes = [slope_and_fall(data, index)[0] for index in range(3)]
     range_a = -PARAMETERS["gain"] * 6240e-9 * BENCH_FACTOR / PARAMETERS["c_int"]
     assert slopes[0] == approx(range_a, rel=2e-4)
@@ -970,18 +951,6 @@ def test_model_takes_a_range_change_over_its_gate_line(tmp_path):
     slope = range_a / 4 + (range_a - range_a / 4) * share
     out = np.concatenate(([0], np.cumsum(0.5 * (slope[1:] + slope[:-1]) * np.diff(t))))
     assert slopes[1] == approx(measure.slope(t, out, 8e-6), rel=0.01)
-
-
-def test_model_kicks_the_sink_on_a_range_change(tmp_path):
-    kicked = run_model(tmp_path, PARAMETERS, 15, edit=range_change, file="kicked.dat")
-    calm = run_model(tmp_path, dict(PARAMETERS, kick_b=0.0), 15, edit=range_change,
-                     file="calm.dat")
-
-    # more sink current pulls out down before the row starts, and none of it stays
-    early = [bench.value_at(data["time"], data["v(out)"], 7.9e-6) for data in (kicked, calm)]
-    late = [bench.value_at(data["time"], data["v(out)"], 39.9e-6) for data in (kicked, calm)]
-    assert early[0] < early[1] - 5e-3
-    assert late[0] == approx(late[1], abs=5e-5)
 
 
 def test_model_starts_its_bias_lines_from_the_supply_ramp(tmp_path):
@@ -1004,7 +973,7 @@ def test_model_noise_matches_its_densities(tmp_path):
     require_tools()
     osdi = model.compile_model(tmp_path / "zebline.osdi")
     harness = model.harness_with(model.model_dut(noisy(1.7e-12, 3.4e-9, PARAMETERS)),
-                                 model.HARNESS.read_text())
+                                 model.harness_text())
     model.run_ngspice(tmp_path, "hold.spice", model.hold_deck("Zebline model test hold", harness,
                                                               [".param vdd=1.8"], osdi))
     data = model.read_record(tmp_path / model.HOLD_FILE, ["v(out)"])

@@ -1,8 +1,10 @@
 # Verilog-A model parameters and decks
 
 import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -57,11 +59,21 @@ GATE_BAND = 0.0025
 MODEL_CODE = 7
 RANGES = ("a", "b")
 
-# The model holds at the nominal trim, so the blocks are measured there and its wrapper in the
-# harness leaves the trim pins open.
-MODEL_PORTS = ("vdd", "vss", "iref", "rst", "b0", "b1", "b2", "b3", "rng", "out", "vint")
+# The blocks are measured at the nominal trim, and the model scales the reference current by the
+# trim along lines through the ends measured at codes 0 and 255.
 TRIM_CODE = 102
 TRIM_BITS = 8
+TRIM_ENDS = (0, 255)
+TRIM_PORTS = tuple(f"t{bit}" for bit in range(TRIM_BITS))
+CALCOMP_PORTS = ("out", "vcal_hi", "vcal_lo", "cal_en", "cal_az", "cal_sel0", "cal_sel1",
+                 "cal_trip")
+MODEL_PORTS = ("vdd", "vss", "iref", "rst", "b0", "b1", "b2", "b3", "rng", "out", "vint",
+               "vcal_hi", "vcal_lo", *TRIM_PORTS, "cal_en", "cal_az", "cal_sel0", "cal_sel1",
+               "cal_trip")
+CALCOMP_NAME = "zebline_calcomp_model"
+
+# comparator parameters of the card, as the model's names with a prefix
+CALCOMP_PARAMETERS = ("span_gain", "offset", "delay", "droop", "i_on")
 GROUPS = ("u", "0", "1", "2", "3")
 
 # Noise sources of the wrapper hold each value for NOISE_STEP, the ramp's largest time step.
@@ -101,12 +113,13 @@ GROUP_PARAMETERS = tuple(f"i_{'u' if group == 'u' else 'b' + group}_{name}"
 PARAMETERS = GROUP_PARAMETERS + (
     "lambda_a", "lambda_b", "i_leak", "g_leak",
     "i_bench", "v_gate_a", "v_gate_b", "v_slope", "bench_exponent",
-    "tau_gate_a", "tau_gate_b", "tau_sink", "kick_a", "kick_b",
+    "tau_gate_a", "tau_gate_b", "tau_sink",
     "v_center", "c_int", "c_code", "c_volt", "c_volt2", "c_volt3", "c_volt_code",
     "c_volt2_code", "c_volt3_code", *SLOW_PARAMETERS, *DRAG_PARAMETERS, "c_supply", "r_reset",
     "reset_knee", "gain", "offset", "follower_square", "follower_cube", "r_out", "r_out_slope",
     "follower_q", "follower_on", "follower_knee", "follower_scale", "v_supply", "k_supply",
-    "i_supply", "bench_measured", "q_inject_0", "q_inject_15", "c_gs", "c_out")
+    "i_supply", "bench_measured", "q_inject_0", "q_inject_15", "c_gs", "c_out", "trim_low",
+    "trim_high", "k_reference") + tuple(f"comparator_{name}" for name in CALCOMP_PARAMETERS)
 
 # Noise densities are measured at these codes of both ranges, and the model takes the power
 # between them along a parabola in the number of units.
@@ -128,8 +141,6 @@ FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
     ("tau_gate_a_us", "tau_gate_a", 1e6),
     ("tau_gate_b_us", "tau_gate_b", 1e6),
     ("tau_sink_us", "tau_sink", 1e6),
-    ("kick_a", "kick_a", 1),
-    ("kick_b", "kick_b", 1),
     ("v_center_mv", "v_center", 1e3),
     ("c_int_pf", "c_int", 1e12),
     ("c_code_ff", "c_code", 1e15),
@@ -163,6 +174,14 @@ FIGURES = tuple((f"{name}_na", name, 1e9) for name in GROUP_PARAMETERS) + (
     ("q_inject_15_fc", "q_inject_15", 1e15),
     ("c_gs_pf", "c_gs", 1e12),
     ("c_out_pf", "c_out", 1e12),
+    ("trim_low", "trim_low", 1),
+    ("trim_high", "trim_high", 1),
+    ("k_reference_pct_per_v", "k_reference", 100),
+    ("comparator_span_gain", "comparator_span_gain", 1),
+    ("comparator_offset_mv", "comparator_offset", 1e3),
+    ("comparator_delay_ns", "comparator_delay", 1e9),
+    ("comparator_droop_mv_per_ms", "comparator_droop", 1),
+    ("comparator_i_on_ua", "comparator_i_on", 1e6),
     *((f"{name}_fa", name, 1e15) for name in NOISE_PARAMETERS if "current" in name),
     *((f"{name}_nv", name, 1e9) for name in NOISE_PARAMETERS if "voltage" in name),
 )
@@ -291,7 +310,7 @@ def steer_groups(groups):
     return levels
 
 
-def blocks_bench(ports, vdd, hold):
+def blocks_bench(ports, vdd, hold, trim_sources=False):
     """Sources, bench current and load around the blocks, vint held by Vhold at hold volts.
 
     The bench current comes from its own supply vref, scaled by the voltage of Vscale, so the
@@ -318,6 +337,10 @@ def blocks_bench(ports, vdd, hold):
         lines.append(f"V{net} {net}_source 0 0")
         lines.append(f"R{net} {net}_source {net} 1k")
     trim = trim_levels()
+    if trim_sources:
+        lines += ["", "* trim pins at the nominal code"]
+        lines += [f"V{port} {port} 0 {{{node}}}".replace("{vss}", "0") for port, node in trim.items()]
+        trim = {port: port for port in trim}
     nodes = [port if port in ("vdd", "vss", "iref", "out", "vint") or port in drive
              else trim.get(port, "vss") for port in ports]
     lines += ["", "* blocks without the drive", f"Xblocks {' '.join(nodes)} {BLOCKS_NAME}", ""]
@@ -361,6 +384,86 @@ def unit_names():
 
 def step_name(step):
     return f"{round(step * 100):d}"
+
+
+# supply step of the reference current's supply gain
+SUPPLY_STEP = 0.01
+
+
+def trim_deck(header, netlist, blocks, ports, vdd):
+    """Deck of the current of every group in range A, vint held, at the nominal trim and at the
+    trim's ends, and at the nominal trim with the supply SUPPLY_STEP higher."""
+    lines = deck_head("Zebline model trim", header, netlist, blocks)
+    lines += blocks_bench(ports, vdd, vdd - CENTER_DROP, trim_sources=True)
+    lines += control_head(["vhold#branch"])
+    lines += ramp_state(False, GROUPS, vdd)
+    for code in (TRIM_CODE, *TRIM_ENDS):
+        levels = trim_levels(code)
+        lines += [f"alter V{port} dc = {vdd if node == 'vdd' else 0:.6f}"
+                  for port, node in levels.items()]
+        lines += ["op"] + print_op(f"trim_{code}", "-i(vhold)")
+
+    # raise the supply by SUPPLY_STEP at the nominal code
+    lines += [f"alter V{port} dc = {vdd if node == 'vdd' else 0:.6f}"
+              for port, node in trim_levels(TRIM_CODE).items()]
+    lines += [f"alter Vdd dc = {vdd + SUPPLY_STEP:.6f}", "op"]
+    lines += print_op(f"trim_{TRIM_CODE}_supply", "-i(vhold)")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_names():
+    return [f"trim_{code}" for code in (TRIM_CODE, *TRIM_ENDS)] + [f"trim_{TRIM_CODE}_supply"]
+
+
+def trim_parameters(values):
+    """trim_low and trim_high, the array current at codes 0 and 255 over the nominal code's."""
+    nominal = values[f"trim_{TRIM_CODE}"]
+    if nominal <= 0:
+        raise ValueError(f"the array carries {nominal:.4g} A at the nominal trim")
+    low, high = (values[f"trim_{code}"] / nominal for code in TRIM_ENDS)
+    if not 0 < low < 1 < high:
+        raise ValueError(f"the trim's ends lie at {low:.4g} and {high:.4g} of its nominal current")
+    supply = (values[f"trim_{TRIM_CODE}_supply"] / nominal - 1) / SUPPLY_STEP
+    return {"trim_low": low, "trim_high": high, "k_reference": supply}
+
+
+CALCOMP_BENCHES = ("calcomp_span", "calcomp_droop")
+CALCOMP_HOLD = 10e-6
+SPAN = 262.5e-3
+FIRST_CROSSING = 87.5e-3
+
+
+def calcomp_deck(deck_text, includes):
+    """A comparator bench with its include of the cell replaced by includes."""
+    lines = deck_text.splitlines()
+    hits = [index for index, line in enumerate(lines)
+            if re.match(r"(?i)^\s*\.include\s+\S*zebline_calcomp\.spice\s*$", line)]
+    if len(hits) != 1:
+        raise ValueError(f"the comparator bench includes the cell {len(hits)} times, not once")
+    return "\n".join(lines[:hits[0]] + includes + lines[hits[0] + 1:]) + "\n"
+
+
+def calcomp_parameters(figures):
+    """Comparator parameters of the card from the span and droop benches' figures.
+
+    The offset is the first trip's level less its ideal 87.5 mV below the auto-zero level, and the
+    model puts its threshold at span_gain x 87.5 mV below that level, so the difference is added.
+    """
+    names = ("span_mv", "offset_mv", "delay_ns", "supply_on_ua", "droop_mv")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"the comparator benches printed no {', '.join(missing)}")
+    span_gain = figures["span_mv"] * 1e-3 / SPAN
+    if not 0.5 < span_gain < 1.5:
+        raise ValueError(f"the comparator's span is {figures['span_mv']:.4g} mV")
+    if figures["delay_ns"] <= 0:
+        raise ValueError(f"the comparator's delay is {figures['delay_ns']:.4g} ns")
+    return {"comparator_span_gain": span_gain,
+            "comparator_offset": figures["offset_mv"] * 1e-3 - FIRST_CROSSING * (1 - span_gain),
+            "comparator_delay": figures["delay_ns"] * 1e-9,
+            "comparator_droop": figures["droop_mv"] * 1e-3 / CALCOMP_HOLD,
+            "comparator_i_on": figures["supply_on_ua"] * 1e-6}
 
 
 def unit_deck(header, netlist, blocks, ports, vdd):
@@ -852,6 +955,19 @@ def range_deck(header, netlist, blocks, ports, vdd):
     return "\n".join(lines) + "\n"
 
 
+def harness_text(path=HARNESS):
+    """The testbench harness with its includes of other benches/ files written out in place."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(?i)\s*\.include\s+(\w+\.spice)\s*", line)
+        if match and (path.parent / match.group(1)).is_file():
+            lines += harness_text(path.parent / match.group(1)).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def harness_with(dut_text, harness_text):
     """The testbench harness with its include of the top cell replaced by dut_text."""
     lines = harness_text.splitlines()
@@ -987,7 +1103,8 @@ def hold_deck(title, harness, includes, osdi, duration=NOISE_HOLD, seed=NOISE_SE
 
 
 def model_subckt(parameters, noise=True, name="zebline", ports=MODEL_PORTS):
-    """A subcircuit NAME with the given ports that holds the Verilog-A model and its card.
+    """A subcircuit NAME with the given ports that holds the Verilog-A models of the ramp and of the
+    calibration comparator, with their cards.
 
     Ports beyond the model's own are left open inside.
 
@@ -1007,19 +1124,24 @@ def model_subckt(parameters, noise=True, name="zebline", ports=MODEL_PORTS):
     for key in NOISE_PARAMETERS:
         if values.get(key, 0) < 0:
             raise ValueError(f"{key} must not be negative, got {values[key]}")
-    card = " ".join(f"{key}={values[key]:.9g}" for key in names)
+    ramp = [key for key in names if not key.startswith("comparator_")]
+    card = " ".join(f"{key}={values[key]:.9g}" for key in ramp)
     card += f" noise_step={NOISE_STEP:g}"
+    comparator = " ".join(f"{key}={values['comparator_' + key]:.9g}" for key in CALCOMP_PARAMETERS)
     model_name = MODEL_NAME
     missing = [port for port in MODEL_PORTS if port not in ports]
     if missing:
         raise ValueError(f"the wrapper lacks the model's ports {' '.join(missing)}")
+    pins = "vdd vss iref rst b0 b1 b2 b3 rng out vint " + " ".join(TRIM_PORTS)
     lines = [f".subckt {name} {' '.join(ports)}"]
     if noise:
-        lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint noise {model_name}",
+        lines += [f"Nmodel {pins} noise {model_name}",
                   f"Vnoise noise vss dc 0 trrandom(2 {NOISE_STEP:g} {NOISE_DELAY:g} 1 0)"]
     else:
-        lines += [f"Nmodel vdd vss iref rst b0 b1 b2 b3 rng out vint vss {model_name}"]
-    lines += [f".model {model_name} zebline {card}", f".ends {name}"]
+        lines += [f"Nmodel {pins} vss {model_name}"]
+    lines += [f"Ncal vdd vss {' '.join(CALCOMP_PORTS)} {CALCOMP_NAME}"]
+    lines += [f".model {model_name} zebline {card}",
+              f".model {CALCOMP_NAME} zebline_calcomp {comparator}", f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -1061,6 +1183,25 @@ def run_ngspice(folder, deck_name, deck_text):
     if error:
         raise ValueError(f"ngspice reported '{error}' on {deck_name}")
     return text
+
+
+def run_post(module, folder):
+    """Figures that a bench's post script prints from the records in folder."""
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, capture_output=True,
+                            text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    if result.returncode != 0:
+        reason = (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise ValueError(f"{module} printed no figure: {reason}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            if match.group(1) in figures:
+                raise ValueError(f"{module} printed {match.group(1)} twice")
+            figures[match.group(1)] = measure._number(match.group(2), match.group(1))
+    if not figures:
+        raise ValueError(f"{module} printed no figure")
+    return figures
 
 
 def compile_model(destination, source=SOURCE):
@@ -1328,34 +1469,6 @@ def response_times(t, y, change, end):
     if integral == 0:
         raise ValueError("the response has no area")
     return integral / (before - final), float(np.trapezoid(times * excess, times)) / integral
-
-
-def excursion(t, y, change, end):
-    """Largest departure of y after change from its level at end, over that level."""
-    t, y = measure._trace(t, y, "t", "y")
-    if not t[0] <= change < end <= t[-1]:
-        raise ValueError(f"the window {change:.6g} to {end:.6g} s lies outside the record")
-    final = float(np.interp(end, t, y))
-    if final == 0:
-        raise ValueError("the response ends at zero")
-    inside = (t >= change) & (t <= end)
-    departure = y[inside] - final
-    return float(departure[int(np.argmax(np.abs(departure)))]) / final
-
-
-def lag_peak(amplitude, tau_input, tau_lag):
-    """Extremum of a first-order lag of tau_lag driven by amplitude exp(-t / tau_input)."""
-    amplitude = measure._number(amplitude, "amplitude")
-    tau_input = measure._number(tau_input, "input time constant")
-    tau_lag = measure._number(tau_lag, "lag time constant")
-    if tau_input <= 0 or tau_lag <= 0:
-        raise ValueError("time constants must be positive")
-    if abs(tau_input - tau_lag) < 1e-6 * tau_lag:
-        return amplitude / math.e
-    ratio = tau_input / tau_lag
-    peak = math.log(ratio) * tau_input * tau_lag / (tau_input - tau_lag)
-    return amplitude * tau_input / (tau_input - tau_lag) * (
-        math.exp(-peak / tau_input) - math.exp(-peak / tau_lag))
 
 
 def settling_lag(t, y, change, end, band):

@@ -191,7 +191,7 @@ def run_code(folder, corner, parameters, vdd, range_name, code, osdi):
     """One row of a code on the model without noise, with its slope and INL, or its reason."""
     name = f"code_{range_name.lower()}_{code}"
     harness = model.harness_with(model.model_dut(parameters, noise=False),
-                                 model.HARNESS.read_text())
+                                 model.harness_text())
     deck = model.row_deck(f"Zebline model record, range {range_name}, code {code}", harness,
                           [f".param vdd={vdd:.6g}"], code=code, range_b=range_name == "B",
                           osdi=osdi, file=f"{name}.dat")
@@ -212,7 +212,7 @@ def run_code(folder, corner, parameters, vdd, range_name, code, osdi):
 def run_noise(folder, corner, parameters, vdd, range_name, rows, osdi):
     """Consecutive rows of code 15 on the model with its seeded noise."""
     name = f"noise_{range_name.lower()}"
-    harness = model.harness_with(model.model_dut(parameters), model.HARNESS.read_text())
+    harness = model.harness_with(model.model_dut(parameters), model.harness_text())
     deck = model.row_deck(f"Zebline model record, range {range_name}, noise", harness,
                           [f".param vdd={vdd:.6g}"], code=NOISE_CODE, range_b=range_name == "B",
                           rows=rows, osdi=osdi, file=f"{name}.dat", seed=model.NOISE_SEED)

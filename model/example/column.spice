@@ -9,11 +9,28 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * ramp generator with its seeded noise
-Xramp vdd vss iref rst b0 b1 b2 b3 rng out vint zebline_noisy
+Xramp vdd vss iref rst b0 b1 b2 b3 rng out vint vcal_hi vcal_lo t0 t1 t2 t3 t4 t5 t6 t7
++ cal_en cal_az cal_sel0 cal_sel1 cal_trip zebline_noisy
 .options seed=1
 
 * bench current into iref
 Iref vdd iref 1.56u
+
+* trim at its nominal code 102 and the calibration comparator off
+Vt0 t0 0 0
+Vt1 t1 0 {vdd}
+Vt2 t2 0 {vdd}
+Vt3 t3 0 0
+Vt4 t4 0 0
+Vt5 t5 0 {vdd}
+Vt6 t6 0 {vdd}
+Vt7 t7 0 0
+Vcal_en cal_en 0 0
+Vcal_az cal_az 0 0
+Vcal_sel0 cal_sel0 0 0
+Vcal_sel1 cal_sel1 0 0
+Vcal_hi vcal_hi 0 0.6
+Vcal_lo vcal_lo 0 0.25
 
 * reset, code 15 and range A through 1 kOhm
 Vrst rst_source 0 PULSE({vdd} 0 1u 1n 1n 4u 5u)
