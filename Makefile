@@ -67,10 +67,12 @@ $(OSDI): model/zebline.va
 
 rtl: $(VVP)
 
-$(VVP): rtl/zebline_seq.sv rtl/zebline_holds.svh
-	@echo "rtl: compiling the sequencer for Icarus into $@, under a second"
+RTL = rtl/zebline_seq.sv rtl/zebline_gate_model.sv
+
+$(VVP): $(RTL) rtl/zebline_holds.svh
+	@echo "rtl: compiling the sequencer and its clock gate model for Icarus into $@, under a second"
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Irtl -o $@ rtl/zebline_seq.sv
+	iverilog -g2012 -Irtl -s zebline_seq -o $@ $(RTL)
 
 logic: $(PACKAGES)
 	$(PYTHON) -m benches.logic

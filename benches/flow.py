@@ -22,9 +22,10 @@ WORK = ROOT / "build" / "flow"
 CORES = 2
 DESIGN = "zebline_seq"
 
-# Record ten steady rows of the routed netlist for the power figure.
+# Record ten steady rows of the routed netlist, and a calibration, for the power figures.
 ACTIVITY_TOP = "zebline_seq_activity_tb"
 ACTIVITY_ROWS = 10
+ACTIVITY_MODES = ["rows", "calibration"]
 ROW_CYCLES = 250
 CLOCK_PERIOD = 20e-9
 VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
@@ -242,6 +243,17 @@ def vcd_span(text):
     return (times[-1] - times[0]) * int(scale.group(1)) * VCD_UNITS[scale.group(2)]
 
 
+def calibration_cycles(text):
+    """Clock cycles of a recorded calibration, which must end without an error."""
+    counts = read_counts(text, ["calibration_cycles", "cal_done", "cal_err"])
+    if counts["cal_done"] != 1 or counts["cal_err"] != 0:
+        raise FlowError(f"the recorded calibration ends with cal_done {counts['cal_done']} and "
+                        f"cal_err {counts['cal_err']}")
+    if counts["calibration_cycles"] == 0:
+        raise FlowError("the recorded calibration holds no cycle")
+    return counts["calibration_cycles"]
+
+
 def check_activity(text):
     """Pins annotated from the gate-level record, which must reach every pin."""
     warnings = re.findall(r"^\[WARNING STA-145\d\].*$", text, re.MULTILINE)
@@ -406,11 +418,14 @@ def check_gds(source, deck, folder):
     return gds_drc_count(read_file(report), top)
 
 
-def record_activity(sources, folder, includes=()):
-    """Record ten steady rows of the sources as a VCD in Icarus, with zero cell delays."""
+def record_activity(sources, folder, includes=(), mode="rows"):
+    """Record ten steady rows, or the power-up calibration, of the sources as a VCD in Icarus,
+    with zero cell delays."""
+    if mode not in ACTIVITY_MODES:
+        raise FlowError(f"no activity record of {mode}")
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{ACTIVITY_TOP}.vvp"
-    record = folder / f"{ACTIVITY_TOP}.vcd"
+    record = folder / f"{ACTIVITY_TOP}_{mode}.vcd"
     for path in [program, record]:
         path.unlink(missing_ok=True)
 
@@ -420,16 +435,20 @@ def record_activity(sources, folder, includes=()):
                *[str(read_path(path)) for path in sources], str(ACTIVITY_BENCH)]
     run_logged(command, folder / "iverilog.log", "iverilog")
 
-    # run to ten rows after the power-up hold
-    text = run_logged(["vvp", "-n", str(program), f"+vcd={record}"], folder / "vvp.log", "vvp")
-    counts = read_counts(text, ["ramps", "row_ends"])
-    if counts != {"ramps": ACTIVITY_ROWS, "row_ends": ACTIVITY_ROWS}:
-        raise FlowError(f"the activity record holds {counts['ramps']} ramps and "
-                        f"{counts['row_ends']} row ends, not {ACTIVITY_ROWS}")
+    # run to ten rows after the power-up hold, or through the calibration that follows it
+    text = run_logged(["vvp", "-n", str(program), f"+vcd={record}", f"+mode={mode}"],
+                      folder / f"vvp_{mode}.log", "vvp")
+    if mode == "rows":
+        counts = read_counts(text, ["ramps", "row_ends"])
+        if counts != {"ramps": ACTIVITY_ROWS, "row_ends": ACTIVITY_ROWS}:
+            raise FlowError(f"the activity record holds {counts['ramps']} ramps and "
+                            f"{counts['row_ends']} row ends, not {ACTIVITY_ROWS}")
+        expected = ACTIVITY_ROWS * ROW_CYCLES * CLOCK_PERIOD
+    else:
+        expected = calibration_cycles(text) * CLOCK_PERIOD
 
-    # the record must span the rows exactly, because OpenSTA divides by its span
+    # the record must span its cycles exactly, because OpenSTA divides by its span
     span = vcd_span(read_file(record))
-    expected = ACTIVITY_ROWS * ROW_CYCLES * CLOCK_PERIOD
     if abs(span - expected) > 1e-6 * expected:
         raise FlowError(f"the activity record spans {span * 1e6:g} us, not {expected * 1e6:g} us")
     return record
@@ -487,20 +506,23 @@ def main():
     estimate = total_power_uw(run_session("power", settings[LIBRARIES["typical"]], results,
                                           "typical"))
 
-    # take power from a gate-level record of ten rows
-    progress(f"recording {ACTIVITY_ROWS} rows of the routed netlist in Icarus")
-    record = record_activity([*settings["ZEBLINE_CELL_MODELS"].split(), results / "6_final.v"],
-                             WORK / "activity")
-    progress("power at the typical library from the recorded activity")
-    text = run_session("activity", settings[LIBRARIES["typical"]], results, "activity",
-                       ZEBLINE_VCD=str(record), ZEBLINE_VCD_SCOPE=f"{ACTIVITY_TOP}/dut")
-    progress(f"the record annotated {check_activity(text)} pins")
-    recorded = total_power_uw(text)
+    # take power from gate-level records of ten rows and of a calibration
+    recorded = {}
+    for mode, session_name in zip(ACTIVITY_MODES, ["activity", "calibrating"]):
+        progress(f"recording the {mode} of the routed netlist in Icarus")
+        record = record_activity([*settings["ZEBLINE_CELL_MODELS"].split(),
+                                  results / "6_final.v"], WORK / "activity", mode=mode)
+        progress(f"power at the typical library from the recorded {mode}")
+        text = run_session("activity", settings[LIBRARIES["typical"]], results, session_name,
+                           ZEBLINE_VCD=str(record), ZEBLINE_VCD_SCOPE=f"{ACTIVITY_TOP}/dut")
+        progress(f"the record annotated {check_activity(text)} pins")
+        recorded[mode] = total_power_uw(text)
 
     figures = summarize(route_count, sessions)
     figures["gds_drc_errors"] = gds_errors
     figures["power_estimate_uw"] = estimate
-    figures["power_vcd_uw"] = recorded
+    figures["power_vcd_uw"] = recorded["rows"]
+    figures["power_calibrating_uw"] = recorded["calibration"]
     progress("flow bench done")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

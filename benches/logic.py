@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["rtl/zebline_seq.sv"]
+RTL = ["rtl/zebline_seq.sv", "rtl/zebline_gate_model.sv"]
 TESTBENCHES = [
     (["failures"], "zebline_seq_tb",
      ["benches/logic/zebline_macro_model.sv", "benches/logic/zebline_seq_tb.sv"]),

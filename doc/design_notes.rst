@@ -214,3 +214,38 @@ Sequencer changed the code as rst rose
 --------------------------------------
 
 The drive steers the array by b3 to b0 at once while rst is low, so the code may change only while rst is high. The sequencer loaded code_in on every edge that left rst high, the edge that raises it included, and applied a pending range there too, so the code and the range reached the macro together with the rise of rst. In the code timing bench a code change at the same instant as the rise grew the end of the previous row on vint by 15 uV at ff_1v98_85c, and a change in the middle of a row stepped vint by up to 4.6 mV. The sequencer now raises rst alone on the edge that ends or cuts a ramp, and changes the code and the range only on a later edge, so a range change after a ramp starts its hold one edge later. The logic bench fails a code or range change on an edge that raises rst or while rst is low, and the planted reset-count fault was moved to the new ramp-end branch.
+
+Start-up slope calibration in the sequencer
+===========================================
+
+The notes below were met while the calibration state was added to rtl/zebline_seq.sv. Each names its run.
+
+Half-cycle path through the trip counts
+---------------------------------------
+
+The first calibration logic summed the rising-edge and falling-edge trip counts, took the first row's sum from it and compared the difference with the target on the rising edge that ended the second row. The falling count changes on the falling edge, so that adder, subtractor and comparator had half a cycle, and the flow bench (`signoff sim signoff/zebline.toml flow -j 2 --out build/seq_flow`, routed layout) gave a worst setup slack of 0.48 ns at the slow corner, from falling_count[0] to keep. A row now ends one rising edge later, on the fourth after the trip, and a register on the rising edge holds a copy of the falling count, so the sum starts from registers of one edge and has a whole cycle. The latency is the same in both rows of a pair and cancels in the difference. The worst setup slack is then 4.12 ns, on the recovery of rst_n at the falling-edge flops.
+
+Clock tree of the largest buffers
+---------------------------------
+
+With the gated clock the flow's clock tree synthesis chose sky130_fd_sc_hd__clkbuf_16 for every buffer: 14 of them, three in series as delay before the free flops to balance the deeper gated tree. In the same flow bench the sequencer took 179.0 uW over ten steady rows with the calibration idle and 371.7 uW during a calibration, 66 % of the idle figure in the clock network. The flow now lists clkbuf_2 and clkbuf_4 for the trees (CTS_BUF_LIST in flow/config.mk), which gave 115.8 uW idle and 316.7 uW calibrating. The three delay buffers stay. OpenROAD's -delay_buffer_derate at 0 and at 0.01 inserted them all the same and left every figure unchanged.
+
+Reset test starts that never ramped
+-----------------------------------
+
+With the calibration inputs added to its fixed-seed draws, one start of the reset test (`python3 -m benches.logic`) sat in range holds for the whole 3000 cycles after its release, so the test stopped with "start 1 began no ramp". The trim is now forced on three cycles in four after the release, so that a power-up request lapses or a calibration stops soon, and the test runs 6000 cycles, in which every start ramps.
+
+Calibration record a nanosecond long
+------------------------------------
+
+The first gate-level record of a calibration in the flow bench's activity testbench spanned 357.781 us against 357.78 us for its 17889 cycles, so the bench refused it. The record stopped one nanosecond after the edge that raised cal_done and then waited a second nanosecond before it closed. It now closes at the first, as the record of ten rows does.
+
+Co-simulation test read the reset value
+---------------------------------------
+
+The test that forces trim_in to 10010011 through benches/sequencer.spice read the trim at 1.2 us and found 01100110, the nominal trim. The sequencer's reset is held until 5 ns after the 10 us supply ramp, so the trim still had its reset value. The test now ramps the supply over 1.2 us and reads the trim after 1.4 us, which shows every bit of the port list in order.
+
+Cut pair waited for the wrong age
+---------------------------------
+
+The first run of the testbench with calibration (`python3 -m benches.logic`) reported five failures, all in the stimulus: the directed case that drops enable during the auto-zero waited for the hold phase at an age of five cycles, which is 1975 cycles before the auto-zero starts, so it never came, and the later waits of the same case ran out while the search ended. The case now waits for the auto-zero itself and then counts its cycles. The sequencer had no failure in that run.

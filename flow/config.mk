@@ -38,4 +38,9 @@ export ZEBLINE_DRC_DECK = $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.d
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
+# Build the clock trees from small buffers. The default picks clkbuf_16 for the root, the
+# sinks and the three delay buffers that balance the gated tree against the free one, and the
+# free ones toggle on every edge whether a calibration runs or not.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 export OR_SEED = 1

@@ -385,22 +385,67 @@ def test_broken_activity_session_fails(name):
         flow.check_activity(case(name))
 
 
+RTL = [ROOT / "rtl" / "zebline_seq.sv", ROOT / "rtl" / "zebline_gate_model.sv"]
+
+
+def clock_edges(text, name="clk"):
+    """Values that a VCD records for one signal of the sequencer."""
+    code = re.search(rf"^\$var \w+ 1 (\S+) {name} \$end$", text, re.MULTILINE).group(1)
+    return re.findall(rf"^([01]){re.escape(code)}$", text, re.MULTILINE)
+
+
 def test_activity_record_of_the_rtl(tmp_path):
-    record = flow.record_activity([ROOT / "rtl" / "zebline_seq.sv"], tmp_path,
-                                  includes=[ROOT / "rtl"])
+    record = flow.record_activity(RTL, tmp_path, includes=[ROOT / "rtl"])
     text = record.read_text()
     assert flow.vcd_span(text) == pytest.approx(50e-6, rel=1e-9)
 
-    # 2500 clock cycles, each with two edges, in the record
-    clock = re.search(r"^\$var wire 1 (\S+) clk \$end$", text, re.MULTILINE).group(1)
-    values = re.findall(rf"^([01]){re.escape(clock)}$", text, re.MULTILINE)
-    assert len(values) == 1 + 2 * 2500
+    # 2500 clock cycles, each with two edges, in the record, with the calibration idle
+    assert len(clock_edges(text)) == 1 + 2 * 2500
+    assert clock_edges(text, "cal_en") == ["0"]
+
+    # the calibration registers' clock stays off
+    assert clock_edges(text, "gated_clk") == ["0"]
+
+
+def test_activity_record_of_a_calibration(tmp_path):
+    record = flow.record_activity(RTL, tmp_path, includes=[ROOT / "rtl"], mode="calibration")
+    log = (tmp_path / "vvp_calibration.log").read_text()
+    cycles = flow.calibration_cycles(log)
+    text = record.read_text()
+    assert flow.vcd_span(text) == pytest.approx(cycles * 20e-9, rel=1e-9)
+    assert len(clock_edges(text)) == 1 + 2 * cycles
+
+    # eight steps, each with a trim hold of 2000 cycles and two rows
+    assert 8 * 2000 < cycles < 8 * (2000 + 500)
+    assert clock_edges(text, "cal_en") == ["1", "0"]
+    assert len(clock_edges(text, "gated_clk")) == 1 + 2 * cycles
+    assert clock_edges(text, "cal_done") == ["0", "1"]
+    assert re.search(r"^trim = (\d+)$", log, re.MULTILINE).group(1) in {"111", "112", "113"}
 
 
 def test_activity_record_with_other_rows_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "ACTIVITY_ROWS", 9)
     with pytest.raises(flow.FlowError, match="10 ramps"):
-        flow.record_activity([ROOT / "rtl" / "zebline_seq.sv"], tmp_path, includes=[ROOT / "rtl"])
+        flow.record_activity(RTL, tmp_path, includes=[ROOT / "rtl"])
+
+
+def test_activity_record_of_another_mode_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="no activity record"):
+        flow.record_activity(RTL, tmp_path, includes=[ROOT / "rtl"], mode="frames")
+
+
+def test_calibration_counts():
+    assert flow.calibration_cycles(case("flow_activity_calibration.log")) == 17889
+
+
+@pytest.mark.parametrize("old, new", [("calibration_cycles = 17889\n", ""),
+                                      ("cal_done = 1", "cal_done = 0"),
+                                      ("cal_err = 0", "cal_err = 1"),
+                                      ("calibration_cycles = 17889", "calibration_cycles = 0"),
+                                      ("calibration_cycles = 17889", "calibration_cycles = 1e4")])
+def test_broken_calibration_counts_fail(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.calibration_cycles(case("flow_activity_calibration.log").replace(old, new))
 
 
 # whole bench

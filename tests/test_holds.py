@@ -26,6 +26,7 @@ def test_holds_in_cycles():
     text = holds.render(holds.read_holds(CASES / "holds_30u_40u.spice"), "holds_30u_40u.spice")
     assert "localparam int RangeHoldCycles = 1500;" in text
     assert "localparam int PowerHoldCycles = 2000;" in text
+    assert "localparam int TrimHoldCycles = 2000;" in text
 
 
 def test_partial_cycle_rounds_up():
@@ -46,3 +47,15 @@ def test_hold_one_cycle_over_a_plain_reset_passes():
 def test_missing_power_hold_fails():
     with pytest.raises(ValueError, match="thold_power"):
         holds.read_holds(CASES / "holds_no_power.spice")
+
+
+def test_trim_hold_in_cycles(tmp_path):
+    source = tmp_path / "holds.spice"
+    source.write_text(".param thold_range=30u\n.param thold_power=40u\n.param thold_trim=12.34u\n")
+    text = holds.render(holds.read_holds(source), "holds.spice")
+    assert "localparam int TrimHoldCycles = 617;" in text.splitlines()
+
+
+def test_missing_trim_hold_fails():
+    with pytest.raises(ValueError, match="thold_trim"):
+        holds.read_holds(CASES / "holds_no_trim.spice")

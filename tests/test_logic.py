@@ -20,11 +20,15 @@ from zebline.bench import crossings  # noqa: E402
 from zebline.measure import read_wrdata  # noqa: E402
 from helpers import refuses, run_bench  # noqa: E402
 
-# The macro model's bias lines settle in 25 us after a range change and 20 us after power-up.
-# A run with short holds must settle them sooner, or every row after a change fails on slope.
-SHORT_SETTLE = {"RangeSettle": "1.5e-6", "PowerSettle": "1.5e-6"}
+# The macro model's bias lines settle in 25 us after a range change, 20 us after power-up and
+# 30 us after a trim change. A run with short holds must settle them sooner, or every row after
+# a change fails on slope.
+SHORT_SETTLE = {"RangeSettle": "1.5e-6", "PowerSettle": "1.5e-6", "TrimSettle": "1.5e-6"}
 
-ROW = re.compile(r"row \d+ at .*: code (\d+) range ([AB]), ([0-9.]+) mV/us, swing ([0-9.]+) mV")
+ROW = re.compile(r"row \d+ at .*: code (\d+) range ([AB]), trim (\d+), untrimmed ([0-9.]+) mV/us, "
+                 r"([0-9.]+) mV/us, swing ([0-9.]+) mV")
+CALIBRATED = re.compile(r"calibrated row \d+: untrimmed ([0-9.]+) mV/us, trim (\d+), "
+                        r"([0-9.]+) mV/us, ([-+][0-9.]+) %")
 
 LOG = """step 1 at   0.080 us: rst_n released
 row 1 at  46.090 us: code 9 range A, 76.44 mV/us, swing 305.76 mV
@@ -126,15 +130,30 @@ def test_one_garbled_count_drops_both_reset_figures(tmp_path):
 
 # Icarus on the real sequencer
 
-def expected_slope(code, range_name):
-    """Output slope in mV/us of a row, from 390 nA units on 50 pF and a follower gain of 0.98."""
-    unit = 390e-9 / (4 if range_name == "B" else 1)
-    return 0.98 * (code + 1) * unit / 50e-12 * 1e-3
+def expected_slope(code, range_name, trim=102, untrimmed=122.304):
+    """Output slope in mV/us of a row, from the untrimmed code-15 slope of range A scaled by
+    0.70 + trim x 0.75/255."""
+    gain = 0.70 + trim * 0.75 / 255
+    return untrimmed * gain * (code + 1) / 16 / (4 if range_name == "B" else 1)
 
 
 def test_known_slopes():
     assert expected_slope(15, "A") == pytest.approx(122.304)
     assert expected_slope(0, "B") == pytest.approx(1.911)
+    assert expected_slope(15, "A", trim=0, untrimmed=100.0) == pytest.approx(70.0)
+    assert expected_slope(7, "B", trim=255, untrimmed=100.0) == pytest.approx(18.125)
+
+
+def check_rows(log, least):
+    """Every complete row has the slope and swing of its code, range and trim."""
+    rows = ROW.findall(log)
+    assert len(rows) >= least
+    assert {name for _, name, *_ in rows} == {"A", "B"}
+    for row_code, name, trim, untrimmed, slope, swing in rows:
+        expected = expected_slope(int(row_code), name, int(trim), float(untrimmed))
+        assert float(slope) == pytest.approx(expected, rel=2e-3, abs=0.01)
+        assert float(swing) == pytest.approx(4 * expected, rel=2e-3, abs=0.01)
+    return rows
 
 
 def test_sequencer_passes_both_testbenches(tmp_path):
@@ -142,14 +161,20 @@ def test_sequencer_passes_both_testbenches(tmp_path):
     assert code == 0
     assert figures == ["failures = 0", "unknown_outputs = 0", "unknown_state = 0"]
 
-    # every complete row has the slope and swing of its code and range
-    rows = ROW.findall((tmp_path / "zebline_seq_tb.log").read_text())
-    assert len(rows) >= 100
-    assert {name for _, name, _, _ in rows} == {"A", "B"}
-    for row_code, name, slope, swing in rows:
-        expected = expected_slope(int(row_code), name)
-        assert float(slope) == pytest.approx(expected, rel=2e-3, abs=0.01)
-        assert float(swing) == pytest.approx(4 * expected, rel=2e-3, abs=0.01)
+    log = (tmp_path / "zebline_seq_tb.log").read_text()
+    rows = check_rows(log, 100)
+    trims = {int(trim) for _, _, trim, *_ in rows}
+    assert 102 in trims and len(trims) >= 7
+
+    # every calibration that converged lands within a count and a trim step of 125 mV/us
+    calibrated = CALIBRATED.findall(log)
+    assert {round(float(untrimmed), 2) for untrimmed, *_ in calibrated} >= {
+        97.2, 108.0, 121.0, 133.1, 136.0, 149.6}
+    for untrimmed, trim, slope, error in calibrated:
+        assert float(slope) == pytest.approx(expected_slope(15, "A", int(trim), float(untrimmed)),
+                                             rel=2e-3)
+        step = 0.75 / 255 / (0.70 + int(trim) * 0.75 / 255)
+        assert -(1 / 209 + step) * 100 < float(error) < 100 / 209
 
 
 def failed_checks(folder, top):
@@ -190,12 +215,7 @@ def test_sequencer_passes_with_short_holds(tmp_path):
     assert counts == {"failures": 0}
 
     # complete rows of 200 cycles in both ranges
-    rows = ROW.findall((tmp_path / f"{top}.log").read_text())
-    assert len(rows) >= 100
-    assert {name for _, name, _, _ in rows} == {"A", "B"}
-    for row_code, name, _, swing in rows:
-        assert float(swing) == pytest.approx(4 * expected_slope(int(row_code), name), rel=2e-3,
-                                             abs=0.01)
+    check_rows((tmp_path / f"{top}.log").read_text(), 100)
 
 
 def test_reset_test_passes_with_short_holds(tmp_path):
@@ -212,11 +232,16 @@ def patched_rtl(folder, patch):
     return folder / "rtl"
 
 
+def rtl_sources(folder):
+    """The sequencer's sources in a copy of rtl."""
+    return [folder / Path(path).name for path in RTL]
+
+
 def test_counter_sized_from_the_holds_alone_fails_with_short_holds(tmp_path):
     rtl = patched_rtl(tmp_path, "seq_count_from_holds.patch")
     names, top, sources = TESTBENCHES[0]
     counts = run_testbench(names, top, sources, tmp_path, includes=[short_holds(tmp_path), rtl],
-                           parameters=SHORT_SETTLE, rtl=[rtl / "zebline_seq.sv"])
+                           parameters=SHORT_SETTLE, rtl=rtl_sources(rtl))
     failed = failed_checks(tmp_path, top)
     assert counts["failures"] > 1000
     assert any("ramp of 72 cycles with enable high" in line for line in failed)
@@ -228,7 +253,7 @@ def test_reset_test_catches_an_unreset_pending_range(tmp_path):
     rtl = patched_rtl(tmp_path, "seq_range_next_unreset.patch")
     names, top, sources = TESTBENCHES[1]
     counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
-                           rtl=[rtl / "zebline_seq.sv"])
+                           rtl=rtl_sources(rtl))
     log = (tmp_path / f"{top}.log").read_text()
 
     # every output stays known, so only the state check sees it
@@ -241,7 +266,7 @@ def test_reset_test_catches_an_unreset_counter(tmp_path):
     rtl = patched_rtl(tmp_path, "seq_count_unreset.patch")
     names, top, sources = TESTBENCHES[1]
     with pytest.raises(ValueError, match="vvp exited with 1"):
-        run_testbench(names, top, sources, tmp_path, includes=[rtl], rtl=[rtl / "zebline_seq.sv"])
+        run_testbench(names, top, sources, tmp_path, includes=[rtl], rtl=rtl_sources(rtl))
     log = (tmp_path / f"{top}.log").read_text()
     assert parse_count(log, "unknown_outputs") == 0
     assert parse_count(log, "unknown_state") > 0
@@ -250,17 +275,21 @@ def test_reset_test_catches_an_unreset_counter(tmp_path):
 
 # Sequencer in the ramp bench's co-simulation
 
-def cosimulate(folder, deck_text, stop="1.5u"):
-    """Run the clock, power-on reset and sequencer of a bench deck in ngspice, to stop."""
+def cosimulate(folder, deck_text, stop="1.5u", outputs=("rst", "b3", "b0", "rng"), supply="10u"):
+    """Run the clock, power-on reset and sequencer of a bench deck in ngspice, to stop, and
+    read por, the clock and the named sequencer outputs. The reset is released just after the
+    supply ramp."""
     program = folder / "zebline_seq.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Irtl", "-o", str(program), *RTL], cwd=ROOT, check=True)
+    subprocess.run(["iverilog", "-g2012", "-Irtl", "-s", "zebline_seq", "-o", str(program), *RTL],
+                   cwd=ROOT, check=True)
     inputs = deck_text.split("* output bridges and drivers")[0]
     assert "d_cosim" in inputs
     deck = "\n".join([
         "Sequencer co-simulation from power-on",
-        ".param tsupply=10u",
+        f".param tsupply={supply}",
         inputs.replace("$ROOT/build/rtl/zebline_seq.vvp", str(program)),
-        "abridge [seq_rst seq_b3 seq_b0 seq_rng] [rst b3 b0 rng] output_bridge",
+        f"abridge [{' '.join('seq_' + name for name in outputs)}] [{' '.join(outputs)}] "
+        "output_bridge",
         ".model output_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n",
         f".tran 1n {stop}",
         ".control",
@@ -268,7 +297,7 @@ def cosimulate(folder, deck_text, stop="1.5u"):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "wrdata sequencer.dat v(por) v(clock) v(rst) v(b3) v(b0) v(rng)",
+        f"wrdata sequencer.dat v(por) v(clock) {' '.join(f'v({name})' for name in outputs)}",
         ".endc",
         ".end",
         "",
@@ -280,7 +309,7 @@ def cosimulate(folder, deck_text, stop="1.5u"):
     assert result.returncode == 0
     assert "time reversal" not in result.stdout + result.stderr
     return read_wrdata(folder / "sequencer.dat",
-                       ["v(por)", "v(clock)", "v(rst)", "v(b3)", "v(b0)", "v(rng)"])
+                       ["v(por)", "v(clock)", *[f"v({name})" for name in outputs]])
 
 
 def test_power_on_reset_sets_the_outputs_before_the_clock(tmp_path):
@@ -297,6 +326,33 @@ def test_power_on_reset_sets_the_outputs_before_the_clock(tmp_path):
     assert data["v(rst)"][after].min() > 0.99
     for name in ["v(b3)", "v(b0)", "v(rng)"]:
         assert data[name][after].max() < 0.01
+
+
+TRIM_OUTPUTS = tuple(f"trim{bit}" for bit in range(7, -1, -1))
+
+
+def test_bench_forces_the_nominal_trim(tmp_path):
+    data = cosimulate(tmp_path, (ROOT / "benches" / "sequencer.spice").read_text(), stop="1.6u",
+                      outputs=TRIM_OUTPUTS + ("cal_en", "cal_done"), supply="1.2u")
+    late = data["time"] > 1.4e-6
+    bits = "".join("1" if data[f"v({name})"][late].min() > 0.99 else "0" for name in TRIM_OUTPUTS)
+    assert bits == f"{102:08b}"
+    assert data["v(cal_en)"].max() < 0.01 and data["v(cal_done)"].max() < 0.01
+
+
+def test_forced_trim_reaches_the_outputs_in_bit_order(tmp_path):
+    # trim_in 0b10010011 instead of 102, so that a reversed or shifted port list shows
+    text = (ROOT / "benches" / "sequencer.spice").read_text()
+    for bit, level in zip(range(7, -1, -1), f"{0b10010011:08b}"):
+        text, count = re.subn(rf"^atrim_in{bit} trim_in{bit} logic_\w+$",
+                              f"atrim_in{bit} trim_in{bit} logic_{'high' if level == '1' else 'low'}",
+                              text, flags=re.MULTILINE)
+        assert count == 1
+    data = cosimulate(tmp_path, text, stop="1.6u", outputs=TRIM_OUTPUTS, supply="1.2u")
+    late = data["time"] > 1.4e-6
+    bits = "".join("1" if data[f"v({name})"][late].min() > 0.99 else
+                   "0" if data[f"v({name})"][late].max() < 0.01 else "x" for name in TRIM_OUTPUTS)
+    assert bits == "10010011"
 
 
 def test_power_on_reset_low_from_the_start_leaves_the_outputs_unset(tmp_path):
@@ -317,7 +373,7 @@ def test_macro_model_flags_each_pin_timing_error(tmp_path):
     sources = ["benches/logic/zebline_macro_model.sv", str(CASES / "macro_timing_tb.sv")]
     counts = run_testbench(["timing_errors"], "macro_timing_tb", sources, tmp_path, rtl=[])
     failed = failed_checks(tmp_path, "macro_timing_tb")
-    assert counts == {"timing_errors": 7}
+    assert counts == {"timing_errors": 18}
     assert [line.split("pin timing: ")[1] for line in failed] == [
         "code changed while rst was low",
         "code changed 0.0 ns after rst rose",
@@ -326,7 +382,28 @@ def test_macro_model_flags_each_pin_timing_error(tmp_path):
         "rng changed while rst was low",
         "rng changed 0.0 ns after rst rose",
         "code changed while rst was low",
+        "trim changed while rst was low",
+        "cal_sel changed while rst was low",
+        "cal_az rose while rst was low",
+        "cal_az rose with cal_sel set",
+        "trim changed 10.0 ns after rst rose",
+        "cal_sel changed while cal_az was high",
+        "cal_sel changed while cal_az was high",
+        "rst fell 10.0 ns after cal_sel changed",
+        "rst fell with cal_az high",
+        "cal_en fell with cal_az or cal_sel set",
+        "cal_sel set while cal_en was low",
     ]
+
+
+def test_macro_model_trips_at_each_span(tmp_path):
+    # 87.5 mV and 350 mV at 125 mV/us (trim 102) and at 87.5 mV/us (trim 0), none while off
+    sources = ["benches/logic/zebline_macro_model.sv", str(CASES / "macro_trip_tb.sv")]
+    counts = run_testbench(["trips", "timing_errors"], "macro_trip_tb", sources, tmp_path, rtl=[])
+    assert counts == {"trips": 4, "timing_errors": 0}
+    log = (tmp_path / "macro_trip_tb.log").read_text()
+    trips = [float(value) for value in re.findall(r"^trip_ns = ([0-9.]+)$", log, re.MULTILINE)]
+    assert trips == pytest.approx([700.0, 2800.0, 1000.0, 4000.0], abs=0.002)
 
 
 @pytest.mark.parametrize("patch, pin", [("seq_code_at_rise.patch", "code"),
@@ -335,7 +412,7 @@ def test_change_on_the_edge_that_raises_rst_fails(tmp_path, patch, pin):
     rtl = patched_rtl(tmp_path, patch)
     names, top, sources = TESTBENCHES[0]
     counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
-                           rtl=[rtl / "zebline_seq.sv"])
+                           rtl=rtl_sources(rtl))
     failed = failed_checks(tmp_path, top)
     assert counts["failures"] > 0
 
@@ -348,7 +425,7 @@ def test_planted_reset_fault_fails_the_testbench(tmp_path):
     rtl = patched_rtl(tmp_path, ROOT / "tests" / "faults" / "seq_reset_short.patch")
     names, top, sources = TESTBENCHES[0]
     counts = run_testbench(names, top, sources, tmp_path, includes=[rtl],
-                           rtl=[rtl / "zebline_seq.sv"])
+                           rtl=rtl_sources(rtl))
     failed = failed_checks(tmp_path, top)
     assert counts["failures"] > 0
     assert any("row timing: reset of 49 cycles" in line for line in failed)

@@ -4,15 +4,17 @@
 module zebline_macro_model #(
     parameter real Supply = 1.8,
     parameter real Capacitance = 50e-12,
-    parameter real UnitCurrentA = 390e-9,
     parameter real BufferGain = 0.98,
     parameter real BufferOffset = 0.75,
     parameter real ResetTau = 50e-9,
     parameter real RangeSettle = 25e-6,
     parameter real PowerSettle = 20e-6,
+    parameter real TrimSettle = 30e-6,
+    parameter real QuarterSpan = 87.5e-3,
     parameter real TickNs = 10.0,
     parameter real ChangeAfterRise = 20e-9,
     parameter real CodeSetup = 20e-9,
+    parameter real SelectSetup = 20e-9,
     parameter int ShownErrors = 20
 ) (
     input  logic       powered,
@@ -22,7 +24,14 @@ module zebline_macro_model #(
     input  logic       rng,
     output real        vint,
     output real        out,
-    output int         timing_errors
+    output int         timing_errors,
+    input  real        untrimmed_slope,
+    input  logic [7:0] trim,
+    input  logic       check_trim,
+    input  logic       cal_en,
+    input  logic       cal_az,
+    input  logic [1:0] cal_sel,
+    output logic       cal_trip
 );
 
   real updated_at;
@@ -40,8 +49,16 @@ module zebline_macro_model #(
     return $realtime * 1e-9;
   endfunction
 
+  // The trim scales the untrimmed unit current, which the testbench sets as the code-15 slope
+  // at out in range A.
+  function automatic real gain(logic [7:0] setting);
+    return 0.70 + setting * 0.75 / 255.0;
+  endfunction
+
   function automatic real range_unit(logic range_b);
-    return range_b ? UnitCurrentA / 4.0 : UnitCurrentA;
+    real unit;
+    unit = untrimmed_slope * Capacitance / (16.0 * BufferGain) * gain(trim);
+    return range_b ? unit / 4.0 : unit;
   endfunction
 
   // Snap the bias to its final value at the settling time. Four time constants leave 1.8 % of
@@ -112,6 +129,27 @@ module zebline_macro_model #(
     advance();
   end
 
+  // trim change
+  always @(trim) begin
+    advance();
+    if (powered)
+      start_settling(range_unit(rng), TrimSettle);
+    advance();
+  end
+
+  // Scale the bias at once when the testbench changes the untrimmed slope, keeping any settling.
+  real slope_before;
+  initial slope_before = 0.0;
+
+  always @(untrimmed_slope) begin
+    advance();
+    if (slope_before > 0.0) begin
+      bias_from = bias_from * untrimmed_slope / slope_before;
+      bias_to = bias_to * untrimmed_slope / slope_before;
+    end
+    slope_before = untrimmed_slope;
+  end
+
   // range change
   always @(rng) begin
     advance();
@@ -120,6 +158,7 @@ module zebline_macro_model #(
     if (rst === 1'b0)
       take_ramp_current();
     advance();
+    plan_trip();
   end
 
   // reset and code
@@ -132,10 +171,79 @@ module zebline_macro_model #(
       ramp_current = 0.0;
     end
     advance();
+    plan_trip();
   end
 
-  // keep the outputs current between events
-  always #(TickNs) advance();
+  // keep the outputs current between events, and let the trip fall as out recovers
+  always #(TickNs) begin
+    advance();
+    if (!ramping && cal_trip && !beyond_threshold())
+      cal_trip = 1'b0;
+  end
+
+  // Calibration comparator
+
+  // The comparator holds the level of out at the end of its auto-zero, and trips when out has
+  // fallen a quarter span for each selected quarter below it. It is off while cal_en is low.
+  real zero_level;
+  logic zeroed;
+  int plan;
+
+  initial begin
+    zero_level = 0.0;
+    zeroed = 1'b0;
+    plan = 0;
+    cal_trip = 1'b0;
+  end
+
+  function automatic real threshold();
+    return QuarterSpan * (cal_sel[0] + 3 * cal_sel[1]);
+  endfunction
+
+  function automatic logic armed();
+    return cal_en === 1'b1 && cal_az === 1'b0 && zeroed && cal_sel != 2'b00;
+  endfunction
+
+  function automatic logic beyond_threshold();
+    return armed() && zero_level - out > threshold();
+  endfunction
+
+  // Trip at the exact crossing of a falling ramp, not at the next tick.
+  task automatic fire_trip(int id, real delay_ns);
+    #(delay_ns);
+    if (id == plan) begin
+      advance();
+      cal_trip = 1'b1;
+    end
+  endtask
+
+  task automatic plan_trip();
+    real rate;
+    plan++;
+    advance();
+    cal_trip = beyond_threshold();
+    if (armed() && !cal_trip && ramping && ramp_current > 0.0 && vint > 0.0) begin
+      rate = BufferGain * ramp_current / Capacitance;
+      fork
+        fire_trip(plan, (threshold() - (zero_level - out)) / rate * 1e9);
+      join_none
+    end
+  endtask
+
+  always @(negedge cal_az) begin
+    advance();
+    zero_level = out;
+    zeroed = cal_en === 1'b1;
+  end
+
+  always @(cal_en) begin
+    if (cal_en !== 1'b1)
+      zeroed = 1'b0;
+    plan_trip();
+  end
+
+  always @(cal_az or cal_sel)
+    plan_trip();
 
   // Pin timing
 
@@ -182,10 +290,72 @@ module zebline_macro_model #(
   always @(rng)
     check_change("rng", now_s());
 
+  // The trim follows the code's rules, except while the testbench forces it.
+  always @(trim)
+    if (check_trim === 1'b1)
+      check_change("trim", now_s());
+
   // A code change at the same instant as the fall is reported as a change while rst was low.
   always @(negedge rst)
     if (check_timing === 1'b1 && now_s() - code_at < CodeSetup - Slack && code_at < now_s())
       timing_error($sformatf("rst fell %.1f ns after the code changed",
                              (now_s() - code_at) * 1e9));
+
+  // Comparator pins
+
+  real select_at;
+  real zero_fell_at;
+
+  initial begin
+    select_at = -1.0;
+    zero_fell_at = -1.0;
+  end
+
+  // The comparator's input may move only in reset, with the auto-zero open and the comparator
+  // on, and must settle before rst falls.
+  always @(cal_sel) begin
+    real changed_at;
+    changed_at = now_s();
+    select_at = changed_at;
+    #0.001;
+    if (check_timing === 1'b1) begin
+      if (rst !== 1'b1)
+        timing_error("cal_sel changed while rst was low");
+      if (cal_az !== 1'b0 || zero_fell_at == changed_at)
+        timing_error("cal_sel changed while cal_az was high");
+      if (cal_en !== 1'b1 && cal_sel != 2'b00)
+        timing_error("cal_sel set while cal_en was low");
+    end
+  end
+
+  always @(posedge cal_az) begin
+    #0.001;
+    if (check_timing === 1'b1) begin
+      if (rst !== 1'b1)
+        timing_error("cal_az rose while rst was low");
+      if (cal_sel != 2'b00)
+        timing_error("cal_az rose with cal_sel set");
+      if (cal_en !== 1'b1)
+        timing_error("cal_az rose while cal_en was low");
+    end
+  end
+
+  always @(negedge cal_az)
+    zero_fell_at = now_s();
+
+  always @(negedge cal_en) begin
+    #0.001;
+    if (check_timing === 1'b1 && (cal_az !== 1'b0 || cal_sel != 2'b00))
+      timing_error("cal_en fell with cal_az or cal_sel set");
+  end
+
+  always @(negedge rst)
+    if (check_timing === 1'b1) begin
+      if (cal_az === 1'b1)
+        timing_error("rst fell with cal_az high");
+      if (now_s() - select_at < SelectSetup - Slack && select_at < now_s())
+        timing_error($sformatf("rst fell %.1f ns after cal_sel changed",
+                               (now_s() - select_at) * 1e9));
+    end
 
 endmodule

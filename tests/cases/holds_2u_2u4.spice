@@ -1,4 +1,5 @@
-* Zebline reset holds, a test input with both holds shorter than a ramp
+* Zebline reset holds, a test input with every hold shorter than a ramp
 
 .param thold_range=2u
 .param thold_power=2.4u
+.param thold_trim=2.2u

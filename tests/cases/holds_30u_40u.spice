@@ -2,3 +2,4 @@
 
 .param thold_range=30u
 .param thold_power=40u
+.param thold_trim=40u

@@ -3,3 +3,4 @@
 // must come out with a wrong slope.
 localparam int RangeHoldCycles = 1200;
 localparam int PowerHoldCycles = 2000;
+localparam int TrimHoldCycles = 2000;

@@ -138,10 +138,10 @@ signoff says "on the schematic" because three of the four blocks (the drive, the
 | `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst |
 | `make crossings` | runs every bench at the six crossings on the schematic and writes doc/crossings.rst |
 | `make model` | compiles model/zebline.va with OpenVAF into build/model/zebline.osdi |
-| `make rtl` | compiles the sequencer for Icarus into build/rtl/zebline_seq.vvp, which the ramp bench runs through d_cosim |
+| `make rtl` | compiles the sequencer and a behavioural model of its clock gate cell for Icarus into build/rtl/zebline_seq.vvp, which the ramp bench runs through d_cosim |
 | `make holds` | writes rtl/zebline_holds.svh from benches/holds.spice |
 | `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures, unknown_outputs and unknown_state |
-| `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/), prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, the KLayout DRC count of its GDS, and its power from a gate-level VCD and from OpenSTA's estimate (about 1.5 minutes on 2 cores) |
+| `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/), prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, the KLayout DRC count of its GDS, and its power from gate-level VCDs of ten steady rows and of the power-up calibration and from OpenSTA's estimate (about 5 minutes on 2 cores) |
 | `make records` | runs the model bench at each corner, then every code in both ranges and 8 noisy code-15 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png; it fails when the model bench misses a row |
 | `make cards` | runs the model bench at the three corners, two at a time, and writes each corner's model card with its noisy and quiet wrappers into model/cards (about 2 minutes); it writes none when a corner fails |
 | `make schematic` | runs every whole-circuit bench at the three corners with the core as its schematic |
