@@ -10,7 +10,7 @@ PACKAGES = build/python.stamp
 RAMP_RUN = build/signoff/zebline.sim.ramp
 
 .PHONY: check ramp packages gmid signoff mismatch crossings layout layout-plot model rtl holds \
-	records cards logic flow schematic plots datasheet
+	records cards logic flow schematic plots datasheet calibration
 
 check: $(PACKAGES)
 	@echo "check: running the tests, about 4 minutes on one core"
@@ -80,8 +80,18 @@ logic: $(PACKAGES)
 flow: $(PACKAGES)
 	$(PYTHON) -m benches.flow
 
-records: $(PACKAGES) $(OSDI) $(GDS)
+records: $(PACKAGES) $(OSDI) $(GDS) $(VVP)
 	$(PYTHON) -m zebline.records
+
+# the whole macro's calibration at the three corners, about 40 minutes each, three at a time
+calibration: $(PACKAGES) $(GDS) $(VVP)
+	@echo "calibration: running the whole macro's start-up slope calibration at the three corners, about 40 minutes on three cores"
+	for corner in tt ss_1v62_m40c ff_1v98_85c; do \
+		signoff sim benches/calibration.toml calibration --corner $$corner -j 1 \
+			--out build/calibration/$$corner > build/calibration_$$corner.log 2>&1 & \
+	done; wait
+	cat build/calibration_*.log
+	! grep -h "^row .*\(missed\|not measured\)" build/calibration_*.log
 
 cards: $(PACKAGES) $(GDS)
 	$(PYTHON) -m zebline.cards -j 2

@@ -2,8 +2,8 @@
 
 .include macro.spice
 
-* reference trim, one source a bit that follows vdd, at code 102 unless a run sets trim_code
-.param trim_code=102
+* reference trim, one source a bit that follows vdd, at code 119 unless a run sets trim_code
+.param trim_code=119
 .param trim_b0={trim_code-2*floor(trim_code/2)}
 .param trim_b1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param trim_b2={floor(trim_code/4)-2*floor(trim_code/8)}
@@ -21,7 +21,8 @@ Et5 t5_source 0 vdd 0 {trim_b5}
 Et6 t6_source 0 vdd 0 {trim_b6}
 Et7 t7_source 0 vdd 0 {trim_b7}
 
-* calibration comparator off
+* calibration comparator off, and the sequencer, where a bench has one, with its trim forced
+.param calibrate=0
 Vcal_en cal_en_source 0 0
 Vcal_az cal_az_source 0 0
 Vcal_sel0 cal_sel0_source 0 0

@@ -18,27 +18,30 @@ acode3 code_in3 logic_high
 acode2 code_in2 logic_high
 acode1 code_in1 logic_high
 acode0 code_in0 logic_high
-arange range_in logic_low
-aframe frame_start logic_low
 
-* no calibration, with the trim forced to its nominal 102 and the comparator's trip held low
+* With calibrate at 0 the trim is forced to its nominal 119 and no calibration runs. With
+* calibrate at 1 the sequencer calibrates after its power-up hold, and the end of the first row
+* after the calibration starts a frame in range B, which follows behind the range hold.
+Vcalibrate calibrate_level 0 {calibrate}
+Vforce force_level 0 {1-calibrate}
+abridge_mode [calibrate_level force_level cal_trip] [range_in trim_force seq_cal_trip] input_bridge
+aframe [row_done seq_cal_done] frame_start frame_gate
+.model frame_gate d_and
 acal_req cal_req logic_low
-acal_trip cal_trip logic_low
-atrim_force trim_force logic_high
 atrim_in7 trim_in7 logic_low
 atrim_in6 trim_in6 logic_high
 atrim_in5 trim_in5 logic_high
-atrim_in4 trim_in4 logic_low
+atrim_in4 trim_in4 logic_high
 atrim_in3 trim_in3 logic_low
 atrim_in2 trim_in2 logic_high
 atrim_in1 trim_in1 logic_high
-atrim_in0 trim_in0 logic_low
+atrim_in0 trim_in0 logic_high
 .model logic_high d_pullup
 .model logic_low d_pulldown
 
 * sequencer RTL in Icarus
 aseq [clk rst_n enable code_in3 code_in2 code_in1 code_in0 range_in frame_start
-+ cal_req cal_trip trim_force trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
++ cal_req seq_cal_trip trim_force trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0]
 + [seq_rst seq_b3 seq_b2 seq_b1 seq_b0 seq_rng row_done
 + seq_trim7 seq_trim6 seq_trim5 seq_trim4 seq_trim3 seq_trim2 seq_trim1 seq_trim0
 + seq_cal_en seq_cal_az seq_cal_sel1 seq_cal_sel0 seq_cal_done seq_cal_err] sequencer

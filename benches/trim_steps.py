@@ -7,7 +7,7 @@ import numpy as np
 from zebline import bench
 
 CODES = 256
-NOMINAL_CODE = 102
+NOMINAL_CODE = 119
 BENCH_WINDOW = (1.40e-6, 1.72e-6)
 COLUMNS = 8
 

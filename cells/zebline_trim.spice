@@ -3,28 +3,192 @@
 .subckt zebline_trim vdd vss iref iref_t ibias t0 t1 t2 t3 t4 t5 t6 t7
 
 * input diode
-* Four units of the core's reference, so the pin sits where the bench source found it before and
-* the strings below run at the reference's own density (gm/ID near 8 /V).
-XI1A iref iref in_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
-XI1B in_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
-XI2A iref iref in_2 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
-XI2B in_2 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
-XI3A iref iref in_3 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
-XI3B in_3 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
-XI4A iref iref in_4 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42
-XI4B in_4 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+* Sixteen strings of the trim's own kind, so that every ratio below is a count of equal strings
+* and holds at every corner. Each string carries 97.5 nA, a sixteenth of the bench current.
+XI1_1 iref iref in1_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ five L = 20 um devices in series, gm/ID near 8 /V
+XI1_2 in1_1 iref in1_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI1_3 in1_2 iref in1_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI1_4 in1_3 iref in1_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI1_5 in1_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI2_1 iref iref in2_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI2_2 in2_1 iref in2_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI2_3 in2_2 iref in2_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI2_4 in2_3 iref in2_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI2_5 in2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI3_1 iref iref in3_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI3_2 in3_1 iref in3_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI3_3 in3_2 iref in3_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI3_4 in3_3 iref in3_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI3_5 in3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI4_1 iref iref in4_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI4_2 in4_1 iref in4_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI4_3 in4_2 iref in4_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI4_4 in4_3 iref in4_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI4_5 in4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI5_1 iref iref in5_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI5_2 in5_1 iref in5_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI5_3 in5_2 iref in5_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI5_4 in5_3 iref in5_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI5_5 in5_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI6_1 iref iref in6_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI6_2 in6_1 iref in6_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI6_3 in6_2 iref in6_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI6_4 in6_3 iref in6_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI6_5 in6_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI7_1 iref iref in7_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI7_2 in7_1 iref in7_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI7_3 in7_2 iref in7_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI7_4 in7_3 iref in7_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI7_5 in7_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI8_1 iref iref in8_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI8_2 in8_1 iref in8_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI8_3 in8_2 iref in8_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI8_4 in8_3 iref in8_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI8_5 in8_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI9_1 iref iref in9_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI9_2 in9_1 iref in9_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI9_3 in9_2 iref in9_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI9_4 in9_3 iref in9_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI9_5 in9_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI10_1 iref iref in10_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI10_2 in10_1 iref in10_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI10_3 in10_2 iref in10_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI10_4 in10_3 iref in10_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI10_5 in10_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI11_1 iref iref in11_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI11_2 in11_1 iref in11_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI11_3 in11_2 iref in11_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI11_4 in11_3 iref in11_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI11_5 in11_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI12_1 iref iref in12_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI12_2 in12_1 iref in12_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI12_3 in12_2 iref in12_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI12_4 in12_3 iref in12_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI12_5 in12_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI13_1 iref iref in13_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI13_2 in13_1 iref in13_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI13_3 in13_2 iref in13_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI13_4 in13_3 iref in13_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI13_5 in13_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI14_1 iref iref in14_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI14_2 in14_1 iref in14_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI14_3 in14_2 iref in14_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI14_4 in14_3 iref in14_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI14_5 in14_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI15_1 iref iref in15_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI15_2 in15_1 iref in15_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI15_3 in15_2 iref in15_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI15_4 in15_3 iref in15_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI15_5 in15_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XI16_1 iref iref in16_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XI16_2 in16_1 iref in16_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI16_3 in16_2 iref in16_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI16_4 in16_3 iref in16_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XI16_5 in16_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * buffer bias, a quarter of the untrimmed bench current
-XBA ibias iref bias_1 vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.522 as=0.378 pd=4.18 ps=0.42 $ one reference unit, 390 nA whatever the trim and the range
-XBB bias_1 iref vss vss sky130_fd_pr__nfet_01v8 W=1.8 L=20 nf=1 ad=0.378 as=0.522 pd=0.42 ps=4.18
+XBI1_1 ibias iref bias1_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ four strings, 390 nA whatever the trim and the range
+XBI1_2 bias1_1 iref bias1_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI1_3 bias1_2 iref bias1_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI1_4 bias1_3 iref bias1_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI1_5 bias1_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XBI2_1 ibias iref bias2_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XBI2_2 bias2_1 iref bias2_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI2_3 bias2_2 iref bias2_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI2_4 bias2_3 iref bias2_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI2_5 bias2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XBI3_1 ibias iref bias3_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XBI3_2 bias3_1 iref bias3_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI3_3 bias3_2 iref bias3_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI3_4 bias3_3 iref bias3_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI3_5 bias3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XBI4_1 ibias iref bias4_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XBI4_2 bias4_1 iref bias4_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI4_3 bias4_2 iref bias4_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI4_4 bias4_3 iref bias4_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XBI4_5 bias4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
-* Every trim string is a series of L = 20 um devices on 0.85 um fingers, so a five-device string
-* weighs what its finger count says, and a step is 1/16 of one finger (4.6 nA). A plain binary array
+* Every trim string is a series of five L = 20 um devices on 0.85 um fingers, the same as the
+* input diode's, and a step is 1/16 of one string's current. A plain binary array
 * cannot hold its major carry over mismatch at these currents, so the top three bits drive seven
 * equal units through a decoder. The largest carry is then one unit against the 31 LSB below it.
 
 * fixed part, 240 LSB, always on
-XF1 sum iref vss vss sky130_fd_pr__nfet_01v8 W=2.38 L=20 nf=3 ad=0.6902 as=0.6902 pd=6.5 ps=6.5 $ one device of three fingers, 0.70 of the bench current at code 0 with the output ratio, with little gate on the pin
+XF1_1 sum iref fixed1_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ fifteen strings, 240 LSB, 0.70 of the bench current at code 0 with the 3:4 output mirror
+XF1_2 fixed1_1 iref fixed1_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF1_3 fixed1_2 iref fixed1_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF1_4 fixed1_3 iref fixed1_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF1_5 fixed1_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF2_1 sum iref fixed2_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF2_2 fixed2_1 iref fixed2_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF2_3 fixed2_2 iref fixed2_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF2_4 fixed2_3 iref fixed2_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF2_5 fixed2_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF3_1 sum iref fixed3_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF3_2 fixed3_1 iref fixed3_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF3_3 fixed3_2 iref fixed3_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF3_4 fixed3_3 iref fixed3_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF3_5 fixed3_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF4_1 sum iref fixed4_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF4_2 fixed4_1 iref fixed4_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF4_3 fixed4_2 iref fixed4_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF4_4 fixed4_3 iref fixed4_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF4_5 fixed4_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF5_1 sum iref fixed5_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF5_2 fixed5_1 iref fixed5_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF5_3 fixed5_2 iref fixed5_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF5_4 fixed5_3 iref fixed5_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF5_5 fixed5_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF6_1 sum iref fixed6_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF6_2 fixed6_1 iref fixed6_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF6_3 fixed6_2 iref fixed6_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF6_4 fixed6_3 iref fixed6_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF6_5 fixed6_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF7_1 sum iref fixed7_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF7_2 fixed7_1 iref fixed7_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF7_3 fixed7_2 iref fixed7_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF7_4 fixed7_3 iref fixed7_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF7_5 fixed7_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF8_1 sum iref fixed8_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF8_2 fixed8_1 iref fixed8_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF8_3 fixed8_2 iref fixed8_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF8_4 fixed8_3 iref fixed8_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF8_5 fixed8_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF9_1 sum iref fixed9_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF9_2 fixed9_1 iref fixed9_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF9_3 fixed9_2 iref fixed9_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF9_4 fixed9_3 iref fixed9_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF9_5 fixed9_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF10_1 sum iref fixed10_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF10_2 fixed10_1 iref fixed10_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF10_3 fixed10_2 iref fixed10_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF10_4 fixed10_3 iref fixed10_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF10_5 fixed10_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF11_1 sum iref fixed11_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF11_2 fixed11_1 iref fixed11_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF11_3 fixed11_2 iref fixed11_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF11_4 fixed11_3 iref fixed11_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF11_5 fixed11_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF12_1 sum iref fixed12_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF12_2 fixed12_1 iref fixed12_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF12_3 fixed12_2 iref fixed12_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF12_4 fixed12_3 iref fixed12_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF12_5 fixed12_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF13_1 sum iref fixed13_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF13_2 fixed13_1 iref fixed13_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF13_3 fixed13_2 iref fixed13_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF13_4 fixed13_3 iref fixed13_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF13_5 fixed13_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF14_1 sum iref fixed14_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF14_2 fixed14_1 iref fixed14_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF14_3 fixed14_2 iref fixed14_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF14_4 fixed14_3 iref fixed14_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF14_5 fixed14_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
+XF15_1 sum iref fixed15_1 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42
+XF15_2 fixed15_1 iref fixed15_2 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF15_3 fixed15_2 iref fixed15_3 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF15_4 fixed15_3 iref fixed15_4 vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.1785 pd=0.42 ps=0.42
+XF15_5 fixed15_4 iref vss vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.1785 as=0.2465 pd=0.42 ps=2.28
 
 * thermometer unit 1, 32 LSB
 XU1A1 unit_1 iref unit1_1a vss sky130_fd_pr__nfet_01v8 W=0.85 L=20 nf=1 ad=0.2465 as=0.1785 pd=2.28 ps=0.42 $ two strings like bit 4, so a unit weighs two of its fingers at every corner
@@ -273,8 +437,8 @@ XNT7 therm_7 therm_7_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1
 * The mirror has no loop of its own, so the bench current starts it as soon as the supply lets XP1
 * conduct, and the always-on fixed part keeps it from a zero-current state at every code.
 XP1 sum sum vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=8 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ wide, so that sum stays high enough for the strings at ss -40 C
-XP2 out_mid sum vdd vdd sky130_fd_pr__pfet_01v8 W=29.56 L=8 nf=4 ad=8.572 as=8.572 pd=61.44 ps=61.44 $ sets g to 1.000 at code 102 (tt)
-XP2C iref_t pcas out_mid vdd sky130_fd_pr__pfet_01v8 W=29.56 L=1 nf=4 ad=8.572 as=8.572 pd=61.44 ps=61.44 $ holds the current as the range or the supply moves the reference line
+XP2 out_mid sum vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=8 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ three of XP1's four fingers, so g = (240 + code) / 256 x 3/4 at every corner
+XP2C iref_t pcas out_mid vdd sky130_fd_pr__pfet_01v8 W=18 L=1 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74 $ holds the current as the range or the supply moves the reference line
 XP3 dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=0.6 L=8 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ near XP1's density at 1 to 8 dumped shares
 
 * cascode bias, a 16 LSB string into a long diode

@@ -108,6 +108,24 @@ Ports
    * - vint
      - analog test pin
      - integration node, for testbenches only
+   * - vcal_hi, vcal_lo
+     - input
+     - calibration levels, 350 mV apart, from 0.1 to 0.7 V, each from 10 kOhm or less (see Calibration)
+   * - t7 to t0
+     - input
+     - trim code of the reference current, t7 the most significant bit, 102 nominal
+   * - cal_en
+     - input
+     - high powers the calibration comparator, low leaves it without current
+   * - cal_az
+     - input
+     - high auto-zeroes the calibration comparator
+   * - cal_sel0, cal_sel1
+     - input
+     - high put one quarter and the other three quarters of the calibration input on vcal_lo
+   * - cal_trip
+     - output
+     - the calibration comparator's decision, high once out has fallen past its threshold, low while cal_en is low
 
 .. list-table:: Sequencer zebline_seq (rtl/zebline_seq.sv)
    :header-rows: 1
@@ -135,7 +153,22 @@ Ports
      - to the macro's rst, b3 to b0 and rng
    * - row_done
      - output
-     - one-clock pulse when a ramp of 200 cycles ends
+     - one-clock pulse when a ramp of 200 cycles ends, never in a calibration row
+   * - cal_req
+     - input
+     - a one-clock pulse requests a calibration, which starts where the next row would
+   * - cal_trip
+     - input
+     - from the macro's cal_trip
+   * - trim_force, trim_in[7:0]
+     - input
+     - high forces the trim to trim_in and keeps any calibration from running
+   * - trim[7:0], cal_en, cal_az, cal_sel[1:0]
+     - output
+     - to the macro's t7 to t0, cal_en, cal_az, cal_sel1 and cal_sel0
+   * - cal_done, cal_err
+     - output
+     - cal_done rises when a calibration ends and falls when the next starts; cal_err is set with it when the calibration failed
 
 The sequencer has no synchroniser of its own. rst_n clears every flop at once when it falls, but its rising edge must meet the recovery and removal times of the flops on clk, so you must release it from a reset synchroniser on clk (two flops, asserted asynchronously and released on clk). enable, code_in, range_in and frame_start are sampled on the rising edge of clk and must meet its setup and hold times. The flow times them with input delays of 0.5 ns to 4 ns after that edge, so they must change inside that window.
 
@@ -478,6 +511,50 @@ Power
 
 The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.079 mW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A. That figure comes from OpenSTA's power report of the routed sequencer, with the activity of every pin read from a gate-level VCD of the routed netlist in Icarus (flow bench in the same sign-off run, 79.0 uW). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 0.150 mW. The sum, 0.462 mW, stays under the 0.75 mW that the specification allows, and so does the sum with the estimate, 0.533 mW.
 
+Calibration
+-----------
+
+The start-up slope calibration trims the reference current until code 15 in range A falls at 125 mV/us against the pixel clock. Untrimmed, that slope follows the bench current and the integration capacitance, so it spans CAL_SPAN over the three corners at the nominal bench current.
+
+A replica column comparator in the macro compares out, through one capacitor of four MIM units, with the calibration input, through four more units that each switch between vcal_hi and vcal_lo. After an auto-zero with every unit on vcal_hi and out at its reset level, one unit on vcal_lo puts the threshold 87.5 mV below out's start, and all four put it 350 mV below. The sequencer counts half-clocks of the pixel clock, on both edges, from the fall of rst to the comparator's trip in each of two rows, and the difference of the two counts stands for 262.5 mV alone. The ramp's start level and the comparator's offset, delay and auto-zero residue are the same in both rows, so they cancel. At 125 mV/us and 50 MHz the difference is 210 half-clocks. The trim is a programmable mirror between iref and the reference, g = 0.70 + code x 0.75/255, with a fixed part, seven equal units for the top three bits and binary strings for the rest, so its steps stay positive over mismatch. The range switches divide the trimmed current, so range B follows, and the buffer's bias is taken from the pin before the trim, so the follower does not move with it.
+
+The sequencer runs a successive approximation over the 8 trim bits, most significant first. Each trial loads the trial code, holds reset for the trim hold (25 us), auto-zeroes for the last 60 cycles of it, converts at code 15 with one quarter switched, resets for 1 us with all four switched, converts again, and keeps the bit when the difference exceeds 210 half-clocks. A row ends at its trip. A second row that runs its whole 200 cycles without a trip counts as slow. The search takes at most 8 x (25 us + 10 us) = 280 us after the power-up hold.
+
+Pins and levels
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - vcal_hi - vcal_lo
+     - 350 mV, its error passes straight to the slope (0.1 % of span gives 0.1 % of slope)
+   * - Levels
+     - vcal_lo from 0.1 V, vcal_hi up to 0.7 V
+   * - Source impedance
+     - 10 kOhm or less on each level, steady over the pair (about 6 us)
+   * - Pixel clock
+     - 50 MHz, duty cycle 45 to 55 %
+   * - Bench current
+     - within +-10 % of 1.56 uA when calibrated, within -6 % and +9 % uncalibrated (see Bench current)
+
+The half-clock count assumes equal half-periods. With a duty cycle d, the two half-periods differ by (2d - 1) x 20 ns, and the two counts can differ by one half-period of either kind, so a duty cycle within 45 to 55 % keeps that error under 2 ns of the 2.1 us span, 0.1 % of the slope. This limit is worked out from the count, not simulated.
+
+Sequence and results
+~~~~~~~~~~~~~~~~~~~~
+
+The calibration runs after the power-up hold and again on each cal_req, a one-clock pulse that is kept until a row would start. Entering from range B holds reset for the longer of the range and trim holds. When the search ends, the trim stays, cal_done rises, and rows resume with the presented code and range behind a reset stretched to the range hold if the range is B, and to the trim hold if the final code differs from the last trial. A pair cut by enable repeats from a whole auto-zero. A frame_start or range change during the search waits for its end.
+
+CAL_RESULTS
+
+cal_err rises with cal_done when the first row of a trial never trips (no calibration levels, a dead comparator) or when the search ends at code 0 or 255. The sequencer then restores the nominal trim (119), so the macro still ramps, untrimmed, and the bench current must then meet the uncalibrated requirement. Run cal_req again once the cause is cleared.
+
+Forcing and reading the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+trim[7:0] is the sequencer's output to the macro's t7 to t0 and can be read at any time. trim_force high makes trim follow trim_in at once and drops a calibration that runs (cal_done rises with cal_err low), and a cal_req that arrives while it is high lapses. Hold reset for the trim hold after forcing a new code, because the sequencer applies no hold to a forced code.
+
 Bench current
 -------------
 
@@ -493,13 +570,13 @@ The slope follows the bench current, so the absolute gain limit of 100 to 150 mV
      - +5 %
      - +10 %
    * - Slope at ss_1v62_m40c (mV/us)
-     - 97.2
-     - 102.7
-     - 108.1
-     - 113.5
-     - 118.9
+     - 95.8
+     - 101.1
+     - 106.5
+     - 111.8
+     - 117.1
 
-A bench current 10 % low misses the 100 mV/us limit at the slow corner. Scaled from these runs, the slope stays at 100 mV/us or more down to a bench current 7.4 % low, and at ff_1v98_85c (136.4 mV/us) it stays at 150 mV/us or less up to 10 % high. The bench current must therefore lie within -7 % and +9 % of 1.56 uA over supply and temperature. A start-up slope calibration against the pixel clock would remove this requirement.
+A bench current 10 % low misses the 100 mV/us limit at the slow corner. Scaled from these runs, the slope stays at 100 mV/us or more down to a bench current 6.0 % low, and at ff_1v98_85c (137.4 mV/us, absolute gain bench alone) it stays at 150 mV/us or less up to 9.1 % high. Uncalibrated, at the nominal trim, the bench current must therefore lie within -6 % and +9 % of 1.56 uA over supply and temperature. The window was -7 % to +9 % before the junction balance on vint and the trim, whose gain still moves by about 2 % between the corners (see the design notes). With the start-up slope calibration (see Calibration), the bench current may lie anywhere within +-10 %.
 
 Supply sensitivity and reset noise
 ----------------------------------

@@ -337,3 +337,53 @@ Cut pair waited for the wrong age
 ---------------------------------
 
 The first run of the testbench with calibration (`python3 -m benches.logic`) reported five failures, all in the stimulus: the directed case that drops enable during the auto-zero waited for the hold phase at an age of five cycles, which is 1975 cycles before the auto-zero starts, so it never came, and the later waits of the same case ran out while the search ended. The case now waits for the auto-zero itself and then counts its cycles. The sequencer had no failure in that run.
+
+Calibration in the whole macro
+==============================
+
+The notes below were met while the trim, the comparator and the sequencer's calibration state were joined in the macro, its benches and its model. Each names its run.
+
+Junction balance lowered the untrimmed slope
+--------------------------------------------
+
+The n+ junction that balances the capacitance on vint adds about 1.5 pF, so the code-15 slope at the trim's code 102 fell by 3.1 %, to 104.6 mV/us at ss_1v62_m40c (row conversion bench alone, extracted core, before the trim's fix below). The uncalibrated bench current would then have had to stay within -4.4 % instead of -7 % to keep the 100 mV/us floor. The nominal trim is now code 119, which brings the untrimmed slopes back near their earlier values, and the harness, the sequencer's TrimNominal, the model and the example use it. The calibrated slope does not depend on the nominal code.
+
+Trim gain moved with the corner
+-------------------------------
+
+The first trim took its input diode from four of the core's reference units, its fixed part from one three-finger device, and its output ratio from pfets of unequal finger widths, so the ratio of each to the trim's strings moved with the process. At the trim's code 102, g was 1.000 at tt but about 0.91 at ss_1v62_m40c and 1.08 at ff_1v98_85c (trim steps bench with no mismatch at each corner, schematic of the trim), and the untrimmed code-15 slope read 97.8 mV/us at ss_1v62_m40c (bench current bench at iref_error = 0, extracted core), under the absolute gain row's 100 mV/us. The input diode, the buffer's bias and the fixed part are now 16, 4 and 15 strings of the same five devices as the trim's units, and the output mirror is three of the diode's four pfet fingers, so g = (240 + code) / 256 x 3/4 by count. At code 119, g reads 1.031, 1.018 and 1.038 at tt, ss_1v62_m40c and ff_1v98_85c (same bench), and the untrimmed slope 120.8, 106.5 and 137.4 mV/us (absolute gain bench alone, extracted core). The 2 % that remains between the corners comes from the different drain voltages of the diode and the strings, and it narrows the uncalibrated bench current's window, as the datasheet gives under Bench current.
+
+Sink kick fit refused the new bias
+----------------------------------
+
+The model bench fitted a kick of the sink current at each range change, because the sink's bias used to hang on the core's gate line. With the buffer's bias taken from the pin before the trim, the supply current's excursion at a range change no longer comes from the sink, and the fit read +0.03 in range B and -0.21 in range A, so the bench refused it ("the sink current kicks the wrong way", `signoff sim signoff/zebline.toml model --corner tt`). The model's sink now follows the untrimmed bench current alone, its lag comes from a step of the bench current, and the kick parameters are gone.
+
+Comparator model with no operating point
+----------------------------------------
+
+The first comparator model held its auto-zero level on an internal node with only a charge term while the auto-zero was open, so the operating point was singular ("check node n.xdut.ncal#hold") and the transient started from a transient operating point. The model bench's held noise run at code 15 then took over 16 minutes instead of seconds. A leak with a 20 s time constant gives the node an operating point, and the same hold runs 50 us in 0.3 s.
+
+Model's supply step response with the trim
+------------------------------------------
+
+With the trim in the macro the model's response to a 10 mV supply step read 14.9 % over the transistors' at tt (model bench, extracted core), against -1.2 % before, because the trim's pfet output gives the reference current a supply gain that the model did not have. The model bench now measures that gain (1.6 %/V at tt) at the nominal trim. Taken through the gate line's lag it brought tt to 13.1 % but left ff_1v98_85c at 16.4 %, over the 15 % limit (0.191 mV against 0.164 mV), so it now acts on the array current at once.
+
+Auto-zero shorter than the comparator needs
+-------------------------------------------
+
+The sequencer's first auto-zero lasted 20 cycles (400 ns), and the comparator needs 1 us with its selects low. The logic bench's macro model now fails a first span selected after less than 1 us of auto-zero, and a throw-away copy of the sequencer with 40 cycles failed it 20 times (133 failures in all). The auto-zero lasts 60 cycles. A pair cut by enable then came back with a plain 50-cycle reset and auto-zeroed for 43 cycles only, so a cut pair's reset now covers a whole auto-zero and its selects.
+
+Calibration bench held every node
+---------------------------------
+
+The first calibration bench saved every node of the extracted core over its 390 us, and ngspice held 6.4 GB after half an hour at tt. The bench now saves only the vectors that its post script reads.
+
+Model calibration without an operating point
+--------------------------------------------
+
+With the supplies on from the start, the sequencer's outputs sit low at the operating point, so rst is low and the model's ramp has no DC solution (out at 1e7 V). The transistors settle with vint near 0.5 V instead. The calibration bench now ramps the supply and the bench current over 10 us, as the ramp bench does, and both views start from zero.
+
+Supply coupling read through the trim's supply gain
+---------------------------------------------------
+
+The model bench reads the coupling from vdd onto held vint as the charge part of their admittance at 10 kHz. With the trim's supply gain, the array current follows vdd through the gate line's lag, and at ss_1v62_m40c that lagging current outweighed the coupling: the admittance read (-4.23e-7 - 9.91e-8 j) S and the bench refused it as not capacitive (`make cards`). The coupling is now read at 1 MHz, far above the gate filter's pole, and the supply gain is measured on its own at DC in the trim deck.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20 and 21 stay open for the drawn macro. Cases 52 to 61 come from a review of the repairs and the model, in which the model and the transistors were run side by side on what a column bench does.
+The plan of the ramp generator was reviewed before design work began, by readers who had only the specification and the plan. Each finding below is a failing case that was worked through by hand. The plan was changed for each, and the last column names the run or test that now covers the case. A second reading of the plan added cases 9 to 11. Cases 12 to 17 come from a review of the first cut, which was measured on its own benches, and case 18 was found in a crossing run of the second cut. Cases 19 to 40 and 46 come from a review of the built macro, measured outside CI, and cases 20 and 21 stay open for the drawn macro. Cases 52 to 61 come from a review of the repairs and the model, in which the model and the transistors were run side by side on what a column bench does. Cases 41 to 45 come from a reading of the plan for the start-up slope calibration, and cases 65 and 66 from a reading of that plan against the landed revision, both by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,31 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - User-facing
      - An interface table and a pin timing section in the datasheet, each figure naming its run.
      - Datasheet, Interface and Pin timing sections.
+   * - 41
+     - The calibration budget counted half the count's quantization and half the trim step. With a 175 mV span (140 half-clocks) and 0.75 % steps the sum reached 2.16 % against the 2 % that the slope may miss, and averaging pairs repeats the same counts.
+     - Blocks the calibration row
+     - Four quarter-size capacitors put the crossings at 87.5 and 350 mV, so the counted span is 262.5 mV (210 half-clocks, 0.48 % a count), and the trim steps by at most 0.42 % of the calibrated slope. A whole count and a whole step are budgeted.
+     - The calibration bench at every corner with the bench current 10 % low at ss_1v62_m40c and 10 % high at ff_1v98_85c (calibration row). The trim_steps and trim_monotonic rows over 20 mismatch samples. The calcomp_span row.
+   * - 42
+     - The two rows of a pair differ by more than budgeted if the sink bias follows the trim (0.26 % of the span from its lag), if the gate lines still move after a trim change, or if the comparator's floating inputs leak through short switches.
+     - Costs margin
+     - The buffer's bias comes from the pin before the trim. The trim hold settles the gate lines to 0.05 % of the unit current. The auto-zero switches have L of 0.35 um or more.
+     - The calcomp_droop row at ff_1v98_85c. The trim hold bench (benches/datasheet.toml) and its hold in benches/holds.spice. The model bench measures the sink's lag from a step of the bench current.
+   * - 43
+     - Switching reference units to trim would change the range ratio with the trim (B/A 0.206 at the slow corner's calibrated trim).
+     - Blocks a locked row
+     - The trim is a programmable mirror between the pin and the reference, so the range switches divide the trimmed current.
+     - The calibration_ratio row (B/A at the calibrated trim at every corner).
+   * - 44
+     - Mode changes could skip holds, and a row cut by enable could read as slow, so a search at ff_1v98_85c with the bench current 10 % high could keep a slope 29 % steep with cal_done high.
+     - Silent wrong slope
+     - Entry from range B holds the longer of the range and trim holds, the exit reset stretches to the range hold or the trim hold, a cut pair repeats from a whole auto-zero, no trip counts as slow only after a full row, and requests that arrive during the search are latched.
+     - The logic bench's calibration bins, each with its own count of checks, and its macro model's pin rules for the calibration pins.
+   * - 45
+     - Verilog-A noise acts only in .noise, so a column bench on the model would see a noiseless ramp.
+     - User-facing
+     - A seeded trrandom source in the model's wrapper, sized from the dark-frame run.
+     - The model bench's noise rows (model_noise, model_noise_code0, model_noise_range_b).
    * - 46
      - One code consistency sample in 300 (seed 291 at tt) gave no figure, because its record held two rows at one printed time.
      - Latent CI failure
@@ -267,3 +292,13 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - Style
      - Failures only in the notes, each figure once, one sizing reason for each group of devices.
      - None, a matter of style.
+   * - 65
+     - About 50 more flip-flops for the calibration at the sequencer's clock rate would take most of the power that a column-load remedy needs.
+     - Costs margin
+     - The calibration registers run on a clock gated by the kit's gate cell outside calibration, and the power left is taken from the flow's gate-level figure.
+     - The flow bench, which prints the sequencer's power from a gate-level VCD of steady rows with the calibration idle and of a calibration.
+   * - 66
+     - A planted fault on the calibration row would rerun the longest bench at every corner and push CI past its aim.
+     - Risks the CI aim
+     - The calibration's faults aim at short benches: a doubled quarter capacitor fails the comparator's span row, and swapped trim bits fail the trim's step row.
+     - The calcomp_quarter and trim_bit_swap faults, and the CI wall time that .ci/run prints.

@@ -23,7 +23,7 @@ module zebline_seq_activity_tb;
   logic cal_req = 1'b0;
   logic cal_trip = 1'b0;
   logic trim_force = 1'b1;
-  logic [7:0] trim_in = 8'd102;
+  logic [7:0] trim_in = 8'd113;
   wire rst;
   wire [3:0] code;
   wire rng;

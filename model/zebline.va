@@ -36,7 +36,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, 
     parameter real bench_exponent = 1 from (0:inf);
 
     // trim of the reference current, relative to the nominal code, at codes 0 and 255
-    parameter integer trim_nominal = 102 from [1:254];
+    parameter integer trim_nominal = 119 from [1:254];
     parameter real trim_low = 0.70 from (0:1);
     parameter real trim_high = 1.45 from (1:inf);
     parameter real k_reference = 0;
@@ -198,9 +198,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, 
         unit_count = 1 + bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3;
 
         // The trim scales the current into the reference along straight lines through the
-        // nominal code and the measured ends. It leaves the sink's bias alone. The trim's pfet
-        // output gives the reference current a supply gain, which reaches the array through the
-        // gate line's lag.
+        // nominal code and the measured ends. It leaves the sink's bias alone.
         trim_code = logic_level(V(t0, vss), threshold, v_smooth)
                   + 2 * logic_level(V(t1, vss), threshold, v_smooth)
                   + 4 * logic_level(V(t2, vss), threshold, v_smooth)
@@ -228,8 +226,7 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, 
         all_a = i_u_a + i_b0_a + i_b1_a + i_b2_a + i_b3_a;
         all_b = i_u_b + i_b0_b + i_b1_b + i_b2_b + i_b3_b;
         ratio = all_b / all_a;
-        target = bench * trim * (1 + k_reference * (V(vdd, vss) - v_supply))
-               * (1 - range_b * (1 - ratio));
+        target = bench * trim * (1 - range_b * (1 - ratio));
         tau = tau_gate_a + range_b * (tau_gate_b - tau_gate_a);
 
         // The internal nodes hold each line's departure from 1 in hundredths, and their branches
@@ -251,7 +248,11 @@ module zebline(vdd, vss, iref, rst, b0, b1, b2, b3, rng, out, vint, t0, t1, t2, 
         // sum the selected groups, each interpolated between its two range currents
         selected_a = i_u_a + bit0 * i_b0_a + bit1 * i_b1_a + bit2 * i_b2_a + bit3 * i_b3_a;
         selected_b = i_u_b + bit0 * i_b0_b + bit1 * i_b1_b + bit2 * i_b2_b + bit3 * i_b3_b;
-        selected = selected_b + (selected_a - selected_b) * scale;
+        // The trim's pfet output gives the array current a supply gain. Taken through the gate
+        // line's lag it left the model's response to a supply step 16 % over the transistors'
+        // at ff_1v98_85c, so it acts at once.
+        selected = (selected_b + (selected_a - selected_b) * scale)
+                 * (1 + k_reference * (V(vdd, vss) - v_supply));
         all = all_b + (all_a - all_b) * scale;
         lambda = lambda_a + range_b * (lambda_b - lambda_a);
         level = V(vint, vss) - v_center;

@@ -5,8 +5,8 @@
 module zebline_seq #(
     parameter int TargetHalfClocks = 210,
     parameter int TrimBits = 8,
-    parameter int TrimNominal = 102,
-    parameter int AutoZeroCycles = 20,
+    parameter int TrimNominal = 119,
+    parameter int AutoZeroCycles = 60,
     parameter int SelectCycles = 5,
     parameter int PairResetCycles = 50
 ) (
@@ -35,6 +35,10 @@ module zebline_seq #(
 `include "zebline_holds.svh"
 
   localparam int ResetCycles = 50;
+
+  // A pair cut by enable repeats from a whole auto-zero, so its reset covers one.
+  localparam int ZeroingCycles = SelectCycles + AutoZeroCycles + 2;
+  localparam int CutResetCycles = ZeroingCycles > ResetCycles ? ZeroingCycles : ResetCycles;
   localparam int RampCycles = 200;
   localparam int EntryHold = RangeHoldCycles > TrimHoldCycles ? RangeHoldCycles : TrimHoldCycles;
   localparam int LongestHold = PowerHoldCycles > EntryHold ? PowerHoldCycles : EntryHold;
@@ -153,7 +157,7 @@ module zebline_seq #(
           // that sees enable high.
           rst <= 1'b1;
           row_done <= remaining == 0 && !calibrating;
-          remaining <= count_t'(ResetCycles);
+          remaining <= count_t'(calibrating && !trim_force ? CutResetCycles : ResetCycles);
         end else if (calibrating && (trip_seen || remaining == 0)) begin
           // end a calibration row at its trip
           rst <= 1'b1;
@@ -174,7 +178,8 @@ module zebline_seq #(
       end else if (!enable) begin
         // hold reset, keeping any hold that runs
         code <= code_next;
-        remaining <= at_least(at_least(remaining - count_t'(remaining != 0), ResetCycles),
+        remaining <= at_least(at_least(remaining - count_t'(remaining != 0),
+                                       calibrating && !trim_force ? CutResetCycles : ResetCycles),
                               trim_floor);
       end else if (start) begin
         // Enter the calibration in range A at code 15. Leaving range B takes the range hold too.

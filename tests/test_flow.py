@@ -415,8 +415,8 @@ def test_activity_record_of_a_calibration(tmp_path):
     assert flow.vcd_span(text) == pytest.approx(cycles * 20e-9, rel=1e-9)
     assert len(clock_edges(text)) == 1 + 2 * cycles
 
-    # eight steps, each with a trim hold of 2000 cycles and two rows
-    assert 8 * 2000 < cycles < 8 * (2000 + 500)
+    # eight steps, each with a trim hold of 1250 cycles and two rows
+    assert 8 * 1250 < cycles < 8 * (1250 + 500)
     assert clock_edges(text, "cal_en") == ["1", "0"]
     assert len(clock_edges(text, "gated_clk")) == 1 + 2 * cycles
     assert clock_edges(text, "cal_done") == ["0", "1"]

@@ -164,7 +164,7 @@ def test_sequencer_passes_both_testbenches(tmp_path):
     log = (tmp_path / "zebline_seq_tb.log").read_text()
     rows = check_rows(log, 100)
     trims = {int(trim) for _, _, trim, *_ in rows}
-    assert 102 in trims and len(trims) >= 7
+    assert 119 in trims and len(trims) >= 7
 
     # every calibration that converged lands within a count and a trim step of 125 mV/us
     calibrated = CALIBRATED.findall(log)
@@ -287,6 +287,8 @@ def cosimulate(folder, deck_text, stop="1.5u", outputs=("rst", "b3", "b0", "rng"
     deck = "\n".join([
         "Sequencer co-simulation from power-on",
         f".param tsupply={supply}",
+        ".param calibrate=0",
+        "Vtrip cal_trip 0 0",
         inputs.replace("$ROOT/build/rtl/zebline_seq.vvp", str(program)),
         f"abridge [{' '.join('seq_' + name for name in outputs)}] [{' '.join(outputs)}] "
         "output_bridge",
@@ -336,7 +338,7 @@ def test_bench_forces_the_nominal_trim(tmp_path):
                       outputs=TRIM_OUTPUTS + ("cal_en", "cal_done"), supply="1.2u")
     late = data["time"] > 1.4e-6
     bits = "".join("1" if data[f"v({name})"][late].min() > 0.99 else "0" for name in TRIM_OUTPUTS)
-    assert bits == f"{102:08b}"
+    assert bits == f"{119:08b}"
     assert data["v(cal_en)"].max() < 0.01 and data["v(cal_done)"].max() < 0.01
 
 
@@ -373,7 +375,8 @@ def test_macro_model_flags_each_pin_timing_error(tmp_path):
     sources = ["benches/logic/zebline_macro_model.sv", str(CASES / "macro_timing_tb.sv")]
     counts = run_testbench(["timing_errors"], "macro_timing_tb", sources, tmp_path, rtl=[])
     failed = failed_checks(tmp_path, "macro_timing_tb")
-    assert counts == {"timing_errors": 18}
+    assert counts == {"timing_errors": 21}
+    auto_zero = "first span selected after less than the comparator's auto-zero time"
     assert [line.split("pin timing: ")[1] for line in failed] == [
         "code changed while rst was low",
         "code changed 0.0 ns after rst rose",
@@ -383,16 +386,18 @@ def test_macro_model_flags_each_pin_timing_error(tmp_path):
         "rng changed 0.0 ns after rst rose",
         "code changed while rst was low",
         "trim changed while rst was low",
+        auto_zero,
         "cal_sel changed while rst was low",
         "cal_az rose while rst was low",
         "cal_az rose with cal_sel set",
         "trim changed 10.0 ns after rst rose",
         "cal_sel changed while cal_az was high",
+        auto_zero,
         "cal_sel changed while cal_az was high",
         "rst fell 10.0 ns after cal_sel changed",
         "rst fell with cal_az high",
         "cal_en fell with cal_az or cal_sel set",
-        "cal_sel set while cal_en was low",
+        auto_zero,
     ]
 
 

@@ -639,10 +639,10 @@ def test_model_subckt_refuses_a_missing_or_garbled_parameter():
 def test_model_subckt_adds_its_seeded_noise_only_when_asked():
     text = model.model_subckt(noisy(1.7e-12, 3.4e-9, PARAMETERS))
     assert f"trrandom(2 {model.NOISE_STEP:g} {model.NOISE_DELAY:g} 1 0)" in text
-    assert f"out vint noise {model.MODEL_NAME}" in text
+    assert f"out vint t0 t1 t2 t3 t4 t5 t6 t7 noise {model.MODEL_NAME}" in text
     assert "noise_current_b7=1.7e-12" in text and "noise_voltage_a0=3.4e-09" in text
     quiet = model.model_subckt(PARAMETERS, noise=False, name="zebline_quiet")
-    assert "trrandom" not in quiet and f"out vint vss {model.MODEL_NAME}" in quiet
+    assert "trrandom" not in quiet and f"t7 vss {model.MODEL_NAME}" in quiet
     assert quiet.splitlines()[0].split()[1] == "zebline_quiet"
     plain = {key: value for key, value in PARAMETERS.items()
              if key not in model.NOISE_PARAMETERS}

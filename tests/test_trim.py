@@ -45,11 +45,11 @@ def test_exact_trim_steps_by_its_nominal_step(tmp_path):
     write_codes(tmp_path / "trim_steps.dat", ladder())
     code, values = run_post(tmp_path)
     assert code == 0
-    nominal = 100 * STEP / (0.70 + 102 * STEP)
+    nominal = 100 * STEP / (0.70 + 119 * STEP)
     assert values["worst_step_pct"] == pytest.approx(nominal, rel=1e-5)
     assert values["least_step_pct"] == pytest.approx(nominal, rel=1e-5)
     assert values["gain_low"] == pytest.approx(0.70, rel=1e-5)
-    assert values["gain_nominal"] == pytest.approx(1.0, abs=1e-5)
+    assert values["gain_nominal"] == pytest.approx(0.70 + 119 * STEP, rel=1e-5)
     assert values["gain_high"] == pytest.approx(1.45, rel=1e-5)
     assert values["bias_na"] == pytest.approx(390, rel=1e-5)
 
@@ -59,7 +59,7 @@ def test_steps_find_the_largest_and_the_smallest_in_either_order(tmp_path, high,
     write_codes(tmp_path / "trim_steps.dat", ladder({high: 0.4, low: -1.5}))
     code, values = run_post(tmp_path)
     assert code == 0
-    current = 0.70 + 102 * STEP + (0.4 if high <= 102 else 0) * STEP - (1.5 if low <= 102 else 0) * STEP
+    current = 0.70 + 119 * STEP + (0.4 if high <= 119 else 0) * STEP - (1.5 if low <= 119 else 0) * STEP
     assert values["worst_step_pct"] == pytest.approx(100 * 1.4 * STEP / current, rel=1e-5)
     assert values["least_step_pct"] == pytest.approx(-100 * 0.5 * STEP / current, rel=1e-5)
 
@@ -69,8 +69,8 @@ def test_steps_scale_with_the_current_at_the_nominal_code_not_at_code_0(tmp_path
     write_codes(tmp_path / "trim_steps.dat", ladder(scale=2.0))
     code, values = run_post(tmp_path)
     assert code == 0
-    assert values["worst_step_pct"] == pytest.approx(100 * STEP / (0.70 + 102 * STEP), rel=1e-5)
-    assert values["gain_nominal"] == pytest.approx(2.0, rel=1e-5)
+    assert values["worst_step_pct"] == pytest.approx(100 * STEP / (0.70 + 119 * STEP), rel=1e-5)
+    assert values["gain_nominal"] == pytest.approx(2 * (0.70 + 119 * STEP), rel=1e-5)
 
 
 def test_swapped_upper_bits_show_as_a_large_and_a_negative_step(tmp_path):
@@ -162,35 +162,40 @@ def test_blocks_bench_drives_the_trim_at_the_nominal_code():
     instance = [line for line in lines if line.startswith("Xblocks")]
     assert len(instance) == 1
     nodes = dict(zip(ports, instance[0].split()[1:-1]))
+    # 119 is 0b01110111
     assert [nodes[f"t{bit}"] for bit in range(8)] == [
-        "vss", "vdd", "vdd", "vss", "vss", "vdd", "vdd", "vss"]
+        "vdd", "vdd", "vdd", "vss", "vdd", "vdd", "vdd", "vss"]
     assert nodes["iref"] == "iref" and nodes["vint"] == "vint"
 
 
-def test_top_ports_follow_vint_with_the_trim_pins():
+def test_top_ports_are_the_macro_ports_in_order():
     ports = model.top_ports()
-    start = ports.index("vint") + 1
+    assert ports == list(model.MODEL_PORTS)
+    start = ports.index("vcal_lo") + 1
     assert ports[start:start + 8] == [f"t{bit}" for bit in range(8)]
     with pytest.raises(ValueError, match="vint"):
         model.top_ports(".subckt zebline vdd vss iref rst b0 b1 b2 b3 rng out\n.ends zebline\n")
 
 
-def test_model_dut_takes_the_top_ports_and_leaves_the_trim_open():
+def test_model_dut_takes_the_top_ports_and_the_trim():
     text = model.model_dut(MODEL_PARAMETERS, noise=False)
     header = text.splitlines()[0].split()
     assert header[:2] == [".subckt", "zebline"] and header[2:] == model.top_ports()
     instance = [line for line in text.splitlines() if line.startswith("Nmodel")][0]
-    assert instance.split()[1:12] == list(model.MODEL_PORTS)
-    assert not any(f" t{bit} " in f" {instance} " for bit in range(8))
-    with pytest.raises(ValueError, match="vint"):
+    assert instance.split()[1:20] == ["vdd", "vss", "iref", "rst", "b0", "b1", "b2", "b3", "rng",
+                                      "out", "vint", *[f"t{bit}" for bit in range(8)]]
+    comparator = [line for line in text.splitlines() if line.startswith("Ncal")][0]
+    assert comparator.split()[1:11] == ["vdd", "vss", *model.CALCOMP_PORTS]
+    with pytest.raises(ValueError, match="cal_trip"):
         model.model_subckt(MODEL_PARAMETERS, noise=False, ports=model.MODEL_PORTS[:-1])
 
 
 def test_harness_sets_every_trim_bit_from_trim_code():
-    text = (ROOT / "benches" / "harness.spice").read_text()
-    assert ".param trim_code=102" in text
-    dut = [line for line in text.splitlines() if line.startswith("Xdut")][0].split()
-    assert dut[-9:-1] == [f"t{bit}" for bit in range(8)]
+    text = model.harness_text()
+    assert ".param trim_code=119" in text
+    dut = " ".join(model.logical_lines(text)[index] for index, line in
+                   enumerate(model.logical_lines(text)) if line.startswith("Xdut")).split()
+    assert dut[1:-1] == list(model.MODEL_PORTS)
     for bit in range(8):
         assert f"Et{bit} t{bit}_source 0 vdd 0 {{trim_b{bit}}}" in text
         assert f"Rt{bit} t{bit}_source t{bit} 1k" in text

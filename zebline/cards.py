@@ -18,7 +18,7 @@ OUT = "build/cards"
 FOLDER = ROOT / "model" / "cards"
 COMMAND = "make cards (python3 -m zebline.cards)"
 
-PORTS = ("vdd", "vss", "iref", "rst", "b0", "b1", "b2", "b3", "rng", "out", "vint")
+PORTS = model.MODEL_PORTS
 NOISY_NAME = "zebline_noisy"
 QUIET_NAME = "zebline_quiet"
 

@@ -61,7 +61,7 @@ RANGES = ("a", "b")
 
 # The blocks are measured at the nominal trim, and the model scales the reference current by the
 # trim along lines through the ends measured at codes 0 and 255.
-TRIM_CODE = 102
+TRIM_CODE = 119
 TRIM_BITS = 8
 TRIM_ENDS = (0, 255)
 TRIM_PORTS = tuple(f"t{bit}" for bit in range(TRIM_BITS))
@@ -582,6 +582,11 @@ def drag_file(name, code):
 
 SUPPLY_FILE = "supply_coupling.dat"
 
+# The supply coupling onto vint is read at 1 MHz, because the trim gives the array current a
+# supply gain that reaches vint through the gate line's lag, and at 10 kHz its lagging part
+# outweighs the coupling's charge at ss_1v62_m40c. The model takes that gain from the trim deck.
+COUPLING_FREQUENCY = 1e6
+
 
 def capacitance_deck(header, netlist, blocks, ports, vdd):
     """Deck of vint at every level: the admittance of codes 0, 7 and 15 of range A at 10 kHz,
@@ -624,7 +629,8 @@ def capacitance_deck(header, netlist, blocks, ports, vdd):
 
     # supply into held vint, code 15 in range A
     lines += ["", "* supply coupling", *ramp_state(False, GROUPS, vdd),
-              "alter Vhold ac = 0", "alter Vdd ac = 1", f"ac lin 1 {frequency} {frequency}",
+              "alter Vhold ac = 0", "alter Vdd ac = 1",
+              f"ac lin 1 {COUPLING_FREQUENCY:g} {COUPLING_FREQUENCY:g}",
               f"wrdata {SUPPLY_FILE} i(vhold)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zebline import bench, measure, mismatch, model
+from zebline import bench, calibration, measure, mismatch, model
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/zebline.toml"
@@ -24,6 +24,7 @@ OSDI = ROOT / "build" / "model" / "zebline.osdi"
 PAGE = "doc/records.rst"
 TABLE = "doc/records.csv"
 PLOT = "doc/slope_code.png"
+CALIBRATION_PAGE = "doc/calibration_records.rst"
 CODES = 16
 RANGES = ("A", "B")
 NOISE_ROWS = 8
@@ -514,7 +515,13 @@ def main(argv=None):
     write_table(ROOT / TABLE, corners, rows, noises, command.strip())
     plot(ROOT / PLOT, corners, rows)
     progress(f"wrote {PAGE}, {TABLE} and {PLOT}")
-    listed = failures(corners, rows, noises)
+
+    # calibrations over the bench current and the corners' capacitances
+    progress("calibrating on the model, about 3 minutes a run")
+    calibrations = calibration.run_all(corners, out, OSDI, arguments.cores)
+    (ROOT / CALIBRATION_PAGE).write_text(calibration.page(calibrations, command.strip()))
+    progress(f"wrote {CALIBRATION_PAGE} from {len(calibrations)} calibrations")
+    listed = failures(corners, rows, noises) + calibration.failures(calibrations)
     if listed:
         raise SystemExit(f"records failed at {len(listed)} places, as {PAGE} lists:\n"
                          + "\n".join(listed))

@@ -9,8 +9,9 @@ module zebline_macro_model #(
     parameter real ResetTau = 50e-9,
     parameter real RangeSettle = 25e-6,
     parameter real PowerSettle = 20e-6,
-    parameter real TrimSettle = 30e-6,
+    parameter real TrimSettle = 20e-6,
     parameter real QuarterSpan = 87.5e-3,
+    parameter real AutoZeroTime = 1e-6,
     parameter real TickNs = 10.0,
     parameter real ChangeAfterRise = 20e-9,
     parameter real CodeSetup = 20e-9,
@@ -340,8 +341,22 @@ module zebline_macro_model #(
     end
   end
 
+  // The first span may be selected only after an auto-zero of 1 us or more. An auto-zero that
+  // enable cuts short is repeated in full before the row, so only the last one counts.
+  real zero_rose_at;
+
+  initial zero_rose_at = -1.0;
+
+  always @(posedge cal_az)
+    zero_rose_at = now_s();
+
   always @(negedge cal_az)
     zero_fell_at = now_s();
+
+  always @(posedge cal_sel[0])
+    if (check_timing === 1'b1 && cal_sel[1] === 1'b0
+        && (zero_rose_at < 0.0 || zero_fell_at - zero_rose_at < AutoZeroTime - 1e-12))
+      timing_error("first span selected after less than the comparator's auto-zero time");
 
   always @(negedge cal_en) begin
     #0.001;

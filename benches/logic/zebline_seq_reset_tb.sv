@@ -5,7 +5,7 @@ module zebline_seq_reset_tb;
 
   localparam int Starts = 4;
   localparam int ResetCycles = 8;
-  localparam int ReleasedCycles = 6000;
+  localparam int ReleasedCycles = 9000;
   localparam real ClockNs = 20.0;
   localparam int ShownUnknowns = 20;
   localparam int Seed = 2917;

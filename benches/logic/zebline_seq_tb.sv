@@ -4,7 +4,7 @@
 module zebline_seq_tb #(
     parameter real RangeSettle = 25e-6,
     parameter real PowerSettle = 20e-6,
-    parameter real TrimSettle = 30e-6
+    parameter real TrimSettle = 20e-6
 );
 
 `include "zebline_holds.svh"
@@ -46,10 +46,12 @@ module zebline_seq_tb #(
 
   // calibration
   localparam int TargetHalfClocks = 210;
-  localparam int TrimNominal = 102;
-  localparam int AutoZeroCycles = 20;
+  localparam int TrimNominal = 119;
+  localparam int AutoZeroCycles = 60;
   localparam int SelectCycles = 5;
   localparam int PairResetCycles = 50;
+  localparam int CutResetCycles = SelectCycles + AutoZeroCycles + 2 > ResetCycles
+                                  ? SelectCycles + AutoZeroCycles + 2 : ResetCycles;
   localparam real HalfClockNs = ClockNs / 2.0;
   localparam real TargetSlope = 125e3;
   localparam int EntryHold = RangeHoldCycles > TrimHoldCycles ? RangeHoldCycles : TrimHoldCycles;
@@ -381,7 +383,8 @@ module zebline_seq_tb #(
       if (!enable || (calibrating && trim_force)) begin
         ref_rst = 1'b1;
         ref_done = !calibrating && edge_count == ramp_end;
-        fall_at = edge_count + ResetCycles + (enable ? 1 : 0);
+        fall_at = edge_count + (calibrating && !trim_force ? CutResetCycles : ResetCycles)
+                  + (enable ? 1 : 0);
         hold_kind = PlainReset;
       end else if (calibrating && (tripped || edge_count == ramp_end)) begin
         ref_rst = 1'b1;
@@ -417,7 +420,8 @@ module zebline_seq_tb #(
         ref_disabled = 1'b0;
         if (!calibrating)
           covered[edge_count + ResetCycles >= fall_at ? ReenableAfterHold : ReenableInHold]++;
-        extend_hold(edge_count + ResetCycles, PlainReset);
+        extend_hold(edge_count + (calibrating && !trim_force ? CutResetCycles : ResetCycles),
+                    PlainReset);
       end
       remaining_now = fall_at - edge_count;
 

@@ -16,12 +16,12 @@ Xramp vdd vss iref rst b0 b1 b2 b3 rng out vint vcal_hi vcal_lo t0 t1 t2 t3 t4 t
 * bench current into iref
 Iref vdd iref 1.56u
 
-* trim at its nominal code 102 and the calibration comparator off
-Vt0 t0 0 0
+* trim at its nominal code 119 and the calibration comparator off
+Vt0 t0 0 {vdd}
 Vt1 t1 0 {vdd}
 Vt2 t2 0 {vdd}
 Vt3 t3 0 0
-Vt4 t4 0 0
+Vt4 t4 0 {vdd}
 Vt5 t5 0 {vdd}
 Vt6 t6 0 {vdd}
 Vt7 t7 0 0

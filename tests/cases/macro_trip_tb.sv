@@ -37,7 +37,7 @@ module macro_trip_tb;
   task automatic pair(real start_ns);
     #(start_ns - $realtime);
     cal_az = 1'b1;
-    #400 cal_az = 1'b0;
+    #1000 cal_az = 1'b0;
     #100 cal_sel = 2'b01;
     #500 rst = 1'b0;
     #4400 rst = 1'b1;

@@ -1,28 +1,32 @@
 # Zebline
 
-Zebline is a programmable falling ramp generator for the column single-slope ADCs of a 1.8 V SKY130 image sensor. A cascoded NMOS current-steering array integrates onto a 50 pF MIM capacitor, a PMOS switch resets it to the supply, and a deep-n-well source follower drives 200 pF of comparator inputs. A 4-bit code selects k+1 units, giving 7.8 to 125 mV/us in range A and a quarter of that in range B, over a 4 us ramp and a 1 us reset.
+Zebline is a programmable falling ramp generator for the column single-slope ADCs of a 1.8 V SKY130 image sensor. A cascoded NMOS current-steering array integrates onto a 50 pF MIM capacitor, a PMOS switch resets it to the supply, and a deep-n-well source follower drives 200 pF of comparator inputs. A 4-bit code selects k+1 units, giving 7.8 to 125 mV/us in range A and a quarter of that in range B, over a 4 us ramp and a 1 us reset. A start-up slope calibration against the pixel clock trims the reference current until code 15 in range A falls at 125 mV/us, with a replica column comparator in the macro and a search in the sequencer.
 
 ```
- iref 1.56 uA   rst  b3..b0  rng
-      |          |     |      |
-      |        +-v-----v------v--+
-      |        |  zebline_drive  |  steering gates, make before break
-      |        +--+-----------+--+
-      |   ion_n/dmp_n/rng_q   | rst_n
- +----v-----------v---+   +---v-----------------+
- |   zebline_core     |   | zebline_integrator  |
- | reference mirror   |   | 50 pF MIM to vss    |
- | 16 + 16 units      |   | PMOS reset to vdd   |
- | PMOS steering      |   +---+-----------------+
- +--+-------------+---+       |
-    | ibias       +-----------+ vint (test pin)
- +--v-------------v---+
- |   zebline_buffer   |----> out, 200 pF
- | DNW follower, sink |
- +--------------------+
+ iref 1.56 uA  t7..t0      rst  b3..b0  rng
+      |          |          |     |      |
+ +----v----------v---+    +-v-----v------v--+
+ |   zebline_trim    |    |  zebline_drive  |  steering gates, make before break
+ | g = 0.70 to 1.45  |    +--+-----------+--+
+ +--+-----------+----+ ion_n/dmp_n/rng_q | rst_n
+    | iref_t    | ibias  |               |
+ +--v-----------|--------v---+   +-------v-------------+
+ |   zebline_core            |   | zebline_integrator  |
+ | reference mirror          |   | 50 pF MIM to vss    |
+ | 16 + 16 units             |   | PMOS reset to vdd   |
+ | PMOS steering             |   +---+-----------------+
+ +--+------------|---------+-+       |
+    | ibias_cal  |         +---------+ vint (test pin)
+    |        +---v----------------+
+    |        |   zebline_buffer   |----+----> out, 200 pF
+    |        | DNW follower, sink |    |
+    |        +--------------------+    |
+ +--v----------------------------------v--+
+ | zebline_calcomp, replica comparator    |<--- vcal_hi, vcal_lo, cal_en, cal_az, cal_sel1..0
+ +----------------------------------------+----> cal_trip
 ```
 
-Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within 1.21 % of its share over 100 mismatch samples (extracted core, doc/mismatch.rst). The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz (AC run of the core schematic at tt), so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope (code consistency with no mismatch at ff_1v98_85c, extracted core).
+Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within 1.21 % of its share over 100 mismatch samples (extracted core, doc/mismatch.rst). The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz (AC run of the core schematic at tt), so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope (code consistency with no mismatch at ff_1v98_85c, extracted core). The steering drains on vint sit in the n-well at vdd, so their capacitance falls as vint falls, and an n+ junction to the substrate beside the integration capacitor, whose capacitance rises instead, cancels most of that bend (doc/design_notes.rst).
 
 The drawn core is one row of 41 unit columns, each a mirror stack with its cascode above it, placed symmetrically about the centre, with the reference and the b1, b2 and b3 groups in mirrored pairs and two dummy units at each end. The steering and range pfets share one n-well above the array, and the filter resistors run below it.
 
@@ -161,7 +165,7 @@ CI runs `.ci/run`, which checks for the tools, installs the Python packages, run
 | rng | input | high selects range B, changed only inside a reset stretched to the range hold |
 | out | output | ramp into 200 pF |
 | vint | analog | integration node, a test pin for benches only |
-| t0 to t7 | input | trim code of the reference current, t7 the most significant bit, g = 0.70 + code x 0.75/255, 102 nominal |
+| t0 to t7 | input | trim code of the reference current, t7 the most significant bit, g = 0.70 + code x 0.75/255, 119 nominal |
 
 After a range change the reset must be held for 30 us, after power-up for 40 us, and after each trial trim code of the calibration for 25 us. The holds are kept in benches/holds.spice.
 
