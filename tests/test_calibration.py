@@ -175,5 +175,6 @@ class Card:
 def test_capacitances_take_each_card_once_and_skip_failed_corners():
     corners = [Card(57e-12), Card(45e-12), Card(51e-12), Card(40e-12, "bench failed"),
                Card(45e-12)]
-    assert calibration.capacitances(corners) == [45e-12, 51e-12, 57e-12]
+    assert calibration.capacitances(corners) == [45e-12, 57e-12]
+    assert calibration.capacitances([Card(51e-12)]) == [51e-12]
     assert calibration.capacitances([Card(50e-12, "bench failed")]) == []

@@ -168,8 +168,9 @@ def run(folder, corner, parameters, header, bench_error, c_int, osdi):
 
 
 def capacitances(corners):
-    """The integration capacitances of the corners' model cards, smallest first."""
-    return sorted({corner.parameters["c_int"] for corner in corners if not corner.reason})
+    """The smallest and the largest integration capacitance of the corners' model cards."""
+    values = sorted({corner.parameters["c_int"] for corner in corners if not corner.reason})
+    return values[:1] + values[-1:] if len(values) > 1 else values
 
 
 def failures(results):
@@ -232,9 +233,9 @@ def page(results, command):
         "These records run the start-up slope calibration on the Verilog-A model, with the "
         "sequencer's RTL in co-simulation, the calibration bench's deck and the model cards "
         "that the model bench measured at each corner. Each run takes the bench current off by "
-        "the given fraction and puts the integration capacitance of one of the corners' cards "
-        "into the card of its corner, so the search meets every slope that the corners and the "
-        "bench current spread can give. The model carries the trim's measured ends and the "
+        "the given fraction and puts the smallest or the largest integration capacitance of the "
+        "corners' cards into the card of its corner, so the search meets the ends of the slopes "
+        "that the corners and the bench current spread can give. The model carries the trim's measured ends and the "
         "comparator's measured span, offset, delay and droop, so these records show the search "
         "and its quantization, and the transistor benches carry the rest of the calibration "
         "budget. Every figure on this page comes from the model.",
