@@ -467,7 +467,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Bench current
-     - 1.56 uA, within -7 % and +9 % (see below)
+     - 1.56 uA, within -6 % and +9 % uncalibrated and within +-10 % calibrated (see below)
    * - Load on out
      - 200 pF of comparator inputs, 100 to 300 pF allowed (see Load range)
    * - Pixel clock
@@ -514,7 +514,7 @@ The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and 
 Calibration
 -----------
 
-The start-up slope calibration trims the reference current until code 15 in range A falls at 125 mV/us against the pixel clock. Untrimmed, that slope follows the bench current and the integration capacitance, so it spans CAL_SPAN over the three corners at the nominal bench current.
+The start-up slope calibration trims the reference current until code 15 in range A falls at 125 mV/us against the pixel clock. Untrimmed, that slope follows the bench current and the integration capacitance, so at the nominal trim and bench current it spans 106.5 to 137.4 mV/us over the three corners (absolute gain bench alone at each corner, extracted core).
 
 A replica column comparator in the macro compares out, through one capacitor of four MIM units, with the calibration input, through four more units that each switch between vcal_hi and vcal_lo. After an auto-zero with every unit on vcal_hi and out at its reset level, one unit on vcal_lo puts the threshold 87.5 mV below out's start, and all four put it 350 mV below. The sequencer counts half-clocks of the pixel clock, on both edges, from the fall of rst to the comparator's trip in each of two rows, and the difference of the two counts stands for 262.5 mV alone. The ramp's start level and the comparator's offset, delay and auto-zero residue are the same in both rows, so they cancel. At 125 mV/us and 50 MHz the difference is 210 half-clocks. The trim is a programmable mirror between iref and the reference, g = 0.70 + code x 0.75/255, with a fixed part, seven equal units for the top three bits and binary strings for the rest, so its steps stay positive over mismatch. The range switches divide the trimmed current, so range B follows, and the buffer's bias is taken from the pin before the trim, so the follower does not move with it.
 

@@ -54,17 +54,20 @@ def case_parameters(tmp_path, drop=(), **changes):
 
 
 def card_values(text):
-    """Parameters of the one .model line of the macro in a card file."""
-    lines = [line for line in model.logical_lines(text)
-             if line.lower().startswith(".model") and line.split()[1] == model.MODEL_NAME]
-    assert len(lines) == 1, f"the card holds {len(lines)} .model lines of {model.MODEL_NAME}"
-    words = lines[0].split()
-    assert words[2] == "zebline"
+    """Parameters of the .model lines of the macro and its comparator in a card file, the
+    comparator's with their prefix."""
     values = {}
-    for word in words[3:]:
-        name, value = word.split("=")
-        assert name not in values, f"{name} is given twice"
-        values[name] = float(value)
+    for name, kind, prefix in ((model.MODEL_NAME, "zebline", ""),
+                               (model.CALCOMP_NAME, "zebline_calcomp", "comparator_")):
+        lines = [line for line in model.logical_lines(text)
+                 if line.lower().startswith(".model") and line.split()[1] == name]
+        assert len(lines) == 1, f"the card holds {len(lines)} .model lines of {name}"
+        words = lines[0].split()
+        assert words[2] == kind
+        for word in words[3:]:
+            key, value = word.split("=")
+            assert prefix + key not in values, f"{key} is given twice"
+            values[prefix + key] = float(value)
     return values
 
 
@@ -142,7 +145,10 @@ def test_writer_gives_the_measured_values(tmp_path):
 def test_writer_wraps_the_card_four_parameters_a_line(tmp_path):
     text = written(tmp_path)
     card = [line for line in text.splitlines() if line.startswith("+")]
-    assert len(card) == math.ceil(len(card_values(text)) / cards.CARD_WIDTH)
+    values = card_values(text)
+    comparator = [name for name in values if name.startswith("comparator_")]
+    assert len(card) == (math.ceil((len(values) - len(comparator)) / cards.CARD_WIDTH)
+                         + math.ceil(len(comparator) / cards.CARD_WIDTH))
     assert all(len(line.split()) == 1 + cards.CARD_WIDTH for line in card[:-1])
 
 
@@ -174,7 +180,7 @@ def test_wrapper_refuses_other_ports_or_shapes():
         name: FILLER for name in model.PARAMETERS if name not in ("gain", "r_out")}, noise=False)
     assert cards.wrapper(good, "x")[0][0].startswith(".subckt x vdd vss")
     with pytest.raises(ValueError, match="ports"):
-        cards.wrapper(good.replace(" vint\n", "\n", 1), "x")
+        cards.wrapper(good.replace(" cal_trip\n", "\n", 1), "x")
     with pytest.raises(ValueError, match="one subcircuit"):
         cards.wrapper(good + good, "x")
     with pytest.raises(ValueError, match="no .model"):

@@ -69,21 +69,24 @@ Start-up is the time from the start of the 10 us supply ramp until both gate lin
 
 The code-15 INL at ff_1v98_85c is partly an extraction artefact on vint, which the datasheet explains with its figures under Performance. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
 
-The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (same run, extracted core).
+The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (the model bench runs of `make cards` at this revision, extracted core).
 
 | Row | Limit | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|
-| Code-15 INL, model less transistors (uV) | -10 to 10 | +4.3 | +4.1 | +6.4 | met |
-| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.091 | -0.046 | -0.145 | met |
+| Code-7 slope, model against transistors (%) | 2 | 0.003 | 0.003 | 0.005 | met |
+| Code-15 INL, model less transistors (uV) | -10 to 10 | +1.8 | +1.7 | +5.8 | met |
+| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.076 | -0.035 | -0.128 | met |
 | Start level, model less transistors (mV) | -0.2 to 0.2 | 0.000 | 0.000 | 0.001 | met |
-| Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | -1.2 | -5.5 | +1.1 | met |
-| Held mid-ramp noise at code 15, model's transient rms against .noise (%) | -15 to 15 | -4.3 | -3.4 | -5.5 | met |
-| Held mid-ramp noise at code 0 (%) | -15 to 15 | -0.0 | +2.1 | -1.3 | met |
-| Held mid-ramp noise at code 15 in range B (%) | -15 to 15 | -2.7 | -0.7 | -4.1 | met |
-| Settling after a full row, model less transistors (us) | -0.05 to 0.05 | +0.008 | +0.020 | +0.006 | met |
-| Peak supply current at the rise of rst, model against transistors (%) | -15 to 15 | -4.7 | -7.8 | -3.7 | met |
-| Worst error after a 1 pC kick into out, model less transistors (mV) | -0.12 to 0.12 | -0.026 | -0.031 | -0.024 | met |
-| Worst error after a 10 pC kick into out, model less transistors (mV) | -1 to 1 | -0.35 | -0.44 | -0.29 | met |
+| Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | +6.3 | +10.0 | +7.9 | met |
+| Held mid-ramp noise at code 15, model's transient rms against .noise (%) | -15 to 15 | -5.4 | -4.7 | -6.1 | met |
+| Held mid-ramp noise at code 0 (%) | -15 to 15 | +0.8 | +2.9 | -0.5 | met |
+| Held mid-ramp noise at code 15 in range B (%) | -15 to 15 | -0.7 | +1.0 | -2.3 | met |
+| Settling after a full row, model less transistors (us) | -0.05 to 0.05 | +0.010 | +0.022 | +0.008 | met |
+| Peak supply current at the rise of rst, model against transistors (%) | -15 to 15 | -4.7 | -7.8 | -3.6 | met |
+| Worst error after a 1 pC kick into out, model less transistors (mV) | -0.12 to 0.12 | -0.028 | -0.032 | -0.027 | met |
+| Worst error after a 10 pC kick into out, model less transistors (mV) | -1 to 1 | -0.35 | -0.45 | -0.31 | met |
+
+The model also carries the trim's measured ends (0.668 and 1.379 of the nominal code's current at tt), the reference current's supply gain, and the calibration comparator's measured span, offset, delay and droop.
 
 The model's rows run at a 1 ns maximum step, and `make check` runs each committed card at 0.5, 1 and 2 ns. The model holds for rows after the full power-up and range holds, as the datasheet's Model section states.
 
