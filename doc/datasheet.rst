@@ -3,6 +3,8 @@ Zebline ramp generator
 
 Zebline is a programmable falling ramp for the column single-slope ADCs of a 1.8 V SKY130 image sensor. A bench current of 1.56 uA sets the unit current of a cascoded NMOS reference mirror. A binary-weighted array of the same units sinks k + 1 units from a 50 pF MIM integration capacitor, which a PMOS switch resets to the supply, and a deep-n-well source follower copies the integration node onto 200 pF of comparator inputs. A 4-bit code k gives 7.8 to 125 mV/us in range A and a quarter of that in range B, over a 4 us ramp and a 1 us reset. The row sequencer zebline_seq, a small synthesised block on the 50 MHz pixel clock, drives the macro's reset, code and range pins.
 
+This revision adds the reference trim, the calibration comparator, the sequencer's calibration state and an n+ junction on vint that straightens the ramp. The sections on the calibration, the bench current, the model's comparisons and the holds give figures of this revision. The power-up settling table, the Interface, Power-up order, Load range and Pin timing sections, the supply sensitivity and the model's parameter table still give figures of the revision before these blocks (the runs that they name, made at that revision), and were not rerun here. Expect the iref pin voltage, the input capacitances of the new pins, the power and the start-up times to differ, and take the performance table and the calibration section as the figures of this revision.
+
 .. code-block:: text
 
     clk  code_in  range_in  frame_start  enable
@@ -33,7 +35,7 @@ Operation
 
 A row lasts 5 us. While rst is high, every array group is steered to the supply and the reset switch holds vint at vdd. When rst falls, the groups selected by the code are steered onto vint and the reset switch opens, so vint falls at (k + 1) Iunit / C. The output starts near vdd - 0.58 V and falls by (k + 1) Iunit 4 us / C, which is 500 mV at code 15 in range A with nominal parts. The sequencer holds rst high for 50 clock cycles and low for 200, and loads the code on every clock edge of the reset, so the code that you present one clock before rst falls is the code of the row.
 
-The range bit changes the reference from 4 to 16 units, which moves the mirror gate line by about 150 mV. The bias lines then need tens of microseconds to settle, so the sequencer applies a new range only inside a reset that it stretches to the range hold, and it holds reset for the power-up hold after its own reset is released. Both holds are set in benches/holds.spice, which the testbenches read and from which `make holds` generates the sequencer's include (rtl/zebline_holds.svh).
+The range bit changes the reference from 4 to 16 units, which moves the mirror gate line by about 150 mV. The bias lines then need tens of microseconds to settle, so the sequencer applies a new range only inside a reset that it stretches to the range hold, and it holds reset for the power-up hold after its own reset is released, and for the trim hold after each trial code of the calibration. The holds are set in benches/holds.spice, which the testbenches read and from which `make holds` generates the sequencer's include (rtl/zebline_holds.svh).
 
 .. list-table::
    :header-rows: 1
@@ -44,6 +46,9 @@ The range bit changes the reference from 4 to 16 units, which moves the mirror g
    * - Range hold, after a range change
      - 30 us (1500 cycles)
      - 17.5 us at tt, the last bias line inside its band after either change (`signoff sim signoff/zebline.toml gain_switching`, extracted core)
+   * - Trim hold, after each trial code of the calibration
+     - 25 us (1250 cycles)
+     - 16.4 us at ss_1v62_m40c for the search's largest step (code 128 to 64 and to 192), both gate lines inside 0.05 mV with reset held (`signoff sim benches/datasheet.toml trim_hold --corner ss_1v62_m40c`, extracted core)
    * - Power-up hold, after the sequencer's reset is released
      - 40 us (2000 cycles)
      - array gate line 22.8 us and sink bias line 33.5 us after the start of a 10 us supply ramp, at ss_1v62_m40c (`signoff sim signoff/zebline.toml ramp --corner ss_1v62_m40c --out build/ramp_ss_1v62_m40c -j 1`, extracted core)
@@ -509,7 +514,7 @@ The first three plots are drawn by `make plots` from the records of the sign-off
 Power
 -----
 
-The macro takes 0.383 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench, extracted core). The sequencer adds 0.079 mW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A. That figure comes from OpenSTA's power report of the routed sequencer, with the activity of every pin read from a gate-level VCD of the routed netlist in Icarus (flow bench in the same sign-off run, 79.0 uW). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 0.150 mW. The sum, 0.462 mW, stays under the 0.75 mW that the specification allows, and so does the sum with the estimate, 0.533 mW.
+The macro's power at tt in range A at code 15, averaged over one row and including the bench current, is the budget row of the performance table. The sequencer, with its calibration state and the calibration registers on a clock that the kit's gate cell stops outside calibration, takes 115.8 uW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A with the calibration idle, and 316.7 uW during the power-up calibration. These figures come from OpenSTA's power report of the routed sequencer, with the activity of every pin read from gate-level VCDs of the routed netlist in Icarus (`signoff sim signoff/zebline.toml flow -j 2`, run on the sequencer of this revision before the auto-zero was lengthened to 60 cycles). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 518 uW. The calibration runs only after power-up and on request, so the steady figure is the one that adds to the macro's, and the sum stays under the 0.75 mW that the specification allows. The comparator draws 6.4 to 7.4 uA while cal_en is high and under 0.3 nA while it is low (calibration comparator span bench, schematic).
 
 Calibration
 -----------
