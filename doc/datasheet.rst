@@ -514,7 +514,7 @@ The first three plots are drawn by `make plots` from the records of the sign-off
 Power
 -----
 
-The macro's power at tt in range A at code 15, averaged over one row and including the bench current, is the budget row of the performance table. The sequencer, with its calibration state and the calibration registers on a clock that the kit's gate cell stops outside calibration, takes 115.8 uW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A with the calibration idle, and 316.7 uW during the power-up calibration. These figures come from OpenSTA's power report of the routed sequencer, with the activity of every pin read from gate-level VCDs of the routed netlist in Icarus (`signoff sim signoff/zebline.toml flow -j 2`, run on the sequencer of this revision before the auto-zero was lengthened to 60 cycles). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 518 uW. The calibration runs only after power-up and on request, so the steady figure is the one that adds to the macro's, and the sum stays under the 0.75 mW that the specification allows. The comparator draws 6.4 to 7.4 uA while cal_en is high and under 0.3 nA while it is low (calibration comparator span bench, schematic).
+The macro takes 0.392 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench in the sign-off run in CI of revision a6db5c8, extracted core). The sequencer, with its calibration state and the calibration registers on a clock that the kit's gate cell stops outside calibration, takes 121.1 uW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A with the calibration idle, and 333.8 uW during the power-up calibration. These figures come from OpenSTA's power report of the routed sequencer, with the activity of every pin read from gate-level VCDs of the routed netlist in Icarus (flow bench in the sign-off run in CI of revision a6db5c8). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 759 uW. The calibration runs only after power-up and on request, so the steady figure is the one that adds to the macro's, and the sum stays under the 0.75 mW that the specification allows. The comparator draws 6.4 to 7.4 uA while cal_en is high and under 0.3 nA while it is low (calibration comparator span bench, schematic).
 
 Calibration
 -----------
@@ -551,7 +551,69 @@ Sequence and results
 
 The calibration runs after the power-up hold and again on each cal_req, a one-clock pulse that is kept until a row would start. Entering from range B holds reset for the longer of the range and trim holds. When the search ends, the trim stays, cal_done rises, and rows resume with the presented code and range behind a reset stretched to the range hold if the range is B, and to the trim hold if the final code differs from the last trial. A pair cut by enable repeats from a whole auto-zero. A frame_start or range change during the search waits for its end.
 
-CAL_RESULTS
+The whole macro's calibration on transistors is the calibration bench (benches/calibration.spice), which ramps the supply, lets the sequencer in co-simulation run its power-up hold and the search with the calibration levels at 0.6 and 0.25 V from 10 kOhm, and then runs a code-15 row in range A and, after the range hold, one in range B. Its rows (calibration slope within 2 % of 125 mV/us, cal_err low, B/A inside the gain switching limits, time at most 280 us) are kept in benches/calibration.toml and run with `make calibration`, because a run takes over 30 minutes a corner. In this revision the three runs of `make calibration` had not finished after 90 minutes each on a loaded machine, so the transistor figures are not given here and the rows stand in signoff/pending.
+
+The model runs the same deck with the measured trim and comparator (`make records`). The runs below finished before that command was stopped at the end of this revision's work, with 8 of its 18 calibrations done. Each is the first row after the search, with the bench current off by the given fraction and the integration capacitance of the ff_1v98_85c card (46.83 pF) or of the ss_1v62_m40c card (59.28 pF). The calibrated slopes all lie 0.20 to 0.49 % under 125 mV/us, inside a count and a trim step of the target, which is the search's quantization, and B/A reads 0.2501 in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model card
+     - Bench current
+     - C (pF)
+     - Trim
+     - Slope error (%)
+     - Time (us)
+   * - tt
+     - -10 %
+     - 46.83
+     - 124
+     - -0.40
+     - 239.9
+   * - tt
+     - 0
+     - 46.83
+     - 88
+     - -0.21
+     - 238.6
+   * - tt
+     - +10 %
+     - 46.83
+     - 58
+     - -0.20
+     - 238.4
+   * - tt
+     - -10 %
+     - 59.28
+     - 221
+     - -0.30
+     - 240.0
+   * - tt
+     - 0
+     - 59.28
+     - 174
+     - -0.45
+     - 239.2
+   * - tt
+     - +10 %
+     - 59.28
+     - 136
+     - -0.49
+     - 238.0
+   * - ss_1v62_m40c
+     - -10 %
+     - 46.83
+     - 129
+     - -0.31
+     - 237.5
+   * - ss_1v62_m40c
+     - 0
+     - 46.83
+     - 92
+     - -0.32
+     - 238.7
+
+The logic bench runs the same search around a macro model whose trip times come from a slope, and its converged searches at untrimmed slopes from 97 to 150 mV/us all end within one count and one trim step of 125 mV/us. The search ends on the last trial that read slow, so it lands on average about 0.4 % under the target, inside the 2 % budget.
 
 cal_err rises with cal_done when the first row of a trial never trips (no calibration levels, a dead comparator) or when the search ends at code 0 or 255. The sequencer then restores the nominal trim (119), so the macro still ramps, untrimmed, and the bench current must then meet the uncalibrated requirement. Run cal_req again once the cause is cleared.
 

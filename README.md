@@ -43,31 +43,26 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 
 | Row | Limit | View | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|---|
-| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.7 | 427.2 | 535.6 | met |
-| | | schematic | 478.5 | 428.7 | 537.8 | met |
-| INL, code 0 (uV) | 500 (stretch 150) | extracted core | 1.2 | 0.7 | 1.3 | met, stretch met |
-| | | schematic | 1.2 | 0.7 | 1.6 | met, stretch met |
-| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 106.1 | 88.7 | 161.9 | met, stretch missed at ff |
-| | | schematic | 118.4 | 98.8 | 178.9 | met, stretch missed at ff |
+| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.2 | 420.9 | 539.7 | met |
+| INL, code 0 (uV) | 500 (stretch 150) | extracted core | 0.8 | 0.4 | 1.0 | met, stretch met |
+| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 9.9 | 1.9 | 54.2 | met, stretch met |
 | Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted core | 13.8 | 11.9 | 16.1 | met, stretch met |
-| | | schematic | 13.9 | 12.0 | 16.3 | met, stretch met |
-| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.13 | | | met |
-| | | schematic | 1.28 | | | met |
-| Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 121.0 | 108.1 | 136.4 | met |
-| | | schematic | 121.4 | 108.4 | 137.0 | met |
-| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted core | 0.2499 | 0.2499 | 0.2499 | met |
-| | | schematic | 0.2499 | 0.2499 | 0.2499 | met |
-| Settling after a full row (us) | 1.0 | extracted core | 0.32 | 0.38 | 0.31 | met |
-| | | schematic | 0.32 | 0.38 | 0.31 | met |
-| Power, code 15, range A (mW) | 0.75 | extracted core | 0.383 | | | met |
-| | | schematic | 0.383 | | | met |
-| Model against transistors, code-7 slope (%) | 2 | extracted core | 0.006 | 0.005 | 0.007 | met |
-| Start-up from the supply ramp (us) | none | extracted core | 16.2 | 22.8 | 20.5 | printed |
-| | | schematic | 16.6 | 22.4 | 20.3 | printed |
+| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.17 | | | met |
+| Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 120.8 | 106.5 | 137.4 | met |
+| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted core | 0.2502 | 0.2502 | 0.2504 | met |
+| Settling after a full row (us) | 1.0 | extracted core | 0.32 | 0.39 | 0.32 | met |
+| Power, code 15, range A (mW) | 0.75 | extracted core | 0.392 | | | met |
+| Model against transistors, code-7 slope (%) | 2 | extracted core | 0.003 | 0.003 | 0.005 | met |
+| Start-up from the supply ramp (us) | none | extracted core | 33.4 | 32.8 | 34.1 | printed |
+| Trim, largest step over 20 mismatch samples (% of the nominal current) | 0.42 | trim schematic | 0.364 | | | met |
+| Trim, smallest step over 20 mismatch samples (%) | 0.05 or more | trim schematic | 0.225 | | | met |
+| Calibration comparator, span between its trips (mV) | 262.5 +- 0.3 % | comparator schematic | 262.48 | 262.48 | 262.54 | met |
+| Calibration comparator, droop over 10 us (mV) | 0.2625 | comparator schematic | | | 0.0004 | met |
+| Calibration comparator, supply current with cal_en low (nA) | 1 | comparator schematic | 0.10 | 0.08 | 0.22 | met |
 
-Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
+These figures come from the sign-off run in CI of revision a6db5c8 (`bash .ci/run` in a fresh clone, `signoff run signoff/zebline.toml`, SIGNOFF PASS). The schematic view of the whole-circuit rows (`make schematic`) was not rerun at this revision. Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
 
-The code-15 INL at ff_1v98_85c is partly an extraction artefact on vint, which the datasheet explains with its figures under Performance. The stretch row counts as met only when the stock extraction meets it, so it stays in signoff/pending.
+An n+ junction on vint balances the capacitance of the steering drains, so the code-15 INL now meets the 150 uV stretch goal at every corner on the stock extraction. The design notes give the attempts and their figures.
 
 The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (the model bench runs of `make cards` at this revision, extracted core).
 
@@ -98,15 +93,15 @@ The sequencer rows come from the same sign-off run and do not depend on a corner
 | Sequencer reset test, unknown outputs (RTL in Icarus) | 0 | 0 | met |
 | Sequencer reset test, unknown pending range or hold count (RTL in Icarus) | 0 | 0 | met |
 | Flow violations (routed layout) | 0 | 0 | met |
-| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 12.76 | met |
-| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.254 | met |
+| Worst setup slack, slow and fast corners with 5 % derate (ns) | 0 or more | 4.14 | met |
+| Worst hold slack, slow and fast corners with 5 % derate (ns) | 0 or more | 0.125 | met |
 | KLayout DRC errors in the flow's GDS | 0 | 0 | met |
 
-The sequencer takes 0.079 mW at tt and 50 MHz over ten steady rows, from OpenSTA's report of the routed design with every pin's activity read from a gate-level VCD (flow bench in the same run), so the macro and the sequencer together take 0.462 mW against the 0.75 mW limit. OpenSTA's estimate with 0.1 transitions a cycle on every input is 0.150 mW. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement, and a reset count one cycle short fails the sequencer testbench (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
+The sequencer, now with the calibration state on a gated clock, takes 0.121 mW at tt and 50 MHz over ten steady rows with the calibration idle, and 0.334 mW during the power-up calibration, from OpenSTA's report of the routed design with every pin's activity read from gate-level VCDs (flow bench in the same run). The macro and the idle sequencer together take 0.513 mW against the 0.75 mW limit. OpenSTA's estimate with 0.1 transitions a cycle on every input is 0.759 mW, far above the recorded activity. The planted faults are each caught: a reset switch ten times too long fails the back-to-back row, bits b2 and b3 swapped in the drive fail the model agreement, a reset count one cycle short fails the sequencer testbench, bits 6 and 7 of the trim exchanged fail the trim's step row, and one quarter capacitor of the comparator doubled fails its span row (in `signoff run signoff/zebline.toml`), while the b3 steering switch drawn onto the dump net fails LVS (in `signoff run signoff/core.toml`).
 
 The core's own rows come from `signoff run signoff/core.toml`. The array current of every code in both ranges against (k+1)/16 of code 15, with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %). The diffusion that the drawing joins to vint matches the schematic's to 0.003 % (limit 1 %), and Magic's antenna check finds no violation.
 
-Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row holds there, and the code-15 INL stretch goal is missed at the slow, cold, cap-low crossing (208.6 uV, extracted core). The model's code sweeps, every code in both ranges once and 8 noisy code-15 rows in each range at each corner, are in doc/records.rst (`make records`), and none of them failed. The only open row is the code-15 INL stretch goal, which stands in signoff/pending with its reason.
+Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row held there at that revision. The crossings were not rerun with the trim, the comparator and the junction balance, except the row conversion bench at four of them before the trim joined (design notes), where the code-15 INL read 7 to 30 uV. The model's code sweeps, every code in both ranges once and 8 noisy code-15 rows in each range at each corner, are in doc/records.rst (`make records`, rerun at this revision), and none of them failed. The same command then runs the calibration on the model; it was stopped with 8 of its 18 runs done, whose figures the datasheet gives under Calibration. The whole macro's calibration on transistors (`make calibration`, kept out of CI because a run takes over 30 minutes a corner) had not finished at this revision, so its rows stand in signoff/pending.
 
 ![Code-15 row at the three corners](doc/ramp_corners.png)
 
