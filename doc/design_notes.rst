@@ -387,3 +387,17 @@ Supply coupling read through the trim's supply gain
 ---------------------------------------------------
 
 The model bench reads the coupling from vdd onto held vint as the charge part of their admittance at 10 kHz. With the trim's supply gain, the array current follows vdd through the gate line's lag, and at ss_1v62_m40c that lagging current outweighed the coupling: the admittance read (-4.23e-7 - 9.91e-8 j) S and the bench refused it as not capacitive (`make cards`). The coupling is now read at 1 MHz, far above the gate filter's pole, and the supply gain is measured on its own at DC in the trim deck.
+
+Leakage onto vint
+=================
+
+Junction balance leaked at the fast, hot corner
+-----------------------------------------------
+
+The n+ junction that balanced the bend on vint (2000 um2 of nfet diffusion on vint, gate and body on vss) leaked 1.73 nA to the substrate at ff and 85 C with vint at 1.976 V, 7.5 pA at tt and 3.2 pA at ss and -40 C (the device alone in a scratch deck at each corner's models). The leak is the junction's own, about 0.86 pA per um2 there: the same device with half the area leaked 0.89 nA, a 1 um gate instead of 20 um changed nothing, and the gate alone with no diffusion leaked 4 pA. Code 0 of range B runs on about 95 nA, so the leak steepened it by about 1.8 % against a sixteenth of code 15, which it moves by about 0.1 %. The code consistency bench runs its 20 samples at tt, where the leak is negligible, so its row did not see it.
+
+A row of this configuration now runs code 0 and code 15 of range B at ff_1v98_85c over 20 mismatch samples, each code from its own operating point (code_ends bench, `signoff sim signoff/zebline.toml code_ends --corner ff_1v98_85c`, extracted core). With the junction it read 1.78 % with no mismatch and 1.24 to 2.61 % over the samples, mean 1.95 %, against the 3 % limit. The whole code consistency bench at that corner, stopped after four samples, gave 2.17, 2.02, 1.82 and 1.85 % for code 0 of range B, the worst code of both ranges in each. A run outside this project, with separate runs per code and its own harness, read up to 3.23 %.
+
+Any junction whose capacitance rises as vint falls has vint as its cathode, so it leaks out of vint, and the leak follows the area while the capacitance's change per volt does too. The scratch deck compared others over 0.5 V below vdd at ff and 85 C: the thick-oxide nfet's diffusion leaked 0.61 nA for 0.066 pF of change against 1.73 nA for 0.125 pF, 1.5 times better and not enough. The kit's varactor with its well on vint and its gate on vdd changed by 2.6 pF in 0.4 V, far too steep, and would put its well's junction on vint. A low-threshold nfet's gate did not change monotonically at that corner.
+
+The balance is now a gate on vint over the substrate, an nfet of 1400 um2 (four of W = 17.5 um, L = 20 um) with its source and drain on vdd, so no channel forms for any vint at or below vdd, and the depletion layer under the gate thins as vint falls. Its capacitance per 400 um2 rises from 0.454 to 0.500 pF at tt, 0.441 to 0.473 pF at ff_1v98_85c and 0.475 to 0.533 pF at ss_1v62_m40c over 0.5 V below vdd (the same deck), and the model draws no current from its gate; its source and drain junctions leak from vdd. With it, the code-15 INL reads 10.2, 8.1 and 62.5 uV at tt, ss_1v62_m40c and ff_1v98_85c (row conversion bench alone at each corner, extracted core), against 9.9, 1.9 and 54.2 uV with the junction, the slope 106.8 mV/us at ss_1v62_m40c (absolute gain bench alone) and the noise 16.1 uVrms at ff_1v98_85c (dark frame bench alone), as before. The code_ends row reads -0.40 to 0.99 % over the 20 samples at ff_1v98_85c, mean 0.33 %.

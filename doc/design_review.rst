@@ -302,3 +302,8 @@ The plan of the ramp generator was reviewed before design work began, by readers
      - Risks the CI aim
      - The calibration's faults aim at short benches: a doubled quarter capacitor fails the comparator's span row, and swapped trim bits fail the trim's step row.
      - The calcomp_quarter and trim_bit_swap faults, and the CI wall time that .ci/run prints.
+   * - 67
+     - The n+ junction balancing vint leaked 1.7 nA at ff_1v98_85c, steepening code 0 of range B by 2 %.
+     - Misses a limit
+     - A depletion gate on vint replaces it.
+     - The code_consistency_hot row, and `make consistency-hot`.

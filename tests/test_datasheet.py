@@ -40,9 +40,10 @@ def write_run(folder, model_figures=True, base=100.0):
     return folder
 
 
-def render(tmp_path, model_figures=True):
+def render(tmp_path, model_figures=True, with_schematic=True):
     extracted = datasheet.read_values([write_run(tmp_path / "extracted", model_figures)])
-    schematic = datasheet.read_values([write_run(tmp_path / "schematic", model_figures, 200.0)])
+    schematic = (datasheet.read_values([write_run(tmp_path / "schematic", model_figures, 200.0)])
+                 if with_schematic else None)
     model = datasheet.read_model(extracted["folders"])
     return datasheet.render(extracted, schematic, model)
 
@@ -92,3 +93,19 @@ def test_read_printed_refuses_a_log_without_the_figure(tmp_path):
 def test_worst_of_a_two_sided_row_is_the_largest_magnitude(values):
     assert datasheet.worst(values, "model_inl") == -4.4
     assert datasheet.worst(values, "row_conversion_code15") == 3.2
+
+
+def test_table_without_the_schematic_view_says_so(tmp_path):
+    text = render(tmp_path, with_schematic=False)
+    table = views(text)
+    assert all("schematic" not in listed for listed in table.values())
+    assert table["INL, code 15, range A (uV)"] == ["extracted core", "model"]
+    assert "The schematic view was not run for this table" in text
+    lines = text.splitlines()
+    start = lines.index("   * - INL, code 15, range A (uV)")
+    assert lines[start + 3:start + 6] == ["     - 101.0", "     - 102.0", "     - 103.0"]
+
+
+def test_signed_row_takes_the_largest_magnitude():
+    assert datasheet.worst([0.4, -2.5, 1.9], "code_consistency_hot") == -2.5
+    assert datasheet.worst([0.4, -2.5, 1.9], "code_consistency") == 1.9

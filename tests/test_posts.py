@@ -19,6 +19,7 @@ POSTS = {
     "row_conversion": "row_conversion.dat",
     "dark_frame": "dark_frame_op.dat",
     "code_consistency": "code_consistency_a.dat",
+    "code_ends": "code_ends_0.dat",
     "absolute_gain": "absolute_gain.dat",
     "gain_switching": "gain_switching.dat",
     "back_to_back": "back_to_back.dat",
@@ -380,6 +381,43 @@ def test_code_consistency_refuses_range_b_at_range_a_swing(tmp_path):
     result = run_code_consistency(tmp_path)
     assert result.returncode != 0
     assert "worst_error_pct" not in result.stdout
+
+
+def code_end_rows(folder, error_0):
+    """Write the two runs of range B, code 0 at a sixteenth of code 15 times 1 + error_0."""
+    unit = 31.25e-3 / 4
+    write_rows(folder / "code_ends_0.dat", [0], [unit * (1 + error_0)])
+    write_rows(folder / "code_ends_15.dat", [15], [16 * unit])
+
+
+@pytest.mark.parametrize("error_0", [0.025, -0.025, 0.0])
+def test_code_ends_prints_the_error_of_code_0(tmp_path, error_0):
+    code_end_rows(tmp_path, error_0)
+    code, figures = run_post("code_ends", tmp_path)
+    assert code == 0
+    values = values_of(figures)
+    assert sorted(values) == ["error_b0_pct"]
+    assert values["error_b0_pct"] == pytest.approx(100 * error_0, abs=2e-3)
+
+
+def test_code_ends_refuses_a_missing_code_15_run(tmp_path):
+    code_end_rows(tmp_path, 0.0)
+    (tmp_path / "code_ends_15.dat").unlink()
+    post_refuses("code_ends", tmp_path)
+
+
+def test_code_ends_refuses_swapped_runs(tmp_path):
+    code_end_rows(tmp_path, 0.0)
+    (tmp_path / "code_ends_0.dat").rename(tmp_path / "swap.dat")
+    (tmp_path / "code_ends_15.dat").rename(tmp_path / "code_ends_0.dat")
+    (tmp_path / "swap.dat").rename(tmp_path / "code_ends_15.dat")
+    post_refuses("code_ends", tmp_path)
+
+
+def test_code_ends_refuses_a_range_a_row(tmp_path):
+    code_end_rows(tmp_path, 0.0)
+    write_rows(tmp_path / "code_ends_0.dat", [0], [31.25e-3])
+    post_refuses("code_ends", tmp_path)
 
 
 def repeat_row(path, time, shift):

@@ -26,7 +26,7 @@ Zebline is a programmable falling ramp generator for the column single-slope ADC
  +----------------------------------------+----> cal_trip
 ```
 
-Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within 1.21 % of its share over 100 mismatch samples (extracted core, doc/mismatch.rst). The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz (AC run of the core schematic at tt), so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.14 % of the slope (code consistency with no mismatch at ff_1v98_85c, extracted core). The steering drains on vint sit in the n-well at vdd, so their capacitance falls as vint falls, and an n+ junction to the substrate beside the integration capacitor, whose capacitance rises instead, cancels most of that bend (doc/design_notes.rst).
+Every mirror unit, in the reference and in the array alike, is two L = 20 um halves in one diffusion under its own cascode, which keeps each code's slope within 1.21 % of its share over 100 mismatch samples (extracted core, doc/mismatch.rst). The array's gate line sits behind a 224 kOhm poly filter with a pole near 105 kHz (AC run of the core schematic at tt), so the reference units' noise stays off the ramp. The steering pfets must stay wide to conduct at -40 C with vint near 1.05 V, so each group also has a balance capacitor on vint that forms its channel while the group is dumped. The load on vint is then the same at every code to within 0.17 % of the slope (`signoff sim signoff/zebline.toml code_consistency --corner ff_1v98_85c --samples 0`, no mismatch, extracted core). The steering drains on vint sit in the n-well at vdd, so their capacitance falls as vint falls. Beside the integration capacitor, a gate on vint over the substrate, with its source and drain on vdd so that no channel forms, holds a depletion layer whose capacitance rises instead and cancels most of that bend. Only its gate touches vint, so it adds no junction leakage to vint, which at 85 C would weigh on the smallest codes (doc/design_notes.rst).
 
 The drawn core is one row of 41 unit columns, each a mirror stack with its cascode above it, placed symmetrically about the centre, with the reference and the b1, b2 and b3 groups in mirrored pairs and two dummy units at each end. The steering and range pfets share one n-well above the array, and the filter resistors run below it.
 
