@@ -551,9 +551,9 @@ Sequence and results
 
 The calibration runs after the power-up hold and again on each cal_req, a one-clock pulse that is kept until a row would start. Entering from range B holds reset for the longer of the range and trim holds. When the search ends, the trim stays, cal_done rises, and rows resume with the presented code and range behind a reset stretched to the range hold if the range is B, and to the trim hold if the final code differs from the last trial. A pair cut by enable repeats from a whole auto-zero. A frame_start or range change during the search waits for its end.
 
-The whole macro's calibration on transistors is the calibration bench (benches/calibration.spice), which ramps the supply, lets the sequencer in co-simulation run its power-up hold and the search with the calibration levels at 0.6 and 0.25 V from 10 kOhm, and then runs a code-15 row in range A and, after the range hold, one in range B. Its rows (calibration slope within 2 % of 125 mV/us, cal_err low, B/A inside the gain switching limits, time at most 280 us) are kept in benches/calibration.toml and run with `make calibration`, because a run takes over 30 minutes a corner. In this revision the three runs of `make calibration` had not finished after 90 minutes each on a loaded machine, so the transistor figures are not given here and the rows stand in signoff/pending.
+The whole macro's calibration on transistors is the calibration bench (benches/calibration.spice), which ramps the supply, lets the sequencer in co-simulation run its power-up hold and the search with the calibration levels at 0.6 and 0.25 V from 10 kOhm, and then runs a code-15 row in range A and, after the range hold, one in range B. Its rows (calibration slope within 2 % of 125 mV/us, cal_err low, B/A inside the gain switching limits, time at most 280 us) are kept in benches/calibration.toml and run with `make calibration`, because a run takes over 30 minutes a corner. Its three runs at the previous revision had not finished after 90 minutes each on a loaded machine, and it was not run at this revision, so the transistor figures are not given here and the rows stand in signoff/pending.
 
-The model runs the same deck with the measured trim and comparator (`make records`). The runs below finished before that command was stopped at the end of this revision's work, with 8 of its 18 calibrations done. Each is the first row after the search, with the bench current off by the given fraction and the integration capacitance of the ff_1v98_85c card (46.83 pF) or of the ss_1v62_m40c card (59.28 pF). The calibrated slopes all lie 0.20 to 0.49 % under 125 mV/us, inside a count and a trim step of the target, which is the search's quantization, and B/A reads 0.2501 in every run.
+The model runs the same deck with the measured trim and comparator (`make records`). The runs below were made with the previous revision's cards, whose balance on vint was an n+ junction, and finished before that command was stopped, with 8 of its 18 calibrations done; the command was not rerun with this revision's cards. Each is the first row after the search, with the bench current off by the given fraction and the integration capacitance of the ff_1v98_85c card (46.83 pF) or of the ss_1v62_m40c card (59.28 pF). The calibrated slopes all lie 0.20 to 0.49 % under 125 mV/us, inside a count and a trim step of the target, which is the search's quantization, and B/A reads 0.2501 in every run.
 
 .. list-table::
    :header-rows: 1
@@ -776,7 +776,7 @@ The model bench compares the model with the transistors at every corner, and eac
 
 Each kick is a charge driven into out over 10 ns, 2 us into a code-15 row in range A. At ff_1v98_85c a 10 pC kick leaves 3.88 mV on the transistors and 3.91 mV on the model 200 ns after a kick that lifts out, and -1.86 mV against -1.91 mV after one that lowers it, because the follower cuts off in the first case and the sink alone pulls out back.
 
-The main parameters at each corner, from the same run, are these.
+The main parameters at each corner, read from the model cards of this revision (`make cards`, extracted core, at the nominal trim 119), are these.
 
 .. list-table::
    :header-rows: 1
@@ -786,41 +786,41 @@ The main parameters at each corner, from the same run, are these.
      - ss_1v62_m40c
      - ff_1v98_85c
    * - Unit current, range A and range B (nA)
-     - 390.06 and 97.58
-     - 390.05 and 97.56
-     - 390.10 and 97.62
+     - 402.33 and 100.64
+     - 397.13 and 99.33
+     - 404.89 and 101.32
    * - Capacitance on vint at code 7 (pF)
-     - 51.26
-     - 57.36
-     - 45.46
+     - 52.97
+     - 59.18
+     - 47.10
    * - Follower gain and offset (mV)
      - 0.9941 and -570.9
-     - 0.9942 and -636.4
-     - 0.9938 and -513.5
+     - 0.9942 and -636.3
+     - 0.9938 and -513.6
    * - Follower output resistance (Ohm)
-     - 246.8
-     - 200.5
-     - 296.0
+     - 246.9
+     - 201.0
+     - 295.5
    * - Follower rest current and knee of its drive curve (uA, mV)
-     - 194.5 and 62.6
-     - 206.5 and 54.7
-     - 185.2 and 72.4
+     - 194.4 and 62.6
+     - 205.8 and 54.7
+     - 185.5 and 72.4
    * - Coupling from vdd onto vint (fF)
-     - 621
-     - 569
-     - 625
+     - 715
+     - 724
+     - 720
    * - Gate line time constant, into range A and into range B (us)
-     - 2.83 and 1.88
-     - 2.83 and 2.38
-     - 2.83 and 1.80
+     - 2.81 and 1.94
+     - 2.80 and 2.40
+     - 2.90 and 1.83
    * - Sink bias line time constant (us)
-     - 2.84
-     - 2.90
-     - 2.67
+     - 4.66
+     - 4.70
+     - 4.53
    * - Supply current (uA)
-     - 204.7
-     - 214.3
-     - 197.0
+     - 209.4
+     - 218.4
+     - 202.7
    * - Reset switch at 10 mV, and the knee of its curve (Ohm, V)
      - 695 and 0.99
      - 888 and 0.49
@@ -869,14 +869,14 @@ It takes about 0.25 s in ngspice 45 on one thread. Its first row reads as follow
      - 93
    * - 3
      - 0.9
-     - 2.694
+     - 2.696
      - 134
    * - 4
      - 0.8
-     - 3.520
+     - 3.523
      - 176
 
-The second row crosses within 0.5 ns of the first at every corner. To run another corner, change the include and vdd to that card's. `make check` runs the example on every card from a temporary folder and holds the slope between neighbouring columns to 16 i_u_a / c_int times the card's follower gain within 1 %. It reads 120.9, 108.0 and 136.3 mV/us against 121.0, 108.2 and 136.4 mV/us from the cards at tt, ss_1v62_m40c and ff_1v98_85c. The test fails when the card is missing, truncated or garbled, or when ngspice warns of an unknown parameter.
+The second row crosses within 0.7 ns of the first at every corner. To run another corner, change the include and vdd to that card's. `make check` runs the example on every card from a temporary folder and holds the slope between neighbouring columns to 16 i_u_a / c_int times the card's follower gain within 1 %. It reads 120.8, 106.7 and 136.7 mV/us against 120.9, 106.9 and 136.8 mV/us from the cards at tt, ss_1v62_m40c and ff_1v98_85c. The test fails when the card is missing, truncated or garbled, or when ngspice warns of an unknown parameter.
 
 Limits of this release
 ----------------------

@@ -101,7 +101,7 @@ The sequencer, now with the calibration state on a gated clock, takes 0.121 mW a
 
 The core's own rows come from `signoff run signoff/core.toml`. The array current of every code in both ranges against (k+1)/16 of code 15, with vint held at vdd - 0.3 V, is at most 1.08 % over 20 mismatch samples at tt on the extracted core (limit 2 %). The diffusion that the drawing joins to vint matches the schematic's to 0.003 % (limit 1 %), and Magic's antenna check finds no violation.
 
-Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`), inside the 2 % design target. Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row held there at that revision. The crossings were not rerun with the trim, the comparator and the junction balance, except the row conversion bench at four of them before the trim joined (design notes), where the code-15 INL read 7 to 30 uV. The model's code sweeps, every code in both ranges once and 8 noisy code-15 rows in each range at each corner, are in doc/records.rst (`make records`, rerun at this revision), and none of them failed. The same command then runs the calibration on the model; it was stopped with 8 of its 18 runs done, whose figures the datasheet gives under Calibration. The whole macro's calibration on transistors (`make calibration`, kept out of CI because a run takes over 30 minutes a corner) had not finished at this revision, so its rows stand in signoff/pending.
+Records too long for CI are kept in doc/. Over 100 mismatch samples at tt with the extracted core, the worst code consistency error is 1.21 % (doc/mismatch.rst, `make mismatch`, run before the trim, the comparator and the balance on vint joined and not rerun since), inside the 2 % design target. At ff_1v98_85c, where leakage onto vint is largest, the whole code consistency bench over 20 mismatch samples gives a worst error of 1.00 % over both ranges (doc/consistency_hot.txt, `make consistency-hot`, extracted core). Every bench was run at six crossings of process, temperature, supply and passives on the schematic, and the whole-circuit benches again on the extracted core at the two worst (doc/crossings.rst, `make crossings`), before the sequencer joined the ramp bench. Every row held there at that revision. The crossings were not rerun with the trim, the comparator and the balance on vint, except the row conversion bench, which with the depletion balance reads 12.5 uV of code-15 INL at the slow, cold, cap-low crossing and 55.2 uV at ff, 85 C and 1.62 V (`signoff sim benches/crossings.toml row_conversion --corner CROSSING`, extracted core). The model's code sweeps, every code in both ranges once and 8 noisy code-15 rows in each range at each corner, are in doc/records.rst (`make records` with the previous revision's cards, before the depletion balance; not rerun with this revision's cards), and none of them failed. The same command then runs the calibration on the model; it was stopped with 8 of its 18 runs done, whose figures the datasheet gives under Calibration. The whole macro's calibration on transistors (`make calibration`, kept out of CI because a run takes over 30 minutes a corner) had not finished at this revision, so its rows stand in signoff/pending.
 
 ![Code-15 row at the three corners](doc/ramp_corners.png)
 
@@ -138,6 +138,7 @@ signoff says "on the schematic" because three of the four blocks (the drive, the
 | `make layout` | draws the core into build/gds/zebline_core.gds, which the sign-off runs extract |
 | `make layout-plot` | draws the core and writes doc/core_layout.png |
 | `make mismatch` | runs code consistency over 100 mismatch samples at tt and writes doc/mismatch.rst |
+| `make consistency-hot` | runs the whole code consistency bench at ff_1v98_85c over 20 mismatch samples and writes doc/consistency_hot.txt (about 25 minutes on four cores) |
 | `make crossings` | runs every bench at the six crossings on the schematic and writes doc/crossings.rst |
 | `make model` | compiles model/zebline.va with OpenVAF into build/model/zebline.osdi |
 | `make rtl` | compiles the sequencer and a behavioural model of its clock gate cell for Icarus into build/rtl/zebline_seq.vvp, which the ramp bench runs through d_cosim |
