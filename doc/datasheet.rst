@@ -118,7 +118,7 @@ Ports
      - calibration levels, 350 mV apart, from 0.1 to 0.7 V, each from 10 kOhm or less (see Calibration)
    * - t7 to t0
      - input
-     - trim code of the reference current, t7 the most significant bit, 102 nominal
+     - trim code of the reference current, t7 the most significant bit, 119 nominal
    * - cal_en
      - input
      - high powers the calibration comparator, low leaves it without current
@@ -348,7 +348,7 @@ The follower is sized for 200 pF of comparator inputs. The INL and back-to-back 
      - 0.43
      - 0.42
 
-Both rows hold from 100 to 300 pF at every corner, against 500 uV and 1.0 us. Above 200 pF the code-15 INL at ff_1v98_85c grows fast, to 758.3 uV at 350 pF and 1283 uV at 400 pF (the same benches at ff_1v98_85c with --at load=350p,400p), so keep the load at 300 pF or less. At 300 pF the row meets its limit by 95 uV only, and the 150 uV stretch goal is missed at tt as well as at ff_1v98_85c. The minimum reset width under Pin timing holds for 200 pF.
+Both rows hold from 100 to 300 pF at every corner, against 500 uV and 1.0 us, except the first code-15 row after a calibration that ends on its last trial code (see Calibration), whose INL reads 547.0 uV at 300 pF at ff_1v98_85c (final trim 85) against 500 uV; 100 pF at every corner and 300 pF at ss_1v62_m40c hold for that row (the run that Calibration names, on the previous balance device). Above 200 pF the code-15 INL at ff_1v98_85c grows fast, to 758.3 uV at 350 pF and 1283 uV at 400 pF (the same benches at ff_1v98_85c with --at load=350p,400p), so keep the load at 300 pF or less. At 300 pF the row meets its limit by 95 uV only, and the 150 uV stretch goal is missed at tt as well as at ff_1v98_85c. The minimum reset width under Pin timing holds for 200 pF.
 
 Pin timing
 ----------
@@ -474,7 +474,7 @@ Operating conditions
    * - Bench current
      - 1.56 uA, within -6 % and +9 % uncalibrated and within +-10 % calibrated (see below)
    * - Load on out
-     - 200 pF of comparator inputs, 100 to 300 pF allowed (see Load range)
+     - 200 pF of comparator inputs, 100 to 300 pF allowed, except for the first row after a calibration that ends on its last trial code, which fails 500 uV at 300 pF at ff_1v98_85c (see Load range)
    * - Pixel clock
      - 50 MHz
    * - Input edges at the macro
@@ -616,6 +616,13 @@ The model runs the same deck with the measured trim and comparator (`make record
 The logic bench runs the same search around a macro model whose trip times come from a slope, and its converged searches at untrimmed slopes from 97 to 150 mV/us all end within one count and one trim step of 125 mV/us. The search ends on the last trial that read slow, so it lands on average about 0.4 % under the target, inside the 2 % budget.
 
 cal_err rises with cal_done when the first row of a trial never trips (no calibration levels, a dead comparator) or when the search ends at code 0 or 255. The sequencer then restores the nominal trim (119), so the macro still ramps, untrimmed, and the bench current must then meet the uncalibrated requirement. Run cal_req again once the cause is cleared.
+
+First row after a calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the search keeps its last trial code, the sequencer resumes rows behind a plain 1 us reset, 0.98 us after cal_en falls. cal_en low cuts the comparator's bias, so the core's bias leg that feeds ibias_cal collapses and pulls iref_t down by 2.9 to 3.6 mV and the array gate line by 0.9 to 1.5 mV, which recover over 5 to 8 us, across the first row. The first code-15 row after such a calibration therefore misses the 150 uV stretch goal at every corner, and the rows after it recover. It meets the 500 uV limit at 200 pF at the three corners and at the crossings of supply and temperature. The model does not show it.
+
+The figures come from a run of the whole macro with the sequencer co-simulated from a 10 us supply ramp (extracted core, 200 pF, 1.56 uA, calibration levels 0.6 and 0.25 V from 10 kOhm), made on the previous revision, whose balance on vint was an n+ junction, and not rerun here. At ss_1v62_m40c (final trim 179) the first row's code-15 INL read 251.7 uV and the second row's 41.1 uV; at ff_1v98_85c (trim 85), 393.0 and 127.1 uV. At tt the search ended on a new code (130), which gets the trim hold, and the first row read 9.8 uV, but with the bench current 2 % high the search kept its last trial (123) and the first row read 304.7 uV. The first row is also 0.4 to 0.7 % slower than the second.
 
 Forcing and reading the trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

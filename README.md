@@ -45,7 +45,7 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 |---|---|---|---|---|---|---|
 | Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.2 | 420.9 | 539.7 | met |
 | INL, code 0 (uV) | 500 (stretch 150) | extracted core | 0.8 | 0.4 | 1.0 | met, stretch met |
-| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 9.9 | 1.9 | 54.2 | met, stretch met |
+| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 9.9 | 1.9 | 54.2 | met; stretch met, except the first row after a calibration that ends on its last trial code |
 | Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted core | 13.8 | 11.9 | 16.1 | met, stretch met |
 | Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.17 | | | met |
 | Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 120.8 | 106.5 | 137.4 | met |
@@ -62,7 +62,7 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 
 These figures come from the sign-off run in CI of revision a6db5c8 (`bash .ci/run` in a fresh clone, `signoff run signoff/zebline.toml`, SIGNOFF PASS). The schematic view of the whole-circuit rows (`make schematic`) was not rerun at this revision. Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
 
-An n+ junction on vint balances the capacitance of the steering drains, so the code-15 INL now meets the 150 uV stretch goal at every corner on the stock extraction. The design notes give the attempts and their figures.
+A depletion gate on vint balances the capacitance of the steering drains, so the code-15 INL of these rows, which follow the full holds, meets the 150 uV stretch goal at every corner on the stock extraction. The first code-15 row after a calibration that ends on its last trial code misses the stretch goal at every corner, while meeting the 500 uV limit, and the rows after it recover; the model does not show that row (datasheet, Calibration). The design notes give the attempts and their figures.
 
 The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (the model bench runs of `make cards` at this revision, extracted core).
 
