@@ -3,7 +3,7 @@ Zebline ramp generator
 
 Zebline is a programmable falling ramp for the column single-slope ADCs of a 1.8 V SKY130 image sensor. A bench current of 1.56 uA sets the unit current of a cascoded NMOS reference mirror. A binary-weighted array of the same units sinks k + 1 units from a 50 pF MIM integration capacitor, which a PMOS switch resets to the supply, and a deep-n-well source follower copies the integration node onto 200 pF of comparator inputs. A 4-bit code k gives 7.8 to 125 mV/us in range A and a quarter of that in range B, over a 4 us ramp and a 1 us reset. The row sequencer zebline_seq, a small synthesised block on the 50 MHz pixel clock, drives the macro's reset, code and range pins.
 
-This revision adds the reference trim, the calibration comparator, the sequencer's calibration state and an n+ junction on vint that straightens the ramp. The sections on the calibration, the bench current, the model's comparisons and the holds give figures of this revision. The power-up settling table, the Interface, Power-up order, Load range and Pin timing sections, the supply sensitivity and the model's parameter table still give figures of the revision before these blocks (the runs that they name, made at that revision), and were not rerun here. Expect the iref pin voltage, the input capacitances of the new pins, the power and the start-up times to differ, and take the performance table and the calibration section as the figures of this revision.
+This revision adds the reference trim, the calibration comparator, the sequencer's calibration state and a depletion gate on vint that straightens the ramp. The table of rows under Performance, the sections on the calibration, the bench current, the model's comparisons and parameters, and the holds give figures of this revision. The power-up settling table, the Interface, Power-up order, Load range and Pin timing sections and the supply sensitivity still give figures of the revision before these blocks (the runs that they name, made at that revision), and were not rerun here. Expect the iref pin voltage, the input capacitances of the new pins, the power and the start-up times to differ.
 
 .. code-block:: text
 
@@ -489,13 +489,13 @@ Each row below is held at the three sign-off corners: tt (1.8 V, 27 C), ss_1v62_
 - schematic: `signoff sim signoff/zebline.toml BENCH --schematic` for every whole-circuit bench at the three corners (`make schematic`), with the core as its schematic too.
 - model: the model bench in the same sign-off run, which compares the Verilog-A model (model/zebline.va) with the transistors on the code-15 INL and on the noise of a held mid-ramp.
 
-The table is written by `make datasheet` from those runs.
+The table is written by `python3 -m zebline.datasheet --no-schematic` from the sign-off run; the schematic view (`make schematic`, then `make datasheet`) was not run at this revision.
 
 .. include:: datasheet_rows.rst
 
-The code-15 INL stretch goal of 150 uV is missed at ff_1v98_85c, where the best figure is 161.9 uV on the extracted core. Part of that figure is an extraction artefact. Magic gives the balance capacitors, whose source and drain are both on vint, the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 and 854.5 um of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration). With only those terminals set to their own area in a copy of the extracted netlist, the code-15 INL reads 148.9 uV at ff_1v98_85c and 97.3 uV at tt, against 161.9 uV and 106.1 uV with the stock netlist (`signoff sim` of row_conversion at both corners, with the copy named as the core's extracted netlist in a scratch configuration). A test cell with source and drain joined in diffusion around the end of the gate (W = 3.75 um, L = 1 um) gave both terminals the whole region's area of 2.97 um2, so no drawing that Magic extracts correctly was found. The row counts as met only when the stock extraction meets it, and the vint junction bench prints both areas in every run of the core configuration. Every other row, and every stretch goal but that one, is met at every corner.
+A depletion gate on vint balances the capacitance of the steering drains (see the design notes), so the code-15 INL of rows that follow the full holds meets the 150 uV stretch goal at every corner on the stock extraction. Magic gives the balance capacitors of the core, whose source and drain are both on vint, the whole node's junction area on one terminal, so the extracted core carries 121.8 um2 and 854.5 um of junction on vint against 69.6 um2 drawn (vint junction bench of the core configuration), and the figures above carry that excess. The first code-15 row after a calibration that ends on its last trial code misses the stretch goal at every corner (see Calibration). Every other row and stretch goal is met at every corner.
 
-The stretch goal is also missed at the slow, cold, cap-low crossing (ss, -40 C, 1.62 V with res and cap low), where the code-15 INL is 228.2 uV on the schematic and 208.6 uV on the extracted core (crossing record, `make crossings`). Of the schematic figure, 207 uV is already at vint, in a copy of the bench that also saved vint. Near the end of that row vint approaches 1.05 V and the wide on-switches leave strong inversion, so their channel charge, about 0.4 pF at code 15, falls away in the last part of the row and the slope changes. The row's 500 uV limit holds with margin there.
+At the slow, cold, cap-low crossing (ss, -40 C, 1.62 V with res and cap low) the code-15 INL reads 12.5 uV, and at ff, 85 C and 1.62 V 55.2 uV (`signoff sim benches/crossings.toml row_conversion --corner CROSSING`, extracted core). The other crossings were not rerun with the balance on vint.
 
 The first three plots are drawn by `make plots` from the records of the sign-off run above (extracted core). The slope against code comes from the model, in `make records`.
 
@@ -514,12 +514,12 @@ The first three plots are drawn by `make plots` from the records of the sign-off
 Power
 -----
 
-The macro takes 0.392 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench in the sign-off run in CI of revision a6db5c8, extracted core). The sequencer, with its calibration state and the calibration registers on a clock that the kit's gate cell stops outside calibration, takes 121.1 uW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A with the calibration idle, and 333.8 uW during the power-up calibration. These figures come from OpenSTA's power report of the routed sequencer, with the activity of every pin read from gate-level VCDs of the routed netlist in Icarus (flow bench in the sign-off run in CI of revision a6db5c8). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 759 uW. The calibration runs only after power-up and on request, so the steady figure is the one that adds to the macro's, and the sum stays under the 0.75 mW that the specification allows. The comparator draws 6.4 to 7.4 uA while cal_en is high and under 0.3 nA while it is low (calibration comparator span bench, schematic).
+The macro takes 0.392 mW at tt in range A at code 15, averaged over one row and including the bench current (budget bench in the sign-off run in CI of revision 3be7019, extracted core). The sequencer, with its calibration state and the calibration registers on a clock that the kit's gate cell stops outside calibration, takes 121.1 uW at tt, 1.8 V and 50 MHz over ten steady rows at code 15 in range A with the calibration idle, and 333.8 uW during the power-up calibration. These figures come from OpenSTA's power report of the routed sequencer, with the activity of every pin read from gate-level VCDs of the routed netlist in Icarus (flow bench in the sign-off run in CI of revision 3be7019). With 0.1 transitions a cycle on every input instead, OpenSTA estimates 759 uW. The calibration runs only after power-up and on request, so the steady figure is the one that adds to the macro's, and the sum stays under the 0.75 mW that the specification allows. The comparator draws 6.4 to 7.4 uA while cal_en is high and under 0.3 nA while it is low (calibration comparator span bench, schematic).
 
 Calibration
 -----------
 
-The start-up slope calibration trims the reference current until code 15 in range A falls at 125 mV/us against the pixel clock. Untrimmed, that slope follows the bench current and the integration capacitance, so at the nominal trim and bench current it spans 106.5 to 137.4 mV/us over the three corners (absolute gain bench alone at each corner, extracted core).
+The start-up slope calibration trims the reference current until code 15 in range A falls at 125 mV/us against the pixel clock. Untrimmed, that slope follows the bench current and the integration capacitance, so at the nominal trim and bench current it spans 106.8 to 136.7 mV/us over the three corners (absolute gain bench in the sign-off run, extracted core).
 
 A replica column comparator in the macro compares out, through one capacitor of four MIM units, with the calibration input, through four more units that each switch between vcal_hi and vcal_lo. After an auto-zero with every unit on vcal_hi and out at its reset level, one unit on vcal_lo puts the threshold 87.5 mV below out's start, and all four put it 350 mV below. The sequencer counts half-clocks of the pixel clock, on both edges, from the fall of rst to the comparator's trip in each of two rows, and the difference of the two counts stands for 262.5 mV alone. The ramp's start level and the comparator's offset, delay and auto-zero residue are the same in both rows, so they cancel. At 125 mV/us and 50 MHz the difference is 210 half-clocks. The trim is a programmable mirror between iref and the reference, g = 0.70 + code x 0.75/255, with a fixed part, seven equal units for the top three bits and binary strings for the rest, so its steps stay positive over mismatch. The range switches divide the trimmed current, so range B follows, and the buffer's bias is taken from the pin before the trim, so the follower does not move with it.
 
@@ -644,13 +644,13 @@ The slope follows the bench current, so the absolute gain limit of 100 to 150 mV
      - +5 %
      - +10 %
    * - Slope at ss_1v62_m40c (mV/us)
-     - 95.8
-     - 101.1
-     - 106.5
-     - 111.8
-     - 117.1
+     - 96.0
+     - 101.4
+     - 106.8
+     - 112.1
+     - 117.5
 
-A bench current 10 % low misses the 100 mV/us limit at the slow corner. Scaled from these runs, the slope stays at 100 mV/us or more down to a bench current 6.0 % low, and at ff_1v98_85c (137.4 mV/us, absolute gain bench alone) it stays at 150 mV/us or less up to 9.1 % high. Uncalibrated, at the nominal trim, the bench current must therefore lie within -6 % and +9 % of 1.56 uA over supply and temperature. The window was -7 % to +9 % before the junction balance on vint and the trim, whose gain still moves by about 2 % between the corners (see the design notes). With the start-up slope calibration (see Calibration), the bench current may lie anywhere within +-10 %.
+A bench current 10 % low misses the 100 mV/us limit at the slow corner. Scaled from these runs, the slope stays at 100 mV/us or more down to a bench current 6.3 % low, and at ff_1v98_85c (136.7 mV/us, absolute gain bench in the sign-off run) it stays at 150 mV/us or less up to 9.7 % high. Uncalibrated, at the nominal trim, the bench current must therefore lie within -6 % and +9 % of 1.56 uA over supply and temperature. The window was -7 % to +9 % before the balance on vint and the trim, whose gain still moves by about 2 % between the corners (see the design notes). With the start-up slope calibration (see Calibration), the bench current may lie anywhere within +-10 %.
 
 Supply sensitivity and reset noise
 ----------------------------------
@@ -717,19 +717,19 @@ The model bench compares the model with the transistors at every corner, and eac
      - ff_1v98_85c
    * - Code-7 slope, model against transistors (%)
      - 2
-     - 0.006
+     - 0.003
+     - 0.003
      - 0.005
-     - 0.007
    * - Code-15 INL, transistors and model (uV)
      - within 10 uV
-     - 105.9 and 110.2
-     - 88.5 and 92.6
-     - 161.5 and 167.9
+     - 10.1 and 12.0
+     - 8.3 and 5.7
+     - 62.2 and 68.1
    * - Output 0.4 us into a code-15 row, model less transistors (mV)
      - within 0.5 mV
-     - -0.091
-     - -0.046
-     - -0.145
+     - -0.076
+     - -0.035
+     - -0.126
    * - Start level, model less transistors (mV)
      - within 0.2 mV
      - 0.000
@@ -737,51 +737,51 @@ The model bench compares the model with the transistors at every corner, and eac
      - 0.001
    * - Output 1 us after a 10 mV supply step, transistors and model (mV)
      - within 15 %
-     - 0.157 and 0.155
-     - 0.144 and 0.136
-     - 0.167 and 0.169
+     - 0.157 and 0.166
+     - 0.098 and 0.108
+     - 0.172 and 0.187
    * - Noise of a held mid-ramp at code 15, .noise estimate and model transient rms (uVrms)
      - within 15 %
-     - 13.76 and 13.17
-     - 11.85 and 11.45
-     - 16.07 and 15.19
+     - 13.81 and 13.07
+     - 11.89 and 11.33
+     - 16.11 and 15.12
    * - The same at code 0 (uVrms)
      - within 15 %
-     - 10.52 and 10.52
-     - 9.05 and 9.24
-     - 12.19 and 12.03
+     - 10.44 and 10.52
+     - 8.98 and 9.25
+     - 12.10 and 12.04
    * - The same at code 15 in range B (uVrms)
      - within 15 %
-     - 12.17 and 11.84
-     - 10.38 and 10.31
-     - 14.25 and 13.67
+     - 11.58 and 11.50
+     - 9.94 and 10.04
+     - 13.44 and 13.13
    * - Settling to 1 mV after a full code-15 row, transistors and model (us)
      - within 0.05 us
-     - 0.316 and 0.324
-     - 0.384 and 0.404
-     - 0.312 and 0.317
+     - 0.324 and 0.333
+     - 0.394 and 0.415
+     - 0.318 and 0.326
    * - Peak supply current within 200 ns of the rise of rst, transistors and model (mA)
      - within 15 %
-     - 1.74 and 1.66
-     - 1.19 and 1.10
-     - 2.27 and 2.19
+     - 1.71 and 1.63
+     - 1.17 and 1.08
+     - 2.24 and 2.16
    * - Worst change of out 10, 50 and 200 ns after a kick of 1 pC either way, model less transistors (mV)
      - within 0.12 mV
-     - -0.026
-     - -0.031
-     - -0.024
+     - -0.028
+     - -0.032
+     - -0.027
    * - The same after a kick of 10 pC either way (mV)
      - within 1 mV
      - -0.35
-     - -0.44
-     - -0.29
+     - -0.45
+     - -0.30
    * - Supply current mid-row, model against transistors (%)
      - printed
-     - -0.12
-     - -0.16
-     - -0.33
+     - 0.01
+     - -0.07
+     - -0.17
 
-Each kick is a charge driven into out over 10 ns, 2 us into a code-15 row in range A. At ff_1v98_85c a 10 pC kick leaves 3.88 mV on the transistors and 3.91 mV on the model 200 ns after a kick that lifts out, and -1.86 mV against -1.91 mV after one that lowers it, because the follower cuts off in the first case and the sink alone pulls out back.
+Each kick is a charge driven into out over 10 ns, 2 us into a code-15 row in range A. At ff_1v98_85c a 10 pC kick leaves 3.85 mV on the transistors and 3.87 mV on the model 200 ns after a kick that lifts out, and -1.84 mV against -1.89 mV after one that lowers it, because the follower cuts off in the first case and the sink alone pulls out back.
 
 The main parameters at each corner, read from the model cards of this revision (`make cards`, extracted core, at the nominal trim 119), are these.
 

@@ -43,13 +43,14 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 
 | Row | Limit | View | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|---|
-| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.2 | 420.9 | 539.7 | met |
-| INL, code 0 (uV) | 500 (stretch 150) | extracted core | 0.8 | 0.4 | 1.0 | met, stretch met |
-| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 9.9 | 1.9 | 54.2 | met; stretch met, except the first row after a calibration that ends on its last trial code |
+| Output swing, code 15, range A, from power-up (mV) | 400 to 600 | extracted core | 476.2 | 422.1 | 537.0 | met |
+| INL, code 0 (uV) | 500 (stretch 150) | extracted core | 0.9 | 0.4 | 1.2 | met, stretch met |
+| INL, code 15 (uV) | 500 (stretch 150) | extracted core | 10.2 | 8.1 | 62.5 | met; stretch met, except the first row after a calibration that ends on its last trial code |
 | Output noise, 200 kHz to 1 GHz, .noise estimate (uVrms) | 50 (stretch 20) | extracted core | 13.8 | 11.9 | 16.1 | met, stretch met |
-| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.17 | | | met |
-| Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 120.8 | 106.5 | 137.4 | met |
-| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted core | 0.2502 | 0.2502 | 0.2504 | met |
+| Code consistency, worst of 20 mismatch samples (%) | 3 | extracted core | 1.15 | | | met |
+| Code 0 of range B against a sixteenth of code 15, worst of 20 mismatch samples (%), own row | -3 to 3 | extracted core | | | +0.99 | met |
+| Slope, code 15, range A (mV/us) | 100 to 150 | extracted core | 120.8 | 106.8 | 136.7 | met |
+| Slope ratio B/A, code 15 | 0.2425 to 0.2575 | extracted core | 0.2502 | 0.2502 | 0.2501 | met |
 | Settling after a full row (us) | 1.0 | extracted core | 0.32 | 0.39 | 0.32 | met |
 | Power, code 15, range A (mW) | 0.75 | extracted core | 0.392 | | | met |
 | Model against transistors, code-7 slope (%) | 2 | extracted core | 0.003 | 0.003 | 0.005 | met |
@@ -60,26 +61,26 @@ Each figure below comes from one of two runs of this revision at the sign-off co
 | Calibration comparator, droop over 10 us (mV) | 0.2625 | comparator schematic | | | 0.0004 | met |
 | Calibration comparator, supply current with cal_en low (nA) | 1 | comparator schematic | 0.10 | 0.08 | 0.22 | met |
 
-These figures come from the sign-off run in CI of revision a6db5c8 (`bash .ci/run` in a fresh clone, `signoff run signoff/zebline.toml`, SIGNOFF PASS). The schematic view of the whole-circuit rows (`make schematic`) was not rerun at this revision. Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
+These figures come from the sign-off run in CI of revision 3be7019 (`bash .ci/run` in a fresh clone, `signoff run signoff/zebline.toml`, SIGNOFF PASS). The schematic view of the whole-circuit rows (`make schematic`) was not rerun at this revision. Start-up is the time from the start of the 10 us supply ramp until both gate lines stay within 0.25 mV of their final levels.
 
 A depletion gate on vint balances the capacitance of the steering drains, so the code-15 INL of these rows, which follow the full holds, meets the 150 uV stretch goal at every corner on the stock extraction. The first code-15 row after a calibration that ends on its last trial code misses the stretch goal at every corner, while meeting the 500 uV limit, and the rows after it recover; the model does not show that row (datasheet, Calibration). The design notes give the attempts and their figures.
 
-The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (the model bench runs of `make cards` at this revision, extracted core).
+The model bench compares the Verilog-A model with the transistors at every corner, in rows of this project's own (the model bench in the same sign-off run, extracted core, and in `make cards`, which gave the same figures).
 
 | Row | Limit | tt | ss_1v62_m40c | ff_1v98_85c | Status |
 |---|---|---|---|---|---|
 | Code-7 slope, model against transistors (%) | 2 | 0.003 | 0.003 | 0.005 | met |
-| Code-15 INL, model less transistors (uV) | -10 to 10 | +1.8 | +1.7 | +5.8 | met |
-| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.076 | -0.035 | -0.128 | met |
+| Code-15 INL, model less transistors (uV) | -10 to 10 | +1.9 | -2.6 | +5.9 | met |
+| Output 0.4 us into a code-15 row, model less transistors (mV) | -0.5 to 0.5 | -0.076 | -0.035 | -0.126 | met |
 | Start level, model less transistors (mV) | -0.2 to 0.2 | 0.000 | 0.000 | 0.001 | met |
-| Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | +6.3 | +10.0 | +7.9 | met |
+| Response to a 10 mV supply step, model against transistors (%) | -15 to 15 | +6.2 | +9.5 | +8.2 | met |
 | Held mid-ramp noise at code 15, model's transient rms against .noise (%) | -15 to 15 | -5.4 | -4.7 | -6.1 | met |
 | Held mid-ramp noise at code 0 (%) | -15 to 15 | +0.8 | +2.9 | -0.5 | met |
 | Held mid-ramp noise at code 15 in range B (%) | -15 to 15 | -0.7 | +1.0 | -2.3 | met |
 | Settling after a full row, model less transistors (us) | -0.05 to 0.05 | +0.010 | +0.022 | +0.008 | met |
 | Peak supply current at the rise of rst, model against transistors (%) | -15 to 15 | -4.7 | -7.8 | -3.6 | met |
 | Worst error after a 1 pC kick into out, model less transistors (mV) | -0.12 to 0.12 | -0.028 | -0.032 | -0.027 | met |
-| Worst error after a 10 pC kick into out, model less transistors (mV) | -1 to 1 | -0.35 | -0.45 | -0.31 | met |
+| Worst error after a 10 pC kick into out, model less transistors (mV) | -1 to 1 | -0.35 | -0.45 | -0.30 | met |
 
 The model also carries the trim's measured ends (0.668 and 1.379 of the nominal code's current at tt), the reference current's supply gain, and the calibration comparator's measured span, offset, delay and droop.
 
@@ -118,7 +119,7 @@ make check    # the tests of the measurement code, the benches' scripts, the mod
 
 Each installs the Python packages in requirements.txt first, and `make ramp` draws the core and compiles the sequencer. They need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11, Magic, KLayout, OpenVAF, Icarus Verilog 13, and the sign-off command `signoff`, which the project needs to judge its rows. A test fails, rather than skips, when a tool that it needs is missing. The whole sign-off (`make signoff`, and CI) also needs Netgen, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`.
 
-As the first command in a fresh clone with an empty HOME, `make ramp` took 2.9 minutes (172 s) and `make check` 6.3 minutes (375 s, 687 tests) on this machine, each run alone. The longest tests run the model bench under the planted drive fault and the model on every committed card. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
+As the first command in a fresh clone with an empty HOME, `make ramp` took 2.9 minutes (172 s) on this machine, run alone, at an earlier revision. `make check` took 22.4 minutes (1343 s, 772 tests) as the first step of CI at this revision, with the Python packages already installed by CI. The longest tests run the model bench under the planted drive fault and the model on every committed card. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
 
 ```
 ramp tt: startup_us=16.216, power_hold_us=40.018, swing_mv=476.71
