@@ -13,7 +13,7 @@ RAMP_RUN = build/signoff/zebline.sim.ramp
 	records cards logic flow schematic plots datasheet calibration consistency-hot
 
 check: $(PACKAGES)
-	@echo "check: running the tests, about 22 minutes on one core"
+	@echo "check: running the tests, about 15 minutes, mostly on one core"
 	$(PYTHON) -m pytest -v tests
 
 ramp: $(PACKAGES) $(GDS) $(VVP)

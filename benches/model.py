@@ -3,6 +3,7 @@
 import json
 import os
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,13 @@ KICK_TAIL = 0.3e-6
 
 # held mid-ramps compared on the model, as range and code
 NOISE_HOLDS = (("a", 15), ("a", 0), ("b", 15))
+
+# ngspice runs of the transistors that need no fitted parameter run beside the fitting, this
+# many at once, one thread and one folder or set of file names each
+WORKERS = 3
+
+# rows compared on both views, as name, code, supply step and tail after the row
+ROWS = (("code7", 7, 0.0, 0.5e-6), ("code15", 15, 0.0, RESET_TAIL), ("step", 15, None, 0.5e-6))
 
 
 def environment(name, file=False):
@@ -47,7 +55,8 @@ def main():
         raise ValueError(f"the header sets vdd = {vdd} but SIGNOFF_VDD is {signoff_vdd}")
     progress(started, f"corner {corner}, vdd {vdd} V, run folder {folder}")
     center = vdd - model.CENTER_DROP
-    includes = [f".include {header}", f".include {netlist}"]
+    # whole paths, because some runs work in folders of their own
+    includes = [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
 
     # compile the model into the run folder
     osdi = model.compile_model(folder / "zebline.osdi")
@@ -59,6 +68,65 @@ def main():
     blocks, ports = model.blocks_subckt(model.TOP.read_text())
     (folder / "blocks.spice").write_text(blocks)
     deck_args = (header, netlist, "blocks.spice", ports, vdd)
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        characterise(started, folder, corner, vdd, center, includes, osdi, top, deck_args, pool)
+    finally:
+        # a failed run drops the runs not yet started and waits for those under way
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def transistor_runs(pool, folder, transistors, includes):
+    """Start every run of the transistors that needs no fitted parameter; futures by name."""
+    futures = {}
+    for name in model.CALCOMP_BENCHES:
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        deck = model.calcomp_deck((model.ROOT / "benches" / f"{name}.spice").read_text(), includes)
+        futures[name] = pool.submit(calcomp_run, run, name, deck)
+    for code in model.INJECTION_FILES:
+        deck = model.injection_deck(f"Zebline model bench, reset release at code {code}",
+                                    transistors, includes, code, model.INJECTION_FILES[code])
+        futures[f"injection_{code}"] = pool.submit(model.run_ngspice, folder,
+                                                   f"injection_{code}.spice", deck)
+    # the dark-frame deck writes fixed file names, so each hold runs in a folder of its own
+    for name, code in NOISE_HOLDS:
+        run = folder / f"dark_frame_{name}{code}"
+        run.mkdir(exist_ok=True)
+        deck = model.dark_frame_deck(transistors, includes, model.DARK_FRAME.read_text(),
+                                     code=code, range_b=name == "b")
+        futures[f"dark_frame_{name}{code}"] = pool.submit(
+            model.run_ngspice, run, f"dark_frame_{name}{code}.spice", deck)
+    for name, code, supply_step, tail in ROWS:
+        file = f"row_{name}_transistors.dat"
+        deck = model.row_deck("Zebline model bench, transistors row", transistors, includes,
+                              code=code, supply_step=model.STEP_SIZE if supply_step is None
+                              else supply_step, file=file, step=model.ROW_STEP, tail=tail)
+        futures[f"row_{name}"] = pool.submit(model.run_ngspice, folder,
+                                             f"row_{name}_transistors.spice", deck)
+    for charge in (0.0, *model.KICK_CHARGES):
+        name = model.kick_name(charge) if charge else "kick_none"
+        deck = model.row_deck("Zebline model bench, transistors kick", transistors, includes,
+                              code=15, file=f"{name}_transistors.dat", step=model.MODEL_STEP,
+                              kick=charge, stop=kick_stop())
+        futures[name] = pool.submit(model.run_ngspice, folder, f"{name}_transistors.spice", deck)
+    return futures
+
+
+def calcomp_run(run, name, deck):
+    model.run_ngspice(run, f"{name}.spice", deck)
+    return model.run_post(f"benches.{name}", run)
+
+
+def kick_stop():
+    return model.kick_start() + model.KICK_LENGTH + model.KICK_EDGE + KICK_TAIL
+
+
+def characterise(started, folder, corner, vdd, center, includes, osdi, top, deck_args, pool):
+    """Fit the model card at one corner, then compare rows of the model with the transistors."""
+    harness = model.harness_text()
+    transistors = model.harness_with(top, harness)
+    futures = transistor_runs(pool, folder, transistors, includes)
 
     # group currents, bench current, supply current and reset switch
     log = model.run_ngspice(folder, "unit.spice", model.unit_deck(*deck_args))
@@ -80,11 +148,7 @@ def main():
     # comparator span, offset, delay, current and droop from its own benches
     comparator_figures = {}
     for name in model.CALCOMP_BENCHES:
-        run = folder / name
-        run.mkdir(exist_ok=True)
-        deck = model.calcomp_deck((model.ROOT / "benches" / f"{name}.spice").read_text(), includes)
-        model.run_ngspice(run, f"{name}.spice", deck)
-        comparator_figures.update(model.run_post(f"benches.{name}", run))
+        comparator_figures.update(futures[name].result())
     comparator = model.calcomp_parameters(comparator_figures)
     progress(started, f"comparator span gain {comparator['comparator_span_gain']:.5f}, offset "
                       f"{comparator['comparator_offset'] * 1e3:+.3f} mV, delay "
@@ -141,7 +205,26 @@ def main():
 
     # large-signal drive of the follower and the reset switch
     rest = outputs["rest"][model.CAPACITANCE_DROPS.index(model.CENTER_DROP)]
-    model.run_ngspice(folder, "drive.spice", model.drive_deck(*deck_args, rest))
+    drive_run = pool.submit(model.run_ngspice, folder, "drive.spice",
+                            model.drive_deck(*deck_args, rest))
+
+    # range change with every group on, while the drive runs
+    model.run_ngspice(folder, "range.spice", model.range_deck(*deck_args))
+
+    # noise of the blocks at every anchor code of both ranges
+    shapes, noise_transistors, capacitance_codes = {}, {}, {}
+    for name in model.RANGES:
+        for code in model.NOISE_CODES:
+            model.run_ngspice(folder, f"noise_{name}{code}.spice", model.anchor_noise_deck(
+                *deck_args, code=code, range_b=name == "b"))
+            hold_current, level_error, frequency, density = model.read_noise(folder)
+            model.check_hold(hold_current, level_error, (code + 1) * units[f"iunit_{name}"])
+            shapes[(name, code)] = model.noise_shape(frequency, density)
+            progress(started, f"blocks at code {code} of range {name.upper()}: "
+                              f"{measure.integrate_noise(frequency, density, *model.NOISE_BAND) * 1e6:.3f}"
+                              f" uVrms, pole {shapes[(name, code)]['pole'] * 1e-6:.3f} MHz")
+
+    drive_run.result()
     forced, taken = model.read_sweep(folder / model.DRIVE_FILES["follower"], "i(vforce)")
     drive = model.follower_drive(forced, taken)
     swept, passed = model.read_sweep(folder / model.DRIVE_FILES["reset"], "i(vhold)")
@@ -157,19 +240,14 @@ def main():
                       f"out {c_out * 1e12:.3f} pF")
 
     # charge left on vint by the reset release, with the drive
-    harness = model.harness_text()
-    transistors = model.harness_with(top, harness)
     charges = {}
     for code, file in model.INJECTION_FILES.items():
-        deck = model.injection_deck(f"Zebline model bench, reset release at code {code}",
-                                    transistors, includes, code, file)
-        model.run_ngspice(folder, f"injection_{code}.spice", deck)
+        futures[f"injection_{code}"].result()
         charges[code] = model.injected_charge(folder / file)
     progress(started, f"reset release leaves {charges[0] * 1e15:.2f} fC (code 0) and "
                       f"{charges[15] * 1e15:.2f} fC (code 15) on vint")
 
     # range change with every group on
-    model.run_ngspice(folder, "range.spice", model.range_deck(*deck_args))
     data = model.read_record(folder / model.RANGE_FILE, ["i(vhold)", "i(vdd)"])
     t, array, supply = data["time"], -data["i(vhold)"], -data["i(vdd)"]
     first, second = model.RANGE_CHANGES
@@ -190,24 +268,11 @@ def main():
     progress(started, f"gate line {lags['a'] * 1e6:.3f} us into A, "
                       f"{lags['b'] * 1e6:.3f} us into B, sink line {tau_sink * 1e6:.3f} us")
 
-    # noise of the blocks at every anchor code of both ranges, then the dark frame of the
-    # transistors at the compared holds
-    shapes, noise_transistors, capacitance_codes = {}, {}, {}
-    for name in model.RANGES:
-        for code in model.NOISE_CODES:
-            model.run_ngspice(folder, f"noise_{name}{code}.spice", model.anchor_noise_deck(
-                *deck_args, code=code, range_b=name == "b"))
-            hold_current, level_error, frequency, density = model.read_noise(folder)
-            model.check_hold(hold_current, level_error, (code + 1) * units[f"iunit_{name}"])
-            shapes[(name, code)] = model.noise_shape(frequency, density)
-            progress(started, f"blocks at code {code} of range {name.upper()}: "
-                              f"{measure.integrate_noise(frequency, density, *model.NOISE_BAND) * 1e6:.3f}"
-                              f" uVrms, pole {shapes[(name, code)]['pole'] * 1e-6:.3f} MHz")
+    # dark frame of the transistors at the compared holds
     for name, code in NOISE_HOLDS:
-        deck = model.dark_frame_deck(transistors, includes, model.DARK_FRAME.read_text(),
-                                     code=code, range_b=name == "b")
-        model.run_ngspice(folder, f"dark_frame_{name}{code}.spice", deck)
-        hold_current, level_error, frequency, density = model.read_noise(folder)
+        futures[f"dark_frame_{name}{code}"].result()
+        hold_current, level_error, frequency, density = model.read_noise(
+            folder / f"dark_frame_{name}{code}")
         model.check_hold(hold_current, level_error, (code + 1) * units[f"iunit_{name}"])
         noise_transistors[(name, code)] = measure.integrate_noise(frequency, density,
                                                                   *model.NOISE_BAND)
@@ -254,35 +319,35 @@ def main():
     (folder / "parameters.json").write_text(json.dumps(
         {"corner": corner, "vdd": vdd, "parameters": parameters}, indent=1, sort_keys=True))
 
-    # rows of code 7, code 15 with its reset after it, and code 15 with a supply step
+    # rows of code 7, code 15 with its reset after it, and code 15 with a supply step: the
+    # transistors' runs started at the beginning, and the model's run here
     quiet = model.harness_with(model.model_dut(parameters, noise=False), harness)
-    views = (("transistors", transistors, includes, model.ROW_STEP),
-             ("model", quiet, [f".param vdd={vdd:.6g}"], model.MODEL_STEP))
+    model_extra = [f".param vdd={vdd:.6g}"]
     rows = {}
-    for view, dut, extra, step in views:
-        for name, code, supply_step, tail in (("code7", 7, 0.0, 0.5e-6),
-                                              ("code15", 15, 0.0, RESET_TAIL),
-                                              ("step", 15, model.STEP_SIZE, 0.5e-6)):
-            file = f"row_{name}_{view}.dat"
-            deck = model.row_deck(f"Zebline model bench, {view} row", dut, extra, code=code,
-                                  supply_step=supply_step, osdi=osdi if view == "model" else None,
-                                  file=file, step=step, tail=tail)
-            model.run_ngspice(folder, f"row_{name}_{view}.spice", deck)
-            rows[(view, name)] = folder / file
-        progress(started, f"{view} rows done")
+    for name, code, supply_step, tail in ROWS:
+        file = f"row_{name}_model.dat"
+        deck = model.row_deck("Zebline model bench, model row", quiet, model_extra, code=code,
+                              supply_step=model.STEP_SIZE if supply_step is None else supply_step,
+                              osdi=osdi, file=file, step=model.MODEL_STEP, tail=tail)
+        model.run_ngspice(folder, f"row_{name}_model.spice", deck)
+        rows[("model", name)] = folder / file
+    for name, _, _, _ in ROWS:
+        futures[f"row_{name}"].result()
+        rows[("transistors", name)] = folder / f"row_{name}_transistors.dat"
+    progress(started, "rows done")
 
     # kicks into out mid-row, both views on the fine step
-    stop = model.kick_start() + model.KICK_LENGTH + model.KICK_EDGE + KICK_TAIL
-    for view, dut, extra, _ in views:
-        for charge in (0.0, *model.KICK_CHARGES):
-            name = model.kick_name(charge) if charge else "kick_none"
-            file = f"{name}_{view}.dat"
-            deck = model.row_deck(f"Zebline model bench, {view} kick", dut, extra, code=15,
-                                  osdi=osdi if view == "model" else None, file=file,
-                                  step=model.MODEL_STEP, kick=charge, stop=stop)
-            model.run_ngspice(folder, f"{name}_{view}.spice", deck)
-            rows[(view, name)] = folder / file
-        progress(started, f"{view} kicks done")
+    for charge in (0.0, *model.KICK_CHARGES):
+        name = model.kick_name(charge) if charge else "kick_none"
+        file = f"{name}_model.dat"
+        deck = model.row_deck("Zebline model bench, model kick", quiet, model_extra, code=15,
+                              osdi=osdi, file=file, step=model.MODEL_STEP, kick=charge,
+                              stop=kick_stop())
+        model.run_ngspice(folder, f"{name}_model.spice", deck)
+        rows[("model", name)] = folder / file
+        futures[name].result()
+        rows[("transistors", name)] = folder / f"{name}_transistors.dat"
+    progress(started, "kicks done")
 
     # held mid-ramps on the model with its noise
     noisy = model.harness_with(model.model_dut(parameters), harness)

@@ -15,7 +15,7 @@ COLUMNS = 8
 def read_codes(path):
     """Code, trimmed current, bench current and buffer bias of each code, in code order.
 
-    Each line is one appended wrdata row: four pairs of a dummy scale and a value.
+    Each line is one point of the code sweep: four pairs of the swept value and a value.
     """
     if not path.is_file():
         raise ValueError(f"{path} does not exist")

@@ -838,7 +838,7 @@ In the same run (extracted core), the drive curve fits the forced sweep within 2
 Using the model
 ~~~~~~~~~~~~~~~
 
-Each corner has its own card in model/cards: zebline_tt.spice, zebline_ss_1v62_m40c.spice and zebline_ff_1v98_85c.spice. A card contains the measured model card zebline_model and two subcircuits with the macro's ports, zebline_noisy with the seeded noise source and zebline_quiet without it. The cards are generated files, and their first lines name the model bench run that measured them (extracted core). `make cards` runs the model bench at the three corners, two at a time, and rewrites all three cards in about 2 minutes. It writes none when a corner fails. Run it after every change to model/zebline.va. Every card uses the same names, so you include exactly one card in a deck and change the corner by changing that include.
+Each corner has its own card in model/cards: zebline_tt.spice, zebline_ss_1v62_m40c.spice and zebline_ff_1v98_85c.spice. A card contains the measured model card zebline_model and two subcircuits with the macro's ports, zebline_noisy with the seeded noise source and zebline_quiet without it. The cards are generated files, and their first lines name the model bench run that measured them (extracted core). `make cards` runs the model bench at the three corners, two at a time, and rewrites all three cards; it took about 11 minutes a corner at the previous revision, and the bench alone at tt now takes about 4 minutes. It writes none when a corner fails. Run it after every change to model/zebline.va. Every card uses the same names, so you include exactly one card in a deck and change the corner by changing that include.
 
 To run the model in your own testbench:
 

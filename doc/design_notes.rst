@@ -401,3 +401,10 @@ A row of this configuration now runs code 0 and code 15 of range B at ff_1v98_85
 Any junction whose capacitance rises as vint falls has vint as its cathode, so it leaks out of vint, and the leak follows the area while the capacitance's change per volt does too. The scratch deck compared others over 0.5 V below vdd at ff and 85 C: the thick-oxide nfet's diffusion leaked 0.61 nA for 0.066 pF of change against 1.73 nA for 0.125 pF, 1.5 times better and not enough. The kit's varactor with its well on vint and its gate on vdd changed by 2.6 pF in 0.4 V, far too steep, and would put its well's junction on vint. A low-threshold nfet's gate did not change monotonically at that corner.
 
 The balance is now a gate on vint over the substrate, an nfet of 1400 um2 (four of W = 17.5 um, L = 20 um) with its source and drain on vdd, so no channel forms for any vint at or below vdd, and the depletion layer under the gate thins as vint falls. Its capacitance per 400 um2 rises from 0.454 to 0.500 pF at tt, 0.441 to 0.473 pF at ff_1v98_85c and 0.475 to 0.533 pF at ss_1v62_m40c over 0.5 V below vdd (the same deck), and the model draws no current from its gate; its source and drain junctions leak from vdd. With it, the code-15 INL reads 10.2, 8.1 and 62.5 uV at tt, ss_1v62_m40c and ff_1v98_85c (row conversion bench alone at each corner, extracted core), against 9.9, 1.9 and 54.2 uV with the junction, the slope 106.8 mV/us at ss_1v62_m40c (absolute gain bench alone) and the noise 16.1 uVrms at ff_1v98_85c (dark frame bench alone), as before. The code_ends row reads -0.40 to 0.99 % over the 20 samples at ff_1v98_85c, mean 0.33 %.
+
+Sign-off run longer than CI allows
+----------------------------------
+
+The sign-off run in CI of revision 3be7019 did not finish: the planted trim fault reruns the trim steps row, 20 samples one after another, and each sample took about 205 s, so the fault check met signoff's 60-minute time-out, and the whole CI ran past its two hours. The trim steps bench solved a fresh operating point for each of the 256 codes, about 0.8 s each. It now sweeps the code with one dc analysis, each code starting from the solution of the one before: 23 s a sample at tt alone against 200 s, with the same figures (0.298573 and 0.273124 % with no mismatch; 0.364408 % at sample 14 and 0.224857 % at sample 3 over 20 samples, as in that CI run). The currents of the two decks agree within 5e-9 of each other at every code (tt, schematic of the trim).
+
+The planted drive fault reruns the model bench at the three corners one after another, which took 2228 s in the same run. The bench ran its ngspice runs one at a time; those of the transistors that need no fitted parameter (comparator benches, reset release, dark frames, rows and kicks) and the follower's drive now run beside the fitting, three at once, each dark frame in a folder of its own because its deck writes fixed file names. At tt alone on the schematic the bench took 231 s against 586 s, and all 172 printed figures and the model card were the same to the last digit (`signoff sim signoff/zebline.toml model --corner tt -j 1`, before and after).

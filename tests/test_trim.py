@@ -227,6 +227,33 @@ def test_harness_bits_evaluate_to_the_code_in_ngspice(tmp_path, code):
     assert all(values[bit] in (0.0, 1.0) for bit in range(8))
 
 
+
+def test_trim_steps_deck_spells_every_code_of_its_sweep(tmp_path):
+    """The bit sources of the trim steps deck, swept over every code at vdd = 1.8 V, read each
+    code's bits, least significant first, at 0 or vdd."""
+    import shutil
+    import subprocess
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text = (ROOT / "benches" / "trim_steps.spice").read_text()
+    sources = [line for line in text.splitlines() if line.startswith(("Bt", "Vcode "))]
+    assert len(sources) == 9
+    loads = [f"R{bit} t{bit}_source 0 1k" for bit in range(8)]
+    deck = "\n".join(["trim steps bits", "Vdd vdd 0 1.8", *sources, *loads, ".control",
+                      "dc vcode 0 255 1",
+                      "wrdata bits.dat " + " ".join(f"v(t{bit}_source)" for bit in range(8)),
+                      ".endc", ".end"]) + "\n"
+    (tmp_path / "bits.spice").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "bits.spice"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    data = np.loadtxt(tmp_path / "bits.dat")
+    assert data.shape == (256, 16)
+    levels = data[:, 1::2]
+    assert np.all((np.abs(levels) < 1e-9) | (np.abs(levels - 1.8) < 1e-9))
+    codes = (np.round(levels / 1.8).astype(int) << np.arange(8)).sum(axis=1)
+    assert np.array_equal(codes, np.arange(256))
+
+
 # trim hold
 
 HOLD_NAMES = ["time", "v(t6)", "v(t7)", "v(xdut.iref_t)", "v(xdut.xcore.gate)"]

@@ -119,7 +119,7 @@ make check    # the tests of the measurement code, the benches' scripts, the mod
 
 Each installs the Python packages in requirements.txt first, and `make ramp` draws the core and compiles the sequencer. They need ngspice 45 with its Icarus co-simulation library, the sky130A PDK under `PDK_ROOT`, Python 3.11, Magic, KLayout, OpenVAF, Icarus Verilog 13, and the sign-off command `signoff`, which the project needs to judge its rows. A test fails, rather than skips, when a tool that it needs is missing. The whole sign-off (`make signoff`, and CI) also needs Netgen, Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME`.
 
-As the first command in a fresh clone with an empty HOME, `make ramp` took 2.9 minutes (172 s) on this machine, run alone, at an earlier revision. `make check` took 22.4 minutes (1343 s, 772 tests) as the first step of CI at this revision, with the Python packages already installed by CI. The longest tests run the model bench under the planted drive fault and the model on every committed card. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
+As the first command in a fresh clone with an empty HOME, `make ramp` took 2.9 minutes (172 s) on this machine, run alone, at an earlier revision. `make check` took 19.0 minutes (1141 s, 772 tests) at revision 3be7019, run alone in a clone with the Python packages installed. Its longest test runs the model bench under the planted drive fault: 549 s there, and 273 s at this revision, where the bench runs three of its transistor runs at once (the tests of the model, records, cards and trim alone), so the whole takes about 15 minutes. The next longest run the model on every committed card. `make ramp` prints a line before each step that says what runs and about how long it takes. Its longest step is `signoff sim`, which extracts the drawn core and runs the ramp bench, and which prints nothing until it ends, after about 3 minutes. signoff then prints a summary of the figures, a verdict on each row that the bench serves and a last line, as below, and `make ramp` then prints the post script's bias settling and figures before it draws doc/ramp.png.
 
 ```
 ramp tt: startup_us=16.216, power_hold_us=40.018, swing_mv=476.71
@@ -147,7 +147,7 @@ signoff says "on the schematic" because three of the four blocks (the drive, the
 | `make logic` | runs the sequencer's self-checking testbench and its reset test in Icarus and prints failures, unknown_outputs and unknown_state |
 | `make flow` | takes the sequencer through OpenROAD-flow-scripts on sky130hd (flow/), prints violations, setup and hold slack at the slow and fast corners with a 5 % derate, the KLayout DRC count of its GDS, and its power from gate-level VCDs of ten steady rows and of the power-up calibration and from OpenSTA's estimate (about 5 minutes on 2 cores) |
 | `make records` | runs the model bench at each corner, then every code in both ranges and 8 noisy code-15 rows on the model, and writes doc/records.rst, doc/records.csv and doc/slope_code.png; it fails when the model bench misses a row |
-| `make cards` | runs the model bench at the three corners, two at a time, and writes each corner's model card with its noisy and quiet wrappers into model/cards (about 2 minutes); it writes none when a corner fails |
+| `make cards` | runs the model bench at the three corners, two at a time, and writes each corner's model card with its noisy and quiet wrappers into model/cards (about 11 minutes a corner at the previous revision; the bench alone at tt now takes about 4 minutes); it writes none when a corner fails |
 | `make schematic` | runs every whole-circuit bench at the three corners with the core as its schematic |
 | `make plots` | draws doc/ramp_corners.png, doc/inl.png and doc/noise.png from the last `make signoff` |
 | `make datasheet` | writes the datasheet's table of rows, doc/datasheet_rows.rst, from `make signoff` and `make schematic` |
